@@ -1,0 +1,55 @@
+# Ebtaper: 3.3 V cells for IHP SG13G2
+
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+BUILD ?= build
+CELLS_DIR ?= cells
+CELLS := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap
+SITE := ebtaper_hvsite
+TCLSH ?= tclsh
+
+DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
+
+.PHONY: all cdl layout lef test signoff check balance views clean
+.SECONDARY:
+.SECONDEXPANSION:
+
+all: cdl layout lef
+
+cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+lef: $(BUILD)/lef/$(SITE).lef
+
+$(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl
+	$(TCLSH) tools/cdl.tcl $* $< $@
+
+# Magic writes the GDS, the LEF and the .mag in one run
+$(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
+	$(TCLSH) tools/layout.tcl $* $< $(BUILD)
+
+$(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
+	@mkdir -p $(dir $@)
+	$(TCLSH) tools/site_lef.tcl $@
+
+test: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	signoff run signoff/ebtaper.toml
+
+check: test signoff
+
+# X1 rise and fall at FO4, on the netlists that signoff extracts
+balance: all
+	signoff extract signoff/ebtaper.toml
+	$(TCLSH) char/balance.tcl $(BUILD)/balance
+
+clean:
+	rm -rf $(BUILD)
+
+# refresh the committed views from the build
+views: all
+	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/$(SITE).lef lef/
