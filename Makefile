@@ -1,6 +1,7 @@
 # Ebtaper: 3.3 V cells for IHP SG13G2
 
 export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 

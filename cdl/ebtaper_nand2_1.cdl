@@ -3,6 +3,6 @@
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MP0 Y A VDD VDD sg13_hv_pmos w=1.66u l=0.40u ng=1 m=1
 MP1 Y B VDD VDD sg13_hv_pmos w=1.66u l=0.40u ng=1 m=1
-MN0 Y A mid VSS sg13_hv_nmos w=0.90u l=0.45u ng=1 m=1
-MN1 mid B VSS VSS sg13_hv_nmos w=0.90u l=0.45u ng=1 m=1
+MN0 Y A mid VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN1 mid B VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
 .ends

@@ -3,6 +3,6 @@
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MP0 mid A VDD VDD sg13_hv_pmos w=2.70u l=0.40u ng=1 m=1
 MP1 Y B mid VDD sg13_hv_pmos w=2.70u l=0.40u ng=1 m=1
-MN0 Y A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
-MN1 Y B VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+MN0 Y A VSS VSS sg13_hv_nmos w=0.66u l=0.45u ng=1 m=1
+MN1 Y B VSS VSS sg13_hv_nmos w=0.66u l=0.45u ng=1 m=1
 .ends

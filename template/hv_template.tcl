@@ -60,7 +60,11 @@ proc ::ebtaper::template::pad_pitch {lef pattern} {
                 dict set widths $macro [lindex $words 1]
             }
             END {
-                if {[lindex $words 1] eq $macro} {set macro ""}
+                if {[lindex $words 1] ne $macro || $macro eq ""} continue
+                if {[string match $pattern $macro] && ![dict exists $widths $macro]} {
+                    error "template: $macro in $lef has no SIZE"
+                }
+                set macro ""
             }
         }
     }

@@ -1,7 +1,7 @@
 # ebtaper_inv_1: Y = !A
 source [file join [file dirname [file normalize [info script]]] .. hv_draw.tcl]
 
-set wn 0.64
+set wn 0.70
 set wp 1.66
 
 hv::begin ebtaper_inv_1 4

@@ -12,8 +12,8 @@ C {iopin.sym} -220 -180 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -220 180 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 -120 0 0 {name=P0 l=0.40u w=1.66u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -120 0 0 {name=P1 l=0.40u w=1.66u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=N0 l=0.45u w=0.90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=N1 l=0.45u w=0.90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=N0 l=0.45u w=1.00u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=N1 l=0.45u w=1.00u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -120 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -40 -150 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -40 -120 0 1 {name=l3 lab=VDD}

@@ -1,7 +1,7 @@
 # ebtaper_nand2_1: Y = !(A & B)
 source [file join [file dirname [file normalize [info script]]] .. hv_draw.tcl]
 
-set wn 0.90
+set wn 1.00
 set wp 1.66
 
 hv::begin ebtaper_nand2_1 6

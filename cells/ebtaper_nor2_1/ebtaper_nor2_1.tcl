@@ -1,7 +1,7 @@
 # ebtaper_nor2_1: Y = !(A | B)
 source [file join [file dirname [file normalize [info script]]] .. hv_draw.tcl]
 
-set wn 0.60
+set wn 0.66
 set wp 2.70
 
 hv::begin ebtaper_nor2_1 6
