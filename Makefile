@@ -13,7 +13,7 @@ TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef test signoff check balance views clean
+.PHONY: all cdl layout lef test signoff check balance review views clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -46,6 +46,16 @@ check: test signoff
 balance: all
 	signoff extract signoff/ebtaper.toml
 	$(TCLSH) char/balance.tcl $(BUILD)/balance
+
+# schematic-level runs behind the review cases, one folder each
+REVIEW := $(basename $(notdir $(wildcard char/review/*.sp)))
+review: $(REVIEW:%=$(BUILD)/review/%.log)
+
+$(BUILD)/review/%.log: char/review/%.sp
+	@mkdir -p $(BUILD)/review/$*
+	cp $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/$*/
+	cd $(BUILD)/review/$* && ngspice -b $*.sp > ../$*.log 2>&1
+	grep -E '^[a-z_]+ += ' $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,59 @@
+Design review
+=============
+
+Each finding of the design review of the architecture is listed with the test or run that covers it in the project today. The second part lists the cases of the second review of the plan that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Row
+     - Finding
+     - Covered by
+   * - R1
+     - A clean build must run in one pass, with the measured sizes committed.
+     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The sizes-drift test is not built yet (the fan-out study and the sizing are not written).
+   * - R2
+     - A 1.2 V core cannot drive the 3.3 V inputs without a level-up cell.
+     - Not built yet (ebtaper_lsup_1).
+   * - R3
+     - The enable latch needs a clear, held low while VDD ramps.
+     - Not built yet (ebtaper_dlhrq_1, the slice and the power-up bench).
+   * - R4
+     - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
+     - Not built yet (the load measurement of the fan-out study).
+   * - R5
+     - The bank keeps NWell, pSD and ThickGateOx inside its outline, with a 2.5 um halo to 1.2 V neighbours.
+     - Not built yet (the bank and ``make shuttle-drc``).
+   * - R6
+     - The pending list is locked; the project may only drop or narrow rows and add tool: rows.
+     - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
+   * - R7
+     - The slice is characterised at 7 slews by 3 loads within its own budget.
+     - Not built yet (the characteriser).
+   * - R8
+     - A layout fault's build remakes only the patched GDS.
+     - Not built yet (no layout fault is planted yet).
+   * - R9
+     - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
+     - Not built yet (the slice and its taper bench).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 60
+
+   * - Case
+     - What held
+     - Where it stands
+   * - S1
+     - With VDDL absent, the level-up has neither pull-down on, so the state of RESET_B at power-up follows the wiring and the latch may not be cleared.
+     - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
+   * - S2
+     - Only the latch cell gets setup, hold and pulse-width checks, so STA cannot see a wrongly stored enable in the slice or the bank, and RESET_B has no recovery or removal check.
+     - Read from the plan's characterisation section. Not built yet; row miss:review_slice_constraints lists the constraints the slice, bank and latch Liberty must carry.
+   * - S3
+     - The corners give VDD only, so the level-up can be signed off without its worst supply case (VDDL 1.08 V at slow).
+     - Read from the locked limits, whose corners set no VDDL. Not built yet; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.

@@ -1,0 +1,51 @@
+# Ebtaper
+
+Ebtaper is a 3.3 V cell library for the IHP SG13G2 open PDK. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos) at the kit's thick-oxide minimum length, and every cell runs from one 3.3 V supply. The cells sit on our own site, ebtaper_hvsite (0.48 x 7.56 um), with Metal1 rails centred on the cell edges, so they abut in flipped rows and can be placed and routed like standard cells. The library grows towards a control slice at the pad pitch of the kit's sg13g2_io ring and a bank macro tiled from slices.
+
+The cells drawn so far:
+
+| Cell | Function |
+|---|---|
+| ebtaper_inv_1 | Y = !A |
+| ebtaper_nand2_1 | Y = !(A & B) |
+| ebtaper_nor2_1 | Y = !(A \| B) |
+| ebtaper_tap | NWell and substrate ties for the tapless cells |
+
+Sizes, areas and how the devices were sized are in doc/cells.md. What is not built or not met yet is listed, one row each, in signoff/pending.
+
+## Use
+
+After cloning:
+
+    make          # builds the library into build/
+    make check    # runs the tests and the sign-off
+
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef) and writes the site LEF. `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC and LVS in the kit's decks, abutment, extraction, LEF, Liberty and the specification rows |
+| xschem | schematics and their netlists, with the kit's xschemrc |
+| Magic 8.3 | layout scripts, GDS and LEF |
+| ngspice 45 | benches, with the kit's .spiceinit and models |
+| tclsh 8.6 with tcltest | build steps and tests |
+| GNU make | the build |
+
+The kit must be installed under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every tool it starts, because the kit's .spiceinit and xschemrc build their paths from $PDK.
+
+Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means the library is signed off. Until then the run ends in SIGNOFF OPEN, with every open item on the pending list.
+
+## Views
+
+| Folder | Contents |
+|---|---|
+| cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.tcl (Magic layout script) |
+| template/ | hv_template.tcl, the layout template that every script reads |
+| cdl/ | committed CDL netlists, written by tools/cdl.tcl |
+| lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| doc/ | cell table and the design review table |
+
+The committed views must equal the ones a build writes; the sign-off's rebuilt check compares them. After a change to a cell, `make views` copies the new views in. GDS, extraction output and waveforms stay in build/.
