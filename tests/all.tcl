@@ -3,21 +3,32 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] \
-    -singleproc 1 -verbose e {*}$argv
+set dir [file dirname [file normalize [info script]]]
+configure -testdir $dir -singleproc 1 -verbose e {*}$argv
 
+# cleanupTests at the end of each file adds its counts here
 set total 0
 set failed 0
 set skipped 0
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::total $numTests(Total)
-    set ::failed $numTests(Failed)
-    set ::skipped $numTests(Skipped)
+    incr ::total $numTests(Total)
+    incr ::failed $numTests(Failed)
+    incr ::skipped $numTests(Skipped)
 }
-runAllTests
+
+# A file that stops with an error counts as one failed test
+set broken 0
+foreach file [lsort [glob -directory $dir *.test]] {
+    puts [file tail $file]
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "test file [file tail $file] stopped: $message"
+        incr broken
+        cleanupTests
+    }
+}
 
 # a skipped test counts as failed: nothing here may be skipped
-set bad [expr {$failed + $skipped}]
-puts "tests: [expr {$total - $bad}] passed, $bad failed"
+set bad [expr {$failed + $skipped + $broken}]
+puts "tests: [expr {$total - $failed - $skipped}] passed, $bad failed"
 exit [expr {$bad > 0}]

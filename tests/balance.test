@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [ebtest::path char balance.tcl]
 
-set good [ebtest::slurp [ebtest::path tests cases balance_typ.log]]
+set good [ebtest::slurp [ebtest::path tests cases balance_typ.out]]
 
 test balance-parse "every cell and input gets its fall and rise" -body {
     set result [::balance::parse $good]
