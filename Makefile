@@ -2,8 +2,9 @@
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
 
 BUILD ?= build
 CELLS_DIR ?= cells

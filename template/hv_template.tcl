@@ -13,15 +13,13 @@ namespace eval ::ebtaper::template {
         rail {layer metal1 width 0.48 ground VSS power VDD}
         length {nmos 0.45 pmos 0.40}
         nwell {bottom 3.78 above_top 0.36 margin 0.62}
-        thickox {source box inset 0.27}
+        thickox {source hint inset 0.27}
         psd {source hint hv_gate 0.40}
         pin {layer metal1 width 0.26}
         rules {
-            contact 0.16 contact_space 0.18 active_enclosure 0.07
-            poly_enclosure 0.07 contact_to_gate 0.11 poly_contact_to_active 0.14
-            metal1_width 0.16 metal1_space 0.18 metal1_area 0.09
-            metal1_end 0.05 poly_space 0.18 poly_endcap 0.18
-            poly_to_active 0.07 active_space 0.21 active_min 0.15
+            contact 0.16 active_enclosure 0.07 poly_enclosure 0.07
+            contact_to_gate 0.11 metal1_space 0.18 metal1_end 0.05
+            poly_space 0.18 poly_endcap 0.18
         }
         tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28}}
         slice {
