@@ -19,7 +19,24 @@ proc ::tcltest::cleanupTestsHook {} {
 
 # A file that stops with an error counts as one failed test
 set broken 0
-foreach file [lsort [glob -directory $dir *.test]] {
+proc excluded {patterns name} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {return 1}
+    }
+    return 0
+}
+set files {}
+foreach pattern [configure -file] {
+    foreach file [glob -nocomplain -directory $dir $pattern] {
+        if {![excluded [configure -notfile] [file tail $file]]} {lappend files $file}
+    }
+}
+if {[llength $files] == 0} {
+    puts "tests: no test file matches [configure -file]"
+    exit 1
+}
+
+foreach file [lsort -unique $files] {
     puts [file tail $file]
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "test file [file tail $file] stopped: $message"

@@ -28,5 +28,6 @@ proc ::ebtest::slurp {file} {
 proc ::ebtest::run {args} {
     variable root
     set status [catch {exec {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
     return [list $status $output]
 }

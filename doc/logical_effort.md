@@ -1,0 +1,46 @@
+# Logical effort calculator
+
+The package ebtaper::le (le/logical_effort.tcl) holds the method of the reference page "Gate sizing and logical effort": the stage delay d = g·h + p, the path effort F = G·B·H, the stage effort f = F^(1/N), input sizes worked back from the load, D(N) = N·F^(1/N) + P, the best number of stages, and the Elmore delay of a segmented RC line. Delays are in τ and capacitances in the units of the input, as on the page. The slice sizing and the taper acceptance bench will both call it.
+
+le/size.tcl puts the package behind a command:
+
+    tclsh le/size.tcl -gates "inv nand2 nor2" -cin 1 -cout 64 ?-branch B? ?-stages N? ?-data FILE -corner NAME?
+
+It prints one `name = value` line each for F, f, D, size_1 to size_N, best_stages, best_delay, best_stages_same_sense and best_delay_same_sense. Bad input ends with a message on stderr and exit status 1.
+
+## Gate data
+
+By default the gates are the reference's: INV g 1 p 1, NAND2 g 4/3 p 2, NOR2 g 5/3 p 2. With -data and -corner the figures come from a file in the format of the fan-out study, a dict corner → gate → input → {g G p P ...}; lines starting with # are comments, and other keys such as tau_ps are ignored by the calculator. A gate in -gates is named by its short name (inv, nand2, nor2), which means its input A, or with its input, as in nand2:B. Stages beyond the given gates are inverters with the inverter's g and p.
+
+## Choices the reference leaves open
+
+| Question | What the calculator does |
+|---|---|
+| where the branching effort acts | at the output of the first stage, so size_1 stays -cin and the later stages see no branch |
+| which N is best | the least D(N) over every N from the number of gates up, either parity; on a tie the smaller N |
+| keeping the output's sense | best_stages_same_sense adds only an even number of inverters |
+| time to half swing | 0.69 times the RC product, the reference's rounding of ln 2 |
+
+D(N) is convex in N, so the search stops at the first N that is no faster, and after at most 1000 stages.
+
+## Hand check
+
+Each kind of figure is worked once by hand from the reference's own inputs (unit inverter, path INV → NAND2 → NOR2, C_in = 1, C_out = 64; the line of three 1 kΩ, 2 fF segments behind a 10 kΩ driver with 1 fF of drain and a 1 fF load).
+
+| Figure | By hand | Printed |
+|---|---|---|
+| F | G = 1 × 4/3 × 5/3 = 20/9; F = 20/9 × 1 × 64 = 1280/9 = 142.22 | F = 142.2222222 |
+| size_3 (NOR2 input) | f = 142.22^(1/3) = 5.2198 (5.22³ = 142.24); 5/3 × 64 / 5.2198 = 106.667 / 5.2198 = 20.435 | size_3 = 20.4349182 |
+| D | 3 × 5.2198 + (1 + 2 + 2) = 15.659 + 5 = 20.659 | D = 20.65947056 |
+| best N | D(3) = 20.659; D(4) = 4 × 142.22^(1/4) + 6 = 4 × 3.4534 + 6 = 19.813; D(5) = 5 × 142.22^(1/5) + 7 = 5 × 2.6952 + 7 = 20.476; D(4) is least | best_stages = 4, best_delay = 19.81344034 |
+| Elmore delay | 10 × 1 + 11 × 2 + 12 × 2 + 13 × 2 + 13 × 1 = 10 + 22 + 24 + 26 + 13 = 95 ps; 0.69 × 95 = 65.55 ps | rc = 95, delay = 65.55 |
+
+The first four were printed by `tclsh le/size.tcl -gates "inv nand2 nor2" -cin 1 -cout 64`, the last by
+
+    echo 'lappend auto_path le; package require ebtaper::le
+    set rc [ebtaper::le::elmore 10 1 {{1 2} {1 2} {1 2}} 1]
+    puts "rc = $rc"; puts "delay = [ebtaper::le::half_swing_delay $rc]"' | tclsh
+
+## Tests
+
+tests/le.test reproduces every worked number of the page to the digits it prints, checks the choice of N below, at and above the number of gates, the command's output against the package, the limits (a load just above and just below the input, one stage) and each kind of bad input. The planted fault tests/faults/le_fewer_stages.patch makes the calculator count one stage fewer; the [[fault]] entry le_fewer_stages in signoff/ebtaper.toml runs the calculator tests on it, and `signoff run signoff/ebtaper.toml` reports it caught.
