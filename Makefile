@@ -14,11 +14,11 @@ TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef test signoff check balance review views clean
+.PHONY: all cdl layout lef extract test signoff check balance sizes review views clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cdl layout lef
+all: cdl layout lef extract
 
 cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -30,6 +30,13 @@ $(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.
 # Magic writes the GDS, the LEF and the .mag in one run
 $(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
 	$(TCLSH) tools/layout.tcl $* $< $(BUILD)
+
+# the netlists with parasitics that the studies and the sign-off simulate
+extract: build/extracted/.stamp
+
+build/extracted/.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/lef/$(SITE).lef
+	signoff extract signoff/ebtaper.toml
+	touch $@
 
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
 	@mkdir -p $(dir $@)
@@ -45,8 +52,12 @@ check: test signoff
 
 # X1 rise and fall at FO4, on the netlists that signoff extracts
 balance: all
-	signoff extract signoff/ebtaper.toml
 	$(TCLSH) char/balance.tcl $(BUILD)/balance
+
+# fan-out study: tau, p_inv, FO4, g and p, and the predriver loads
+sizes: all
+	$(TCLSH) char/effort.tcl run $(BUILD)/char char/results/effort.tcl
+	$(TCLSH) char/effort.tcl plot $(BUILD)/char char/results
 
 # schematic-level runs behind the review cases, one folder each
 REVIEW := $(basename $(notdir $(wildcard char/review/*.sp)))

@@ -12,7 +12,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Covered by
    * - R1
      - A clean build must run in one pass, with the measured sizes committed.
-     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The sizes-drift test is not built yet (the fan-out study and the sizing are not written).
+     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The sizing and its committed sizes are not built yet.
    * - R2
      - A 1.2 V core cannot drive the 3.3 V inputs without a level-up cell.
      - Not built yet (ebtaper_lsup_1).
@@ -21,7 +21,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Not built yet (ebtaper_dlhrq_1, the slice and the power-up bench).
    * - R4
      - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
-     - Not built yet (the load measurement of the fan-out study).
+     - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
    * - R5
      - The bank keeps NWell, pSD and ThickGateOx inside its outline, with a 2.5 um halo to 1.2 V neighbours.
      - Not built yet (the bank and ``make shuttle-drc``).

@@ -2,8 +2,7 @@
 # from the load, the best number of stages, and the Elmore delay of an RC line
 #
 # Gate data is a dict gate -> input -> {g G p P}.  The reference table serves
-# by default; measured figures come from the fan-out study's file, a dict
-# corner -> gate -> input -> figures.  A gate in a path is named "nand2" (its
+# by default; measured figures come from the fan-out study's file.  A gate in a path is named "nand2" (its
 # input A) or "nand2:B".
 
 package provide ebtaper::le 1.0
@@ -138,7 +137,8 @@ proc ::ebtaper::le::half_swing_delay {rc} {
     return [expr {$half_swing * $rc}]
 }
 
-# Measured gate data of one corner from the fan-out study's file
+# Measured gate data of our cells at one corner, from the fan-out study's
+# file: corner -> ebtaper -> gates -> gate -> input -> {g G p P}
 proc ::ebtaper::le::read_data {file corner} {
     if {![file readable $file]} {
         error "data file $file is missing or unreadable"
@@ -157,9 +157,8 @@ proc ::ebtaper::le::read_data {file corner} {
     if {![dict exists $body $corner]} {
         error "data file $file has no corner $corner"
     }
-    set data [dict get $body $corner]
-    if {[catch {dict size $data}]} {
-        error "corner $corner of $file is not a dict of gates"
+    if {[catch {dict get $body $corner ebtaper gates} data] || [catch {dict size $data}]} {
+        error "corner $corner of $file has no dict of gates for our cells"
     }
     dict for {gate inputs} $data {
         if {[catch {dict size $inputs}]} {

@@ -1,0 +1,551 @@
+#!/usr/bin/env tclsh
+# Fan-out study: tau, p_inv, FO4 and the logical effort g and parasitic p of
+# each input of INV, NAND2 and NOR2, ours at 3.3 V and the kit's at 1.2 V.
+#
+# Each gate is driven by a copy of itself and loaded with h copies of itself
+# on the same input, for every h at once in one transient.  The delay is the
+# mean of rise and fall at 50%; a straight line through d(h) gives slope and
+# intercept.  A second kind of job measures the gate charge of the kit's pad
+# driver devices, the predriver loads.
+#
+# usage: tclsh char/effort.tcl run OUTDIR RESULTS
+#        tclsh char/effort.tcl plot RESULTS OUTDIR PNGDIR
+
+namespace eval ::effort {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable fanouts {1 2 4 6 8}
+
+    # study corner: process, supply and temperature of our cells and the kit's
+    variable corners {
+        typ_3p30V_25C {ebtaper {tt 3.3 25} kit {tt 1.2 25}}
+        slow_3p00V_25C {ebtaper {ss 3.0 25} kit {ss 1.08 25}}
+    }
+
+    # cell set: model library, netlist, and the cell of each gate
+    variable sets {
+        ebtaper {
+            models cornerMOShv.lib
+            netlist {build extracted {$cell.spice}}
+            cells {inv ebtaper_inv_1 nand2 ebtaper_nand2_1 nor2 ebtaper_nor2_1}
+        }
+        kit {
+            models cornerMOSlv.lib
+            netlist {$kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice}
+            cells {inv sg13g2_inv_1 nand2 sg13g2_nand2_1 nor2 sg13g2_nor2_1}
+        }
+    }
+
+    # gate: inputs, and the level of the other input that lets one through
+    variable gates {
+        inv {A {}}
+        nand2 {A {B vdd} B {A vdd}}
+        nor2 {A {B 0} B {A 0}}
+    }
+
+    # predriver loads: the kit's clamp cell and its device line
+    variable loads {
+        pgate {cell sg13g2_Clamp_P15N15D model sg13_hv_pmos}
+        ngate {cell sg13g2_Clamp_N15N15D model sg13_hv_nmos}
+    }
+
+    # input ramp, 0 to 100%, and the worst fit residual allowed, in % of the
+    # point's delay
+    variable ramp_ps 150
+    variable residual_bound_pct 3.0
+}
+
+proc ::effort::kit_root {} {
+    if {![info exists ::env(PDK_ROOT)]} {error "effort: PDK_ROOT is not set"}
+    return [file join $::env(PDK_ROOT) ihp-sg13g2]
+}
+
+proc ::effort::read_file {file} {
+    if {![file readable $file]} {error "effort: $file is missing"}
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc ::effort::netlist_file {set cell} {
+    variable sets
+    variable root
+    set kit [kit_root]
+    set parts [subst [dict get $sets $set netlist]]
+    if {[lindex $parts 0] eq "build"} {
+        return [file join $root {*}$parts]
+    }
+    return [file join {*}$parts]
+}
+
+# Port order of a subcircuit in a netlist file
+proc ::effort::ports {file cell} {
+    foreach line [split [read_file $file] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    error "effort: no subcircuit $cell in $file"
+}
+
+proc ::effort::measure {edge input h} {
+    return [string tolower "${edge}_${input}_$h"]
+}
+
+# One instance line of cell with its input pin on node in
+proc ::effort::instance {name cell order input in out others} {
+    set pins [dict create $input $in {*}$others Y $out VDD vdd VSS 0]
+    set nodes {}
+    foreach port $order {
+        if {![dict exists $pins $port]} {
+            error "effort: no node for port $port of $cell"
+        }
+        lappend nodes [dict get $pins $port]
+    }
+    return "$name $nodes $cell"
+}
+
+proc ::effort::gate_deck {set gate corner} {
+    variable sets
+    variable gates
+    variable corners
+    variable fanouts
+    variable ramp_ps
+    lassign [dict get $corners $corner $set] process vdd temp
+    set cell [dict get $sets $set cells $gate]
+    set file [netlist_file $set $cell]
+    set order [ports $file $cell]
+    set half [expr {$vdd / 2.0}]
+
+    set lines [list "* Fan-out study: $cell at $corner ($process, $vdd V, $temp C)" \
+        ".lib [dict get $sets $set models] mos_$process" ".include $file" \
+        ".temp $temp" ".options method=gear num_threads=1" \
+        "vdd vdd 0 $vdd" \
+        "vin in 0 pulse(0 $vdd 1n ${ramp_ps}p ${ramp_ps}p 4n 10n)"]
+    set k 0
+    dict for {input others} [dict get $gates $gate] {
+        foreach h $fanouts {
+            incr k
+            lappend lines [instance xd$k $cell $order $input in a$k $others]
+            lappend lines [instance xu$k $cell $order $input a$k y$k $others]
+            for {set j 1} {$j <= $h} {incr j} {
+                lappend lines [instance xl${k}_$j $cell $order $input y$k z${k}_$j $others]
+            }
+            lappend lines ".meas tran [measure rise $input $h] trig v(a$k) val=$half fall=1 targ v(y$k) val=$half rise=1"
+            lappend lines ".meas tran [measure fall $input $h] trig v(a$k) val=$half rise=1 targ v(y$k) val=$half fall=1"
+        }
+    }
+    lappend lines ".tran 1p 9n 0 5p" ".end"
+    return [join $lines \n]
+}
+
+# Device line of a clamp cell in the kit's io CDL, as {w l ng}
+proc ::effort::clamp_device {cell model} {
+    set file [file join [kit_root] libs.ref sg13g2_io cdl sg13g2_io.cdl]
+    set inside 0
+    foreach line [split [read_file $file] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.SUBCKT\\s+$cell\\M" $line]} {set inside 1; continue}
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ENDS} $line]} break
+        if {[lsearch -exact $line $model] < 0} continue
+        set values {}
+        foreach key {w l ng} {
+            if {![regexp -nocase "\\m$key=(\\S+)" $line -> value]} {
+                error "effort: no $key on the $model line of $cell in $file"
+            }
+            dict set values $key $value
+        }
+        return [list [dict get $values w] [dict get $values l] [dict get $values ng]]
+    }
+    error "effort: no $model device in $cell in $file"
+}
+
+# Gate charge over the swing of each pad driver device, gate ramped from 0 to
+# vdd while the pad sits at mid-rail
+proc ::effort::load_deck {corner} {
+    variable loads
+    variable corners
+    lassign [dict get $corners $corner ebtaper] process vdd temp
+    set lines [list "* Predriver loads at $corner ($process, $vdd V, $temp C)" \
+        ".lib cornerMOShv.lib mos_$process" ".temp $temp" \
+        ".options method=gear num_threads=1" \
+        "vdd vdd 0 $vdd" "vpad pad 0 [expr {$vdd / 2.0}]"]
+    dict for {name load} $loads {
+        lassign [clamp_device [dict get $load cell] [dict get $load model]] w l ng
+        set supply [expr {[dict get $load model] eq "sg13_hv_pmos" ? "vdd" : "0"}]
+        lappend lines "vg_$name s_$name 0 pwl(0 0 1u 0 9u $vdd 10u $vdd)"
+        lappend lines "vi_$name s_$name g_$name 0"
+        lappend lines "x_$name pad g_$name $supply $supply [dict get $load model] w=$w l=$l ng=$ng m=1"
+        lappend lines ".meas tran q_$name integ i(vi_$name) from=1u to=9u"
+    }
+    lappend lines ".tran 10n 10u" ".end"
+    return [join $lines \n]
+}
+
+# Numbers printed by .meas, as a dict; each must be there and a number
+proc ::effort::parse {text names} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s+=\s*(\S*)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "effort: no measure $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value]} {
+            error "effort: measure $name is '$value'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Least-squares line through {x y} points: {slope intercept worst_residual_pct}
+proc ::effort::fit {points} {
+    set n [llength $points]
+    if {$n < 3} {error "effort: a fit needs at least 3 points, not $n"}
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set den [expr {$n * $sxx - $sx * $sx}]
+    if {$den == 0} {error "effort: the points of a fit share one x"}
+    set slope [expr {($n * $sxy - $sx * $sy) / $den}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    set worst 0.0
+    foreach point $points {
+        lassign $point x y
+        set residual [expr {abs($y - ($slope * $x + $intercept)) / abs($y) * 100.0}]
+        if {$residual > $worst} {set worst $residual}
+    }
+    return [list $slope $intercept $worst]
+}
+
+# Mean delay against fan-out of one input, from the measures of a gate job
+proc ::effort::points {values input} {
+    variable fanouts
+    set points {}
+    foreach h $fanouts {
+        set rise [dict get $values [measure rise $input $h]]
+        set fall [dict get $values [measure fall $input $h]]
+        if {$rise <= 0 || $fall <= 0} {
+            error "effort: delay of input $input at h = $h is not positive"
+        }
+        lappend points [list $h [expr {($rise + $fall) / 2.0}]]
+    }
+    return $points
+}
+
+proc ::effort::gate_measures {gate} {
+    variable gates
+    variable fanouts
+    set names {}
+    foreach input [dict keys [dict get $gates $gate]] {
+        foreach h $fanouts {
+            lappend names [measure rise $input $h] [measure fall $input $h]
+        }
+    }
+    return $names
+}
+
+# Figures of one cell set at one corner from its three gate jobs' measures:
+# values is a dict gate -> measures
+proc ::effort::block {values} {
+    variable gates
+    variable residual_bound_pct
+    lassign [fit [points [dict get $values inv] A]] slope intercept worst
+    if {$slope <= 0} {error "effort: the inverter's delay does not grow with load"}
+    set tau $slope
+    set figures [dict create tau [ps $tau] p_inv [round [expr {$intercept / $tau}]]]
+    set fo4_rise [dict get $values inv [measure rise A 4]]
+    set fo4_fall [dict get $values inv [measure fall A 4]]
+    dict set figures fo4 [ps [expr {($fo4_rise + $fo4_fall) / 2.0}]]
+    dict set figures fo4_rise [ps $fo4_rise]
+    dict set figures fo4_fall [ps $fo4_fall]
+
+    set table {}
+    dict for {gate inputs} $gates {
+        foreach input [dict keys $inputs] {
+            lassign [fit [points [dict get $values $gate] $input]] slope intercept residual
+            if {$residual > $worst} {set worst $residual}
+            dict set table $gate $input [list g [round [expr {$slope / $tau}]] \
+                p [round [expr {$intercept / $tau}]]]
+        }
+    }
+    if {$worst > $residual_bound_pct} {
+        error "effort: a fit misses a point by [format %.2f $worst]%, more than $residual_bound_pct%"
+    }
+    dict set figures residual_pct [format %.2f $worst]
+    dict set figures gates $table
+    return $figures
+}
+
+proc ::effort::round {value} {
+    return [format %.4g $value]
+}
+
+proc ::effort::ps {seconds} {
+    return [format %.4g [expr {$seconds * 1e12}]]
+}
+
+# Predriver loads in pF from the gate charges
+proc ::effort::load_figures {values vdd} {
+    variable loads
+    set figures {}
+    foreach name [dict keys $loads] {
+        set charge [dict get $values q_$name]
+        if {$charge <= 0} {error "effort: gate charge of $name is not positive"}
+        dict set figures ${name}_pf [round [expr {$charge / $vdd * 1e12}]]
+    }
+    return $figures
+}
+
+# Every job of the study: {kind set gate corner}
+proc ::effort::jobs {} {
+    variable corners
+    variable sets
+    variable gates
+    set jobs {}
+    foreach corner [dict keys $corners] {
+        foreach set [dict keys $sets] {
+            foreach gate [dict keys $gates] {
+                lappend jobs [list gate $set $gate $corner]
+            }
+        }
+        lappend jobs [list load ebtaper loads $corner]
+    }
+    return $jobs
+}
+
+proc ::effort::job_dir {outdir job} {
+    lassign $job kind set gate corner
+    return [file join $outdir $set-$gate $corner]
+}
+
+# Write every deck, run ngspice on each, at most cores at a time, and return
+# the results dict
+proc ::effort::run {outdir {cores ""}} {
+    variable corners
+    variable sets
+    # nproc follows OMP_NUM_THREADS, which each ngspice gets as 1
+    if {$cores eq ""} {
+        set cores [expr {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] ? 1 : $n}]
+    }
+    set init [file join [kit_root] libs.tech ngspice .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+
+    set queue {}
+    foreach job [jobs] {
+        lassign $job kind set gate corner
+        set dir [job_dir $outdir $job]
+        file delete -force $dir
+        file mkdir $dir
+        file copy $init $dir
+        set deck [expr {$kind eq "gate" ? [gate_deck $set $gate $corner] : [load_deck $corner]}]
+        set fd [open [file join $dir study.sp] w]
+        puts $fd $deck
+        close $fd
+        lappend queue $dir
+    }
+
+    set running {}
+    set failed {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $cores} {
+            set dir [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set pipe [open |[list sh -c "cd '$dir' && exec ngspice -b -o study.log study.sp" 2>@1] r]
+            lappend running [list $pipe $dir]
+        }
+        lassign [lindex $running 0] pipe dir
+        set running [lrange $running 1 end]
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            lappend failed "[file tail [file dirname $dir]]/[file tail $dir]: $message"
+        }
+    }
+    if {[llength $failed]} {
+        error "effort: ngspice failed in [join $failed {; }]"
+    }
+    return [collect $outdir]
+}
+
+proc ::effort::collect {outdir} {
+    variable corners
+    variable sets
+    variable gates
+    set results {}
+    foreach corner [dict keys $corners] {
+        foreach set [dict keys $sets] {
+            set values {}
+            foreach gate [dict keys $gates] {
+                set log [file join [job_dir $outdir [list gate $set $gate $corner]] study.log]
+                dict set values $gate [parse [read_file $log] [gate_measures $gate]]
+            }
+            lassign [dict get $corners $corner $set] process vdd temp
+            dict set results $corner $set [dict merge \
+                [dict create process $process vdd $vdd temp $temp] [block $values]]
+        }
+        set log [file join [job_dir $outdir [list load ebtaper loads $corner]] study.log]
+        set vdd [lindex [dict get $corners $corner ebtaper] 1]
+        dict set results $corner loads [load_figures \
+            [parse [read_file $log] {q_pgate q_ngate}] $vdd]
+    }
+    return $results
+}
+
+# The results file: a header, then one corner a block
+proc ::effort::format_results {results} {
+    set lines [list "# Fan-out study figures (tau, fo4 in ps, loads in pF), written by" \
+        "# char/effort.tcl through make sizes; do not edit"]
+    dict for {corner blocks} $results {
+        lappend lines "$corner \{"
+        dict for {name figures} $blocks {
+            if {$name eq "loads"} {
+                lappend lines "    loads \{$figures\}"
+                continue
+            }
+            lappend lines "    $name \{"
+            dict for {key value} $figures {
+                if {$key ne "gates"} {lappend lines "        $key $value"}
+            }
+            lappend lines "        gates \{"
+            dict for {gate inputs} [dict get $figures gates] {
+                lappend lines "            $gate \{$inputs\}"
+            }
+            lappend lines "        \}" "    \}"
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]
+}
+
+proc ::effort::read_results {file} {
+    set body {}
+    foreach line [split [read_file $file] \n] {
+        if {![string match "#*" [string trimleft $line]]} {append body $line \n}
+    }
+    if {[catch {dict size $body}]} {error "effort: $file is not a dict of corners"}
+    return $body
+}
+
+# Every number of committed that moved by more than percent in fresh, or is
+# missing there; returns a list of findings, empty when nothing moved
+proc ::effort::compare {committed fresh percent} {
+    set findings {}
+    foreach path [leaves $fresh] {
+        if {![dict exists $committed {*}$path]} {
+            lappend findings "[join $path /] is not in the committed figures"
+        }
+    }
+    foreach path [leaves $committed] {
+        set old [dict get $committed {*}$path]
+        if {![string is double -strict $old]} continue
+        if {![dict exists $fresh {*}$path]} {
+            lappend findings "[join $path /] is missing"
+            continue
+        }
+        set new [dict get $fresh {*}$path]
+        if {![string is double -strict $new]} {
+            lappend findings "[join $path /] is '$new'"
+        } elseif {$old == 0 ? $new != 0 : abs($new - $old) > $percent / 100.0 * abs($old)} {
+            lappend findings "[join $path /] moved from $old to $new"
+        }
+    }
+    return $findings
+}
+
+# Paths of every leaf of a nested dict whose keys are words
+proc ::effort::leaves {tree {prefix {}}} {
+    set paths {}
+    dict for {key value} $tree {
+        if {[llength $value] > 1 && [llength $value] % 2 == 0 && ![catch {dict size $value}]} {
+            lappend paths {*}[leaves $value [concat $prefix [list $key]]]
+        } else {
+            lappend paths [concat $prefix [list $key]]
+        }
+    }
+    return $paths
+}
+
+# gnuplot script and data for one PNG per corner and cell set
+proc ::effort::plot {outdir pngdir} {
+    variable corners
+    variable sets
+    variable gates
+    file mkdir $pngdir
+    foreach corner [dict keys $corners] {
+        foreach set [dict keys $sets] {
+            set plots {}
+            set data [file join $outdir plot-$set-$corner.dat]
+            set fd [open $data w]
+            set index 0
+            dict for {gate inputs} $gates {
+                set log [file join [job_dir $outdir [list gate $set $gate $corner]] study.log]
+                set values [parse [read_file $log] [gate_measures $gate]]
+                foreach input [dict keys $inputs] {
+                    set points [points $values $input]
+                    lassign [fit $points] slope intercept
+                    puts $fd "# $gate $input"
+                    foreach point $points {
+                        lassign $point h d
+                        puts $fd [format "%g %.4f" $h [expr {$d * 1e12}]]
+                    }
+                    puts $fd "\n"
+                    lappend plots "'$data' index $index with points pt [expr {$index + 5}] lc $index title '$gate $input'"
+                    lappend plots [format "%.6g*x+%.6g with lines lc %d notitle" \
+                        [expr {$slope * 1e12}] [expr {$intercept * 1e12}] $index]
+                    incr index
+                }
+            }
+            close $fd
+            lassign [dict get $corners $corner $set] process vdd
+            set png [file join $pngdir fit_${set}_$corner.png]
+            set script [join [list \
+                "set terminal pngcairo size 480,360 font ',9'" \
+                "set output '$png'" \
+                "set title '$set INV, NAND2, NOR2 at $process, $vdd V'" \
+                "set xlabel 'fan-out h'" "set ylabel 'delay (ps)'" \
+                "set key left top" "set xrange \[0:9\]" "set yrange \[0:*\]" \
+                "plot [join $plots {, }]"] \n]
+            exec gnuplot << $script
+        }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "effort.tcl"} {
+    set command [lindex $argv 0]
+    if {[catch {
+        switch -- $command {
+            run {
+                lassign [lrange $argv 1 end] outdir out
+                if {$out eq ""} {error "usage: tclsh char/effort.tcl run OUTDIR RESULTS"}
+                set results [::effort::run [file normalize $outdir]]
+                set fd [open $out w]
+                puts $fd [::effort::format_results $results]
+                close $fd
+            }
+            plot {
+                lassign [lrange $argv 1 end] outdir pngdir
+                if {$pngdir eq ""} {error "usage: tclsh char/effort.tcl plot OUTDIR PNGDIR"}
+                ::effort::plot [file normalize $outdir] $pngdir
+            }
+            default {
+                error "usage: tclsh char/effort.tcl run OUTDIR RESULTS | plot OUTDIR PNGDIR"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

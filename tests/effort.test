@@ -1,0 +1,177 @@
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [ebtest::path char effort.tcl]
+
+proc case {gate} {
+    ebtest::slurp [ebtest::path tests cases effort_${gate}_typ.out]
+}
+
+proc case_values {{swap_inv 0}} {
+    set values {}
+    foreach gate {inv nand2 nor2} {
+        set text [case $gate]
+        if {$swap_inv && $gate eq "inv"} {
+            set text [string map {rise_ fall_ fall_ rise_} $text]
+        }
+        dict set values $gate [::effort::parse $text [::effort::gate_measures $gate]]
+    }
+    return $values
+}
+
+# fitter
+test effort-fit-exact "a straight line comes back exactly" -body {
+    lassign [::effort::fit {{1 5.0} {2 8.0} {4 14.0} {6 20.0} {8 26.0}}] slope intercept worst
+    list $slope $intercept $worst
+} -result {3.0 2.0 0.0}
+
+test effort-fit-order "points in the other order give the same line" -body {
+    lassign [::effort::fit {{8 26.0} {6 20.0} {4 14.0} {2 8.0} {1 5.0}}] slope intercept
+    list $slope $intercept
+} -result {3.0 2.0}
+
+test effort-fit-worst "the worst residual is the largest, wherever it lies" -body {
+    set a [lindex [::effort::fit {{1 5.5} {2 8.0} {4 14.0} {6 20.0} {8 26.0}}] 2]
+    set b [lindex [::effort::fit {{1 5.0} {2 8.0} {4 14.0} {6 20.0} {8 26.5}}] 2]
+    list [expr {$a > 1.0}] [expr {$b > 1.0}]
+} -result {1 1}
+
+test effort-missing-point "a missing point fails" -body {
+    ::effort::parse [regsub -line {^rise_a_6 .*$} [case inv] {}] [::effort::gate_measures inv]
+} -returnCodes error -result "effort: no measure rise_a_6"
+
+test effort-nonnumeric "a failed measure fails" -body {
+    ::effort::parse [regsub -line {^fall_b_2 .*$} [case nand2] {fall_b_2 = failed}] \
+        [::effort::gate_measures nand2]
+} -returnCodes error -result "effort: measure fall_b_2 is 'failed'"
+
+test effort-empty "an empty measure line fails" -body {
+    ::effort::parse [regsub -line {^fall_a_8 .*$} [case nor2] {fall_a_8 =}] \
+        [::effort::gate_measures nor2]
+} -returnCodes error -result "effort: measure fall_a_8 is ''"
+
+test effort-failed-ngspice "a failed ngspice run fails the study, never a zero" -body {
+    set child [interp create]
+    $child eval [list source [ebtest::path char effort.tcl]]
+    $child eval {
+        proc ::effort::jobs {} {list {gate ebtaper inv typ_3p30V_25C}}
+        proc ::effort::gate_deck {args} {return "* broken deck\nxu1 a y nosuchcell\n.tran 1p 1n\n.end"}
+    }
+    set status [catch {$child eval [list ::effort::run [ebtest::workdir effort-failed] 1]} message]
+    interp delete $child
+    list $status [string match "effort: *" $message]
+} -result {1 1}
+
+# figures of the three gates at tt
+test effort-block "tau, p_inv and FO4 from the inverter" -body {
+    set block [::effort::block [case_values]]
+    list [dict get $block tau] [dict get $block p_inv] [dict get $block fo4] \
+        [dict get $block gates inv A g]
+} -result {20.53 1.554 114.1 1}
+
+test effort-swap "rise and fall exchanged move fo4_rise and fo4_fall only" -body {
+    set plain [::effort::block [case_values]]
+    set swapped [::effort::block [case_values 1]]
+    set moved {}
+    foreach key {tau p_inv fo4 fo4_rise fo4_fall} {
+        if {[dict get $plain $key] ne [dict get $swapped $key]} {lappend moved $key}
+    }
+    list $moved [expr {[dict get $plain fo4_rise] == [dict get $swapped fo4_fall]}]
+} -result {{fo4_rise fo4_fall} 1}
+
+test effort-residual-bound "a worst residual just past the bound fails" -body {
+    set saved $::effort::residual_bound_pct
+    set worst [dict get [::effort::block [case_values]] residual_pct]
+    set ::effort::residual_bound_pct [expr {$worst - 0.01}]
+    set below [catch {::effort::block [case_values]} message]
+    set ::effort::residual_bound_pct [expr {$worst + 0.01}]
+    set above [catch {::effort::block [case_values]}]
+    set ::effort::residual_bound_pct $saved
+    list $below $above [string match "effort: a fit misses a point by *" $message]
+} -result {1 0 1}
+
+# drift comparison
+set committed [::effort::read_results [ebtest::path char results effort.tcl]]
+
+proc scaled {tree path factor} {
+    dict set tree {*}$path [expr {[dict get $tree {*}$path] * $factor}]
+    return $tree
+}
+
+test effort-compare-same "nothing moves against itself" -body {
+    ::effort::compare $committed $committed 2.0
+} -result {}
+
+test effort-compare-up "a figure 2.1% up is found, 1.9% is not" -body {
+    set path {typ_3p30V_25C ebtaper gates nor2 B g}
+    list [llength [::effort::compare $committed [scaled $committed $path 1.021] 2.0]] \
+        [llength [::effort::compare $committed [scaled $committed $path 1.019] 2.0]]
+} -result {1 0}
+
+test effort-compare-down "a figure 2.1% down is found, 1.9% is not" -body {
+    set path {slow_3p00V_25C loads pgate_pf}
+    list [llength [::effort::compare $committed [scaled $committed $path 0.979] 2.0]] \
+        [llength [::effort::compare $committed [scaled $committed $path 0.981] 2.0]]
+} -result {1 0}
+
+test effort-compare-missing "a figure missing from the fresh run is found" -body {
+    ::effort::compare $committed [dict remove $committed slow_3p00V_25C] 2.0
+} -match glob -result {{slow_3p00V_25C/* is missing}*}
+
+test effort-compare-extra "a figure not committed is found" -body {
+    set extra $committed
+    dict set extra typ_3p30V_25C kit fo8 1.0
+    ::effort::compare $committed $extra 2.0
+} -result {{typ_3p30V_25C/kit/fo8 is not in the committed figures}}
+
+test effort-garbled "a garbled results file fails" -body {
+    ::effort::read_results [ebtest::path tests cases effort_garbled.tcl]
+} -returnCodes error -match glob -result "effort: * is not a dict of corners"
+
+test effort-clamp "the load devices come from the kit's io CDL" -body {
+    list [::effort::clamp_device sg13g2_Clamp_P15N15D sg13_hv_pmos] \
+        [::effort::clamp_device sg13g2_Clamp_N15N15D sg13_hv_nmos]
+} -result {{199.8u 600.0n 30} {66.000u 600.0n 15}}
+
+# the study again, against the committed figures
+set fresh ""
+test effort-drift "a fresh study moves no figure more than 2%" -body {
+    set ::fresh [::effort::run [ebtest::workdir effort-drift]]
+    ::effort::compare $committed $::fresh 2.0
+} -result {}
+
+test effort-fo4 "FO4 within 10% of tau (4 + p_inv), every corner and set" -body {
+    set bad {}
+    dict for {corner blocks} $fresh {
+        foreach set {ebtaper kit} {
+            set block [dict get $blocks $set]
+            set predicted [expr {[dict get $block tau] * (4 + [dict get $block p_inv])}]
+            if {abs([dict get $block fo4] - $predicted) > 0.10 * $predicted} {
+                lappend bad $corner/$set
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# Hand estimates from the characterisation notes: tau of ebtaper_inv_1 at tt
+# from its devices' on-currents and gate area, and W L Cox of each pad driver
+test effort-tau-hand "tau at tt within a factor of 1.5 of the hand estimate" -body {
+    set ratio [expr {[dict get $fresh typ_3p30V_25C ebtaper tau] / 20.1}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
+test effort-load-hand "each load between half and 1.2 times W L Cox" -body {
+    set pgate [expr {[dict get $fresh typ_3p30V_25C loads pgate_pf] / 0.596}]
+    set ngate [expr {[dict get $fresh typ_3p30V_25C loads ngate_pf] / 0.184}]
+    list [expr {$pgate > 0.5 && $pgate < 1.2}] [expr {$ngate > 0.5 && $ngate < 1.2}]
+} -result {1 1}
+
+test effort-calculator "the calculator reads the committed figures" -body {
+    lassign [ebtest::run tclsh [ebtest::path le size.tcl] -gates "inv nand2 nor2" \
+        -cin 1 -cout 64 -data [ebtest::path char results effort.tcl] \
+        -corner slow_3p00V_25C] status output
+    list $status [regexp -line {^F = [0-9.]+$} $output]
+} -result {0 1}
+
+cleanupTests

@@ -20,7 +20,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef) and writes the site LEF. `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef) and writes the site LEF. `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -32,6 +32,7 @@ After cloning:
 | ngspice 45 | benches, with the kit's .spiceinit and models |
 | tclsh 8.6 with tcltest | build steps and tests |
 | GNU make | the build |
+| gnuplot | the fit plots of `make sizes` |
 
 The kit must be installed under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every tool it starts, because the kit's .spiceinit and xschemrc build their paths from $PDK.
 
@@ -44,9 +45,10 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.tcl (Magic layout script) |
 | template/ | hv_template.tcl, the layout template that every script reads |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
+| char/ | benches and studies; char/results holds the committed study figures |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | cell table, logical-effort notes and the design review table |
+| doc/ | cell table, characterisation, logical-effort notes and the design review table |
 
 The committed views must equal the ones a build writes; the sign-off's rebuilt check compares them. After a change to a cell, `make views` copies the new views in. GDS, extraction output and waveforms stay in build/.

@@ -1,0 +1,68 @@
+# Characterisation
+
+## Fan-out study
+
+The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1 on the netlists that `signoff extract` writes. Each gate is driven by a copy of itself and loaded with h copies of itself on the same input, h = 1, 2, 4, 6 and 8. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in the driver, the gate under test and the loads alike. The driver's input is a straight ramp of 150 ps from 0 to 100%, and delays are taken at 50% of the swing, as in the kit's Liberty. The delay at each h is the mean of the rising and the falling output.
+
+A least-squares line through d(h) gives a slope and an intercept. For the inverter the slope is τ and the intercept over τ is p_inv; for the other gates the slope over τ is g and the intercept over τ is p, per input. FO4 is the inverter's measured delay at h = 4. The kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 go through the same script on the kit's own netlists (libs.ref/sg13g2_stdcell/spice), at tt, 1.2 V and at ss, 1.08 V, both at 25 C. They are context only and never used for sizing.
+
+`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner) job and each load job has its own folder under build/char and one single-threaded ngspice run that holds all its points, and the jobs run in parallel up to the core count. On this 8-core machine the 14 jobs took 10.2 s (43 s of processor time), timed with `time make sizes`.
+
+### Results
+
+All figures are from char/results/effort.tcl as written by `make sizes`. τ and FO4 are in ps; g and p are per input.
+
+| Figure | Ours, tt 3.3 V | Kit, tt 1.2 V | Ours, ss 3.0 V | Kit, ss 1.08 V |
+|---|---|---|---|---|
+| τ (ps) | 20.53 | 7.201 | 25.03 | 10.1 |
+| p_inv | 1.554 | 3.039 | 1.585 | 2.993 |
+| FO4 (ps) | 114.1 | 50.71 | 140 | 70.64 |
+| τ·(4 + p_inv) (ps) | 114.0 | 50.7 | 139.8 | 70.6 |
+| FO4 rise / fall (ps) | 113.4 / 114.8 | 52.4 / 49.02 | 142.7 / 137.4 | 73.11 / 68.18 |
+| NAND2 A: g, p | 1.181, 1.935 | 1.373, 4.213 | 1.169, 2.006 | 1.385, 4.671 |
+| NAND2 B: g, p | 1.18, 2.26 | 1.343, 4.916 | 1.171, 2.331 | 1.367, 5.527 |
+| NOR2 A: g, p | 1.375, 2.964 | 1.626, 5.589 | 1.386, 3.111 | 1.686, 6.435 |
+| NOR2 B: g, p | 1.407, 2.142 | 1.687, 4.44 | 1.43, 2.29 | 1.712, 5.2 |
+| worst fit residual (% of the point) | 0.58 | 0.43 | 0.65 | 0.66 |
+
+Our g values lie below the textbook 4/3 and 5/3. The hv devices are strongly velocity-saturated at 3.3 V, so a series pair loses less than half its current, and our NOR2's series pmos is wider relative to the inverter than the textbook's 2:1 (doc/cells.md). The kit's 1.2 V cells have about twice our p_inv: their gates are only 0.13 um long, so the gate capacitance in which τ is counted is small beside their drains' junction capacitance, while our 0.40 and 0.45 um gates carry several times more gate capacitance per width. For the NAND2 the B input, next to VSS, is slower; for the NOR2 it is A, next to VDD, because those inputs also have to move the node between the series devices.
+
+![fit, ours at tt](../char/results/fit_ebtaper_typ_3p30V_25C.png)
+![fit, ours at ss](../char/results/fit_ebtaper_slow_3p00V_25C.png)
+![fit, kit at tt](../char/results/fit_kit_typ_3p30V_25C.png)
+![fit, kit at ss](../char/results/fit_kit_slow_3p00V_25C.png)
+
+### Drift
+
+The test effort-drift in tests/effort.test runs the whole study again in its own folder during `make check` and fails if any figure of the committed file moved by more than 2%, if a figure is missing or new, if a point is missing or not a number, or if the worst residual of any fit is larger than 3% of that point's delay. After a change to a cell, `make sizes` renews the committed figures and plots.
+
+## Predriver loads
+
+The loads of the slice model the gates of the kit's 30 mA pad driver devices. The study reads the device lines of sg13g2_Clamp_P15N15D and sg13g2_Clamp_N15N15D from the kit's io CDL (libs.ref/sg13g2_io/cdl/sg13g2_io.cdl): sg13_hv_pmos w=199.8u l=600.0n ng=30 and sg13_hv_nmos w=66.000u l=600.0n ng=15. With the pad at mid-rail and the source and bulk at their supply, the gate is ramped from 0 to VDD in 8 us, and the charge that flows into it over the swing, divided by the swing, is the load.
+
+| Load | Stated (specification) | tt, 3.3 V | ss, 3.0 V |
+|---|---|---|---|
+| PGATE | 0.42 pF | 0.4224 pF | 0.3985 pF |
+| NGATE | 0.15 pF | 0.1475 pF | 0.1387 pF |
+
+The specification keeps the stated values. The measured ones agree with them within 2% at tt, and are 5 to 8% lower at ss, where the swing is smaller.
+
+## Checks by hand
+
+### τ from on-current and gate capacitance
+
+τ is the delay of an inverter into one copy of itself, without its own parasitic. A step into the gate and a constant on-current give d = C·(VDD/2)/I, so averaged over both edges τ ≈ (C_in·VDD/4)·(1/I_n + 1/I_p).
+
+The gate oxide of the hv devices is 7.43 nm (nmos) and 6.95 nm (pmos), from toxo in the kit's sg13g2_moshv_mod.lib, so Cox = 3.9 × 8.854e-12 / tox = 4.65 fF/um² and 4.97 fF/um². ebtaper_inv_1 has W·L = 0.70 × 0.45 = 0.315 um² of nmos and 1.66 × 0.40 = 0.664 um² of pmos, so C_in = 0.315 × 4.65 + 0.664 × 4.97 = 1.46 + 3.30 = 4.77 fF. The on-currents at tt, 3.3 V, with gate and drain at the rail, are 372 uA (nmos) and 413 uA (pmos), from a DC operating point of the kit's models.
+
+τ ≈ 4.77 fF × 3.3 V / 4 × (1/372 uA + 1/413 uA) = 3.94 fC × (2690 + 2420) /A = 20.1 ps.
+
+The study measures 20.53 ps. The test effort-tau-hand holds the measured τ within a factor of 1.5 of 20.1 ps, which catches a factor of 2 in either direction.
+
+### Loads against W·L·Cox
+
+PGATE: W·L = 199.8 × 0.6 = 119.9 um², times 4.97 fF/um² gives 0.596 pF. NGATE: 66 × 0.6 = 39.6 um², times 4.65 fF/um² gives 0.184 pF. The measured charge-over-swing figures are 0.71 and 0.80 of these, as expected, because over part of the swing the channel is not inverted and the depletion capacitance in series lowers the gate capacitance, while the overlap capacitance adds a little. The test effort-load-hand holds each measured load between 0.5 and 1.2 times W·L·Cox.
+
+### FO4
+
+FO4 is measured directly and compared with τ·(4 + p_inv); the test effort-fo4 requires agreement within 10% for every corner and cell set. Since FO4 is one of the fitted points, this mostly confirms that the line fits; the independent check of τ is the hand estimate above.
