@@ -14,11 +14,11 @@ TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef extract test signoff check balance sizes review views clean
+.PHONY: all cdl layout lef extract lib verilog test signoff check balance sizes review views clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cdl layout lef extract
+all: cdl layout lef extract lib verilog
 
 cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -37,6 +37,18 @@ extract: build/extracted/.stamp
 build/extracted/.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/lef/$(SITE).lef
 	signoff extract signoff/ebtaper.toml
 	touch $@
+
+# Liberty at both corners and Verilog with the typical delays
+CORNERS := typ_3p30V_25C slow_3p00V_25C
+LOGIC := $(filter-out ebtaper_tap,$(CELLS))
+lib: $(CORNERS:%=build/lib/ebtaper_%.lib)
+verilog: $(LOGIC:%=build/verilog/%.v)
+
+$(CORNERS:%=build/lib/ebtaper_%.lib) &: build/extracted/.stamp char/liberty.tcl char/jobs.tcl
+	$(TCLSH) char/liberty.tcl build/char/lib build/lib
+
+$(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl
+	$(TCLSH) char/verilog.tcl $< build/verilog
 
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
 	@mkdir -p $(dir $@)
@@ -76,3 +88,6 @@ clean:
 views: all
 	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/$(SITE).lef lef/
+	mkdir -p lib verilog
+	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/
+	cp $(LOGIC:%=build/verilog/%.v) verilog/

@@ -5,6 +5,8 @@
 #
 # usage: tclsh char/balance.tcl OUTDIR
 
+source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+
 namespace eval ::balance {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # corner: model section, supply, temperature
@@ -80,7 +82,7 @@ proc ::balance::parse {text} {
                     error "balance: no measure $name in the ngspice output"
                 }
                 set value [dict get $values $name]
-                if {![string is double -strict $value] || $value <= 0} {
+                if {![::jobs::finite $value] || $value <= 0} {
                     error "balance: measure $name is $value"
                 }
                 lappend pair $value

@@ -11,6 +11,8 @@
 # usage: tclsh char/effort.tcl run OUTDIR RESULTS
 #        tclsh char/effort.tcl plot RESULTS OUTDIR PNGDIR
 
+source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+
 namespace eval ::effort {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable fanouts {1 2 4 6 8}
@@ -197,7 +199,7 @@ proc ::effort::parse {text names} {
             error "effort: no measure $name"
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value]} {
+        if {![::jobs::finite $value]} {
             error "effort: measure $name is '$value'"
         }
         dict set result $name $value
@@ -334,48 +336,20 @@ proc ::effort::job_dir {outdir job} {
 # Write every deck, run ngspice on each, at most cores at a time, and return
 # the results dict
 proc ::effort::run {outdir {cores ""}} {
-    variable corners
-    variable sets
-    # nproc follows OMP_NUM_THREADS, which each ngspice gets as 1
-    if {$cores eq ""} {
-        set cores [expr {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] ? 1 : $n}]
-    }
-    set init [file join [kit_root] libs.tech ngspice .spiceinit]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-
-    set queue {}
+    set dirs {}
     foreach job [jobs] {
         lassign $job kind set gate corner
         set dir [job_dir $outdir $job]
         file delete -force $dir
         file mkdir $dir
-        file copy $init $dir
         set deck [expr {$kind eq "gate" ? [gate_deck $set $gate $corner] : [load_deck $corner]}]
         set fd [open [file join $dir study.sp] w]
         puts $fd $deck
         close $fd
-        lappend queue $dir
+        lappend dirs $dir
     }
-
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $cores} {
-            set dir [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set pipe [open |[list sh -c "cd '$dir' && exec ngspice -b -o study.log study.sp" 2>@1] r]
-            lappend running [list $pipe $dir]
-        }
-        lassign [lindex $running 0] pipe dir
-        set running [lrange $running 1 end]
-        read $pipe
-        if {[catch {close $pipe} message]} {
-            lappend failed "[file tail [file dirname $dir]]/[file tail $dir]: $message"
-        }
-    }
-    if {[llength $failed]} {
-        error "effort: ngspice failed in [join $failed {; }]"
+    if {[catch {::jobs::run $dirs study.sp study.log $cores} message]} {
+        error "effort: $message"
     }
     return [collect $outdir]
 }
@@ -456,7 +430,7 @@ proc ::effort::compare {committed fresh percent} {
             continue
         }
         set new [dict get $fresh {*}$path]
-        if {![string is double -strict $new]} {
+        if {![::jobs::finite $new]} {
             lappend findings "[join $path /] is '$new'"
         } elseif {$old == 0 ? $new != 0 : abs($new - $old) > $percent / 100.0 * abs($old)} {
             lappend findings "[join $path /] moved from $old to $new"

@@ -19,6 +19,12 @@ namespace eval ::ebtaper::le {
     variable half_swing 0.69
 }
 
+# A number that is neither NaN nor infinite
+proc ::ebtaper::le::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]
+                  && abs(double($value)) < 1e300}]
+}
+
 proc ::ebtaper::le::stage_delay {g h p} {
     return [expr {$g * $h + $p}]
 }
@@ -167,7 +173,7 @@ proc ::ebtaper::le::read_data {file corner} {
         dict for {input figures} $inputs {
             foreach key {g p} {
                 if {[catch {dict get $figures $key} value]
-                        || ![string is double -strict $value]
+                        || ![finite $value]
                         || $value < 0 || ($key eq "g" && $value == 0)} {
                     error "gate $gate input $input at $corner in $file has no valid $key"
                 }

@@ -13,7 +13,7 @@ proc fail {message} {
 }
 
 proc positive {name value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![::ebtaper::le::finite $value] || $value <= 0} {
         fail "$name must be a positive number, not '$value'"
     }
     return [expr {double($value)}]

@@ -23,6 +23,10 @@ test balance-failed "a failed measure fails" -body {
     ::balance::parse [regsub -line {^fall_inv_1_a .*$} $good {fall_inv_1_a        =  failed}]
 } -returnCodes error -result "balance: measure fall_inv_1_a is failed"
 
+test balance-nan "a NaN delay fails" -body {
+    ::balance::parse [regsub -line {^rise_inv_1_a .*$} $good {rise_inv_1_a        =  nan}]
+} -returnCodes error -result "balance: measure rise_inv_1_a is nan"
+
 test balance-zero "a zero delay fails" -body {
     ::balance::parse [regsub -line {^fall_inv_1_a .*$} $good {fall_inv_1_a        =  0.0}]
 } -returnCodes error -result "balance: measure fall_inv_1_a is 0.0"

@@ -45,6 +45,11 @@ test effort-nonnumeric "a failed measure fails" -body {
         [::effort::gate_measures nand2]
 } -returnCodes error -result "effort: measure fall_b_2 is 'failed'"
 
+test effort-nan "a measure of NaN fails" -body {
+    ::effort::parse [regsub -line {^rise_a_4 .*$} [case inv] {rise_a_4 = nan}] \
+        [::effort::gate_measures inv]
+} -returnCodes error -result "effort: measure rise_a_4 is 'nan'"
+
 test effort-empty "an empty measure line fails" -body {
     ::effort::parse [regsub -line {^fall_a_8 .*$} [case nor2] {fall_a_8 =}] \
         [::effort::gate_measures nor2]

@@ -183,6 +183,8 @@ foreach {name arguments message} [list \
     missing-cout {-gates inv -cin 1} "-cout is missing" \
     no-gates {-gates "" -cin 1 -cout 4} "-gates names no gate" \
     text-cin {-gates inv -cin abc -cout 4} "-cin must be a positive number, not 'abc'" \
+    nan-cout {-gates inv -cin 1 -cout nan} "-cout must be a positive number, not 'nan'" \
+    inf-cin {-gates inv -cin inf -cout 4} "-cin must be a positive number, not 'inf'" \
     zero-cout {-gates inv -cin 1 -cout 0} "-cout must be a positive number, not '0'" \
     negative-cin {-gates inv -cin -1 -cout 4} "-cin must be a positive number, not '-1'" \
     zero-branch {-gates inv -cin 1 -cout 4 -branch 0} "-branch must be a positive number, not '0'" \

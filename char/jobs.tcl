@@ -1,0 +1,48 @@
+# Parallel ngspice runs, one folder and one thread each
+
+namespace eval ::jobs {}
+
+# A number that is neither NaN nor infinite
+proc ::jobs::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]
+                  && abs(double($value)) < 1e300}]
+}
+
+# Cores to use; nproc follows OMP_NUM_THREADS, which each ngspice gets as 1
+proc ::jobs::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {
+        return 1
+    }
+    return $count
+}
+
+# Run ngspice -b on DECK in each folder, at most cores at a time; each
+# writes LOG there.  Fails naming every folder whose run failed.
+proc ::jobs::run {dirs deck log {cores ""}} {
+    if {$cores eq ""} {set cores [cores]}
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+
+    set queue $dirs
+    set running {}
+    set failed {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $cores} {
+            set dir [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            file copy -force $init $dir
+            set pipe [open |[list sh -c "cd '$dir' && exec ngspice -b -o '$log' '$deck'" 2>@1] r]
+            lappend running [list $pipe $dir]
+        }
+        lassign [lindex $running 0] pipe dir
+        set running [lrange $running 1 end]
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            lappend failed "[file tail [file dirname $dir]]/[file tail $dir]: $message"
+        }
+    }
+    if {[llength $failed]} {
+        error "ngspice failed in [join $failed {; }]"
+    }
+}

@@ -1,0 +1,578 @@
+/* ebtaper_slow_3p00V_25C: written by char/liberty.tcl (make lib) from the netlists of
+   signoff extract; do not edit */
+library (ebtaper_slow_3p00V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_max_transition : 3.0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 3.0;
+  operating_conditions (slow_3p00V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 3.0;
+  }
+  default_operating_conditions : slow_3p00V_25C;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+  }
+  cell (ebtaper_inv_1) {
+    area : 14.5152;
+    cell_footprint : "inv";
+    cell_leakage_power : 0.0664142;
+    leakage_power () {
+      value : 0.0442943;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.0885341;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00479097;
+      rise_capacitance : 0.004793;
+      fall_capacitance : 0.00478893;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.033025, 0.0515971, 0.0982298, 0.200628, 0.427217, 0.879807, 1.72812", \
+            "0.0452257, 0.0637366, 0.110316, 0.213165, 0.439683, 0.892438, 1.74082", \
+            "0.062274, 0.0888752, 0.140482, 0.242801, 0.469349, 0.921566, 1.77004", \
+            "0.089158, 0.125524, 0.196428, 0.311852, 0.537226, 0.988642, 1.83605", \
+            "0.127562, 0.177793, 0.272756, 0.426602, 0.676801, 1.12605, 1.97143", \
+            "0.181283, 0.249481, 0.377196, 0.577708, 0.903021, 1.38889, 2.23025", \
+            "0.264889, 0.357504, 0.531059, 0.80023, 1.22294, 1.85368, 2.75703" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0261159, 0.0504896, 0.115589, 0.262112, 0.587726, 1.23895, 2.45991", \
+            "0.0320986, 0.0522321, 0.115583, 0.262087, 0.587734, 1.239, 2.45986", \
+            "0.0476982, 0.0710165, 0.123286, 0.262108, 0.587726, 1.23887, 2.45988", \
+            "0.0723079, 0.101073, 0.162647, 0.282358, 0.587972, 1.23898, 2.45992", \
+            "0.112168, 0.150425, 0.22564, 0.359852, 0.628721, 1.24006, 2.45992", \
+            "0.171906, 0.224995, 0.322601, 0.483714, 0.769905, 1.31399, 2.46225", \
+            "0.269607, 0.344636, 0.479831, 0.685844, 1.03058, 1.58951, 2.61254" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0336636, 0.0519742, 0.0978213, 0.198362, 0.420868, 0.865369, 1.69857", \
+            "0.0437403, 0.0621903, 0.108032, 0.209038, 0.431285, 0.875835, 1.70893", \
+            "0.0557811, 0.0825806, 0.134238, 0.234543, 0.456891, 0.900167, 1.732", \
+            "0.0699212, 0.106875, 0.178958, 0.295332, 0.515738, 0.958596, 1.78984", \
+            "0.0832822, 0.133691, 0.230384, 0.386933, 0.63917, 1.07814, 1.90724", \
+            "0.0907654, 0.158391, 0.286994, 0.491596, 0.822406, 1.31087, 2.13278", \
+            "0.0829093, 0.173795, 0.346448, 0.618377, 1.05018, 1.69129, 2.59976" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0222099, 0.0440268, 0.102339, 0.233591, 0.525296, 1.10859, 2.20235", \
+            "0.0277232, 0.0456984, 0.102332, 0.233569, 0.525272, 1.10871, 2.20227", \
+            "0.0447657, 0.0653539, 0.111074, 0.233573, 0.525261, 1.1086, 2.2023", \
+            "0.0714166, 0.0996461, 0.155364, 0.258108, 0.526183, 1.10857, 2.20234", \
+            "0.113435, 0.152579, 0.225937, 0.347481, 0.576549, 1.11174, 2.20229", \
+            "0.1768, 0.231719, 0.330549, 0.485455, 0.743496, 1.20463, 2.20954", \
+            "0.281342, 0.359475, 0.498017, 0.704951, 1.03251, 1.53398, 2.39867" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0334992, 0.0347739, 0.0359286, 0.03642, 0.036627, 0.036846, 0.036519", \
+            "0.0333453, 0.0338583, 0.0349281, 0.035772, 0.036126, 0.036291, 0.036582", \
+            "0.0367401, 0.0360642, 0.0356709, 0.035877, 0.036033, 0.036099, 0.036246", \
+            "0.0466908, 0.0446799, 0.0419451, 0.039606, 0.038109, 0.036957, 0.036273", \
+            "0.0685209, 0.0651126, 0.0594885, 0.053079, 0.047046, 0.042657, 0.039579", \
+            "0.110971, 0.106241, 0.0974079, 0.085647, 0.072324, 0.060369, 0.051375", \
+            "0.197319, 0.191205, 0.178963, 0.160338, 0.136143, 0.110775, 0.087987" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.00864033, -0.00737763, -0.00617103, -0.00562485, -0.00519576, -0.00516519, -0.00493968", \
+            "-0.00900114, -0.00831636, -0.00713892, -0.00616794, -0.00557529, -0.0052935, -0.00513582", \
+            "-0.00578586, -0.00628233, -0.00642087, -0.00605625, -0.00557982, -0.00529284, -0.00515664", \
+            "0.00425187, 0.00243949, -0.000104192, -0.00220701, -0.0034977, -0.00416832, -0.00453027", \
+            "0.0262955, 0.0232895, 0.0179863, 0.0116877, 0.00582747, 0.0016503, -0.00101049", \
+            "0.0690198, 0.0649422, 0.0569517, 0.0455301, 0.0321471, 0.0202525, 0.0112918", \
+            "0.15571, 0.15055, 0.13983, 0.122649, 0.0987216, 0.0729777, 0.0499605" \
+          );
+        }
+      }
+    }
+  }
+  cell (ebtaper_nand2_1) {
+    area : 21.7728;
+    cell_footprint : "nand2";
+    cell_leakage_power : 0.0770654;
+    leakage_power () {
+      value : 0.0201141;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 0.0599133;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 0.05246;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 0.175774;
+      when : "A&B";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0054625;
+      rise_capacitance : 0.0054633;
+      fall_capacitance : 0.0054617;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00532952;
+      rise_capacitance : 0.0053381;
+      fall_capacitance : 0.00532093;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0397828, 0.0590036, 0.106468, 0.209382, 0.436197, 0.88889, 1.73719", \
+            "0.0521285, 0.0703708, 0.117868, 0.221525, 0.448552, 0.901558, 1.75011", \
+            "0.0717866, 0.0968758, 0.147257, 0.250477, 0.477777, 0.930481, 1.77918", \
+            "0.103038, 0.13688, 0.205295, 0.319072, 0.545201, 0.997218, 1.84502", \
+            "0.149378, 0.19594, 0.286846, 0.437065, 0.684992, 1.13464, 1.98034", \
+            "0.216382, 0.279686, 0.401818, 0.596549, 0.916077, 1.3988, 2.23995", \
+            "0.323992, 0.410337, 0.576588, 0.837973, 1.25099, 1.87223, 2.77023" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0309301, 0.0552948, 0.12039, 0.266912, 0.592488, 1.24367, 2.46458", \
+            "0.0344156, 0.0557497, 0.120391, 0.266905, 0.592523, 1.24371, 2.46465", \
+            "0.051115, 0.07251, 0.126303, 0.266885, 0.592534, 1.24371, 2.46472", \
+            "0.0766954, 0.104115, 0.164454, 0.28499, 0.592472, 1.24371, 2.46466", \
+            "0.118669, 0.154748, 0.227781, 0.360499, 0.630909, 1.24452, 2.46466", \
+            "0.181109, 0.231319, 0.326047, 0.484123, 0.76847, 1.31554, 2.46678", \
+            "0.281764, 0.353105, 0.48512, 0.687749, 1.0275, 1.5845, 2.61239" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0411577, 0.0607094, 0.10986, 0.217633, 0.455988, 0.932051, 1.82437", \
+            "0.0502774, 0.0691329, 0.118342, 0.226651, 0.46488, 0.941046, 1.8334", \
+            "0.0618747, 0.0881045, 0.141443, 0.248955, 0.487221, 0.962234, 1.85423", \
+            "0.0754481, 0.110844, 0.182716, 0.303437, 0.539419, 1.01377, 1.90426", \
+            "0.0869616, 0.134759, 0.229738, 0.387625, 0.650656, 1.12043, 2.00819", \
+            "0.0895143, 0.153349, 0.278834, 0.48272, 0.818685, 1.33055, 2.20992", \
+            "0.0696001, 0.155207, 0.323046, 0.592404, 1.02562, 1.67904, 2.63204" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0319749, 0.0559878, 0.119956, 0.263799, 0.583403, 1.22255, 2.42081", \
+            "0.0361294, 0.0569629, 0.119955, 0.263786, 0.583361, 1.22255, 2.42065", \
+            "0.0527605, 0.0759373, 0.127465, 0.263802, 0.583354, 1.22259, 2.42079", \
+            "0.0797154, 0.107953, 0.168612, 0.285848, 0.584007, 1.22258, 2.4208", \
+            "0.124262, 0.16176, 0.236193, 0.368462, 0.630116, 1.22498, 2.42077", \
+            "0.191798, 0.24368, 0.34137, 0.500763, 0.784093, 1.31021, 2.42661", \
+            "0.302677, 0.3762, 0.511832, 0.719943, 1.05987, 1.614, 2.6006" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.051817, 0.069975, 0.116311, 0.218639, 0.445193, 0.897829, 1.74612", \
+            "0.0637485, 0.0817991, 0.128425, 0.231138, 0.457559, 0.91026, 1.75871", \
+            "0.0901242, 0.111689, 0.158699, 0.261006, 0.487385, 0.939424, 1.78784", \
+            "0.131594, 0.159892, 0.222034, 0.330874, 0.555834, 1.00687, 1.85404", \
+            "0.196196, 0.233696, 0.313803, 0.455404, 0.697316, 1.14551, 1.99016", \
+            "0.294584, 0.344508, 0.449385, 0.628307, 0.936038, 1.41196, 2.25125", \
+            "0.460985, 0.528131, 0.668431, 0.903021, 1.29147, 1.89633, 2.78538" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0448386, 0.0692696, 0.134368, 0.28089, 0.606498, 1.25769, 2.47869", \
+            "0.0462463, 0.0691783, 0.134373, 0.28089, 0.606505, 1.25773, 2.47877", \
+            "0.0633265, 0.0827664, 0.139016, 0.280889, 0.606517, 1.25779, 2.47876", \
+            "0.090442, 0.116518, 0.174399, 0.297327, 0.606481, 1.2578, 2.47862", \
+            "0.134383, 0.167435, 0.238634, 0.369746, 0.643117, 1.25836, 2.47862", \
+            "0.200763, 0.24556, 0.335131, 0.49183, 0.776163, 1.32742, 2.48064", \
+            "0.308463, 0.371983, 0.494384, 0.689934, 1.02928, 1.58917, 2.62347" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0491827, 0.0687256, 0.117701, 0.225354, 0.463573, 0.93967, 1.83196", \
+            "0.0544668, 0.073901, 0.123473, 0.231989, 0.470529, 0.946794, 1.83904", \
+            "0.0606583, 0.0848052, 0.137851, 0.246065, 0.484858, 0.961163, 1.85395", \
+            "0.0661086, 0.0977826, 0.163226, 0.281417, 0.518888, 0.994107, 1.88566", \
+            "0.0642344, 0.106505, 0.191686, 0.335278, 0.592781, 1.06482, 1.95366", \
+            "0.042986, 0.0991353, 0.211419, 0.395055, 0.701623, 1.2063, 2.0886", \
+            "-0.0241518, 0.0508815, 0.201126, 0.444143, 0.835313, 1.433, 2.37382" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0320013, 0.0559924, 0.119954, 0.263803, 0.583384, 1.22259, 2.42081", \
+            "0.0349239, 0.0566774, 0.119959, 0.263788, 0.583393, 1.22246, 2.4208", \
+            "0.0510293, 0.0713222, 0.125998, 0.263898, 0.583363, 1.22258, 2.42078", \
+            "0.0816652, 0.103422, 0.158008, 0.280966, 0.585001, 1.22257, 2.42073", \
+            "0.130857, 0.158817, 0.220623, 0.344483, 0.619324, 1.22687, 2.4208", \
+            "0.203662, 0.242069, 0.32194, 0.46152, 0.736013, 1.28961, 2.43011", \
+            "0.320984, 0.375309, 0.48592, 0.665698, 0.971606, 1.51873, 2.55747" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0405183, 0.0423714, 0.0442026, 0.045144, 0.04563, 0.045801, 0.045825", \
+            "0.0396912, 0.0407406, 0.0426123, 0.044136, 0.044952, 0.045447, 0.04557", \
+            "0.0425799, 0.0423039, 0.0426138, 0.043641, 0.044469, 0.044913, 0.0453", \
+            "0.0527016, 0.0509688, 0.0486219, 0.046878, 0.046098, 0.045495, 0.045159", \
+            "0.0756507, 0.0724932, 0.0670656, 0.060795, 0.055092, 0.051135, 0.04839", \
+            "0.120588, 0.116173, 0.107535, 0.09561, 0.08193, 0.069798, 0.06078", \
+            "0.212137, 0.206462, 0.194613, 0.175839, 0.15069, 0.124029, 0.100146" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.00743364, -0.00620727, -0.00500199, -0.00446736, -0.00398478, -0.00391557, -0.00370065", \
+            "-0.00803448, -0.00728724, -0.00605349, -0.00502578, -0.00438606, -0.00409329, -0.00390171", \
+            "-0.00489909, -0.00528609, -0.00533676, -0.00491982, -0.00440421, -0.00408339, -0.00391443", \
+            "0.00548394, 0.00376872, 0.00128441, -0.000831973, -0.00216856, -0.00287741, -0.00326343", \
+            "0.0286578, 0.0257137, 0.0203933, 0.0139395, 0.00782286, 0.00339306, 0.000540795", \
+            "0.0738087, 0.0697677, 0.0616767, 0.0499203, 0.0359514, 0.0233836, 0.0138201", \
+            "0.165614, 0.160472, 0.149584, 0.131884, 0.106954, 0.0798597, 0.0554214" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0546075, 0.0551604, 0.0556956, 0.055908, 0.056061, 0.056166, 0.056295", \
+            "0.0535452, 0.0539808, 0.054717, 0.055218, 0.055431, 0.055626, 0.055815", \
+            "0.0562098, 0.0557805, 0.0554745, 0.055515, 0.055446, 0.055344, 0.055467", \
+            "0.0664896, 0.0648621, 0.0622659, 0.059784, 0.057975, 0.056532, 0.055647", \
+            "0.0904254, 0.0876126, 0.0821652, 0.075189, 0.068313, 0.063177, 0.059559", \
+            "0.137721, 0.133885, 0.125695, 0.113085, 0.097692, 0.0837, 0.073176", \
+            "0.234402, 0.229566, 0.218727, 0.200118, 0.172719, 0.142623, 0.115638" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.00703353, -0.00581097, -0.00471867, -0.00419004, -0.00384933, -0.00378435, -0.0035823", \
+            "-0.00858291, -0.00756087, -0.00607257, -0.00494502, -0.00424077, -0.00392169, -0.00373929", \
+            "-0.00644532, -0.0064521, -0.00600012, -0.00520107, -0.00446478, -0.00406794, -0.00383283", \
+            "0.0036255, 0.00214115, 0.000133685, -0.00144425, -0.0023876, -0.0028758, -0.0030699", \
+            "0.0277865, 0.0248374, 0.0196155, 0.0135008, 0.00781281, 0.00363429, 0.000854052", \
+            "0.0753855, 0.0712281, 0.0629028, 0.0509604, 0.0370755, 0.0246658, 0.0150724", \
+            "0.172382, 0.167048, 0.155694, 0.137275, 0.111597, 0.0841035, 0.059355" \
+          );
+        }
+      }
+    }
+  }
+  cell (ebtaper_nor2_1) {
+    area : 21.7728;
+    cell_footprint : "nor2";
+    cell_leakage_power : 0.0929408;
+    leakage_power () {
+      value : 0.0741119;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 0.129147;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 0.115897;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 0.0526074;
+      when : "A&B";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00567377;
+      rise_capacitance : 0.00567557;
+      fall_capacitance : 0.00567197;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00586035;
+      rise_capacitance : 0.00586283;
+      fall_capacitance : 0.00585787;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A|B)";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0602634, 0.0828738, 0.140194, 0.266711, 0.546521, 1.10548, 2.1531", \
+            "0.0665703, 0.0892607, 0.147296, 0.274607, 0.554665, 1.11394, 2.1618", \
+            "0.0735154, 0.100202, 0.160663, 0.287857, 0.568482, 1.12787, 2.1758", \
+            "0.0855157, 0.117768, 0.187209, 0.320816, 0.59947, 1.15798, 2.20603", \
+            "0.0996689, 0.142211, 0.228451, 0.379706, 0.669586, 1.22324, 2.26744", \
+            "0.109024, 0.165682, 0.278469, 0.464477, 0.78891, 1.35804, 2.39319", \
+            "0.102531, 0.178605, 0.329924, 0.573894, 0.971118, 1.60622, 2.66646" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0469402, 0.0763879, 0.15489, 0.331211, 0.72274, 1.50577, 2.97372", \
+            "0.0489789, 0.0767693, 0.154894, 0.331208, 0.722763, 1.50574, 2.97358", \
+            "0.0648312, 0.0892258, 0.159781, 0.331208, 0.722766, 1.50572, 2.97372", \
+            "0.0939815, 0.118077, 0.186568, 0.34411, 0.723146, 1.50576, 2.97365", \
+            "0.147145, 0.173826, 0.241061, 0.39441, 0.747899, 1.50741, 2.97373", \
+            "0.225966, 0.260423, 0.340287, 0.495739, 0.837326, 1.5507, 2.97703", \
+            "0.352215, 0.399108, 0.504793, 0.691453, 1.03873, 1.7226, 3.0634" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0687953, 0.0883188, 0.137577, 0.245139, 0.482005, 0.954173, 1.83872", \
+            "0.0778417, 0.0974815, 0.147115, 0.255054, 0.491479, 0.963846, 1.84825", \
+            "0.103723, 0.124273, 0.172795, 0.280331, 0.516909, 0.987891, 1.87189", \
+            "0.142465, 0.170084, 0.23143, 0.341665, 0.576139, 1.0464, 1.92882", \
+            "0.195944, 0.231821, 0.311325, 0.454348, 0.701806, 1.16728, 2.04698", \
+            "0.270154, 0.316775, 0.41887, 0.599616, 0.914556, 1.40491, 2.27546", \
+            "0.384328, 0.445921, 0.579823, 0.812809, 1.21005, 1.83365, 2.75304" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.051051, 0.0746647, 0.136842, 0.276268, 0.585989, 1.20531, 2.36634", \
+            "0.0504905, 0.0745673, 0.136842, 0.276274, 0.586003, 1.20537, 2.36644", \
+            "0.0646441, 0.0836467, 0.139316, 0.276265, 0.585998, 1.20538, 2.36642", \
+            "0.0982299, 0.122583, 0.174945, 0.290996, 0.585954, 1.20539, 2.3664", \
+            "0.148754, 0.181283, 0.24985, 0.370501, 0.623538, 1.20602, 2.36644", \
+            "0.224663, 0.269078, 0.358663, 0.510633, 0.773539, 1.28106, 2.36888", \
+            "0.349052, 0.412334, 0.536039, 0.73314, 1.06153, 1.57923, 2.528" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0460271, 0.0690333, 0.126787, 0.253445, 0.533338, 1.09225, 2.13991", \
+            "0.0562825, 0.0784412, 0.136329, 0.263618, 0.54363, 1.10285, 2.15064", \
+            "0.0743959, 0.103199, 0.162499, 0.288988, 0.569004, 1.1276, 2.17559", \
+            "0.102472, 0.139944, 0.217624, 0.350721, 0.628503, 1.18601, 2.23257", \
+            "0.142148, 0.192753, 0.29333, 0.463786, 0.754453, 1.30756, 2.35108", \
+            "0.19546, 0.263547, 0.396657, 0.612892, 0.976175, 1.54545, 2.58094", \
+            "0.27409, 0.366149, 0.545545, 0.831354, 1.29157, 1.99881, 3.05868" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0467152, 0.0763397, 0.154892, 0.331213, 0.722743, 1.50573, 2.97364", \
+            "0.0497989, 0.0762838, 0.154884, 0.3312, 0.722779, 1.50571, 2.97367", \
+            "0.0679839, 0.0924274, 0.15943, 0.331197, 0.722739, 1.50577, 2.97363", \
+            "0.0890648, 0.122292, 0.195831, 0.345277, 0.722755, 1.50569, 2.97365", \
+            "0.132343, 0.172007, 0.257005, 0.416616, 0.751708, 1.50571, 2.9737", \
+            "0.198804, 0.252001, 0.355808, 0.538561, 0.879992, 1.55812, 2.97367", \
+            "0.306814, 0.381206, 0.521729, 0.744533, 1.13714, 1.8076, 3.08163" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0458309, 0.0661525, 0.116129, 0.223562, 0.460095, 0.932099, 1.81651", \
+            "0.0561895, 0.0756397, 0.125687, 0.234213, 0.470901, 0.943219, 1.82762", \
+            "0.0735228, 0.0988865, 0.150662, 0.258709, 0.496031, 0.96745, 1.85162", \
+            "0.0936184, 0.129004, 0.200465, 0.31843, 0.553972, 1.02525, 1.90832", \
+            "0.11671, 0.165157, 0.261153, 0.419075, 0.677199, 1.14447, 2.0255", \
+            "0.139531, 0.205008, 0.333228, 0.539663, 0.875667, 1.37849, 2.25179", \
+            "0.157711, 0.246679, 0.420047, 0.695758, 1.13407, 1.78713, 2.72305" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0289645, 0.0521103, 0.114004, 0.253327, 0.562981, 1.18232, 2.34343", \
+            "0.0304262, 0.0520694, 0.114004, 0.25333, 0.562991, 1.18228, 2.34338", \
+            "0.0473187, 0.067165, 0.118585, 0.253339, 0.562975, 1.18236, 2.34342", \
+            "0.0755978, 0.103197, 0.159439, 0.271182, 0.562956, 1.18236, 2.34341", \
+            "0.12037, 0.158561, 0.232149, 0.35625, 0.60415, 1.18328, 2.34341", \
+            "0.187224, 0.241152, 0.340639, 0.497646, 0.762521, 1.26227, 2.34625", \
+            "0.295089, 0.372445, 0.513343, 0.724333, 1.05768, 1.57394, 2.5108" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0640773, 0.0650142, 0.0659292, 0.066261, 0.066129, 0.066303, 0.065937", \
+            "0.0624669, 0.0633597, 0.0646275, 0.065616, 0.065952, 0.066201, 0.066249", \
+            "0.0636942, 0.063738, 0.0642108, 0.06504, 0.065799, 0.06627, 0.066342", \
+            "0.0731781, 0.0716436, 0.0696597, 0.068163, 0.067359, 0.067155, 0.067272", \
+            "0.0979092, 0.0946812, 0.0890895, 0.082782, 0.077061, 0.072996, 0.070626", \
+            "0.147413, 0.142806, 0.133647, 0.120807, 0.106362, 0.093663, 0.084078", \
+            "0.24868, 0.242736, 0.230133, 0.20985, 0.182289, 0.153621, 0.128103" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.00141181, -0.00115961, -0.000921561, -0.000839769, -0.000614191, -0.000622252, -0.000342686", \
+            "-0.00312927, -0.00277814, -0.0021933, -0.0016619, -0.00143471, -0.00113627, -0.00107272", \
+            "-0.00162029, -0.00181845, -0.00190418, -0.00175644, -0.001465, -0.0012922, -0.00117398", \
+            "0.00783618, 0.00652509, 0.00438498, 0.00229606, 0.00078764, -9.62405e-05, -0.000560321", \
+            "0.0319305, 0.029416, 0.0244053, 0.0178157, 0.0112737, 0.00645408, 0.00337842", \
+            "0.0808488, 0.0772896, 0.0694506, 0.0570777, 0.0416814, 0.0277358, 0.0172768", \
+            "0.181768, 0.177248, 0.166747, 0.148182, 0.120357, 0.0894072, 0.0618162" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0466989, 0.0479013, 0.0490194, 0.049551, 0.049833, 0.049725, 0.049455", \
+            "0.0460083, 0.0466884, 0.0478908, 0.048873, 0.049257, 0.049464, 0.049536", \
+            "0.0490218, 0.0485532, 0.0483963, 0.048786, 0.049131, 0.049206, 0.049335", \
+            "0.0587409, 0.0569709, 0.0544695, 0.052335, 0.05103, 0.050121, 0.049434", \
+            "0.0805686, 0.0773925, 0.0720255, 0.06576, 0.059847, 0.055617, 0.052749", \
+            "0.123448, 0.118909, 0.110275, 0.098643, 0.085281, 0.073299, 0.064374", \
+            "0.211029, 0.205088, 0.192939, 0.174306, 0.149973, 0.124239, 0.101154" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "-0.0104449, -0.00848391, -0.00629148, -0.00506949, -0.00445683, -0.00423117, -0.0040662", \
+            "-0.0112644, -0.00993081, -0.00769935, -0.00573402, -0.00452913, -0.00398202, -0.00369432", \
+            "-0.0091791, -0.00896151, -0.00798468, -0.00639876, -0.00495675, -0.00410022, -0.00368232", \
+            "-9.99816e-05, -0.00127853, -0.00279294, -0.00363108, -0.00365592, -0.00341898, -0.00325524", \
+            "0.0217093, 0.0192575, 0.0148014, 0.00955047, 0.00492324, 0.0018331, -6.0906e-05", \
+            "0.0649053, 0.061413, 0.0542343, 0.0436716, 0.031236, 0.0203019, 0.01212", \
+            "0.153033, 0.14858, 0.138868, 0.12264, 0.0994722, 0.0743172, 0.0517761" \
+          );
+        }
+      }
+    }
+  }
+  cell (ebtaper_tap) {
+    area : 14.5152;
+    dont_touch : true;
+    dont_use : true;
+  }
+}
