@@ -21,7 +21,7 @@ namespace eval ::liberty {
     }
 
     # input slews (20-80, ns) and loads (pF) of every table
-    variable slews {0.02 0.06 0.15 0.35 0.75 1.5 3.0}
+    variable slews {0.02 0.06 0.15 0.35 0.75 1.5 3.5}
     variable loads {0.001 0.004 0.012 0.03 0.07 0.15 0.3}
 
     # table point at which input capacitance is taken

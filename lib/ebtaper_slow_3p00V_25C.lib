@@ -9,7 +9,7 @@ library (ebtaper_slow_3p00V_25C) {
   time_unit : "1ns";
   voltage_unit : "1V";
   default_cell_leakage_power : 0;
-  default_max_transition : 3.0;
+  default_max_transition : 3.5;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -31,13 +31,13 @@ library (ebtaper_slow_3p00V_25C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
   power_lut_template (energy_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
   cell (ebtaper_inv_1) {
@@ -67,7 +67,7 @@ library (ebtaper_slow_3p00V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.033025, 0.0515971, 0.0982298, 0.200628, 0.427217, 0.879807, 1.72812", \
@@ -76,11 +76,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.089158, 0.125524, 0.196428, 0.311852, 0.537226, 0.988642, 1.83605", \
             "0.127562, 0.177793, 0.272756, 0.426602, 0.676801, 1.12605, 1.97143", \
             "0.181283, 0.249481, 0.377196, 0.577708, 0.903021, 1.38889, 2.23025", \
-            "0.264889, 0.357504, 0.531059, 0.80023, 1.22294, 1.85368, 2.75703" \
+            "0.289455, 0.388537, 0.574394, 0.862399, 1.31244, 1.97987, 2.93323" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0261159, 0.0504896, 0.115589, 0.262112, 0.587726, 1.23895, 2.45991", \
@@ -89,11 +89,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0723079, 0.101073, 0.162647, 0.282358, 0.587972, 1.23898, 2.45992", \
             "0.112168, 0.150425, 0.22564, 0.359852, 0.628721, 1.24006, 2.45992", \
             "0.171906, 0.224995, 0.322601, 0.483714, 0.769905, 1.31399, 2.46225", \
-            "0.269607, 0.344636, 0.479831, 0.685844, 1.03058, 1.58951, 2.61254" \
+            "0.29902, 0.38005, 0.525957, 0.746201, 1.10601, 1.69001, 2.69115" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0336636, 0.0519742, 0.0978213, 0.198362, 0.420868, 0.865369, 1.69857", \
@@ -102,11 +102,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0699212, 0.106875, 0.178958, 0.295332, 0.515738, 0.958596, 1.78984", \
             "0.0832822, 0.133691, 0.230384, 0.386933, 0.63917, 1.07814, 1.90724", \
             "0.0907654, 0.158391, 0.286994, 0.491596, 0.822406, 1.31087, 2.13278", \
-            "0.0829093, 0.173795, 0.346448, 0.618377, 1.05018, 1.69129, 2.59976" \
+            "0.0771441, 0.174166, 0.35859, 0.648745, 1.10799, 1.78739, 2.75451" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0222099, 0.0440268, 0.102339, 0.233591, 0.525296, 1.10859, 2.20235", \
@@ -115,14 +115,14 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0714166, 0.0996461, 0.155364, 0.258108, 0.526183, 1.10857, 2.20234", \
             "0.113435, 0.152579, 0.225937, 0.347481, 0.576549, 1.11174, 2.20229", \
             "0.1768, 0.231719, 0.330549, 0.485455, 0.743496, 1.20463, 2.20954", \
-            "0.281342, 0.359475, 0.498017, 0.704951, 1.03251, 1.53398, 2.39867" \
+            "0.312951, 0.397469, 0.54723, 0.769484, 1.1162, 1.64563, 2.49277" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0334992, 0.0347739, 0.0359286, 0.03642, 0.036627, 0.036846, 0.036519", \
@@ -131,11 +131,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0466908, 0.0446799, 0.0419451, 0.039606, 0.038109, 0.036957, 0.036273", \
             "0.0685209, 0.0651126, 0.0594885, 0.053079, 0.047046, 0.042657, 0.039579", \
             "0.110971, 0.106241, 0.0974079, 0.085647, 0.072324, 0.060369, 0.051375", \
-            "0.197319, 0.191205, 0.178963, 0.160338, 0.136143, 0.110775, 0.087987" \
+            "0.226269, 0.219833, 0.206811, 0.186552, 0.159387, 0.130131, 0.102891" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.00864033, -0.00737763, -0.00617103, -0.00562485, -0.00519576, -0.00516519, -0.00493968", \
@@ -144,7 +144,7 @@ library (ebtaper_slow_3p00V_25C) {
             "0.00425187, 0.00243949, -0.000104192, -0.00220701, -0.0034977, -0.00416832, -0.00453027", \
             "0.0262955, 0.0232895, 0.0179863, 0.0116877, 0.00582747, 0.0016503, -0.00101049", \
             "0.0690198, 0.0649422, 0.0569517, 0.0455301, 0.0321471, 0.0202525, 0.0112918", \
-            "0.15571, 0.15055, 0.13983, 0.122649, 0.0987216, 0.0729777, 0.0499605" \
+            "0.184743, 0.179337, 0.168003, 0.149508, 0.122931, 0.0932169, 0.0656304" \
           );
         }
       }
@@ -191,7 +191,7 @@ library (ebtaper_slow_3p00V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0397828, 0.0590036, 0.106468, 0.209382, 0.436197, 0.88889, 1.73719", \
@@ -200,11 +200,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.103038, 0.13688, 0.205295, 0.319072, 0.545201, 0.997218, 1.84502", \
             "0.149378, 0.19594, 0.286846, 0.437065, 0.684992, 1.13464, 1.98034", \
             "0.216382, 0.279686, 0.401818, 0.596549, 0.916077, 1.3988, 2.23995", \
-            "0.323992, 0.410337, 0.576588, 0.837973, 1.25099, 1.87223, 2.77023" \
+            "0.356158, 0.448656, 0.626814, 0.906555, 1.3462, 2.00238, 2.94807" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0309301, 0.0552948, 0.12039, 0.266912, 0.592488, 1.24367, 2.46458", \
@@ -213,11 +213,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0766954, 0.104115, 0.164454, 0.28499, 0.592472, 1.24371, 2.46466", \
             "0.118669, 0.154748, 0.227781, 0.360499, 0.630909, 1.24452, 2.46466", \
             "0.181109, 0.231319, 0.326047, 0.484123, 0.76847, 1.31554, 2.46678", \
-            "0.281764, 0.353105, 0.48512, 0.687749, 1.0275, 1.5845, 2.61239" \
+            "0.311761, 0.38892, 0.53159, 0.748614, 1.10289, 1.68376, 2.68936" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0411577, 0.0607094, 0.10986, 0.217633, 0.455988, 0.932051, 1.82437", \
@@ -226,11 +226,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0754481, 0.110844, 0.182716, 0.303437, 0.539419, 1.01377, 1.90426", \
             "0.0869616, 0.134759, 0.229738, 0.387625, 0.650656, 1.12043, 2.00819", \
             "0.0895143, 0.153349, 0.278834, 0.48272, 0.818685, 1.33055, 2.20992", \
-            "0.0696001, 0.155207, 0.323046, 0.592404, 1.02562, 1.67904, 2.63204" \
+            "0.0594904, 0.150856, 0.330034, 0.617177, 1.07717, 1.76696, 2.77318" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0319749, 0.0559878, 0.119956, 0.263799, 0.583403, 1.22255, 2.42081", \
@@ -239,7 +239,7 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0797154, 0.107953, 0.168612, 0.285848, 0.584007, 1.22258, 2.4208", \
             "0.124262, 0.16176, 0.236193, 0.368462, 0.630116, 1.22498, 2.42077", \
             "0.191798, 0.24368, 0.34137, 0.500763, 0.784093, 1.31021, 2.42661", \
-            "0.302677, 0.3762, 0.511832, 0.719943, 1.05987, 1.614, 2.6006" \
+            "0.336035, 0.41557, 0.56203, 0.784978, 1.14211, 1.71747, 2.68819" \
           );
         }
       }
@@ -248,7 +248,7 @@ library (ebtaper_slow_3p00V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.051817, 0.069975, 0.116311, 0.218639, 0.445193, 0.897829, 1.74612", \
@@ -257,11 +257,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.131594, 0.159892, 0.222034, 0.330874, 0.555834, 1.00687, 1.85404", \
             "0.196196, 0.233696, 0.313803, 0.455404, 0.697316, 1.14551, 1.99016", \
             "0.294584, 0.344508, 0.449385, 0.628307, 0.936038, 1.41196, 2.25125", \
-            "0.460985, 0.528131, 0.668431, 0.903021, 1.29147, 1.89633, 2.78538" \
+            "0.512197, 0.583946, 0.733818, 0.983844, 1.39496, 2.03129, 2.96489" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0448386, 0.0692696, 0.134368, 0.28089, 0.606498, 1.25769, 2.47869", \
@@ -270,11 +270,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.090442, 0.116518, 0.174399, 0.297327, 0.606481, 1.2578, 2.47862", \
             "0.134383, 0.167435, 0.238634, 0.369746, 0.643117, 1.25836, 2.47862", \
             "0.200763, 0.24556, 0.335131, 0.49183, 0.776163, 1.32742, 2.48064", \
-            "0.308463, 0.371983, 0.494384, 0.689934, 1.02928, 1.58917, 2.62347" \
+            "0.340579, 0.40941, 0.541458, 0.749719, 1.10242, 1.68586, 2.69893" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0491827, 0.0687256, 0.117701, 0.225354, 0.463573, 0.93967, 1.83196", \
@@ -283,11 +283,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0661086, 0.0977826, 0.163226, 0.281417, 0.518888, 0.994107, 1.88566", \
             "0.0642344, 0.106505, 0.191686, 0.335278, 0.592781, 1.06482, 1.95366", \
             "0.042986, 0.0991353, 0.211419, 0.395055, 0.701623, 1.2063, 2.0886", \
-            "-0.0241518, 0.0508815, 0.201126, 0.444143, 0.835313, 1.433, 2.37382" \
+            "-0.0500141, 0.0300153, 0.190436, 0.449673, 0.865146, 1.49227, 2.4632" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0320013, 0.0559924, 0.119954, 0.263803, 0.583384, 1.22259, 2.42081", \
@@ -296,14 +296,14 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0816652, 0.103422, 0.158008, 0.280966, 0.585001, 1.22257, 2.42073", \
             "0.130857, 0.158817, 0.220623, 0.344483, 0.619324, 1.22687, 2.4208", \
             "0.203662, 0.242069, 0.32194, 0.46152, 0.736013, 1.28961, 2.43011", \
-            "0.320984, 0.375309, 0.48592, 0.665698, 0.971606, 1.51873, 2.55747" \
+            "0.355872, 0.414638, 0.534093, 0.726544, 1.04607, 1.60006, 2.62111" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0405183, 0.0423714, 0.0442026, 0.045144, 0.04563, 0.045801, 0.045825", \
@@ -312,11 +312,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0527016, 0.0509688, 0.0486219, 0.046878, 0.046098, 0.045495, 0.045159", \
             "0.0756507, 0.0724932, 0.0670656, 0.060795, 0.055092, 0.051135, 0.04839", \
             "0.120588, 0.116173, 0.107535, 0.09561, 0.08193, 0.069798, 0.06078", \
-            "0.212137, 0.206462, 0.194613, 0.175839, 0.15069, 0.124029, 0.100146" \
+            "0.242838, 0.236875, 0.22431, 0.203967, 0.175773, 0.144948, 0.116256" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.00743364, -0.00620727, -0.00500199, -0.00446736, -0.00398478, -0.00391557, -0.00370065", \
@@ -325,14 +325,14 @@ library (ebtaper_slow_3p00V_25C) {
             "0.00548394, 0.00376872, 0.00128441, -0.000831973, -0.00216856, -0.00287741, -0.00326343", \
             "0.0286578, 0.0257137, 0.0203933, 0.0139395, 0.00782286, 0.00339306, 0.000540795", \
             "0.0738087, 0.0697677, 0.0616767, 0.0499203, 0.0359514, 0.0233836, 0.0138201", \
-            "0.165614, 0.160472, 0.149584, 0.131884, 0.106954, 0.0798597, 0.0554214" \
+            "0.196379, 0.190988, 0.179473, 0.160423, 0.132747, 0.101503, 0.0722481" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0546075, 0.0551604, 0.0556956, 0.055908, 0.056061, 0.056166, 0.056295", \
@@ -341,11 +341,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0664896, 0.0648621, 0.0622659, 0.059784, 0.057975, 0.056532, 0.055647", \
             "0.0904254, 0.0876126, 0.0821652, 0.075189, 0.068313, 0.063177, 0.059559", \
             "0.137721, 0.133885, 0.125695, 0.113085, 0.097692, 0.0837, 0.073176", \
-            "0.234402, 0.229566, 0.218727, 0.200118, 0.172719, 0.142623, 0.115638" \
+            "0.266855, 0.261796, 0.250371, 0.230451, 0.20013, 0.165393, 0.133014" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.00703353, -0.00581097, -0.00471867, -0.00419004, -0.00384933, -0.00378435, -0.0035823", \
@@ -354,7 +354,7 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0036255, 0.00214115, 0.000133685, -0.00144425, -0.0023876, -0.0028758, -0.0030699", \
             "0.0277865, 0.0248374, 0.0196155, 0.0135008, 0.00781281, 0.00363429, 0.000854052", \
             "0.0753855, 0.0712281, 0.0629028, 0.0509604, 0.0370755, 0.0246658, 0.0150724", \
-            "0.172382, 0.167048, 0.155694, 0.137275, 0.111597, 0.0841035, 0.059355" \
+            "0.204906, 0.199309, 0.187282, 0.167404, 0.138764, 0.106885, 0.0771966" \
           );
         }
       }
@@ -401,7 +401,7 @@ library (ebtaper_slow_3p00V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0602634, 0.0828738, 0.140194, 0.266711, 0.546521, 1.10548, 2.1531", \
@@ -410,11 +410,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0855157, 0.117768, 0.187209, 0.320816, 0.59947, 1.15798, 2.20603", \
             "0.0996689, 0.142211, 0.228451, 0.379706, 0.669586, 1.22324, 2.26744", \
             "0.109024, 0.165682, 0.278469, 0.464477, 0.78891, 1.35804, 2.39319", \
-            "0.102531, 0.178605, 0.329924, 0.573894, 0.971118, 1.60622, 2.66646" \
+            "0.0967784, 0.177997, 0.339734, 0.599965, 1.02008, 1.67773, 2.75967" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0469402, 0.0763879, 0.15489, 0.331211, 0.72274, 1.50577, 2.97372", \
@@ -423,11 +423,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0939815, 0.118077, 0.186568, 0.34411, 0.723146, 1.50576, 2.97365", \
             "0.147145, 0.173826, 0.241061, 0.39441, 0.747899, 1.50741, 2.97373", \
             "0.225966, 0.260423, 0.340287, 0.495739, 0.837326, 1.5507, 2.97703", \
-            "0.352215, 0.399108, 0.504793, 0.691453, 1.03873, 1.7226, 3.0634" \
+            "0.389611, 0.439966, 0.553233, 0.750992, 1.10668, 1.78949, 3.10833" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0687953, 0.0883188, 0.137577, 0.245139, 0.482005, 0.954173, 1.83872", \
@@ -436,11 +436,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.142465, 0.170084, 0.23143, 0.341665, 0.576139, 1.0464, 1.92882", \
             "0.195944, 0.231821, 0.311325, 0.454348, 0.701806, 1.16728, 2.04698", \
             "0.270154, 0.316775, 0.41887, 0.599616, 0.914556, 1.40491, 2.27546", \
-            "0.384328, 0.445921, 0.579823, 0.812809, 1.21005, 1.83365, 2.75304" \
+            "0.417606, 0.483227, 0.625741, 0.872991, 1.29236, 1.94839, 2.9162" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.051051, 0.0746647, 0.136842, 0.276268, 0.585989, 1.20531, 2.36634", \
@@ -449,7 +449,7 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0982299, 0.122583, 0.174945, 0.290996, 0.585954, 1.20539, 2.3664", \
             "0.148754, 0.181283, 0.24985, 0.370501, 0.623538, 1.20602, 2.36644", \
             "0.224663, 0.269078, 0.358663, 0.510633, 0.773539, 1.28106, 2.36888", \
-            "0.349052, 0.412334, 0.536039, 0.73314, 1.06153, 1.57923, 2.528" \
+            "0.386409, 0.455112, 0.588782, 0.799498, 1.14465, 1.68968, 2.61198" \
           );
         }
       }
@@ -458,7 +458,7 @@ library (ebtaper_slow_3p00V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0460271, 0.0690333, 0.126787, 0.253445, 0.533338, 1.09225, 2.13991", \
@@ -467,11 +467,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.102472, 0.139944, 0.217624, 0.350721, 0.628503, 1.18601, 2.23257", \
             "0.142148, 0.192753, 0.29333, 0.463786, 0.754453, 1.30756, 2.35108", \
             "0.19546, 0.263547, 0.396657, 0.612892, 0.976175, 1.54545, 2.58094", \
-            "0.27409, 0.366149, 0.545545, 0.831354, 1.29157, 1.99881, 3.05868" \
+            "0.296394, 0.394824, 0.586691, 0.891796, 1.37954, 2.12405, 3.22085" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0467152, 0.0763397, 0.154892, 0.331213, 0.722743, 1.50573, 2.97364", \
@@ -480,11 +480,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0890648, 0.122292, 0.195831, 0.345277, 0.722755, 1.50569, 2.97365", \
             "0.132343, 0.172007, 0.257005, 0.416616, 0.751708, 1.50571, 2.9737", \
             "0.198804, 0.252001, 0.355808, 0.538561, 0.879992, 1.55812, 2.97367", \
-            "0.306814, 0.381206, 0.521729, 0.744533, 1.13714, 1.8076, 3.08163" \
+            "0.339053, 0.419361, 0.570627, 0.8074, 1.21278, 1.90272, 3.14994" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0458309, 0.0661525, 0.116129, 0.223562, 0.460095, 0.932099, 1.81651", \
@@ -493,11 +493,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0936184, 0.129004, 0.200465, 0.31843, 0.553972, 1.02525, 1.90832", \
             "0.11671, 0.165157, 0.261153, 0.419075, 0.677199, 1.14447, 2.0255", \
             "0.139531, 0.205008, 0.333228, 0.539663, 0.875667, 1.37849, 2.25179", \
-            "0.157711, 0.246679, 0.420047, 0.695758, 1.13407, 1.78713, 2.72305" \
+            "0.159893, 0.255146, 0.440701, 0.735307, 1.20188, 1.89324, 2.8833" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0289645, 0.0521103, 0.114004, 0.253327, 0.562981, 1.18232, 2.34343", \
@@ -506,14 +506,14 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0755978, 0.103197, 0.159439, 0.271182, 0.562956, 1.18236, 2.34341", \
             "0.12037, 0.158561, 0.232149, 0.35625, 0.60415, 1.18328, 2.34341", \
             "0.187224, 0.241152, 0.340639, 0.497646, 0.762521, 1.26227, 2.34625", \
-            "0.295089, 0.372445, 0.513343, 0.724333, 1.05768, 1.57394, 2.5108" \
+            "0.327196, 0.411038, 0.563682, 0.790955, 1.14357, 1.68741, 2.59765" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0640773, 0.0650142, 0.0659292, 0.066261, 0.066129, 0.066303, 0.065937", \
@@ -522,11 +522,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0731781, 0.0716436, 0.0696597, 0.068163, 0.067359, 0.067155, 0.067272", \
             "0.0979092, 0.0946812, 0.0890895, 0.082782, 0.077061, 0.072996, 0.070626", \
             "0.147413, 0.142806, 0.133647, 0.120807, 0.106362, 0.093663, 0.084078", \
-            "0.24868, 0.242736, 0.230133, 0.20985, 0.182289, 0.153621, 0.128103" \
+            "0.282676, 0.276429, 0.263061, 0.24111, 0.210153, 0.176757, 0.146046" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.00141181, -0.00115961, -0.000921561, -0.000839769, -0.000614191, -0.000622252, -0.000342686", \
@@ -535,14 +535,14 @@ library (ebtaper_slow_3p00V_25C) {
             "0.00783618, 0.00652509, 0.00438498, 0.00229606, 0.00078764, -9.62405e-05, -0.000560321", \
             "0.0319305, 0.029416, 0.0244053, 0.0178157, 0.0112737, 0.00645408, 0.00337842", \
             "0.0808488, 0.0772896, 0.0694506, 0.0570777, 0.0416814, 0.0277358, 0.0172768", \
-            "0.181768, 0.177248, 0.166747, 0.148182, 0.120357, 0.0894072, 0.0618162" \
+            "0.215722, 0.210996, 0.199931, 0.180025, 0.149194, 0.113347, 0.0800745" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0466989, 0.0479013, 0.0490194, 0.049551, 0.049833, 0.049725, 0.049455", \
@@ -551,11 +551,11 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0587409, 0.0569709, 0.0544695, 0.052335, 0.05103, 0.050121, 0.049434", \
             "0.0805686, 0.0773925, 0.0720255, 0.06576, 0.059847, 0.055617, 0.052749", \
             "0.123448, 0.118909, 0.110275, 0.098643, 0.085281, 0.073299, 0.064374", \
-            "0.211029, 0.205088, 0.192939, 0.174306, 0.149973, 0.124239, 0.101154" \
+            "0.24043, 0.234165, 0.22122, 0.200898, 0.173562, 0.143871, 0.116205" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.0104449, -0.00848391, -0.00629148, -0.00506949, -0.00445683, -0.00423117, -0.0040662", \
@@ -564,7 +564,7 @@ library (ebtaper_slow_3p00V_25C) {
             "-9.99816e-05, -0.00127853, -0.00279294, -0.00363108, -0.00365592, -0.00341898, -0.00325524", \
             "0.0217093, 0.0192575, 0.0148014, 0.00955047, 0.00492324, 0.0018331, -6.0906e-05", \
             "0.0649053, 0.061413, 0.0542343, 0.0436716, 0.031236, 0.0203019, 0.01212", \
-            "0.153033, 0.14858, 0.138868, 0.12264, 0.0994722, 0.0743172, 0.0517761" \
+            "0.182579, 0.177917, 0.167664, 0.150202, 0.124399, 0.0951987, 0.0679773" \
           );
         }
       }

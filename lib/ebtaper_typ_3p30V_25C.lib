@@ -9,7 +9,7 @@ library (ebtaper_typ_3p30V_25C) {
   time_unit : "1ns";
   voltage_unit : "1V";
   default_cell_leakage_power : 0;
-  default_max_transition : 3.0;
+  default_max_transition : 3.5;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -31,13 +31,13 @@ library (ebtaper_typ_3p30V_25C) {
   lu_table_template (delay_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
   power_lut_template (energy_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+    index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
   cell (ebtaper_inv_1) {
@@ -67,7 +67,7 @@ library (ebtaper_typ_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0262336, 0.0400751, 0.0749737, 0.151458, 0.320548, 0.658169, 1.29093", \
@@ -76,11 +76,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0751938, 0.106114, 0.164838, 0.260569, 0.428851, 0.763877, 1.39494", \
             "0.107501, 0.150576, 0.231298, 0.358571, 0.565702, 0.900191, 1.52745", \
             "0.152636, 0.210974, 0.320315, 0.490284, 0.758597, 1.15964, 1.78398", \
-            "0.22332, 0.301936, 0.450214, 0.68043, 1.0377, 1.55696, 2.30314" \
+            "0.244221, 0.328129, 0.486726, 0.733146, 1.115, 1.66657, 2.45747" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0191842, 0.0372893, 0.0855374, 0.194104, 0.43543, 0.918043, 1.82267", \
@@ -89,11 +89,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0687339, 0.0923512, 0.140076, 0.226829, 0.440949, 0.918002, 1.8227", \
             "0.110319, 0.143984, 0.205923, 0.310077, 0.502677, 0.931402, 1.82265", \
             "0.173893, 0.221575, 0.307156, 0.43791, 0.66078, 1.04487, 1.85043", \
-            "0.281686, 0.348807, 0.470129, 0.649404, 0.925307, 1.36084, 2.07901" \
+            "0.315007, 0.387167, 0.518335, 0.711761, 1.00529, 1.4588, 2.17785" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0280886, 0.0431598, 0.0810816, 0.164092, 0.347413, 0.713504, 1.3996", \
@@ -102,11 +102,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0569223, 0.0886746, 0.150439, 0.252504, 0.434073, 0.796867, 1.48009", \
             "0.0657315, 0.109057, 0.192074, 0.326128, 0.5474, 0.908102, 1.58691", \
             "0.067624, 0.125414, 0.235776, 0.411333, 0.694631, 1.12391, 1.79702", \
-            "0.0529357, 0.129809, 0.277151, 0.51045, 0.880784, 1.42991, 2.22912" \
+            "0.0455492, 0.127376, 0.284476, 0.533238, 0.927288, 1.50877, 2.35281" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0182718, 0.0364828, 0.0850743, 0.194455, 0.437512, 0.923678, 1.83481", \
@@ -115,14 +115,14 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0691571, 0.093986, 0.142589, 0.229265, 0.443562, 0.9237, 1.83491", \
             "0.113227, 0.148556, 0.21297, 0.318509, 0.510078, 0.938672, 1.83497", \
             "0.181466, 0.231496, 0.320398, 0.455565, 0.680399, 1.06127, 1.86641", \
-            "0.298093, 0.369007, 0.49496, 0.680337, 0.964546, 1.40297, 2.11407" \
+            "0.334192, 0.410682, 0.546921, 0.746842, 1.04968, 1.50783, 2.22257" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0417463, 0.0432488, 0.0448404, 0.0455367, 0.0460812, 0.0462825, 0.046299", \
@@ -131,11 +131,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0738421, 0.0701095, 0.0643035, 0.0582945, 0.0532818, 0.0494043, 0.047355", \
             "0.120339, 0.114806, 0.104644, 0.0916245, 0.0777117, 0.0660726, 0.057387", \
             "0.209368, 0.20219, 0.187833, 0.166406, 0.139557, 0.112801, 0.090321", \
-            "0.389172, 0.380295, 0.36167, 0.331039, 0.28648, 0.235511, 0.185328" \
+            "0.449302, 0.440038, 0.420446, 0.38774, 0.338801, 0.281038, 0.222519" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.0120574, -0.010561, -0.0089269, -0.00802138, -0.00740864, -0.00725816, -0.00709514", \
@@ -144,7 +144,7 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0196824, 0.0163175, 0.0108298, 0.0050718, 0.000378004, -0.00263926, -0.00448976", \
             "0.0663247, 0.0613671, 0.0519377, 0.0392327, 0.0254842, 0.0142106, 0.0062618", \
             "0.155556, 0.149168, 0.136094, 0.115815, 0.0891604, 0.06243, 0.0401026", \
-            "0.33561, 0.32778, 0.311038, 0.282835, 0.240107, 0.189046, 0.138503" \
+            "0.395799, 0.387648, 0.370082, 0.340098, 0.293582, 0.236031, 0.176957" \
           );
         }
       }
@@ -191,7 +191,7 @@ library (ebtaper_typ_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0315166, 0.0458415, 0.0813998, 0.158314, 0.327598, 0.665302, 1.29807", \
@@ -200,11 +200,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0873606, 0.116173, 0.172805, 0.266865, 0.435105, 0.770667, 1.40201", \
             "0.126414, 0.166503, 0.244073, 0.368434, 0.572949, 0.907065, 1.53457", \
             "0.182645, 0.237084, 0.34211, 0.507948, 0.771601, 1.16861, 1.7921", \
-            "0.27311, 0.346914, 0.489653, 0.714231, 1.06508, 1.57647, 2.31589" \
+            "0.300228, 0.379142, 0.531945, 0.772381, 1.14733, 1.69047, 2.47292" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0227475, 0.0408087, 0.0890451, 0.197593, 0.438934, 0.921501, 1.82616", \
@@ -213,11 +213,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0726797, 0.0950073, 0.141387, 0.227799, 0.443576, 0.92155, 1.82621", \
             "0.116876, 0.14887, 0.209003, 0.311025, 0.503165, 0.933734, 1.82621", \
             "0.183615, 0.229335, 0.313241, 0.441651, 0.660783, 1.04431, 1.85252", \
-            "0.294823, 0.35992, 0.479992, 0.658271, 0.93019, 1.3594, 2.07653" \
+            "0.328799, 0.399013, 0.529086, 0.721931, 1.01208, 1.45798, 2.17394" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0342802, 0.0504767, 0.0912826, 0.18051, 0.377407, 0.770497, 1.5072", \
@@ -226,11 +226,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0622373, 0.0926948, 0.15421, 0.259341, 0.45347, 0.843059, 1.57685", \
             "0.0699539, 0.11122, 0.192973, 0.328036, 0.556776, 0.942555, 1.67117", \
             "0.0683208, 0.123217, 0.231386, 0.406764, 0.694047, 1.13942, 1.85969", \
-            "0.0444804, 0.11746, 0.261526, 0.493592, 0.866005, 1.42455, 2.25426" \
+            "0.0337374, 0.111429, 0.264983, 0.512271, 0.908076, 1.49803, 2.3692" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0270884, 0.0472678, 0.10104, 0.221939, 0.490649, 1.02804, 2.0352", \
@@ -239,7 +239,7 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0770989, 0.101708, 0.153873, 0.253428, 0.495592, 1.02804, 2.0352", \
             "0.123916, 0.157761, 0.222925, 0.336374, 0.55659, 1.04067, 2.03514", \
             "0.196323, 0.24377, 0.331917, 0.470841, 0.714339, 1.15332, 2.06215", \
-            "0.318963, 0.386183, 0.510149, 0.697392, 0.992012, 1.46927, 2.29002" \
+            "0.356649, 0.429232, 0.563236, 0.764733, 1.07696, 1.56911, 2.39009" \
           );
         }
       }
@@ -248,7 +248,7 @@ library (ebtaper_typ_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0404209, 0.0540434, 0.0887044, 0.16511, 0.334159, 0.671784, 1.30452", \
@@ -257,11 +257,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.114921, 0.138153, 0.188244, 0.276993, 0.443311, 0.777965, 1.4086", \
             "0.174953, 0.206419, 0.272823, 0.387101, 0.584238, 0.915775, 1.54211", \
             "0.268022, 0.310032, 0.39818, 0.546555, 0.794671, 1.18176, 1.80183", \
-            "0.429089, 0.48529, 0.603254, 0.800404, 1.12196, 1.60909, 2.33361" \
+            "0.479338, 0.539277, 0.665161, 0.875464, 1.21748, 1.73144, 2.49525" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0343192, 0.0524588, 0.100755, 0.20936, 0.450703, 0.93334, 1.83778", \
@@ -270,11 +270,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0862423, 0.106364, 0.150846, 0.237511, 0.454983, 0.933223, 1.83795", \
             "0.135317, 0.163043, 0.218946, 0.318913, 0.512211, 0.9452, 1.83799", \
             "0.210483, 0.249937, 0.325976, 0.448356, 0.665483, 1.05236, 1.86379", \
-            "0.336686, 0.393672, 0.502083, 0.667916, 0.930406, 1.35807, 2.08156" \
+            "0.375295, 0.437098, 0.554639, 0.73358, 1.01154, 1.45472, 2.17612" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0407891, 0.0570987, 0.0978748, 0.187015, 0.383851, 0.776915, 1.51361", \
@@ -283,11 +283,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.049651, 0.0765289, 0.132226, 0.231958, 0.42783, 0.818243, 1.55351", \
             "0.0407736, 0.0765681, 0.149507, 0.272303, 0.489448, 0.878114, 1.60763", \
             "0.00835298, 0.0554641, 0.15136, 0.309531, 0.571969, 0.99726, 1.72244", \
-            "-0.0773667, -0.0152853, 0.111886, 0.320641, 0.658484, 1.17009, 1.9626" \
+            "-0.108839, -0.0428618, 0.0925752, 0.314946, 0.673829, 1.21272, 2.03171" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.027135, 0.0472712, 0.101043, 0.221971, 0.490625, 1.02804, 2.03527", \
@@ -296,14 +296,14 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0817904, 0.100464, 0.14574, 0.246672, 0.495949, 1.02801, 2.03533", \
             "0.134046, 0.159169, 0.213389, 0.316529, 0.541877, 1.04043, 2.03525", \
             "0.213564, 0.248414, 0.320801, 0.443338, 0.671512, 1.12452, 2.06069", \
-            "0.346441, 0.395415, 0.496491, 0.659954, 0.927422, 1.38154, 2.23035" \
+            "0.386981, 0.439745, 0.548844, 0.724514, 1.00711, 1.46928, 2.30918" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0505557, 0.0527607, 0.0552314, 0.0565587, 0.0573606, 0.057552, 0.05775", \
@@ -312,11 +312,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.081475, 0.0781047, 0.0727769, 0.0674685, 0.0633501, 0.060192, 0.058608", \
             "0.129881, 0.124696, 0.114777, 0.101815, 0.0881463, 0.0769725, 0.068673", \
             "0.222939, 0.216214, 0.202181, 0.180474, 0.152843, 0.125519, 0.102828", \
-            "0.411064, 0.402805, 0.384823, 0.354146, 0.308124, 0.254809, 0.202587" \
+            "0.473995, 0.465386, 0.446526, 0.413906, 0.363498, 0.302986, 0.241824" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.0107783, -0.0092304, -0.00758551, -0.00661396, -0.00600617, -0.00582669, -0.00566735", \
@@ -325,14 +325,14 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0212664, 0.0180455, 0.0126612, 0.00688313, 0.00209215, -0.00102059, -0.00293313", \
             "0.0698089, 0.0649585, 0.0555373, 0.0426343, 0.0284745, 0.0167394, 0.0084094", \
             "0.162978, 0.156676, 0.143531, 0.122864, 0.0953921, 0.0675761, 0.0441744", \
-            "0.351239, 0.343477, 0.326604, 0.297844, 0.253877, 0.200887, 0.148058" \
+            "0.414199, 0.406111, 0.388403, 0.357832, 0.309986, 0.250312, 0.188616" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0688146, 0.069528, 0.0702745, 0.0706728, 0.0709632, 0.0710094, 0.07095", \
@@ -341,11 +341,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.100363, 0.0971484, 0.0914209, 0.0849453, 0.0792693, 0.0748275, 0.072072", \
             "0.152119, 0.147313, 0.137332, 0.122974, 0.106969, 0.0935715, 0.083688", \
             "0.252251, 0.246092, 0.232432, 0.209682, 0.178438, 0.146866, 0.120747", \
-            "0.455218, 0.447737, 0.430548, 0.399676, 0.350222, 0.289347, 0.229449" \
+            "0.523165, 0.515391, 0.497425, 0.464788, 0.411299, 0.342646, 0.272415" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.0106139, -0.00895825, -0.00729366, -0.00639679, -0.00582051, -0.00570614, -0.00542767", \
@@ -354,7 +354,7 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0200365, 0.0168694, 0.0117423, 0.00644654, 0.00209158, -0.000780409, -0.0025996", \
             "0.0721792, 0.067152, 0.0574028, 0.0442761, 0.0301391, 0.0183748, 0.00982219", \
             "0.172669, 0.166067, 0.152201, 0.130454, 0.1019, 0.0733009, 0.0490574", \
-            "0.375979, 0.367831, 0.349919, 0.319304, 0.272698, 0.217087, 0.162027" \
+            "0.443998, 0.435508, 0.416698, 0.384107, 0.333267, 0.270402, 0.205958" \
           );
         }
       }
@@ -401,7 +401,7 @@ library (ebtaper_typ_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0466573, 0.0635138, 0.105841, 0.198874, 0.404372, 0.814781, 1.58389", \
@@ -410,11 +410,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0657849, 0.0927101, 0.148765, 0.251607, 0.455758, 0.863942, 1.63236", \
             "0.0712088, 0.107163, 0.180095, 0.30345, 0.526442, 0.931076, 1.69313", \
             "0.0652134, 0.112851, 0.20911, 0.367249, 0.631167, 1.06793, 1.82249", \
-            "0.0312841, 0.0944725, 0.223037, 0.432492, 0.770467, 1.2855, 2.09895" \
+            "0.0169013, 0.0841473, 0.2213, 0.444731, 0.803787, 1.3451, 2.18156" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0347726, 0.0564442, 0.11434, 0.244393, 0.533285, 1.11097, 2.19378", \
@@ -423,11 +423,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0916088, 0.10925, 0.15694, 0.267188, 0.538059, 1.11092, 2.19372", \
             "0.148008, 0.170474, 0.223748, 0.333027, 0.57973, 1.12186, 2.19371", \
             "0.232442, 0.262625, 0.331661, 0.4564, 0.700983, 1.1978, 2.21571", \
-            "0.371648, 0.412858, 0.50689, 0.669741, 0.94717, 1.43675, 2.36858" \
+            "0.413845, 0.457926, 0.558876, 0.733105, 1.02508, 1.51893, 2.4395" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0577187, 0.0738001, 0.114373, 0.202961, 0.397826, 0.786253, 1.51397", \
@@ -436,11 +436,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.124959, 0.148142, 0.200144, 0.29474, 0.484765, 0.869478, 1.59397", \
             "0.175739, 0.206022, 0.272822, 0.392958, 0.606089, 0.983423, 1.70241", \
             "0.249032, 0.288541, 0.374893, 0.52673, 0.790565, 1.21274, 1.9183", \
-            "0.367313, 0.419406, 0.532855, 0.729834, 1.06315, 1.58473, 2.37811" \
+            "0.402857, 0.458287, 0.578976, 0.788172, 1.14068, 1.68827, 2.52075" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0436015, 0.0633891, 0.115326, 0.231532, 0.489532, 1.0052, 1.97199", \
@@ -449,7 +449,7 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0951071, 0.116042, 0.161926, 0.255212, 0.492001, 1.0053, 1.97193", \
             "0.149618, 0.177813, 0.236086, 0.340051, 0.545834, 1.01381, 1.97201", \
             "0.234192, 0.273709, 0.351745, 0.480003, 0.70642, 1.11763, 1.99254", \
-            "0.377681, 0.434844, 0.545284, 0.716849, 0.992257, 1.43851, 2.20654" \
+            "0.421746, 0.483897, 0.60364, 0.788357, 1.07943, 1.54238, 2.30344" \
           );
         }
       }
@@ -458,7 +458,7 @@ library (ebtaper_typ_3p30V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0353187, 0.0522881, 0.0949048, 0.188076, 0.393659, 0.804082, 1.5732", \
@@ -467,11 +467,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0827581, 0.113775, 0.175926, 0.282841, 0.484811, 0.892062, 1.6592", \
             "0.113149, 0.155842, 0.239358, 0.375868, 0.607827, 1.0097, 1.77155", \
             "0.152278, 0.209811, 0.321903, 0.500905, 0.791281, 1.24224, 1.99396", \
-            "0.20759, 0.284976, 0.43622, 0.676484, 1.05601, 1.6206, 2.46019" \
+            "0.222884, 0.305476, 0.467121, 0.723926, 1.12852, 1.72487, 2.60751" \
           );
         }
         rise_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0345313, 0.0563873, 0.114333, 0.244418, 0.533292, 1.11094, 2.19372", \
@@ -480,11 +480,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0819695, 0.107005, 0.163299, 0.270652, 0.535868, 1.11083, 2.19381", \
             "0.127586, 0.161255, 0.227491, 0.348345, 0.587676, 1.11771, 2.19378", \
             "0.19735, 0.244312, 0.33292, 0.474723, 0.733844, 1.21298, 2.20851", \
-            "0.313676, 0.379987, 0.504344, 0.693702, 0.995571, 1.5032, 2.40117" \
+            "0.349101, 0.42064, 0.555025, 0.758732, 1.07721, 1.5978, 2.48899" \
           );
         }
         cell_fall (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0380671, 0.0548293, 0.0962937, 0.18517, 0.379979, 0.768384, 1.49609", \
@@ -493,11 +493,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0789532, 0.109337, 0.170581, 0.2737, 0.465609, 0.851455, 1.57679", \
             "0.0989161, 0.140581, 0.222889, 0.357733, 0.58273, 0.963308, 1.68395", \
             "0.119102, 0.17521, 0.285176, 0.462018, 0.748574, 1.18641, 1.89659", \
-            "0.13687, 0.212546, 0.360643, 0.596884, 0.972159, 1.52881, 2.34484" \
+            "0.139656, 0.220506, 0.378794, 0.631095, 1.0308, 1.62006, 2.48047" \
           );
         }
         fall_transition (delay_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0237524, 0.0430182, 0.0945487, 0.21057, 0.46838, 0.984127, 1.95072", \
@@ -506,14 +506,14 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0721663, 0.0965345, 0.145852, 0.238086, 0.47151, 0.984134, 1.95081", \
             "0.1182, 0.152862, 0.217752, 0.325669, 0.529582, 0.993713, 1.95074", \
             "0.188305, 0.237746, 0.32791, 0.4655, 0.696117, 1.10273, 1.9727", \
-            "0.305088, 0.375885, 0.504798, 0.69543, 0.985549, 1.43597, 2.19568" \
+            "0.340634, 0.417219, 0.556944, 0.763071, 1.07275, 1.54222, 2.29695" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0815272, 0.082891, 0.0840863, 0.0847143, 0.0849453, 0.0852456, 0.085041", \
@@ -522,11 +522,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.109612, 0.106312, 0.101133, 0.0959937, 0.091872, 0.0894795, 0.089067", \
             "0.163119, 0.157756, 0.147394, 0.133762, 0.119493, 0.107801, 0.099561", \
             "0.266736, 0.259713, 0.244903, 0.22171, 0.191928, 0.1627, 0.138204", \
-            "0.476632, 0.467976, 0.448909, 0.41616, 0.366422, 0.308365, 0.251823" \
+            "0.546883, 0.537867, 0.517849, 0.483011, 0.428627, 0.362617, 0.296241" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.00427089, -0.00385994, -0.00344695, -0.00321918, -0.00277804, -0.00274655, -0.00240518", \
@@ -535,14 +535,14 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0236855, 0.0210439, 0.0161521, 0.0103804, 0.00525145, 0.00181457, -0.000191382", \
             "0.0759016, 0.0716483, 0.0625904, 0.0491637, 0.0337573, 0.0208284, 0.0117253", \
             "0.178549, 0.172939, 0.160159, 0.138417, 0.107891, 0.076464, 0.0502735", \
-            "0.387776, 0.380899, 0.36465, 0.334755, 0.286174, 0.225367, 0.164615" \
+            "0.457921, 0.45077, 0.433782, 0.402141, 0.349503, 0.281046, 0.209755" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
         rise_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "0.0583305, 0.0598495, 0.061414, 0.0623238, 0.0627726, 0.0628056, 0.0627", \
@@ -551,11 +551,11 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0892944, 0.0858379, 0.0803147, 0.0745239, 0.0697422, 0.0662475, 0.064317", \
             "0.136499, 0.131174, 0.121205, 0.10825, 0.0943239, 0.0827805, 0.074382", \
             "0.227371, 0.220362, 0.206052, 0.184477, 0.157258, 0.130102, 0.107448", \
-            "0.411299, 0.402564, 0.383892, 0.352813, 0.307405, 0.255288, 0.204006" \
+            "0.472854, 0.463723, 0.444064, 0.41086, 0.360928, 0.301838, 0.241923" \
           );
         }
         fall_power (energy_7x7) {
-          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.0");
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
           values ( \
             "-0.0151548, -0.0127243, -0.00967339, -0.00776421, -0.00676774, -0.00638624, -0.00612294", \
@@ -564,7 +564,7 @@ library (ebtaper_typ_3p30V_25C) {
             "0.013692, 0.0110916, 0.00680625, 0.00250567, -0.000636784, -0.00242153, -0.00337622", \
             "0.0609124, 0.0566947, 0.0483133, 0.0367643, 0.024279, 0.0141642, 0.00706782", \
             "0.152103, 0.146569, 0.134682, 0.115515, 0.0897748, 0.0637471, 0.0419153", \
-            "0.336547, 0.329768, 0.314626, 0.288026, 0.246365, 0.195578, 0.144745" \
+            "0.398234, 0.391182, 0.375335, 0.347143, 0.30186, 0.244578, 0.185029" \
           );
         }
       }

@@ -20,7 +20,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef) and writes the site LEF. `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), writes the site LEF, extracts the cells with `signoff extract` and characterises them into Liberty (build/lib) and Verilog (build/verilog). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -48,6 +48,8 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | char/ | benches and studies; char/results holds the committed study figures |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
+| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, written by char/liberty.tcl |
+| verilog/ | Verilog models with specify delays, written by char/verilog.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | cell table, characterisation, logical-effort notes and the design review table |
 

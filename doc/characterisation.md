@@ -1,5 +1,22 @@
 # Characterisation
 
+## Liberty
+
+char/liberty.tcl writes build/lib/ebtaper_typ_3p30V_25C.lib and build/lib/ebtaper_slow_3p00V_25C.lib from ngspice runs on the netlists that `signoff extract` writes, and char/verilog.tcl writes a Verilog model of each logic cell with specify delays from the typical Liberty. The committed copies are lib/ and verilog/, which the sign-off's rebuilt check compares with a fresh build.
+
+Each (cell, corner) job holds every point of every arc in one ngspice run, in its own folder under build/char/lib, with one thread. A table point is one transient: a straight ramp from 0 to 100% that lasts slew/0.6, so that its 20-80% time equals the table's slew, rises into the input and falls again after the output has settled, with the other input at the level that lets this one through. Delays are taken at 50%, output slews as the 20-80% time, as in the kit's Liberty. The energy of each output edge is the supply's energy over that edge's window, less the leakage of the final state over the window, and on the rising output less the load's C·V². The input capacitance is the charge that the ramp source puts into the pin over the swing, rising and falling, at a slew of 0.06 ns and a load of 0.012 pF. Leakage is taken at an operating point of each input state, with abstol lowered to 1e-16 A because the currents are well under a picoampere.
+
+| Index | Values | Why |
+|---|---|---|
+| input slew (ns) | 0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5 | from the fastest edge an X1 cell gives at a light load (18 ps at tt) to the slowest it gives at 0.3 pF, 3.08 ns at ss |
+| load (pF) | 0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3 | from a pin with a short stub to fan-out 8 of X1 inputs (5 to 6 fF each) with a few hundred micrometres of wire, with room above; the last value is each output's max_capacitance |
+
+The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF), which lie inside both corners' tables.
+
+Characterising all row cells at both corners took 21.5 s on this machine's 8 cores, with 90 s of processor time (`time make lib` after removing build/lib). The plan's budget is 15 minutes on 2 cores.
+
+Beyond the sign-off's arcs check, which samples table points, our own tests check the Liberty: tests/libcheck.test holds the completeness check (every pin's capacitance, both edges' delay and transition tables of every arc, leakage of every input state and internal power of every output, at both corners) and the table sanity check (delay and transition grow with load along every row), and tests/checks.test simulates one figure of each kind again with plain decks of its own under char/checks.
+
 ## Fan-out study
 
 The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1 on the netlists that `signoff extract` writes. Each gate is driven by a copy of itself and loaded with h copies of itself on the same input, h = 1, 2, 4, 6 and 8. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in the driver, the gate under test and the loads alike. The driver's input is a straight ramp of 150 ps from 0 to 100%, and delays are taken at 50% of the swing, as in the kit's Liberty. The delay at each h is the mean of the rising and the falling output.
