@@ -178,11 +178,14 @@ test libcheck-sanity-no-tables "a library without delay tables passes completene
 
 # our own library, both corners
 
-test libcheck-ebtaper "the built library is complete and sane" -body {
+test libcheck-ebtaper "the built library holds our cells and is complete and sane" -body {
     set libraries [lmap corner {typ_3p30V_25C slow_3p00V_25C} {
         ebtest::path build lib ebtaper_$corner.lib
     }]
-    list [libcheck complete {*}$libraries] [libcheck sanity {*}$libraries]
-} -result {{0 {complete: no findings, 4 cells in *}} {0 {sanity: no findings, * delay and slew tables in *}}} -match glob
+    set library [::libcheck::read [lindex $libraries 0]]
+    list [lmap name {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap} {
+            llength [::libcheck::named $library cell $name]
+        }] [libcheck complete {*}$libraries] [libcheck sanity {*}$libraries]
+} -result {{1 1 1 1} {0 {complete: no findings, * cells in *}} {0 {sanity: no findings, * delay and slew tables in *}}} -match glob
 
 cleanupTests
