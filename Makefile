@@ -5,20 +5,23 @@ export OMP_NUM_THREADS := 1
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder)
+endif
 
 BUILD ?= build
 CELLS_DIR ?= cells
-CELLS := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap
+CELLS := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
 SITE := ebtaper_hvsite
 TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef extract lib verilog test signoff check balance sizes review views clean
+.PHONY: all cdl layout lef extract lib verilog flow test signoff check balance sizes review views clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cdl layout lef extract lib verilog
+all: cdl layout lef extract lib verilog flow
 
 cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
@@ -40,7 +43,7 @@ build/extracted/.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/cdl/%.c
 
 # Liberty at both corners and Verilog with the typical delays
 CORNERS := typ_3p30V_25C slow_3p00V_25C
-LOGIC := $(filter-out ebtaper_tap,$(CELLS))
+LOGIC := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1
 lib: $(CORNERS:%=build/lib/ebtaper_%.lib)
 verilog: $(LOGIC:%=build/verilog/%.v)
 
@@ -49,6 +52,26 @@ $(CORNERS:%=build/lib/ebtaper_%.lib) &: build/extracted/.stamp char/liberty.tcl 
 
 $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog
+
+# the routed test block and its GDS with our cells merged in
+DESIGN := ebtaper_padctl
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+flow: build/flow/$(DESIGN).gds
+
+build/flow/$(DESIGN).odb: flow/padctl.tcl flow/$(DESIGN).v template/hv_template.tcl \
+		$(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/$(SITE).lef $(CORNERS:%=build/lib/ebtaper_%.lib)
+	@mkdir -p build/flow
+	openroad -exit -no_init flow/padctl.tcl > build/flow/padctl.log 2>&1 \
+		|| { tail -n 20 build/flow/padctl.log; exit 1; }
+	grep -q "^EBTAPER FLOW DONE $(DESIGN)" build/flow/padctl.log
+
+build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=$(BUILD)/gds/%.gds)
+	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(PLATFORM)/sg13g2.lyt \
+		--output build/flow/klayout.lyt --reference-dir build/flow --map-files $(PLATFORM)/sg13g2.map \
+		--lef-files $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=$(BUILD)/lef/%.lef)
+	klayout -zz -rd design_name=$(DESIGN) -rd in_def=build/flow/$(DESIGN).def \
+		-rd in_files="$(CELLS:%=$(BUILD)/gds/%.gds)" -rd seal_file= -rd layer_map= \
+		-rd out_file=$@ -rd tech_file=build/flow/klayout.lyt -r $(FLOW_HOME)/util/def2stream.py
 
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
 	@mkdir -p $(dir $@)
@@ -91,3 +114,4 @@ views: all
 	mkdir -p lib verilog
 	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/
 	cp $(LOGIC:%=build/verilog/%.v) verilog/
+	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt

@@ -240,9 +240,10 @@ proc ::hv::strap {contacts net ya yb} {
     }
 }
 
-# Cell box, oxide hint, LEF properties; write GDS, LEF and .mag, then the
-# marker that the Makefile looks for
-proc ::hv::finish {{class CORE}} {
+# Cell box, oxide and pSD hints, LEF properties; write GDS, LEF and .mag,
+# then the marker that the Makefile looks for.  A cell with an NWell tie
+# takes no pSD hint.
+proc ::hv::finish {{class CORE} {psd 1}} {
     variable cell
     variable width
     variable height
@@ -250,7 +251,7 @@ proc ::hv::finish {{class CORE}} {
     set box "0 0 $width $height"
     property FIXED_BBOX $box
     property MASKHINTS_THKOX $box
-    if {$class eq "CORE" && [v psd source] eq "hint"} {
+    if {$psd && [v psd source] eq "hint"} {
         property MASKHINTS_PSD "0 [v nwell bottom] $width $height"
     }
     property LEFclass $class

@@ -34,7 +34,7 @@ namespace eval ::liberty {
         ebtaper_nand2_1 {function "!(A&B)" footprint nand2 inputs {A {B 1} B {A 1}}}
         ebtaper_nor2_1 {function "!(A|B)" footprint nor2 inputs {A {B 0} B {A 0}}}
     }
-    variable others {ebtaper_tap}
+    variable others {ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 
     # start of the first input edge, and the settling allowed per pF of load
     # on top of a fixed nanosecond

@@ -575,4 +575,19 @@ library (ebtaper_slow_3p00V_25C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (ebtaper_fill_1) {
+    area : 3.6288;
+    dont_touch : true;
+    dont_use : true;
+  }
+  cell (ebtaper_fill_2) {
+    area : 7.2576;
+    dont_touch : true;
+    dont_use : true;
+  }
+  cell (ebtaper_endcap) {
+    area : 3.6288;
+    dont_touch : true;
+    dont_use : true;
+  }
 }

@@ -28,4 +28,4 @@ hv::rect metal1 [expr {$margin + $enc - $m1end}] [expr {$y1 + $enc}] \
     [expr {$width - $margin - $enc + $m1end}] $height
 
 hv::rail_ports
-hv::finish "CORE WELLTAP"
+hv::finish "CORE WELLTAP" 0

@@ -10,6 +10,8 @@ The cells drawn so far:
 | ebtaper_nand2_1 | Y = !(A & B) |
 | ebtaper_nor2_1 | Y = !(A \| B) |
 | ebtaper_tap | NWell and substrate ties for the tapless cells |
+| ebtaper_fill_1, ebtaper_fill_2 | one and two sites of rails, NWell and oxide |
+| ebtaper_endcap | closes a row |
 
 Sizes, areas and how the devices were sized are in doc/cells.md. What is not built or not met yet is listed, one row each, in signoff/pending.
 
@@ -20,7 +22,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), writes the site LEF, extracts the cells with `signoff extract` and characterises them into Liberty (build/lib) and Verilog (build/verilog). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results. Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -32,9 +34,10 @@ After cloning:
 | ngspice 45 | benches, with the kit's .spiceinit and models |
 | tclsh 8.6 with tcltest | build steps and tests |
 | GNU make | the build |
+| OpenROAD, KLayout | the test block, from OpenROAD-flow-scripts' flow folder in $FLOW_HOME |
 | gnuplot | the fit plots of `make sizes` |
 
-The kit must be installed under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2 for every tool it starts, because the kit's .spiceinit and xschemrc build their paths from $PDK.
+The kit must be installed under $PDK_ROOT (ihp-sg13g2), and $FLOW_HOME must name OpenROAD-flow-scripts' flow folder. The Makefile sets PDK=ihp-sg13g2 for every tool it starts, because the kit's .spiceinit and xschemrc build their paths from $PDK.
 
 Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means the library is signed off. Until then the run ends in SIGNOFF OPEN, with every open item on the pending list.
 
@@ -45,7 +48,8 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.tcl (Magic layout script) |
 | template/ | hv_template.tcl, the layout template that every script reads |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
-| char/ | benches and studies; char/results holds the committed study figures |
+| char/ | characteriser, benches and studies; char/results holds the committed study figures |
+| flow/ | the test block: structural Verilog, OpenROAD script, row check and its timing report |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
 | lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, written by char/liberty.tcl |

@@ -10,10 +10,15 @@ Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the n
 | ebtaper_nand2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in series, 1.00/0.45 each | 2 in parallel, 1.66/0.40 each |
 | ebtaper_nor2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in parallel, 0.66/0.45 each | 2 in series, 2.70/0.40 each |
 | ebtaper_tap | 4 | 1.92 x 7.56 | 14.515 | substrate tie | NWell tie |
+| ebtaper_fill_1 | 1 | 0.48 x 7.56 | 3.6288 | none | none |
+| ebtaper_fill_2 | 2 | 0.96 x 7.56 | 7.2576 | none | none |
+| ebtaper_endcap | 1 | 0.48 x 7.56 | 3.6288 | none | none |
 
 Sizes are the SIZE lines of the committed LEFs, and areas are the figures CELL.area_um2 of `signoff run signoff/ebtaper.toml`. In the NAND2 the A input drives the nmos next to the output, and in the NOR2 the B input drives the pmos next to the output.
 
 Each layout script ran in 0.26 to 0.32 s (`tclsh tools/layout.tcl CELL cells/CELL/CELL.tcl build`, timed with /usr/bin/time on an 8-core machine).
+
+The fill cells and the end cap carry only the rails, the NWell, the oxide hint and the pSD hint, so that a filled row has continuous NWell, ThickGateOx and pSD from end to end. One site of end cap keeps the NWell 0.75 um past the pmos of a cell at the row end, where NW.c1 asks for 0.62 um, and ends the oxide and NWell of every row at the same x, so rows meet cleanly across a shared rail.
 
 ## How the X1 devices were sized
 
