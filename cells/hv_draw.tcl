@@ -120,6 +120,19 @@ proc ::hv::pmos_top {} {
         [rail_clearance])}]]
 }
 
+# Active edges {nmos_bottom nmos_top pmos_bottom pmos_top} for the widths
+proc ::hv::strip_edges {wn wp} {
+    set nb [nmos_bottom]
+    set pt [pmos_top]
+    return [list $nb [expr {$nb + $wn}] [expr {$pt - $wp}] $pt]
+}
+
+# y of the input pins: the Metal1 track one below the NWell edge
+proc ::hv::input_y {} {
+    set track [v tracks metal1]
+    return [expr {floor([v nwell bottom] / $track - 1) * $track}]
+}
+
 # Input pin: a poly contact at x, y on a gate column, under a Metal1 pin two
 # Metal1 tracks tall
 proc ::hv::input {name x y} {

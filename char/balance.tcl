@@ -106,32 +106,25 @@ proc ::balance::run {outdir} {
         lappend netlists $file
     }
 
-    set report {}
+    set dirs {}
     foreach corner [dict keys $corners] {
         set dir [file join $outdir $corner]
         file mkdir $dir
-        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
         set fd [open [file join $dir balance.sp] w]
         puts $fd [deck $corner $netlists]
         close $fd
-        set ::env(PDK) ihp-sg13g2
-        set here [pwd]
-        cd $dir
-        set status [catch {exec ngspice -b -o balance.log balance.sp 2>@1} message]
-        cd $here
-        if {$status} {
-            error "balance: ngspice failed at $corner: $message"
-        }
-        dict set report $corner [parse [read_file [file join $dir balance.log]]]
+        lappend dirs $dir
+    }
+    if {[catch {::jobs::run $dirs balance.sp balance.log} message]} {
+        error "balance: $message"
+    }
+
+    set report {}
+    foreach corner [dict keys $corners] {
+        set log [file join $outdir $corner balance.log]
+        dict set report $corner [parse [::jobs::read_file $log]]
     }
     return $report
-}
-
-proc ::balance::read_file {file} {
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
-    return $text
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {

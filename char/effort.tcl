@@ -62,10 +62,7 @@ proc ::effort::kit_root {} {
 }
 
 proc ::effort::read_file {file} {
-    if {![file readable $file]} {error "effort: $file is missing"}
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
+    if {[catch {::jobs::read_file $file} text]} {error "effort: $text"}
     return $text
 }
 

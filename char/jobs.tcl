@@ -2,6 +2,14 @@
 
 namespace eval ::jobs {}
 
+proc ::jobs::read_file {file} {
+    if {![file readable $file]} {error "$file is missing or unreadable"}
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 # A number that is neither NaN nor infinite
 proc ::jobs::finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]

@@ -43,10 +43,7 @@ namespace eval ::liberty {
 }
 
 proc ::liberty::read_file {file} {
-    if {![file readable $file]} {error "liberty: $file is missing"}
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
+    if {[catch {::jobs::read_file $file} text]} {error "liberty: $text"}
     return $text
 }
 

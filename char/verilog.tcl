@@ -13,10 +13,7 @@ namespace eval ::verilog {
 }
 
 proc ::verilog::read_file {file} {
-    if {![file readable $file]} {error "verilog: $file is missing"}
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
+    if {[catch {::jobs::read_file $file} text]} {error "verilog: $text"}
     return $text
 }
 

@@ -5,10 +5,7 @@ set wn 0.70
 set wp 1.66
 
 hv::begin ebtaper_inv_1 4
-set nb [hv::nmos_bottom]
-set nt [expr {$nb + $wn}]
-set pt [hv::pmos_top]
-set pb [expr {$pt - $wp}]
+lassign [hv::strip_edges $wn $wp] nb nt pb pt
 set x0 [hv::first_column]
 
 # devices
@@ -26,9 +23,8 @@ set yr [expr {max($nx2, $px2, $yl + [hv::v pin width])}]
 set m1end [hv::v rules metal1_end]
 set enc [hv::v rules active_enclosure]
 
-# input left of the output strip, on a Metal1 track below the NWell edge
-set track [hv::v tracks metal1]
-set ya [expr {floor([hv::v nwell bottom] / $track - 1) * $track}]
+# input left of the output strip
+set ya [hv::input_y]
 hv::input A [expr {$yl - [hv::v rules metal1_space] - [hv::v pin width] / 2.0}] $ya
 hv::pin Y output $yl [expr {$nb + $enc - $m1end}] $yr [expr {$pt - $enc + $m1end}]
 hv::rail_ports

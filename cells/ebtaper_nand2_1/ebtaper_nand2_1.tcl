@@ -5,10 +5,7 @@ set wn 1.00
 set wp 1.66
 
 hv::begin ebtaper_nand2_1 6
-set nb [hv::nmos_bottom]
-set nt [expr {$nb + $wn}]
-set pt [hv::pmos_top]
-set pb [expr {$pt - $wp}]
+lassign [hv::strip_edges $wn $wp] nb nt pb pt
 set x0 [hv::first_column]
 set columns [list $x0 [expr {$x0 + [hv::pitch series contact]}]]
 
@@ -30,8 +27,7 @@ set ntop [expr {$nt - $enc + $m1end}]
 hv::rect metal1 $px1 [expr {$ntop - $pinw}] $nx2 $ntop
 
 set space [hv::v rules metal1_space]
-set track [hv::v tracks metal1]
-set ya [expr {floor([hv::v nwell bottom] / $track - 1) * $track}]
+set ya [hv::input_y]
 hv::input A [expr {$px1 + $pinw + $space + $pinw / 2.0}] $ya
 hv::input B [expr {$px1 - $space - $pinw / 2.0}] $ya
 hv::pin Y output $px1 [expr {$ntop - $pinw}] [expr {$px1 + $pinw}] \

@@ -5,10 +5,7 @@ set wn 0.66
 set wp 2.70
 
 hv::begin ebtaper_nor2_1 6
-set nb [hv::nmos_bottom]
-set nt [expr {$nb + $wn}]
-set pt [hv::pmos_top]
-set pb [expr {$pt - $wp}]
+lassign [hv::strip_edges $wn $wp] nb nt pb pt
 set x0 [hv::first_column]
 set columns [list $x0 [expr {$x0 + [hv::pitch contact series]}]]
 
@@ -30,8 +27,7 @@ set pbottom [expr {$pb + $enc - $m1end}]
 hv::rect metal1 $nx1 $pbottom $px2 [expr {$pbottom + $pinw}]
 
 set space [hv::v rules metal1_space]
-set track [hv::v tracks metal1]
-set ya [expr {floor([hv::v nwell bottom] / $track - 1) * $track}]
+set ya [hv::input_y]
 hv::input A [expr {$nx1 - $space - $pinw / 2.0}] $ya
 hv::input B [expr {$nx1 + $pinw + $space + $pinw / 2.0}] $ya
 hv::pin Y output $nx1 [expr {$nb + $enc - $m1end}] [expr {$nx1 + $pinw}] \
