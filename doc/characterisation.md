@@ -15,7 +15,23 @@ The Verilog specify delays are cell_rise and cell_fall at the third slew and the
 
 Characterising all row cells at both corners took 21.5 s on this machine's 8 cores, with 90 s of processor time (`time make lib` after removing build/lib). The plan's budget is 15 minutes on 2 cores.
 
-Beyond the sign-off's arcs check, which samples table points, our own tests check the Liberty: tests/libcheck.test holds the completeness check (every pin's capacitance, both edges' delay and transition tables of every arc, leakage of every input state and internal power of every output, at both corners) and the table sanity check (delay and transition grow with load along every row), and tests/checks.test simulates one figure of each kind again with plain decks of its own under char/checks.
+Beyond the sign-off's arcs check, which samples inner table points, our own tests check the Liberty. tests/libcheck.test runs the completeness check of char/libcheck.tcl (every input pin's capacitance, both edges' delay and transition tables of every arc, leakage of every input state, internal power for every output, at both corners) and its table sanity check (delay and transition grow with load along every row).
+
+### Second simulation
+
+char/checks holds plain decks, written apart from the characteriser's deck templates, that simulate one figure of each kind again at the typical corner; char/checks/compare.tcl takes each point from the Liberty, runs the decks and compares. The delay and slew points are edge entries of their tables, which the sign-off's sampling leaves out. `tclsh char/checks/compare.tcl build/lib/ebtaper_typ_3p30V_25C.lib build/checks`, also run by tests/checks.test, gave:
+
+| Figure | Point (slew ns, load pF) | Liberty | Second simulation | Difference | Limit |
+|---|---|---|---|---|---|
+| ebtaper_nand2_1 A to Y cell_fall | 0.02, 0.3 | 1.5072 ns | 1.50724 ns | 0.00% | 5% |
+| ebtaper_nand2_1 A to Y cell_rise | 0.02, 0.3 | 1.29807 ns | 1.29817 ns | -0.01% | 5% |
+| ebtaper_inv_1 A to Y rise_transition | 3.5, 0.001 | 0.315007 ns | 0.314982 ns | +0.01% | 5% |
+| ebtaper_inv_1 A to Y fall_transition | 3.5, 0.001 | 0.334192 ns | 0.334175 ns | +0.00% | 5% |
+| ebtaper_inv_1 A capacitance | both edges, 0.1 ns ramp | 0.00500408 pF | 0.00500708 pF | -0.06% | 10% |
+| ebtaper_nand2_1 leakage, A&!B | operating point | 0.297276 pW | 0.297266 pW | +0.00% | 10% |
+| ebtaper_nor2_1 A to Y rise_power + fall_power | 0.35, 0.03 | 0.106374 pJ | 0.106366 pJ | +0.01% | 10% |
+
+Both simulations use the same extracted netlists, models and ramp definition, so the close agreement shows that the figures went into the right table entries with the right edges and units; it does not test the method against another. The tests show that rise and fall exchanged, or a factor of 2, fail the comparison. At the inverter's slow-input point only the slews are compared, because its delay there is about 0.05 ns and a relative limit on it means little.
 
 ## Fan-out study
 
