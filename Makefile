@@ -102,7 +102,7 @@ $(BUILD)/review/%.log: char/review/%.sp
 	@mkdir -p $(BUILD)/review/$*
 	cp $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/$*/
 	cd $(BUILD)/review/$* && ngspice -b $*.sp > ../$*.log 2>&1
-	grep -E '^[a-z_]+ += ' $@
+	grep -E '^[-a-z_0-9()]+ += ' $@
 
 clean:
 	rm -rf $(BUILD)

@@ -50,10 +50,10 @@ Second review of the plan
      - Where it stands
    * - S1
      - With VDDL absent, the level-up has neither pull-down on, so the state of RESET_B at power-up follows the wiring and the latch may not be cleared.
-     - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
+     - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt and 25 C with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
    * - S2
      - Only the latch cell gets setup, hold and pulse-width checks, so STA cannot see a wrongly stored enable in the slice or the bank, and RESET_B has no recovery or removal check.
      - Read from the plan's characterisation section. Not built yet; row miss:review_slice_constraints lists the constraints the slice, bank and latch Liberty must carry.
    * - S3
      - The corners give VDD only, so the level-up can be signed off without its worst supply case (VDDL 1.08 V at slow).
-     - Read from the locked limits, whose corners set no VDDL. Not built yet; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.
+     - Read from the locked limits, whose corners set no VDDL. ``char/review/lsup_drive_ratio.sp`` (``make review``) compares, at ss and 25 C, the current of an hv nmos with VDDL on its gate against an hv pmos with VDD on its gate, both drains at mid-rail: the ratio falls from 0.284 (VDDL 1.2 V, VDD 3.0 V) to 0.138 (VDDL 1.08 V, VDD 3.6 V), 2.05 times worse. The cell is not built; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.

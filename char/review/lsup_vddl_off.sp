@@ -17,6 +17,7 @@ xp1 outb out vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
 xp2 out outb vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1
 cl1 out 0 {cout}
 cl2 outb 0 {cbar}
+.temp 25
 .options num_threads=1 method=gear
 .tran 10n 12u
 .control
