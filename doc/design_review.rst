@@ -30,7 +30,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
    * - R7
      - The slice is characterised at 7 slews by 3 loads within its own budget.
-     - Not built yet (the characteriser).
+     - The row cells' characteriser is built (char/liberty.tcl: 7 slews by 7 loads, one ngspice run per cell and corner, 21.5 s for both corners on 8 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
    * - R8
      - A layout fault's build remakes only the patched GDS.
      - Not built yet (no layout fault is planted yet).
