@@ -9,6 +9,9 @@ ifndef FLOW_HOME
 $(error FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder)
 endif
 
+# BUILD and CELLS_DIR move only the per-cell steps (CDL, layout, site LEF),
+# which the build tests run on cases of their own; every step after
+# extraction reads build/, as the sign-off configuration does.
 BUILD ?= build
 CELLS_DIR ?= cells
 CELLS := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
@@ -37,7 +40,7 @@ $(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
 # the netlists with parasitics that the studies and the sign-off simulate
 extract: build/extracted/.stamp
 
-build/extracted/.stamp: $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/lef/$(SITE).lef
+build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) build/lef/$(SITE).lef
 	signoff extract signoff/ebtaper.toml
 	touch $@
 
@@ -59,18 +62,18 @@ PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 flow: build/flow/$(DESIGN).gds
 
 build/flow/$(DESIGN).odb: flow/padctl.tcl flow/$(DESIGN).v template/hv_template.tcl \
-		$(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/$(SITE).lef $(CORNERS:%=build/lib/ebtaper_%.lib)
+		$(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef $(CORNERS:%=build/lib/ebtaper_%.lib)
 	@mkdir -p build/flow
 	openroad -exit -no_init flow/padctl.tcl > build/flow/padctl.log 2>&1 \
 		|| { tail -n 20 build/flow/padctl.log; exit 1; }
 	grep -q "^EBTAPER FLOW DONE $(DESIGN)" build/flow/padctl.log
 
-build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=$(BUILD)/gds/%.gds)
+build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=build/gds/%.gds)
 	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(PLATFORM)/sg13g2.lyt \
 		--output build/flow/klayout.lyt --reference-dir build/flow --map-files $(PLATFORM)/sg13g2.map \
-		--lef-files $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=$(BUILD)/lef/%.lef)
+		--lef-files $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=build/lef/%.lef)
 	klayout -zz -rd design_name=$(DESIGN) -rd in_def=build/flow/$(DESIGN).def \
-		-rd in_files="$(CELLS:%=$(BUILD)/gds/%.gds)" -rd seal_file= -rd layer_map= \
+		-rd in_files="$(CELLS:%=build/gds/%.gds)" -rd seal_file= -rd layer_map= \
 		-rd out_file=$@ -rd tech_file=build/flow/klayout.lyt -r $(FLOW_HOME)/util/def2stream.py
 
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
@@ -87,21 +90,21 @@ check: test signoff
 
 # X1 rise and fall at FO4, on the netlists that signoff extracts
 balance: all
-	$(TCLSH) char/balance.tcl $(BUILD)/balance
+	$(TCLSH) char/balance.tcl build/balance
 
 # fan-out study: tau, p_inv, FO4, g and p, and the predriver loads
 sizes: all
-	$(TCLSH) char/effort.tcl run $(BUILD)/char char/results/effort.tcl
-	$(TCLSH) char/effort.tcl plot $(BUILD)/char char/results
+	$(TCLSH) char/effort.tcl run build/char char/results/effort.tcl
+	$(TCLSH) char/effort.tcl plot build/char char/results
 
 # schematic-level runs behind the review cases, one folder each
 REVIEW := $(basename $(notdir $(wildcard char/review/*.sp)))
-review: $(REVIEW:%=$(BUILD)/review/%.log)
+review: $(REVIEW:%=build/review/%.log)
 
-$(BUILD)/review/%.log: char/review/%.sp
-	@mkdir -p $(BUILD)/review/$*
-	cp $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/$*/
-	cd $(BUILD)/review/$* && ngspice -b $*.sp > ../$*.log 2>&1
+build/review/%.log: char/review/%.sp
+	@mkdir -p build/review/$*
+	cp $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/$*/
+	cd build/review/$* && ngspice -b $*.sp > ../$*.log 2>&1
 	grep -E '^[-a-z_0-9()]+ += ' $@
 
 clean:
@@ -109,8 +112,8 @@ clean:
 
 # refresh the committed views from the build
 views: all
-	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/$(SITE).lef lef/
+	cp $(CELLS:%=build/cdl/%.cdl) cdl/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
 	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/
 	cp $(LOGIC:%=build/verilog/%.v) verilog/

@@ -9,7 +9,7 @@
 # driver devices, the predriver loads.
 #
 # usage: tclsh char/effort.tcl run OUTDIR RESULTS
-#        tclsh char/effort.tcl plot RESULTS OUTDIR PNGDIR
+#        tclsh char/effort.tcl plot OUTDIR PNGDIR
 
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 

@@ -27,6 +27,9 @@ namespace eval ::liberty {
     # table point at which input capacitance is taken
     variable capacitance_point {1 2}
 
+    # tables of each arc, as written per input pin
+    variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+
     # logic cells: function, footprint, and the level of the other inputs
     # that lets each input through
     variable cells {
@@ -194,8 +197,10 @@ proc ::liberty::deck {cell corner} {
 }
 
 # Figures of one job from its log: dict leak -> state index -> W, and
-# point -> pin -> {i j} -> {rise fall rise_slew fall_slew rise_q fall_q
-# rise_charge fall_charge} in SI units, as ngspice printed them
+# point -> pin -> {i j} -> {rise fall rise_slew fall_slew rise_supply
+# fall_supply rise_charge fall_charge} in SI units, as ngspice printed them;
+# the supply figures are the integrals of the supply current over each
+# output edge's window, the charge figures those of the input source
 proc ::liberty::parse {text cell} {
     variable cells
     variable slews
@@ -252,6 +257,7 @@ proc ::liberty::figures {measures cell corner} {
     variable slews
     variable loads
     variable capacitance_point
+    variable tables
     set vdd [dict get $corners $corner vdd]
     set inputs [dict keys [dict get $cells $cell inputs]]
 
@@ -269,22 +275,18 @@ proc ::liberty::figures {measures cell corner} {
         set low [dict merge $side [list $pin 0]]
         set leak_high [expr {[dict get $leak [when [ordered $high $inputs]]] * 1e-12}]
         set leak_low [expr {[dict get $leak [when [ordered $low $inputs]]] * 1e-12}]
-        foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set $name {}
-        }
+        foreach name $tables {set $name {}}
         for {set i 0} {$i < [llength $slews]} {incr i} {
-            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                set row_$name {}
-            }
+            foreach name $tables {set row_$name {}}
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 lassign [dict get $measures point $pin [list $i $j]] \
-                    rise fall rise_slew fall_slew rise_i fall_i rise_q fall_q
+                    rise fall rise_slew fall_slew rise_supply fall_supply
                 lassign [timing [lindex $slews $i] [lindex $loads $j]] ramp width t0 t1 t2
                 set load [expr {[lindex $loads $j] * 1e-12}]
                 # the supply current integrals are negative while it delivers
-                set rise_energy [expr {-$rise_i * $vdd - $leak_low * ($t2 - $t1)
+                set rise_energy [expr {-$rise_supply * $vdd - $leak_low * ($t2 - $t1)
                                        - $load * $vdd * $vdd}]
-                set fall_energy [expr {-$fall_i * $vdd - $leak_high * ($t1 - $t0)}]
+                set fall_energy [expr {-$fall_supply * $vdd - $leak_high * ($t1 - $t0)}]
                 lappend row_cell_rise [expr {$rise * 1e9}]
                 lappend row_cell_fall [expr {$fall * 1e9}]
                 lappend row_rise_transition [expr {$rise_slew * 1e9}]
@@ -292,9 +294,7 @@ proc ::liberty::figures {measures cell corner} {
                 lappend row_rise_power [expr {$rise_energy * 1e12}]
                 lappend row_fall_power [expr {$fall_energy * 1e12}]
             }
-            foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                lappend $name [set row_$name]
-            }
+            foreach name $tables {lappend $name [set row_$name]}
         }
         lassign [dict get $measures point $pin $capacitance_point] \
             - - - - - - rise_q fall_q
