@@ -2,11 +2,11 @@
 # Fan-out study: tau, p_inv, FO4 and the logical effort g and parasitic p of
 # each input of INV, NAND2 and NOR2, ours at 3.3 V and the kit's at 1.2 V.
 #
-# Each gate is driven by a copy of itself and loaded with h copies of itself
-# on the same input, for every h at once in one transient.  The delay is the
-# mean of rise and fall at 50%; a straight line through d(h) gives slope and
-# intercept.  A second kind of job measures the gate charge of the kit's pad
-# driver devices, the predriver loads.
+# Each gate is measured inside a chain of equal stages at each fan-out h, so
+# that its input edge is that of a stage of the same effort, as logical effort
+# is calibrated.  The delay is the mean of rise and fall at 50%; a straight
+# line through d(h) gives slope and intercept.  A second kind of job measures
+# the gate charge of the kit's pad driver devices, the predriver loads.
 #
 # usage: tclsh char/effort.tcl run OUTDIR RESULTS
 #        tclsh char/effort.tcl plot OUTDIR PNGDIR
@@ -104,11 +104,34 @@ proc ::effort::instance {name cell order input in out others} {
     return "$name $nodes $cell"
 }
 
-proc ::effort::gate_deck {set gate corner} {
+# One chain of equal stages for input and fan-out h: the ramp drives two
+# shaping stages and then the gate under test, every stage drives h inputs,
+# and every side load drives h inputs of its own, so that each load carries
+# the Miller charge of a real fan-out.
+proc ::effort::chain {cell order input others h k} {
+    set lines {}
+    set node in$k
+    foreach stage {s1 s2 u} {
+        set out ${stage}_$k
+        lappend lines [instance x$out $cell $order $input $node $out $others]
+        set sides [expr {$stage eq "u" ? $h : $h - 1}]
+        for {set j 1} {$j <= $sides} {incr j} {
+            set side ${stage}_${k}_$j
+            lappend lines [instance xl$side $cell $order $input $out l$side $others]
+            for {set m 1} {$m <= $h} {incr m} {
+                lappend lines [instance xm${side}_$m $cell $order $input l$side m${side}_$m $others]
+            }
+        }
+        set last $node
+        set node $out
+    }
+    return [list $lines $last $node]
+}
+
+proc ::effort::gate_deck {set gate corner h} {
     variable sets
     variable gates
     variable corners
-    variable fanouts
     variable ramp_ps
     lassign [dict get $corners $corner $set] process vdd temp
     set cell [dict get $sets $set cells $gate]
@@ -116,25 +139,20 @@ proc ::effort::gate_deck {set gate corner} {
     set order [ports $file $cell]
     set half [expr {$vdd / 2.0}]
 
-    set lines [list "* Fan-out study: $cell at $corner ($process, $vdd V, $temp C)" \
+    set lines [list "* Fan-out study: $cell at $corner ($process, $vdd V, $temp C), h = $h" \
         ".lib [dict get $sets $set models] mos_$process" ".include $file" \
         ".temp $temp" ".options method=gear num_threads=1" \
-        "vdd vdd 0 $vdd" \
-        "vin in 0 pulse(0 $vdd 1n ${ramp_ps}p ${ramp_ps}p 4n 10n)"]
+        "vdd vdd 0 $vdd"]
     set k 0
     dict for {input others} [dict get $gates $gate] {
-        foreach h $fanouts {
-            incr k
-            lappend lines [instance xd$k $cell $order $input in a$k $others]
-            lappend lines [instance xu$k $cell $order $input a$k y$k $others]
-            for {set j 1} {$j <= $h} {incr j} {
-                lappend lines [instance xl${k}_$j $cell $order $input y$k z${k}_$j $others]
-            }
-            lappend lines ".meas tran [measure rise $input $h] trig v(a$k) val=$half fall=1 targ v(y$k) val=$half rise=1"
-            lappend lines ".meas tran [measure fall $input $h] trig v(a$k) val=$half rise=1 targ v(y$k) val=$half fall=1"
-        }
+        incr k
+        lappend lines "vin$k in$k 0 pulse(0 $vdd 0.2n ${ramp_ps}p ${ramp_ps}p 2.3n 5n)"
+        lassign [chain $cell $order $input $others $h $k] chain a y
+        lappend lines {*}$chain
+        lappend lines ".meas tran [measure rise $input $h] trig v($a) val=$half fall=1 targ v($y) val=$half rise=1"
+        lappend lines ".meas tran [measure fall $input $h] trig v($a) val=$half rise=1 targ v($y) val=$half fall=1"
     }
-    lappend lines ".tran 1p 9n 0 5p" ".end"
+    lappend lines ".tran 1p 5n 0 5p" ".end"
     return [join $lines \n]
 }
 
@@ -308,26 +326,41 @@ proc ::effort::load_figures {values vdd} {
     return $figures
 }
 
-# Every job of the study: {kind set gate corner}
+# Every job of the study: {kind set gate corner h}, the largest decks first
 proc ::effort::jobs {} {
     variable corners
     variable sets
     variable gates
+    variable fanouts
     set jobs {}
-    foreach corner [dict keys $corners] {
-        foreach set [dict keys $sets] {
-            foreach gate [dict keys $gates] {
-                lappend jobs [list gate $set $gate $corner]
+    foreach h [lsort -integer -decreasing $fanouts] {
+        foreach corner [dict keys $corners] {
+            foreach set [dict keys $sets] {
+                foreach gate [dict keys $gates] {
+                    lappend jobs [list gate $set $gate $corner $h]
+                }
             }
         }
-        lappend jobs [list load ebtaper loads $corner]
+    }
+    foreach corner [dict keys $corners] {
+        lappend jobs [list load ebtaper loads $corner {}]
     }
     return $jobs
 }
 
 proc ::effort::job_dir {outdir job} {
-    lassign $job kind set gate corner
-    return [file join $outdir $set-$gate $corner]
+    lassign $job kind set gate corner h
+    return [file join $outdir $set-$gate $corner {*}[expr {$h eq "" ? "" : "h$h"}]]
+}
+
+# Measure lines of one gate of a set at a corner, from its jobs at every h
+proc ::effort::gate_log {outdir set gate corner} {
+    variable fanouts
+    set text ""
+    foreach h $fanouts {
+        append text [read_file [file join [job_dir $outdir [list gate $set $gate $corner $h]] study.log]]
+    }
+    return $text
 }
 
 # Write every deck, run ngspice on each, at most cores at a time, and return
@@ -335,11 +368,11 @@ proc ::effort::job_dir {outdir job} {
 proc ::effort::run {outdir {cores ""}} {
     set dirs {}
     foreach job [jobs] {
-        lassign $job kind set gate corner
+        lassign $job kind set gate corner h
         set dir [job_dir $outdir $job]
         file delete -force $dir
         file mkdir $dir
-        set deck [expr {$kind eq "gate" ? [gate_deck $set $gate $corner] : [load_deck $corner]}]
+        set deck [expr {$kind eq "gate" ? [gate_deck $set $gate $corner $h] : [load_deck $corner]}]
         set fd [open [file join $dir study.sp] w]
         puts $fd $deck
         close $fd
@@ -360,14 +393,14 @@ proc ::effort::collect {outdir} {
         foreach set [dict keys $sets] {
             set values {}
             foreach gate [dict keys $gates] {
-                set log [file join [job_dir $outdir [list gate $set $gate $corner]] study.log]
-                dict set values $gate [parse [read_file $log] [gate_measures $gate]]
+                dict set values $gate [parse [gate_log $outdir $set $gate $corner] \
+                    [gate_measures $gate]]
             }
             lassign [dict get $corners $corner $set] process vdd temp
             dict set results $corner $set [dict merge \
                 [dict create process $process vdd $vdd temp $temp] [block $values]]
         }
-        set log [file join [job_dir $outdir [list load ebtaper loads $corner]] study.log]
+        set log [file join [job_dir $outdir [list load ebtaper loads $corner {}]] study.log]
         set vdd [lindex [dict get $corners $corner ebtaper] 1]
         dict set results $corner loads [load_figures \
             [parse [read_file $log] {q_pgate q_ngate}] $vdd]
@@ -449,7 +482,44 @@ proc ::effort::leaves {tree {prefix {}}} {
     return $paths
 }
 
-# gnuplot script and data for one PNG per corner and cell set
+# Fitted line of a plot in ps against h, as a gnuplot expression
+proc ::effort::plot_line {slope intercept} {
+    return [format "%.6g*x+%.6g" [expr {$slope * 1e12}] [expr {$intercept * 1e12}]]
+}
+
+# Data and gnuplot script of one cell set at one corner from its gate
+# measures (dict gate -> measures): {data script}
+proc ::effort::plot_script {values data png title} {
+    variable gates
+    set text ""
+    set plots {}
+    set index 0
+    dict for {gate inputs} $gates {
+        foreach input [dict keys $inputs] {
+            set points [points [dict get $values $gate] $input]
+            lassign [fit $points] slope intercept
+            append text "# $gate $input\n"
+            foreach point $points {
+                lassign $point h d
+                append text [format "%g %.4f\n" $h [expr {$d * 1e12}]]
+            }
+            append text "\n\n"
+            lappend plots "'$data' index $index with points pt [expr {$index + 5}] lc $index title '$gate $input'"
+            lappend plots "[plot_line $slope $intercept] with lines lc $index notitle"
+            incr index
+        }
+    }
+    set script [join [list \
+        "set terminal pngcairo size 480,360 font ',9'" \
+        "set output '$png'" \
+        "set title '$title'" \
+        "set xlabel 'fan-out h'" "set ylabel 'delay (ps)'" \
+        "set key left top" "set xrange \[0:9\]" "set yrange \[0:*\]" \
+        "plot [join $plots {, }]"] \n]
+    return [list $text $script]
+}
+
+# One PNG per corner and cell set
 proc ::effort::plot {outdir pngdir} {
     variable corners
     variable sets
@@ -457,38 +527,18 @@ proc ::effort::plot {outdir pngdir} {
     file mkdir $pngdir
     foreach corner [dict keys $corners] {
         foreach set [dict keys $sets] {
-            set plots {}
-            set data [file join $outdir plot-$set-$corner.dat]
-            set fd [open $data w]
-            set index 0
-            dict for {gate inputs} $gates {
-                set log [file join [job_dir $outdir [list gate $set $gate $corner]] study.log]
-                set values [parse [read_file $log] [gate_measures $gate]]
-                foreach input [dict keys $inputs] {
-                    set points [points $values $input]
-                    lassign [fit $points] slope intercept
-                    puts $fd "# $gate $input"
-                    foreach point $points {
-                        lassign $point h d
-                        puts $fd [format "%g %.4f" $h [expr {$d * 1e12}]]
-                    }
-                    puts $fd "\n"
-                    lappend plots "'$data' index $index with points pt [expr {$index + 5}] lc $index title '$gate $input'"
-                    lappend plots [format "%.6g*x+%.6g with lines lc %d notitle" \
-                        [expr {$slope * 1e12}] [expr {$intercept * 1e12}] $index]
-                    incr index
-                }
+            set values {}
+            foreach gate [dict keys $gates] {
+                dict set values $gate [parse [gate_log $outdir $set $gate $corner] \
+                    [gate_measures $gate]]
             }
-            close $fd
             lassign [dict get $corners $corner $set] process vdd
+            set data [file join $outdir plot-$set-$corner.dat]
             set png [file join $pngdir fit_${set}_$corner.png]
-            set script [join [list \
-                "set terminal pngcairo size 480,360 font ',9'" \
-                "set output '$png'" \
-                "set title '$set INV, NAND2, NOR2 at $process, $vdd V'" \
-                "set xlabel 'fan-out h'" "set ylabel 'delay (ps)'" \
-                "set key left top" "set xrange \[0:9\]" "set yrange \[0:*\]" \
-                "plot [join $plots {, }]"] \n]
+            lassign [plot_script $values $data $png "$set INV, NAND2, NOR2 at $process, $vdd V"] text script
+            set fd [open $data w]
+            puts -nonewline $fd $text
+            close $fd
             exec gnuplot << $script
         }
     }

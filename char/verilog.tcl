@@ -5,6 +5,7 @@
 # usage: tclsh char/verilog.tcl LIB OUTDIR
 
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+source [file join [file dirname [file normalize [info script]]] liberty_reader.tcl]
 
 namespace eval ::verilog {
     # table entry of each specify delay: slew and load index, from 0
@@ -17,45 +18,60 @@ proc ::verilog::read_file {file} {
     return $text
 }
 
-# Cells of a Liberty file written by char/liberty.tcl: dict cell ->
-# {footprint F inputs {A B} delays {A {rise fall} ...} slews S loads L}
-proc ::verilog::cells {text} {
+# Value, slew and load of the specify entry of one table of a timing group
+proc ::verilog::delay {library cell related timing type} {
     variable entry
     lassign $entry i j
+    set table [lindex [::libreader::groups $timing $type] 0]
+    if {$table eq ""} {
+        error "verilog: $cell: no $type table for $related"
+    }
+    if {[catch {::libreader::table $library $table} data]} {
+        error "verilog: $cell: $type of $related: $data"
+    }
+    if {[dict get $data variables] ne {input_net_transition total_output_net_capacitance}} {
+        error "verilog: $cell: $type of $related has axes [dict get $data variables]"
+    }
+    set value [lindex [dict get $data rows] $i $j]
+    if {![::libreader::number $value] || $value <= 0} {
+        error "verilog: $cell: $type of $related at entry $i $j is '$value'"
+    }
+    lassign [dict get $data indexes] slews loads
+    return [list $value [lindex $slews $i] [lindex $loads $j]]
+}
+
+# Logic cells of a Liberty text: dict cell ->
+# {footprint F inputs {A B} delays {A {rise fall} ...} slew S load L}
+proc ::verilog::cells {text} {
+    if {[catch {::libreader::parse $text} library]} {
+        error "verilog: parse error at $library"
+    }
     set result {}
-    foreach block [lrange [split [string map {"\n  cell (" \x01} $text] \x01] 1 end] {
-        if {![regexp {^(\w+)\)} $block -> cell]} {error "verilog: unparsed cell group"}
-        if {![regexp {cell_footprint : "(\w+)";} $block -> footprint]} continue
-        set inputs {}
-        foreach {- pin} [regexp -all -inline {pin \((\w+)\) \{\s+direction : input;} $block] {
-            lappend inputs $pin
-        }
+    foreach cell [::libreader::cells $library] {
+        set name [::libreader::name $cell]
+        set footprint [lindex [::libreader::attributes $cell cell_footprint] 0]
+        if {$footprint eq ""} continue
+        set inputs [::libreader::inputs $cell]
         set delays {}
-        foreach timing [lrange [split [string map {"timing () \{" \x02} $block] \x02] 1 end] {
-            if {![regexp {related_pin : "(\w+)";} $timing -> pin]} {
-                error "verilog: $cell: a timing group has no related pin"
-            }
-            set pair {}
-            foreach table {cell_rise cell_fall} {
-                set start [string first "$table (" $timing]
-                if {$start < 0 || ![regexp {index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);} \
-                        [string range $timing $start end] -> slews loads values]} {
-                    error "verilog: $cell: no $table table for $pin"
+        foreach pin [::libreader::groups $cell pin] {
+            foreach timing [::libreader::groups $pin timing] {
+                set related [lindex [::libreader::attributes $timing related_pin] end]
+                if {$related eq ""} {
+                    error "verilog: $name: a timing group has no related pin"
                 }
-                set rows [regexp -all -inline {"[^"]*"} $values]
-                set value [string trim [lindex [split [string trim [lindex $rows $i] \"] ,] $j]]
-                if {![::jobs::finite $value] || $value <= 0} {
-                    error "verilog: $cell: $table of $pin at entry $i $j is '$value'"
-                }
-                lappend pair $value
+                lassign [delay $library $name $related $timing cell_rise] rise
+                lassign [delay $library $name $related $timing cell_fall] fall slew load
+                dict set delays $related [list $rise $fall]
             }
-            dict set delays $pin $pair
+        }
+        if {[dict size $delays] == 0} {
+            error "verilog: $name: no timing group"
         }
         foreach pin $inputs {
-            if {![dict exists $delays $pin]} {error "verilog: $cell: no timing for $pin"}
+            if {![dict exists $delays $pin]} {error "verilog: $name: no timing for $pin"}
         }
-        dict set result $cell [dict create footprint $footprint inputs $inputs \
-            delays $delays slew [lindex [split $slews ,] $i] load [lindex [split $loads ,] $j]]
+        dict set result $name [dict create footprint $footprint inputs $inputs \
+            delays $delays slew $slew load $load]
     }
     return $result
 }

@@ -37,6 +37,9 @@ Each finding of the design review of the architecture is listed with the test or
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
      - Not built yet (the slice and its taper bench).
+   * - R10
+     - The fan-out study drove each gate from a copy of itself that drove nothing else, so its τ and FO4 came out about 20% short of a real chain.
+     - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.
 
 Second review of the plan
 -------------------------

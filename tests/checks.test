@@ -7,7 +7,7 @@ set timing_log [ebtest::slurp [ebtest::path tests cases checks_timing_nand2.out]
 set energy_log [ebtest::slurp [ebtest::path tests cases checks_energy_nor2.out]]
 
 proc library {name} {
-    ::libcheck::read [ebtest::path tests cases libcheck_$name.lib]
+    ::libreader::read [ebtest::path tests cases libcheck_$name.lib]
 }
 
 proc verdict {liberty simulated tolerance} {

@@ -67,12 +67,86 @@ test effort-failed-ngspice "a failed ngspice run fails the study, never a zero" 
     list $status [string match "effort: *" $message]
 } -result {1 1}
 
+# chain decks
+proc deck_nodes {deck} {
+    set drives {}
+    set loads {}
+    foreach line [split $deck \n] {
+        if {![regexp {^x\S+\s+(\S+)\s+(\S+)\s+vdd 0 ebtaper_inv_1$} $line -> in out]} continue
+        dict incr loads $in
+        dict set drives $out 1
+    }
+    list $drives $loads
+}
+
+test effort-chain-fanout "every stage and side load of a chain drives h inputs" -body {
+    set counts {}
+    foreach h {1 4 8} {
+        lassign [deck_nodes [::effort::gate_deck ebtaper inv typ_3p30V_25C $h]] drives loads
+        set driving {}
+        set unloaded {}
+        foreach node [dict keys $drives] {
+            if {[dict exists $loads $node]} {
+                lappend driving [dict get $loads $node]
+            } elseif {![string match m* $node]} {
+                lappend unloaded $node
+            }
+        }
+        lappend counts [lsort -unique $driving] $unloaded
+    }
+    set counts
+} -result {1 {} 4 {} 8 {}}
+
+test effort-chain-measured "the gate under test is the third stage" -body {
+    set deck [::effort::gate_deck ebtaper inv typ_3p30V_25C 4]
+    list [regexp -line {^xs1_1 in1 s1_1 } $deck] [regexp -line {^xs2_1 s1_1 s2_1 } $deck] \
+        [regexp -line {^xu_1 s2_1 u_1 } $deck] \
+        [regexp -line {^\.meas tran rise_a_4 trig v\(s2_1\) .* fall=1 targ v\(u_1\) .* rise=1$} $deck]
+} -result {1 1 1 1}
+
+test effort-chain-held "the other input is held in every stage of a NAND2 chain" -body {
+    set deck [::effort::gate_deck ebtaper nand2 typ_3p30V_25C 2]
+    set ports [::effort::ports [::effort::netlist_file ebtaper ebtaper_nand2_1] ebtaper_nand2_1]
+    set held {}
+    foreach line [split $deck \n] {
+        if {![regexp {^x[lm]?(?:s1|s2|u)_(\d+)} $line -> k]} continue
+        set other [lindex {- B A} $k]
+        lappend held $other:[lindex $line [expr {[lsearch $ports $other] + 1}]]
+    }
+    list [llength $held] [lsort -unique $held]
+} -result {30 {A:vdd B:vdd}}
+
+# plots
+test effort-plot-line "each plotted line meets its fit at h = 4" -body {
+    set values [case_values]
+    lassign [::effort::plot_script $values plot.dat plot.png title] text script
+    set lines [regexp -all -inline {([-0-9.e+]+)\*x\+([-0-9.e+]+) with lines} $script]
+    set bad {}
+    set k 0
+    foreach {gate input} {inv A nand2 A nand2 B nor2 A nor2 B} {
+        lassign [lrange $lines [expr {$k * 3}] [expr {$k * 3 + 2}]] all slope intercept
+        incr k
+        set plotted [expr {$slope * 4 + $intercept}]
+        lassign [::effort::fit [::effort::points [dict get $values $gate] $input]] fitted_slope fitted_intercept
+        set fitted [expr {($fitted_slope * 4 + $fitted_intercept) * 1e12}]
+        if {abs($plotted - $fitted) > 0.001 * $fitted} {lappend bad "$gate $input"}
+    }
+    list $k $bad
+} -result {5 {}}
+
+test effort-plot-points "the plotted points are the measured delays in ps" -body {
+    set values [case_values]
+    lassign [::effort::plot_script $values plot.dat plot.png title] text
+    set block [lindex [split $text "#"] 1]
+    list [lindex [split [string trim $block] \n] 0] [lindex [split [string trim $block] \n] 3]
+} -result {{inv A} {4 143.6211}}
+
 # figures of the three gates at tt
 test effort-block "tau, p_inv and FO4 from the inverter" -body {
     set block [::effort::block [case_values]]
     list [dict get $block tau] [dict get $block p_inv] [dict get $block fo4] \
         [dict get $block gates inv A g]
-} -result {20.53 1.554 114.1 1}
+} -result {30.42 0.7204 143.6 1}
 
 test effort-swap "rise and fall exchanged move fo4_rise and fo4_fall only" -body {
     set plain [::effort::block [case_values]]
@@ -160,9 +234,10 @@ test effort-fo4 "FO4 within 10% of tau (4 + p_inv), every corner and set" -body 
 } -result {}
 
 # Hand estimates from the characterisation notes: tau of ebtaper_inv_1 at tt
-# from its devices' on-currents and gate area, and W L Cox of each pad driver
+# from its devices' effective currents and gate area, and W L Cox of each pad
+# driver
 test effort-tau-hand "tau at tt within a factor of 1.5 of the hand estimate" -body {
-    set ratio [expr {[dict get $fresh typ_3p30V_25C ebtaper tau] / 20.1}]
+    set ratio [expr {[dict get $fresh typ_3p30V_25C ebtaper tau] / 35.6}]
     expr {$ratio > 1 / 1.5 && $ratio < 1.5}
 } -result 1
 
@@ -178,5 +253,60 @@ test effort-calculator "the calculator reads the committed figures" -body {
         -corner slow_3p00V_25C] status output
     list $status [regexp -line {^F = [0-9.]+$} $output]
 } -result {0 1}
+
+# second simulation: the plain FO4 chain deck
+source [ebtest::path char checks fo4_chain.tcl]
+set chain_case [::fo4chain::measures [ebtest::slurp [ebtest::path tests cases fo4_chain.out]]]
+set typical [dict get $committed typ_3p30V_25C ebtaper]
+
+# a block whose FO4 and tau (4 + p_inv) both lie at factor times delay
+proc consistent {delay factor} {
+    set fo4 [expr {$delay * $factor}]
+    dict create tau [expr {$fo4 / 4.75}] p_inv 0.75 fo4 $fo4
+}
+
+test fo4chain-measures "the chain's delay is read in ps" -body {
+    format %.2f [dict get $chain_case fo4]
+} -result 143.71
+
+test fo4chain-agree "the committed study agrees with the chain" -body {
+    ::fo4chain::judge $chain_case $typical
+} -result {}
+
+test fo4chain-fanout-one "the fan-out-1 drive's figures fail" -body {
+    # tau, p_inv and FO4 that the study gave when each gate was driven by a
+    # copy of itself that drove nothing else
+    llength [::fo4chain::judge $chain_case {tau 20.53 p_inv 1.554 fo4 114.1}]
+} -result 2
+
+test fo4chain-tau-twice "tau twice or half as large fails" -body {
+    set up [dict replace $typical tau [expr {[dict get $typical tau] * 2}]]
+    set down [dict replace $typical tau [expr {[dict get $typical tau] / 2}]]
+    list [::fo4chain::judge $chain_case $up] [llength [::fo4chain::judge $chain_case $down]]
+} -match glob -result {{{study tau (4 + p_inv) * ps is +* off the chain's 143.7 ps}} 1}
+
+test fo4chain-limit "5.1% off fails and 4.9% passes, above and below" -body {
+    set delay [dict get $chain_case fo4]
+    lmap factor {1.051 1.049 0.949 0.951} {
+        llength [::fo4chain::judge $chain_case [consistent $delay $factor]]
+    }
+} -result {2 0 2 0}
+
+test fo4chain-missing "a missing measure fails" -body {
+    ::fo4chain::measures [regsub -line {^fo4_fall .*$} [ebtest::slurp [ebtest::path tests cases fo4_chain.out]] {}]
+} -returnCodes error -result "fo4chain: the deck printed no fo4_fall"
+
+test fo4chain-failed "a failed measure fails" -body {
+    ::fo4chain::measures [regsub -line {^fo4 .*$} [ebtest::slurp [ebtest::path tests cases fo4_chain.out]] {fo4 = failed}]
+} -returnCodes error -result "fo4chain: fo4 is 'failed'"
+
+test fo4chain-no-tau "a study block without tau fails" -body {
+    ::fo4chain::judge $chain_case [dict remove $typical tau]
+} -returnCodes error -result "fo4chain: the study gives no tau"
+
+test fo4chain-run "the deck on the extracted inverter agrees with the study" -body {
+    set chain [::fo4chain::simulate [ebtest::workdir fo4-chain]]
+    ::fo4chain::judge $chain $typical
+} -result {}
 
 cleanupTests

@@ -9,7 +9,7 @@
 #
 # usage: tclsh char/checks/compare.tcl LIB OUTDIR
 
-source [file join [file dirname [file normalize [info script]]] .. libcheck.tcl]
+source [file join [file dirname [file normalize [info script]]] .. liberty_reader.tcl]
 
 namespace eval ::checks {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -41,7 +41,7 @@ proc ::checks::entry {library cell output input type slew_position load_position
     if {$table eq ""} {
         error "checks: the Liberty has no $where table"
     }
-    if {[catch {::libcheck::table $library $table} data]} {
+    if {[catch {::libreader::table $library $table} data]} {
         error "checks: $where: $data"
     }
     if {[dict get $data variables] ne {input_net_transition total_output_net_capacitance}
@@ -61,10 +61,10 @@ proc ::checks::entry {library cell output input type slew_position load_position
 proc ::checks::tables {library cell_name output input type} {
     set group [expr {$type in {rise_power fall_power} ? "internal_power" : "timing"}]
     set found {}
-    foreach cell [::libcheck::named $library cell $cell_name] {
-        foreach pin [::libcheck::pin_groups $cell $output] {
-            foreach arc [::libcheck::related $pin $group $input] {
-                lappend found {*}[::libcheck::groups $arc $type]
+    foreach cell [::libreader::named $library cell $cell_name] {
+        foreach pin [::libreader::pin_groups $cell $output] {
+            foreach arc [::libreader::related $pin $group $input] {
+                lappend found {*}[::libreader::groups $arc $type]
             }
         }
     }
@@ -72,25 +72,25 @@ proc ::checks::tables {library cell_name output input type} {
 }
 
 proc ::checks::capacitance {library cell_name input} {
-    foreach cell [::libcheck::named $library cell $cell_name] {
-        foreach pin [::libcheck::pin_groups $cell $input] {
-            set value [lindex [::libcheck::attributes $pin capacitance] end]
-            if {[::libcheck::number $value]} {return $value}
+    foreach cell [::libreader::named $library cell $cell_name] {
+        foreach pin [::libreader::pin_groups $cell $input] {
+            set value [lindex [::libreader::attributes $pin capacitance] end]
+            if {[::libreader::number $value]} {return $value}
         }
     }
     error "checks: the Liberty has no capacitance of $cell_name $input"
 }
 
 proc ::checks::leakage {library cell_name when} {
-    foreach cell [::libcheck::named $library cell $cell_name] {
-        set inputs [::libcheck::inputs $cell]
-        set wanted [::libcheck::state_key [::libcheck::state $when $inputs] $inputs]
-        foreach group [::libcheck::groups $cell leakage_power] {
-            set condition [lindex [::libcheck::attributes $group when] end]
-            if {[catch {::libcheck::state $condition $inputs} assignment]} continue
-            if {[::libcheck::state_key $assignment $inputs] ne $wanted} continue
-            set value [lindex [::libcheck::attributes $group value] end]
-            if {[::libcheck::number $value]} {return $value}
+    foreach cell [::libreader::named $library cell $cell_name] {
+        set inputs [::libreader::inputs $cell]
+        set wanted [::libreader::state_key [::libreader::state $when $inputs] $inputs]
+        foreach group [::libreader::groups $cell leakage_power] {
+            set condition [lindex [::libreader::attributes $group when] end]
+            if {[catch {::libreader::state $condition $inputs} assignment]} continue
+            if {[::libreader::state_key $assignment $inputs] ne $wanted} continue
+            set value [lindex [::libreader::attributes $group value] end]
+            if {[::libreader::number $value]} {return $value}
         }
     }
     error "checks: the Liberty has no leakage_power of $cell_name for $when"
@@ -196,7 +196,7 @@ proc ::checks::measures {deck text} {
             error "checks: $deck printed no $name"
         }
         set value [dict get $values $name]
-        if {![::libcheck::number $value]} {
+        if {![::libreader::number $value]} {
             error "checks: $deck measure $name is $value"
         }
         dict set result $name $value
@@ -267,7 +267,7 @@ proc ::checks::energy {values vdd load first second third} {
 
 # pass or fail, and the Liberty's difference from the second simulation
 proc ::checks::judge {liberty simulated tolerance} {
-    if {![::libcheck::number $liberty] || ![::libcheck::number $simulated] || $simulated == 0} {
+    if {![::libreader::number $liberty] || ![::libreader::number $simulated] || $simulated == 0} {
         error "checks: cannot compare '$liberty' with '$simulated'"
     }
     set difference [expr {($liberty - $simulated) / abs($simulated)}]
@@ -312,9 +312,9 @@ proc ::checks::run {file outdir} {
     if {![file exists $file]} {
         error "checks: $file is missing"
     }
-    set library [::libcheck::read $file]
-    set voltage [lindex [::libcheck::attributes $library nom_voltage] end]
-    if {![::libcheck::number $voltage] || $voltage != $vdd} {
+    set library [::libreader::read $file]
+    set voltage [lindex [::libreader::attributes $library nom_voltage] end]
+    if {![::libreader::number $voltage] || $voltage != $vdd} {
         error "checks: $file has nom_voltage '$voltage', the decks run at $vdd V"
     }
     set figures [figures $library]

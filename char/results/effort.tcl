@@ -5,32 +5,32 @@ typ_3p30V_25C {
         process tt
         vdd 3.3
         temp 25
-        tau 20.53
-        p_inv 1.554
-        fo4 114.1
-        fo4_rise 113.4
-        fo4_fall 114.8
-        residual_pct 0.58
+        tau 30.42
+        p_inv 0.7204
+        fo4 143.6
+        fo4_rise 144.8
+        fo4_fall 142.5
+        residual_pct 0.11
         gates {
-            inv {A {g 1 p 1.554}}
-            nand2 {A {g 1.181 p 1.935} B {g 1.18 p 2.26}}
-            nor2 {A {g 1.375 p 2.964} B {g 1.407 p 2.142}}
+            inv {A {g 1 p 0.7204}}
+            nand2 {A {g 1.152 p 0.9724} B {g 1.101 p 1.238}}
+            nor2 {A {g 1.262 p 1.67} B {g 1.316 p 1.118}}
         }
     }
     kit {
         process tt
         vdd 1.2
         temp 25
-        tau 7.201
-        p_inv 3.039
-        fo4 50.71
-        fo4_rise 52.4
-        fo4_fall 49.02
-        residual_pct 0.43
+        tau 14.38
+        p_inv 0.8602
+        fo4 69.96
+        fo4_rise 69.98
+        fo4_fall 69.94
+        residual_pct 0.29
         gates {
-            inv {A {g 1 p 3.039}}
-            nand2 {A {g 1.373 p 4.213} B {g 1.343 p 4.916}}
-            nor2 {A {g 1.626 p 5.589} B {g 1.687 p 4.44}}
+            inv {A {g 1 p 0.8602}}
+            nand2 {A {g 1.285 p 1.49} B {g 1.294 p 1.88}}
+            nor2 {A {g 1.5 p 2.085} B {g 1.488 p 1.638}}
         }
     }
     loads {pgate_pf 0.4224 ngate_pf 0.1475}
@@ -40,32 +40,32 @@ slow_3p00V_25C {
         process ss
         vdd 3.0
         temp 25
-        tau 25.03
-        p_inv 1.585
-        fo4 140
-        fo4_rise 142.7
-        fo4_fall 137.4
-        residual_pct 0.65
+        tau 37.69
+        p_inv 0.7412
+        fo4 178.7
+        fo4_rise 181.2
+        fo4_fall 176.2
+        residual_pct 0.10
         gates {
-            inv {A {g 1 p 1.585}}
-            nand2 {A {g 1.169 p 2.006} B {g 1.171 p 2.331}}
-            nor2 {A {g 1.386 p 3.111} B {g 1.43 p 2.29}}
+            inv {A {g 1 p 0.7412}}
+            nand2 {A {g 1.14 p 0.9865} B {g 1.088 p 1.26}}
+            nor2 {A {g 1.268 p 1.71} B {g 1.334 p 1.165}}
         }
     }
     kit {
         process ss
         vdd 1.08
         temp 25
-        tau 10.1
-        p_inv 2.993
-        fo4 70.64
-        fo4_rise 73.11
-        fo4_fall 68.18
-        residual_pct 0.66
+        tau 22.7
+        p_inv 0.8659
+        fo4 110.7
+        fo4_rise 110.9
+        fo4_fall 110.6
+        residual_pct 0.57
         gates {
-            inv {A {g 1 p 2.993}}
-            nand2 {A {g 1.385 p 4.671} B {g 1.367 p 5.527}}
-            nor2 {A {g 1.686 p 6.435} B {g 1.712 p 5.2}}
+            inv {A {g 1 p 0.8659}}
+            nand2 {A {g 1.282 p 1.544} B {g 1.297 p 1.911}}
+            nor2 {A {g 1.512 p 2.115} B {g 1.51 p 1.722}}
         }
     }
     loads {pgate_pf 0.3985 ngate_pf 0.1387}

@@ -8,6 +8,19 @@ library (case_load_first) {
   }
   cell (case_inv) {
     area : 5.0;
+    cell_leakage_power : 1.0;
+    leakage_power () {
+      value : 0.8;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1.2;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
     pin (Y) {
       direction : output;
       function : "!A";
@@ -17,6 +30,15 @@ library (case_load_first) {
           values ("0.030, 0.020", \
                   "0.060, 0.050", \
                   "0.230, 0.220");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (scalar) {
+          values ("0.0021");
+        }
+        fall_power (scalar) {
+          values ("0.0024");
         }
       }
     }

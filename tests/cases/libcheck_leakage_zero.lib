@@ -1,4 +1,4 @@
-/* Gap case: input B of case_nand2 has a capacitance of zero */
+/* Gap case: case_nand2 gives a leakage of zero for A&B */
 library (case_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -34,7 +34,7 @@ library (case_typ) {
       when : "(A * !B)";
     }
     leakage_power () {
-      value : 16.4;
+      value : 0;
       when : "A&B";
     }
     pin (A) {
@@ -45,7 +45,7 @@ library (case_typ) {
     }
     pin (B) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.0042;
       rise_capacitance : 0.0043;
       fall_capacitance : 0.0041;
     }

@@ -1,4 +1,4 @@
-/* Corner case: the clean library with a second tap cell */
+/* Gap case: the internal_power of arc B->Y of case_nand2 has no fall_power table */
 library (case_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -118,17 +118,8 @@ library (case_typ) {
           values ("0.0022, 0.0021, 0.0020", \
                   "0.0031, 0.0027, 0.0023");
         }
-        fall_power (power_2x3) {
-          values ("0.0041, 0.0040, 0.0039", \
-                  "0.0050, 0.0046, 0.0042");
-        }
       }
     }
-  }
-  cell (case_tap_2) {
-    area : 3.0;
-    dont_touch : true;
-    dont_use : true;
   }
   cell (case_tap) {
     area : 1.5;

@@ -1,0 +1,45 @@
+* FO4 chain of extracted ebtaper_inv_1 at typ_3p30V_25C
+.lib cornerMOShv.lib mos_tt
+.include ebtaper_inv_1.spice
+.temp 25
+.options method=gear num_threads=1
+
+* a side load, itself loaded with four inverter inputs
+.subckt side a vdd vss
+xi a y vdd vss ebtaper_inv_1
+xl1 y z1 vdd vss ebtaper_inv_1
+xl2 y z2 vdd vss ebtaper_inv_1
+xl3 y z3 vdd vss ebtaper_inv_1
+xl4 y z4 vdd vss ebtaper_inv_1
+.ends side
+
+* a chain stage: the inverter and three side loads on its output
+.subckt stage a y vdd vss
+xi a y vdd vss ebtaper_inv_1
+xs1 y vdd vss side
+xs2 y vdd vss side
+xs3 y vdd vss side
+.ends stage
+
+vdd vdd 0 3.3
+vin n0 0 pulse(0 3.3 1n 100p 100p 4n 10n)
+x1 n0 n1 vdd 0 stage
+x2 n1 n2 vdd 0 stage
+x3 n2 n3 vdd 0 stage
+x4 n3 n4 vdd 0 stage
+x5 n4 n5 vdd 0 stage
+x6 n5 n6 vdd 0 stage
+xe n6 vdd 0 side
+
+.tran 1p 9n 0 5p
+* stages 3 to 5, both edges
+.meas tran d3_fall trig v(n2) val=1.65 rise=1 targ v(n3) val=1.65 fall=1
+.meas tran d3_rise trig v(n2) val=1.65 fall=1 targ v(n3) val=1.65 rise=1
+.meas tran d4_fall trig v(n3) val=1.65 rise=1 targ v(n4) val=1.65 fall=1
+.meas tran d4_rise trig v(n3) val=1.65 fall=1 targ v(n4) val=1.65 rise=1
+.meas tran d5_fall trig v(n4) val=1.65 rise=1 targ v(n5) val=1.65 fall=1
+.meas tran d5_rise trig v(n4) val=1.65 fall=1 targ v(n5) val=1.65 rise=1
+.meas tran fo4_rise param='(d3_rise+d4_rise+d5_rise)/3'
+.meas tran fo4_fall param='(d3_fall+d4_fall+d5_fall)/3'
+.meas tran fo4 param='(fo4_rise+fo4_fall)/2'
+.end

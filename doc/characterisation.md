@@ -15,7 +15,7 @@ The Verilog specify delays are cell_rise and cell_fall at the third slew and the
 
 Characterising all row cells at both corners took 21.5 s on this machine's 8 cores, with 90 s of processor time (`time make lib` after removing build/lib). The plan's budget is 15 minutes on 2 cores.
 
-Beyond the sign-off's arcs check, which samples inner table points, our own tests check the Liberty. tests/libcheck.test runs the completeness check of char/libcheck.tcl (every input pin's capacitance, both edges' delay and transition tables of every arc, leakage of every input state, internal power for every output, at both corners) and its table sanity check (delay and transition grow with load along every row).
+The sign-off's liberty and arcs checks judge that every arc, constraint and input capacitance is there and re-simulate inner table points. Our own tests check what the sign-off does not judge. char/libcheck.tcl, run by tests/libcheck.test on both corners, requires a leakage figure for every input state, an internal power group with both edges for every arc, and delay and transition tables that grow with load along every row. The Verilog writer, these checks and the second simulation all read the Liberty through one reader, char/liberty_reader.tcl.
 
 ### Second simulation
 
@@ -35,11 +35,13 @@ Both simulations use the same extracted netlists, models and ramp definition, so
 
 ## Fan-out study
 
-The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1 on the netlists that `signoff extract` writes. Each gate is driven by a copy of itself and loaded with h copies of itself on the same input, h = 1, 2, 4, 6 and 8. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in the driver, the gate under test and the loads alike. The driver's input is a straight ramp of 150 ps from 0 to 100%, and delays are taken at 50% of the swing, as in the kit's Liberty. The delay at each h is the mean of the rising and the falling output.
+The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1 on the netlists that `signoff extract` writes. Each gate is measured inside a chain of equal stages, at h = 1, 2, 4, 6 and 8. A straight ramp of 150 ps from 0 to 100% drives two shaping stages and then the gate under test, all copies of the gate on the measured input. Every one of these stages drives h inputs of the same kind (the next stage and h − 1 side loads), the gate under test drives h, and every side load in turn drives h inputs of its own. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in every stage and load. Delays are taken at 50% of the swing, as in the kit's Liberty, and the delay at each h is the mean of the rising and the falling output.
+
+The driver of the gate under test carries the same fan-out because the delay of a stage depends on its input edge, and inside a path a stage of effort h is driven by a stage of about the same effort, which is how logical effort is calibrated (Sutherland, Sproull and Harris, "Logical Effort: Designing Fast CMOS Circuits", the chapter on calibrating the model). The side loads are loaded too, so that their Miller charge is that of a real fan-out. An earlier set-up drove the gate under test from a copy of itself that drove nothing else, so at every h it saw the sharp edge of a fan-out-1 stage. It gave τ = 20.53 ps, p_inv = 1.554 and FO4 = 114.1 ps at tt, and 25.03 ps, 1.585 and 140 ps at ss, about 20% short of a real chain (design review R10).
 
 A least-squares line through d(h) gives a slope and an intercept. For the inverter the slope is τ and the intercept over τ is p_inv; for the other gates the slope over τ is g and the intercept over τ is p, per input. FO4 is the inverter's measured delay at h = 4. The kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 go through the same script on the kit's own netlists (libs.ref/sg13g2_stdcell/spice), at tt, 1.2 V and at ss, 1.08 V, both at 25 C. They are context only and never used for sizing.
 
-`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner) job and each load job has its own folder under build/char and one single-threaded ngspice run that holds all its points, and the jobs run in parallel up to the core count. On this 8-core machine the 14 jobs took 10.2 s (43 s of processor time), timed with `time make sizes`.
+`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner, h) job and each load job has its own folder under build/char and one single-threaded ngspice run, and the jobs run in parallel up to the core count, the largest first. The NAND2 and NOR2 decks at h = 8 hold about 400 cells each. On this 8-core machine the 62 jobs took 146 s (12.3 min of processor time), timed with `time make sizes`.
 
 ### Results
 
@@ -47,18 +49,18 @@ All figures are from char/results/effort.tcl as written by `make sizes`. τ and 
 
 | Figure | Ours, tt 3.3 V | Kit, tt 1.2 V | Ours, ss 3.0 V | Kit, ss 1.08 V |
 |---|---|---|---|---|
-| τ (ps) | 20.53 | 7.201 | 25.03 | 10.1 |
-| p_inv | 1.554 | 3.039 | 1.585 | 2.993 |
-| FO4 (ps) | 114.1 | 50.71 | 140 | 70.64 |
-| τ·(4 + p_inv) (ps) | 114.0 | 50.7 | 139.8 | 70.6 |
-| FO4 rise / fall (ps) | 113.4 / 114.8 | 52.4 / 49.02 | 142.7 / 137.4 | 73.11 / 68.18 |
-| NAND2 A: g, p | 1.181, 1.935 | 1.373, 4.213 | 1.169, 2.006 | 1.385, 4.671 |
-| NAND2 B: g, p | 1.18, 2.26 | 1.343, 4.916 | 1.171, 2.331 | 1.367, 5.527 |
-| NOR2 A: g, p | 1.375, 2.964 | 1.626, 5.589 | 1.386, 3.111 | 1.686, 6.435 |
-| NOR2 B: g, p | 1.407, 2.142 | 1.687, 4.44 | 1.43, 2.29 | 1.712, 5.2 |
-| worst fit residual (% of the point) | 0.58 | 0.43 | 0.65 | 0.66 |
+| τ (ps) | 30.42 | 14.38 | 37.69 | 22.7 |
+| p_inv | 0.7204 | 0.8602 | 0.7412 | 0.8659 |
+| FO4 (ps) | 143.6 | 69.96 | 178.7 | 110.7 |
+| τ·(4 + p_inv) (ps) | 143.6 | 69.9 | 178.7 | 110.5 |
+| FO4 rise / fall (ps) | 144.8 / 142.5 | 69.98 / 69.94 | 181.2 / 176.2 | 110.9 / 110.6 |
+| NAND2 A: g, p | 1.152, 0.9724 | 1.285, 1.49 | 1.14, 0.9865 | 1.282, 1.544 |
+| NAND2 B: g, p | 1.101, 1.238 | 1.294, 1.88 | 1.088, 1.26 | 1.297, 1.911 |
+| NOR2 A: g, p | 1.262, 1.67 | 1.5, 2.085 | 1.268, 1.71 | 1.512, 2.115 |
+| NOR2 B: g, p | 1.316, 1.118 | 1.488, 1.638 | 1.334, 1.165 | 1.51, 1.722 |
+| worst fit residual (% of the point) | 0.11 | 0.29 | 0.10 | 0.57 |
 
-Our g values lie below the textbook 4/3 and 5/3. The hv devices are strongly velocity-saturated at 3.3 V, so a series pair loses less than half its current, and our NOR2's series pmos is wider relative to the inverter than the textbook's 2:1 (doc/cells.md). The kit's 1.2 V cells have about twice our p_inv: their gates are only 0.13 um long, so the gate capacitance in which τ is counted is small beside their drains' junction capacitance, while our 0.40 and 0.45 um gates carry several times more gate capacitance per width. For the NAND2 the B input, next to VSS, is slower; for the NOR2 it is A, next to VDD, because those inputs also have to move the node between the series devices.
+Our g values lie below the textbook 4/3 and 5/3. The hv devices are strongly velocity-saturated at 3.3 V, so a series pair loses less than half its current, and our NOR2's series pmos is wider relative to the inverter than the textbook's 2:1 (doc/cells.md). Our p_inv of about 0.7 is below the kit's 0.86 because our 0.40 and 0.45 um gates carry more gate capacitance per width of drain than the kit's 0.13 um gates. For the NAND2 the B input, next to VSS, is slower; for the NOR2 it is A, next to VDD, because those inputs also have to move the node between the series devices.
 
 ![fit, ours at tt](../char/results/fit_ebtaper_typ_3p30V_25C.png)
 ![fit, ours at ss](../char/results/fit_ebtaper_slow_3p00V_25C.png)
@@ -82,15 +84,15 @@ The specification keeps the stated values. The measured ones agree with them wit
 
 ## Checks by hand
 
-### τ from on-current and gate capacitance
+### τ from effective current and gate capacitance
 
-τ is the delay of an inverter into one copy of itself, without its own parasitic. A step into the gate and a constant on-current give d = C·(VDD/2)/I, so averaged over both edges τ ≈ (C_in·VDD/4)·(1/I_n + 1/I_p).
+τ is the delay of an inverter into one copy of itself, without its own parasitic. A constant current I gives d = C·(VDD/2)/I, so averaged over both edges τ ≈ (C_in·VDD/4)·(1/I_n + 1/I_p). Inside a chain the input is not a step, so the current is the effective current of Na et al. ("The effective drive current in CMOS inverters", IEDM 2002), I_eff = (I_H + I_L)/2, with I_H at the gate at the rail and the drain at half the rail, and I_L at the gate at half the rail and the drain at the rail.
 
-The gate oxide of the hv devices is 7.43 nm (nmos) and 6.95 nm (pmos), from toxo in the kit's sg13g2_moshv_mod.lib, so Cox = 3.9 × 8.854e-12 / tox = 4.65 fF/um² and 4.97 fF/um². ebtaper_inv_1 has W·L = 0.70 × 0.45 = 0.315 um² of nmos and 1.66 × 0.40 = 0.664 um² of pmos, so C_in = 0.315 × 4.65 + 0.664 × 4.97 = 1.46 + 3.30 = 4.77 fF. The on-currents at tt, 3.3 V, with gate and drain at the rail, are 372 uA (nmos) and 413 uA (pmos), from a DC operating point of the kit's models.
+The gate oxide of the hv devices is 7.43 nm (nmos) and 6.95 nm (pmos), from toxo in the kit's sg13g2_moshv_mod.lib, so Cox = 3.9 × 8.854e-12 / tox = 4.65 fF/um² and 4.97 fF/um². ebtaper_inv_1 has W·L = 0.70 × 0.45 = 0.315 um² of nmos and 1.66 × 0.40 = 0.664 um² of pmos, so C_in = 0.315 × 4.65 + 0.664 × 4.97 = 1.46 + 3.30 = 4.77 fF. A DC operating point of the kit's models at tt, 3.3 V, gives I_H = 341.9 uA and I_L = 105.2 uA for the nmos, so I_eff = 223.6 uA, and 353.7 uA and 84.8 uA for the pmos, so I_eff = 219.2 uA.
 
-τ ≈ 4.77 fF × 3.3 V / 4 × (1/372 uA + 1/413 uA) = 3.94 fC × (2690 + 2420) /A = 20.1 ps.
+τ ≈ 4.77 fF × 3.3 V / 4 × (1/223.6 uA + 1/219.2 uA) = 3.94 fC × (4473 + 4562) /A = 35.6 ps.
 
-The study measures 20.53 ps. The test effort-tau-hand holds the measured τ within a factor of 1.5 of 20.1 ps, which catches a factor of 2 in either direction.
+The study measures 30.42 ps, 0.86 of the estimate; the estimate leaves out that the input is already partly through its swing when the output reaches half the rail. The test effort-tau-hand holds the measured τ within a factor of 1.5 of 35.6 ps, which catches a factor of 2 in either direction. With the full on-currents (372 uA and 413 uA, gate and drain at the rail), the same formula gives 20.1 ps, which is what a step input would give.
 
 ### Loads against W·L·Cox
 
@@ -98,4 +100,6 @@ PGATE: W·L = 199.8 × 0.6 = 119.9 um², times 4.97 fF/um² gives 0.596 pF. NGAT
 
 ### FO4
 
-FO4 is measured directly and compared with τ·(4 + p_inv); the test effort-fo4 requires agreement within 10% for every corner and cell set. Since FO4 is one of the fitted points, this mostly confirms that the line fits; the independent check of τ is the hand estimate above.
+FO4 is measured directly and compared with τ·(4 + p_inv); the test effort-fo4 requires agreement within 10% for every corner and cell set. Since FO4 is one of the fitted points, this mostly confirms that the line fits.
+
+The second simulation of τ and FO4 is char/checks/fo4_chain.sp, a plain deck written apart from the study's deck templates. It chains six extracted ebtaper_inv_1 at typ_3p30V_25C, each driving the next stage and three side loads, and each side load drives four inverters of its own. Stages 3 to 5 give 144.9 ps rising and 142.5 ps falling, a mean of 143.7 ps (`tclsh char/checks/fo4_chain.tcl char/results/effort.tcl build/fo4`). char/checks/fo4_chain.tcl holds both the study's FO4 (143.6 ps) and τ·(4 + p_inv) (143.6 ps) within 5% of that mean; tests/effort.test runs it, and shows that the figures of the fan-out-1 drive (114.1 ps, 20.6% short) and a τ twice or half as large fail.
