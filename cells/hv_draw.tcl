@@ -144,11 +144,14 @@ proc ::hv::input {name x y} {
 }
 
 # Gate pitch between two columns: what separates them on the nmos and on the
-# pmos strip, each "contact" or "series"
+# pmos strip, each "contact", "series" or "break" (two end contacts on
+# separate actives).  Gates in series on one active keep the thick-oxide gate
+# space (Gat.b1), which is wider than the plain poly space.
 proc ::hv::pitch {nsep psep} {
     set need [dict create \
         contact [expr {2 * [v rules contact_to_gate] + [v rules contact]}] \
-        series [v rules poly_space]]
+        series [v rules gate_space] \
+        break [expr {2 * [end_region] + [v rules active_space]}]]
     return [g [expr {max([v length nmos] + [dict get $need $nsep],
                          [v length pmos] + [dict get $need $psep])}]]
 }
@@ -165,8 +168,10 @@ proc ::hv::end_region {} {
 
 # One diffusion strip.  kind is n or p, y1 and y2 its active edges, columns
 # the x of each gate column, items a list such as {c VSS g 0 c Y}: a contact
-# column on a net, or a gate on column index.  Returns a dict net -> list of
-# contact x ranges.
+# column on a net, or a gate on column index.  A gate given as {index width}
+# is narrower than the strip and keeps the strip's rail-side edge (the bottom
+# of an nmos, the top of a pmos).  Returns a dict net -> list of contact
+# ranges {x1 x2 y1 y2}, the x of the cut and the y of its Metal1.
 proc ::hv::strip {kind y1 y2 columns items} {
     variable width
     set length [v length [expr {$kind eq "n" ? "nmos" : "pmos"}]]
@@ -175,8 +180,11 @@ proc ::hv::strip {kind y1 y2 columns items} {
     set c [v rules contact]
     set cg [v rules contact_to_gate]
     set enc [v rules active_enclosure]
+    set full [expr {$y2 - $y1}]
 
-    set contacts {}
+    set cuts {}
+    set regions {}
+    set stepped 0
     set left ""
     set right ""
     set count [llength $items]
@@ -184,13 +192,32 @@ proc ::hv::strip {kind y1 y2 columns items} {
         set what [lindex $items $i]
         set arg [lindex $items $i+1]
         if {$what eq "g"} {
-            set x [lindex $columns $arg]
+            lassign $arg index w
+            if {$w eq ""} {set w $full}
+            if {$w > $full + 1e-6} {
+                error "$kind strip: gate on column $index is wider than the strip"
+            }
+            if {abs($w - $full) > 1e-6} {set stepped 1}
+            set x [lindex $columns $index]
             if {$left eq ""} {set left $x}
             set right [expr {$x + $length}]
+            lappend regions [list $x $right $w]
+
+            # series neighbour shares the diffusion between the gates
+            set next [expr {$i + 2 < $count ? [lindex $items $i+2] : ""}]
+            if {$next eq "g"} {
+                set other [lindex $items $i+3 0]
+                if {abs([gate_width [lindex $items $i+3] $full] - $w) > 1e-6} {
+                    error "$kind strip: series gates on columns $index and $other differ in width"
+                }
+                lappend regions [list $right [lindex $columns $other] $w]
+            }
             continue
         }
-        set before [expr {$i > 0 ? [lindex $items $i-1] : ""}]
-        set after [expr {$i + 3 < $count ? [lindex $items $i+3] : ""}]
+        set before [expr {$i > 0 ? [lindex $items $i-1 0] : ""}]
+        set after [expr {$i + 3 < $count ? [lindex $items $i+3 0] : ""}]
+        set wbefore [gate_width [lindex $items $i-1] $full]
+        set wafter [gate_width [lindex $items $i+3] $full]
         if {$before ne "" && $after ne ""} {
             set gap1 [expr {[lindex $columns $before] + $length}]
             set gap2 [lindex $columns $after]
@@ -198,32 +225,74 @@ proc ::hv::strip {kind y1 y2 columns items} {
             if {$x1 - $gap1 < $cg - 1e-6} {
                 error "$kind strip: columns $before and $after too close for a contact"
             }
+            set w [expr {min($wbefore, $wafter)}]
+            lappend regions [list $gap1 $gap2 $w]
+
+            # the wider side steps down a poly-to-active space before the
+            # narrower gate, so the cut stays within the narrower width
+            set gap [v rules poly_to_active]
+            if {$wbefore > $wafter + 1e-6} {
+                lappend regions [list $gap1 [expr {$gap2 - $gap}] $wbefore]
+            } elseif {$wafter > $wbefore + 1e-6} {
+                lappend regions [list [expr {$gap1 + $gap}] $gap2 $wafter]
+            }
         } elseif {$after ne ""} {
             set x1 [expr {[lindex $columns $after] - $cg - $c}]
             set left [expr {$x1 - $enc}]
+            set w $wafter
+            lappend regions [list $left [lindex $columns $after] $w]
         } else {
             set x1 [expr {[lindex $columns $before] + $length + $cg}]
             set right [expr {$x1 + $c + $enc}]
+            set w $wbefore
+            lappend regions [list [expr {$x1 - $cg}] $right $w]
         }
-        dict lappend contacts $arg [list [g $x1] [g [expr {$x1 + $c}]]]
+        lappend cuts $arg [g $x1] [g [expr {$x1 + $c}]] $w
     }
 
     set inset [v thickox inset]
     if {$left < $inset - 1e-6 || $right > $width - $inset + 1e-6} {
         error "$kind strip from $left to $right leaves the oxide inset of $inset"
     }
-    rect $diff $left $y1 $right $y2
+    if {$stepped} {
+        foreach region $regions {
+            lassign $region x1 x2 w
+            lassign [strip_span $kind $y1 $y2 $w] ya yb
+            rect $diff $x1 $ya $x2 $yb
+        }
+    } else {
+        rect $diff $left $y1 $right $y2
+    }
 
     # contact columns, Metal1 past the cut in y for M1.c1
     set m1end [v rules metal1_end]
+    set contacts {}
+    foreach {net x1 x2 w} $cuts {
+        lassign [strip_span $kind $y1 $y2 $w] ya yb
+        dict lappend contacts $net [list $x1 $x2 [g [expr {$ya + $enc - $m1end}]] \
+            [g [expr {$yb - $enc + $m1end}]]]
+    }
     dict for {net ranges} $contacts {
         foreach range $ranges {
-            lassign $range x1 x2
-            rect $cont $x1 [expr {$y1 + $enc}] $x2 [expr {$y2 - $enc}]
-            rect metal1 $x1 [expr {$y1 + $enc - $m1end}] $x2 [expr {$y2 - $enc + $m1end}]
+            lassign $range x1 x2 ya yb
+            rect $cont $x1 [expr {$ya + $m1end}] $x2 [expr {$yb - $m1end}]
+            rect metal1 $x1 $ya $x2 $yb
         }
     }
     return $contacts
+}
+
+# Width of a strip item that is a gate, {index} or {index width}
+proc ::hv::gate_width {arg full} {
+    return [expr {[llength $arg] > 1 ? [lindex $arg 1] : $full}]
+}
+
+# Active span of width w in a strip from y1 to y2, on its rail side
+proc ::hv::strip_span {kind y1 y2 w} {
+    if {$kind eq "n"} {
+        return [list $y1 [expr {$y1 + $w}]]
+    }
+    return [list [expr {$y2 - $w}] $y2]
 }
 
 # Gate column from the nmos strip to the pmos strip: nmos length below the
@@ -243,6 +312,77 @@ proc ::hv::poly_contact {x y} {
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect metal1 [expr {$x - $half}] [expr {$y - $m1}] [expr {$x + $half}] [expr {$y + $m1}]
+}
+
+# One half of a split column: the gate of one strip only, from its end cap
+# beyond the rail-side active edge to y in the space between the strips
+proc ::hv::half_column {kind x edge y} {
+    set cap [v rules poly_endcap]
+    if {$kind eq "n"} {
+        rect poly $x [expr {$edge - $cap}] [expr {$x + [v length nmos]}] $y
+    } else {
+        rect poly $x $y [expr {$x + [v length pmos]}] [expr {$edge + $cap}]
+    }
+}
+
+# Manhattan wire on layer through the points x1 y1 x2 y2 ..., each leg as
+# wide as width.  The wire ends flush at its first and last point, and each
+# leg runs half a width past a corner so that the corner fills.
+proc ::hv::wire {layer width args} {
+    set count [llength $args]
+    if {$count < 4 || $count % 2} {
+        error "wire: needs two or more points, got $args"
+    }
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < $count} {incr i 2} {
+        lassign [lrange $args $i $i+3] xa ya xb yb
+        set grow_a [expr {$i > 0 ? $half : 0}]
+        set grow_b [expr {$i + 4 < $count ? $half : 0}]
+        if {abs($ya - $yb) < 1e-6} {
+            if {$xa > $xb} {
+                lassign [list $xb $xa $grow_b $grow_a] xa xb grow_a grow_b
+            }
+            rect $layer [expr {$xa - $grow_a}] [expr {$ya - $half}] \
+                [expr {$xb + $grow_b}] [expr {$ya + $half}]
+        } elseif {abs($xa - $xb) < 1e-6} {
+            if {$ya > $yb} {
+                lassign [list $yb $ya $grow_b $grow_a] ya yb grow_a grow_b
+            }
+            rect $layer [expr {$xa - $half}] [expr {$ya - $grow_a}] \
+                [expr {$xa + $half}] [expr {$yb + $grow_b}]
+        } else {
+            error "wire: leg from $xa $ya to $xb $yb is not straight"
+        }
+    }
+}
+
+# Via1 centred at x, y.  Metal1 takes its end enclosure in x and Metal2 in
+# y, as the tracks run (Metal1 horizontal, Metal2 vertical).  Magic's via1
+# is the cut grown by the Metal2 enclosure.
+proc ::hv::via1 {x y} {
+    set half [expr {[v via1 cut] / 2.0}]
+    set m1x [expr {$half + [v via1 metal1_end]}]
+    set m1y [expr {$half + [v via1 metal1_enclosure]}]
+    set m2x [expr {$half + [v via1 metal2_enclosure]}]
+    set m2y [expr {$half + [v via1 metal2_end]}]
+    rect metal1 [expr {$x - $m1x}] [expr {$y - $m1y}] [expr {$x + $m1x}] [expr {$y + $m1y}]
+    rect metal2 [expr {$x - $m2x}] [expr {$y - $m2y}] [expr {$x + $m2x}] [expr {$y + $m2y}]
+    rect via1 [expr {$x - $m2x}] [expr {$y - $m2x}] [expr {$x + $m2x}] [expr {$y + $m2x}]
+}
+
+# Box {x1 y1 x2 y2} that joins the first nmos and the first pmos contact of
+# net in the strips n and p, at least width wide
+proc ::hv::joint {n p net {width 0}} {
+    lassign [lindex [dict get $n $net] 0] nx1 nx2 ny1
+    lassign [lindex [dict get $p $net] 0] px1 px2 - py2
+    set x1 [expr {min($nx1, $px1)}]
+    return [list $x1 $ny1 [expr {max($nx2, $px2, $x1 + $width)}] $py2]
+}
+
+# x centre of a contact range
+proc ::hv::centre {range} {
+    lassign $range x1 x2
+    return [expr {($x1 + $x2) / 2.0}]
 }
 
 # Metal1 over each contact column of net from ya to yb, as to a rail

@@ -19,7 +19,13 @@ namespace eval ::ebtaper::template {
         rules {
             contact 0.16 active_enclosure 0.07 poly_enclosure 0.07
             contact_to_gate 0.11 metal1_space 0.18 metal1_end 0.05
-            poly_space 0.18 poly_endcap 0.18
+            poly_space 0.18 poly_endcap 0.18 poly_to_active 0.07
+            gate_space 0.25 active_space 0.21 metal1_width 0.16
+            metal1_wide_space 0.22 metal2_width 0.20
+        }
+        via1 {
+            cut 0.19 metal1_enclosure 0.01 metal1_end 0.05
+            metal2_enclosure 0.005 metal2_end 0.05
         }
         tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28}}
         slice {
