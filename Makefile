@@ -46,11 +46,11 @@ build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) bu
 
 # Liberty at both corners and Verilog with the typical delays
 CORNERS := typ_3p30V_25C slow_3p00V_25C
-LOGIC := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1
+LOGIC := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1
 lib: $(CORNERS:%=build/lib/ebtaper_%.lib)
 verilog: $(LOGIC:%=build/verilog/%.v)
 
-$(CORNERS:%=build/lib/ebtaper_%.lib) &: build/extracted/.stamp char/liberty.tcl char/jobs.tcl
+$(CORNERS:%=build/lib/ebtaper_%.lib) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/jobs.tcl
 	$(TCLSH) char/liberty.tcl build/char/lib build/lib
 
 $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl

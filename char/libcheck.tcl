@@ -32,8 +32,13 @@ proc ::libcheck::check_value {group attribute where positive} {
     return {}
 }
 
-proc ::libcheck::check_leakage {cell where inputs} {
+# Leakage of every input state.  In a latch or flip-flop a state in which the
+# cell holds its output may be split by the output's level instead, so that
+# such an input state needs a group for each level of the outputs.
+proc ::libcheck::check_leakage {cell where inputs outputs} {
     set findings [check_value $cell cell_leakage_power $where 1]
+    set stored [expr {[llength [::libreader::groups $cell latch]]
+                      + [llength [::libreader::groups $cell ff]] > 0}]
     set seen {}
     foreach group [::libreader::groups $cell leakage_power] {
         set whens [::libreader::attributes $group when]
@@ -45,22 +50,37 @@ proc ::libcheck::check_leakage {cell where inputs} {
             continue
         }
         set when [lindex $whens 0]
+        set held ""
         if {[catch {::libreader::state $when $inputs} assignment]} {
-            lappend findings "$where leakage_power: $assignment"
-            continue
+            if {!$stored || [catch {::libreader::state $when [concat $inputs $outputs]} full]} {
+                lappend findings "$where leakage_power: $assignment"
+                continue
+            }
+            set assignment $full
+            set held [::libreader::state_key $full $outputs]
         }
         set key [::libreader::state_key $assignment $inputs]
-        if {[dict exists $seen $key]} {
-            lappend findings "$where has leakage_power for [::libreader::state_text $key $inputs] twice"
+        set text [::libreader::state_text $key $inputs]
+        if {[dict exists $seen $key $held]} {
+            lappend findings "$where has leakage_power for $text[expr {$held eq "" ? "" : " at $held"}] twice"
         }
-        dict set seen $key 1
+        dict set seen $key $held 1
         lappend findings {*}[check_value $group value "$where leakage_power '$when'" 1]
     }
+    set levels [expr {1 << [llength $outputs]}]
     set states [expr {1 << [llength $inputs]}]
     for {set state 0} {$state < $states} {incr state} {
         set key [string range [format %032b $state] [expr {32 - [llength $inputs]}] end]
+        set text [::libreader::state_text $key $inputs]
         if {![dict exists $seen $key]} {
-            lappend findings "$where has no leakage_power for [::libreader::state_text $key $inputs]"
+            lappend findings "$where has no leakage_power for $text"
+            continue
+        }
+        set split [dict keys [dict get $seen $key]]
+        if {"" in $split && [llength $split] > 1} {
+            lappend findings "$where has leakage_power for $text both whole and split by output"
+        } elseif {"" ni $split && [llength $split] < $levels} {
+            lappend findings "$where has leakage_power for $text at only [join [lsort $split] {, }]"
         }
     }
     return $findings
@@ -91,18 +111,28 @@ proc ::libcheck::check_power {library cell} {
         return {}
     }
     set inputs [::libreader::inputs $cell]
-    set findings [check_leakage $cell $where $inputs]
+    set findings [check_leakage $cell $where $inputs $outputs]
 
+    # the energy tables of an arc are those of the edges that its delay
+    # tables give, both for an arc without delay tables
     foreach output $outputs {
         set pin [lindex [::libreader::pin_groups $cell $output] 0]
         foreach input $inputs {
             set arc "$where arc $input->$output"
+            set types {}
+            foreach timing [::libreader::related $pin timing $input] {
+                foreach {delay energy} {cell_rise rise_power cell_fall fall_power} {
+                    if {[llength [::libreader::groups $timing $delay]]} {lappend types $energy}
+                }
+            }
+            if {[llength $types] == 0} {set types $power_tables}
             set powers [::libreader::related $pin internal_power $input]
             if {[llength $powers] == 0} {
                 lappend findings "$arc has no internal_power"
             }
             foreach power $powers {
-                lappend findings {*}[check_tables $library $power "$arc internal_power" $power_tables]
+                lappend findings {*}[check_tables $library $power "$arc internal_power" \
+                    [lsort -unique $types]]
             }
         }
     }

@@ -11,6 +11,7 @@
 # usage: tclsh char/liberty.tcl OUTDIR LIBDIR
 
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
+source [file join [file dirname [file normalize [info script]]] latch.tcl]
 
 namespace eval ::liberty {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -37,6 +38,7 @@ namespace eval ::liberty {
         ebtaper_nand2_1 {function "!(A&B)" footprint nand2 inputs {A {B 1} B {A 1}}}
         ebtaper_nor2_1 {function "!(A|B)" footprint nor2 inputs {A {B 0} B {A 0}}}
     }
+    variable latches {ebtaper_dlhrq_1}
     variable others {ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 
     # start of the first input edge, and the settling allowed per pF of load
@@ -296,14 +298,8 @@ proc ::liberty::figures {measures cell corner} {
             }
             foreach name $tables {lappend $name [set row_$name]}
         }
-        lassign [dict get $measures point $pin $capacitance_point] \
-            - - - - - - rise_q fall_q
-        # the source's current integral is negative while it charges the pin
-        set rise_c [expr {-$rise_q / $vdd * 1e12}]
-        set fall_c [expr {$fall_q / $vdd * 1e12}]
         dict set pins $pin [dict create \
-            rise_capacitance $rise_c fall_capacitance $fall_c \
-            capacitance [expr {($rise_c + $fall_c) / 2.0}] \
+            {*}[capacitances [dict get $measures point $pin $capacitance_point] $vdd] \
             cell_rise $cell_rise cell_fall $cell_fall \
             rise_transition $rise_transition fall_transition $fall_transition \
             rise_power $rise_power fall_power $fall_power]
@@ -312,6 +308,17 @@ proc ::liberty::figures {measures cell corner} {
     set total 0.0
     dict for {state value} $leak {set total [expr {$total + $value}]}
     return [dict create leak $leak cell_leakage [expr {$total / [dict size $leak]}] pins $pins]
+}
+
+# Pin capacitances in pF from a point's measures, whose last two are the
+# input source's charge over the rising and the falling edge
+proc ::liberty::capacitances {point vdd} {
+    lassign [lrange $point end-1 end] rise_q fall_q
+    # the source's current integral is negative while it charges the pin
+    set rise_c [expr {-$rise_q / $vdd * 1e12}]
+    set fall_c [expr {$fall_q / $vdd * 1e12}]
+    return [dict create rise_capacitance $rise_c fall_capacitance $fall_c \
+        capacitance [expr {($rise_c + $fall_c) / 2.0}]]
 }
 
 # A state dict in the order of the cell's inputs
@@ -340,6 +347,7 @@ proc ::liberty::table {indent name template values} {
 proc ::liberty::write {corner results} {
     variable corners
     variable cells
+    variable latches
     variable others
     variable slews
     variable loads
@@ -387,7 +395,7 @@ proc ::liberty::write {corner results} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $slews {, }]\");" \
         "    index_2 (\"[join $loads {, }]\");" \
-        "  \}"]
+        "  \}" {*}[::latch::templates]]
 
     dict for {cell info} $cells {
         set figures [dict get $results $cell]
@@ -431,6 +439,9 @@ proc ::liberty::write {corner results} {
         }
         lappend lines "    \}" "  \}"
     }
+    foreach cell $latches {
+        lappend lines {*}[::latch::cell_lines $cell [dict get $results $cell] [area $cell]]
+    }
     foreach cell $others {
         lappend lines "  cell ($cell) \{" \
             "    area : [area $cell];" \
@@ -442,31 +453,60 @@ proc ::liberty::write {corner results} {
     return [join $lines \n]
 }
 
+proc ::liberty::write_deck {dir text} {
+    file delete -force $dir
+    file mkdir $dir
+    set fd [open [file join $dir char.sp] w]
+    puts $fd $text
+    close $fd
+}
+
 proc ::liberty::run {outdir libdir {cores ""}} {
     variable cells
+    variable latches
     variable corners
     set dirs {}
     foreach corner [dict keys $corners] {
+        # the latch's constraint jobs are the longest, so they go first
+        foreach cell $latches {
+            foreach job [::latch::jobs $cell $corner] {
+                lassign $job name text
+                set dir [file join $outdir $cell $corner $name]
+                write_deck $dir $text
+                lappend dirs $dir
+            }
+        }
         foreach cell [dict keys $cells] {
             set dir [file join $outdir $cell $corner]
-            file delete -force $dir
-            file mkdir $dir
-            set fd [open [file join $dir char.sp] w]
-            puts $fd [deck $cell $corner]
-            close $fd
+            write_deck $dir [deck $cell $corner]
             lappend dirs $dir
         }
     }
     if {[catch {::jobs::run $dirs char.sp char.log $cores} message]} {
         error "liberty: $message"
     }
+    collect $outdir $libdir
+}
 
+# One Liberty file per corner from the logs of every job
+proc ::liberty::collect {outdir libdir} {
+    variable cells
+    variable latches
+    variable corners
     file mkdir $libdir
     foreach corner [dict keys $corners] {
         set results {}
         foreach cell [dict keys $cells] {
             set log [file join $outdir $cell $corner char.log]
             dict set results $cell [figures [parse [read_file $log] $cell] $cell $corner]
+        }
+        foreach cell $latches {
+            set logs {}
+            foreach job [::latch::jobs $cell $corner] {
+                set name [lindex $job 0]
+                dict set logs $name [read_file [file join $outdir $cell $corner $name char.log]]
+            }
+            dict set results $cell [::latch::figures $logs $cell $corner]
         }
         set fd [open [file join $libdir ebtaper_$corner.lib] w]
         puts $fd [write $corner $results]

@@ -18,7 +18,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Not built yet (ebtaper_lsup_1).
    * - R3
      - The enable latch needs a clear, held low while VDD ramps.
-     - Not built yet (ebtaper_dlhrq_1, the slice and the power-up bench).
+     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The slice and the power-up bench are not built yet.
    * - R4
      - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
      - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
@@ -30,10 +30,10 @@ Each finding of the design review of the architecture is listed with the test or
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
    * - R7
      - The slice is characterised at 7 slews by 3 loads within its own budget.
-     - The row cells' characteriser is built (char/liberty.tcl: 7 slews by 7 loads, one ngspice run per cell and corner, 21.5 s for both corners on 8 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
+     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint, 6 min 36 s for both corners on 2 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
    * - R8
      - A layout fault's build remakes only the patched GDS.
-     - Not built yet (no layout fault is planted yet).
+     - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1, which ``signoff run signoff/ebtaper.toml`` reports as caught. The slice and bank faults are not planted yet.
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
      - Not built yet (the slice and its taper bench).
@@ -56,7 +56,7 @@ Second review of the plan
      - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt and 25 C with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
    * - S2
      - Only the latch cell gets setup, hold and pulse-width checks, so STA cannot see a wrongly stored enable in the slice or the bank, and RESET_B has no recovery or removal check.
-     - Read from the plan's characterisation section. Not built yet; row miss:review_slice_constraints lists the constraints the slice, bank and latch Liberty must carry.
+     - Read from the plan's characterisation section. The latch's Liberty now carries setup and hold of D, recovery and removal of RESET_B, and both pulse widths (char/latch.tcl, doc/characterisation.md), and signoff's arcs check re-simulates each. The slice and bank are not built yet; row miss:review_slice_constraints lists what their Liberty must carry.
    * - S3
      - The corners give VDD only, so the level-up can be signed off without its worst supply case (VDDL 1.08 V at slow).
      - Read from the locked limits, whose corners set no VDDL. ``char/review/lsup_drive_ratio.sp`` (``make review``) compares, at ss and 25 C, the current of an hv nmos with VDDL on its gate against an hv pmos with VDD on its gate, both drains at mid-rail: the ratio falls from 0.284 (VDDL 1.2 V, VDD 3.0 V) to 0.138 (VDDL 1.08 V, VDD 3.6 V), 2.05 times worse. The cell is not built; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.

@@ -1,12 +1,17 @@
-// Pad-enable decoder at 3.3 V: oe[k] is high while en is high and the pad
-// address a equals k.  Structural, on the Ebtaper row cells.
+// Pad-enable register at 3.3 V: while le is high, oe[k] follows the decode
+// of en and the pad address a (high while en is high and a equals k), and
+// while le is low it holds; reset_b low clears every oe[k].  Structural, on
+// the Ebtaper row cells.
 module ebtaper_padctl (
     input  [1:0] a,
     input        en,
+    input        le,
+    input        reset_b,
     output [3:0] oe
 );
     wire a0_n, a1_n, en_n;
     wire [3:0] miss;
+    wire [3:0] hit;
 
     ebtaper_inv_1 u_a0 (.A(a[0]), .Y(a0_n));
     ebtaper_inv_1 u_a1 (.A(a[1]), .Y(a1_n));
@@ -18,8 +23,13 @@ module ebtaper_padctl (
     ebtaper_nand2_1 u_miss2 (.A(a[1]), .B(a0_n), .Y(miss[2]));
     ebtaper_nand2_1 u_miss3 (.A(a[1]), .B(a[0]), .Y(miss[3]));
 
-    ebtaper_nor2_1 u_oe0 (.A(miss[0]), .B(en_n), .Y(oe[0]));
-    ebtaper_nor2_1 u_oe1 (.A(miss[1]), .B(en_n), .Y(oe[1]));
-    ebtaper_nor2_1 u_oe2 (.A(miss[2]), .B(en_n), .Y(oe[2]));
-    ebtaper_nor2_1 u_oe3 (.A(miss[3]), .B(en_n), .Y(oe[3]));
+    ebtaper_nor2_1 u_hit0 (.A(miss[0]), .B(en_n), .Y(hit[0]));
+    ebtaper_nor2_1 u_hit1 (.A(miss[1]), .B(en_n), .Y(hit[1]));
+    ebtaper_nor2_1 u_hit2 (.A(miss[2]), .B(en_n), .Y(hit[2]));
+    ebtaper_nor2_1 u_hit3 (.A(miss[3]), .B(en_n), .Y(hit[3]));
+
+    ebtaper_dlhrq_1 u_oe0 (.D(hit[0]), .GATE(le), .RESET_B(reset_b), .Q(oe[0]));
+    ebtaper_dlhrq_1 u_oe1 (.D(hit[1]), .GATE(le), .RESET_B(reset_b), .Q(oe[1]));
+    ebtaper_dlhrq_1 u_oe2 (.D(hit[2]), .GATE(le), .RESET_B(reset_b), .Q(oe[2]));
+    ebtaper_dlhrq_1 u_oe3 (.D(hit[3]), .GATE(le), .RESET_B(reset_b), .Q(oe[3]));
 endmodule

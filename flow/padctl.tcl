@@ -14,7 +14,7 @@ set rail [dict get $template rail width]
 set design ebtaper_padctl
 set out build/flow
 set kit $::env(PDK_ROOT)/ihp-sg13g2
-set cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap
+set cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 file mkdir $out
 
@@ -76,10 +76,11 @@ write_db $out/$design.odb
 write_def $out/$design.def
 write_verilog $out/$design.v
 
-# worst path at both corners, inputs and outputs against a virtual clock
-create_clock -name vclk -period 10
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
+# worst path at both corners: le is the latches' enable, and the other
+# inputs and the outputs are timed against it
+create_clock -name le -period 10 [get_ports le]
+set_input_delay 0 -clock le [delete_from_list [all_inputs] [get_ports le]]
+set_output_delay 0 -clock le [all_outputs]
 estimate_parasitics -global_routing
 set report $out/timing.rpt
 set fd [open $report w]

@@ -40,6 +40,16 @@ library (ebtaper_slow_3p00V_25C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.06, 0.35, 1.5");
+    index_2 ("0.06, 0.35, 1.5");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.06, 0.35, 1.5");
+  }
   cell (ebtaper_inv_1) {
     area : 14.5152;
     cell_footprint : "inv";
@@ -565,6 +575,428 @@ library (ebtaper_slow_3p00V_25C) {
             "0.0217093, 0.0192575, 0.0148014, 0.00955047, 0.00492324, 0.0018331, -6.0906e-05", \
             "0.0649053, 0.061413, 0.0542343, 0.0436716, 0.031236, 0.0203019, 0.01212", \
             "0.182579, 0.177917, 0.167664, 0.150202, 0.124399, 0.0951987, 0.0679773" \
+          );
+        }
+      }
+    }
+  }
+  cell (ebtaper_dlhrq_1) {
+    area : 68.9472;
+    cell_footprint : "dlhrq";
+    cell_leakage_power : 0.334561;
+    leakage_power () {
+      value : 0.296505;
+      when : "!D&!GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 0.297362;
+      when : "!D&GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 0.330244;
+      when : "!D&GATE&RESET_B";
+    }
+    leakage_power () {
+      value : 0.298262;
+      when : "D&!GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 0.332396;
+      when : "D&GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 0.36869;
+      when : "D&GATE&RESET_B";
+    }
+    leakage_power () {
+      value : 0.314426;
+      when : "!D&!GATE&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 0.403594;
+      when : "!D&!GATE&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 0.354068;
+      when : "D&!GATE&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 0.350059;
+      when : "D&!GATE&RESET_B&Q";
+    }
+    latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00501072;
+      rise_capacitance : 0.00502167;
+      fall_capacitance : 0.00499977;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.0395508, -0.0443848, -0.222363", \
+            "0.0912354, 0.00740558, -0.182434", \
+            "0.195996, 0.112651, -0.0805664" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.157617, 0.113839, 0.0351563", \
+            "0.206307, 0.15922, 0.0677898", \
+            "0.394629, 0.34194, 0.246094" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.0146484, 0.0678101, 0.243457", \
+            "-0.0620565, 0.0216878, 0.210348", \
+            "-0.144141, -0.0618084, 0.133301" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.141504, -0.101921, -0.028125", \
+            "-0.189457, -0.148112, -0.0608115", \
+            "-0.372656, -0.327983, -0.240234" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00508833;
+      rise_capacitance : 0.00509317;
+      fall_capacitance : 0.0050835;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.180469, 0.247029, 0.362549" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.00434347;
+      rise_capacitance : 0.00433827;
+      fall_capacitance : 0.00434867;
+      timing () {
+        related_pin : "GATE";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.0574219, -0.027124, -0.207422", \
+            "0.0863037, 0.00211588, -0.185425", \
+            "0.121289, 0.0368856, -0.155273" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : removal_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.0307617, 0.0517822, 0.229395", \
+            "-0.0571249, 0.0253905, 0.211345", \
+            "-0.0703125, 0.0119629, 0.200684" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_3) {
+          index_1 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.21709, 0.392496, 0.862793" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.198965, 0.226356, 0.285141, 0.398855, 0.630234, 1.08423, 1.93298", \
+            "0.203941, 0.231334, 0.29017, 0.40403, 0.635075, 1.08919, 1.93786", \
+            "0.217333, 0.244687, 0.303427, 0.417263, 0.648713, 1.10253, 1.95151", \
+            "0.249305, 0.277235, 0.336611, 0.450527, 0.681811, 1.1351, 1.98245", \
+            "0.294717, 0.324197, 0.385375, 0.501079, 0.733702, 1.1874, 2.03504", \
+            "0.345826, 0.378644, 0.444322, 0.56408, 0.798341, 1.25344, 2.10153", \
+            "0.402278, 0.442119, 0.518668, 0.651207, 0.89693, 1.36058, 2.21223" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0466719, 0.072377, 0.136741, 0.277651, 0.59362, 1.24041, 2.46106", \
+            "0.0466674, 0.0723738, 0.136746, 0.277667, 0.593658, 1.24045, 2.46106", \
+            "0.0466764, 0.072404, 0.136795, 0.277691, 0.593661, 1.24046, 2.46103", \
+            "0.0492264, 0.0750382, 0.138934, 0.278673, 0.593912, 1.24049, 2.46105", \
+            "0.055214, 0.0809895, 0.144682, 0.283577, 0.59655, 1.24099, 2.46103", \
+            "0.066092, 0.092738, 0.156658, 0.292987, 0.601775, 1.24383, 2.46226", \
+            "0.0883304, 0.118578, 0.185876, 0.322518, 0.626777, 1.26056, 2.4699" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.246245, 0.277782, 0.34263, 0.459139, 0.687492, 1.13275, 1.96607", \
+            "0.251693, 0.283224, 0.348143, 0.464715, 0.692846, 1.13812, 1.97158", \
+            "0.263718, 0.295207, 0.360037, 0.476617, 0.70519, 1.1508, 1.98429", \
+            "0.300562, 0.332218, 0.396912, 0.513261, 0.741571, 1.18675, 2.01944", \
+            "0.371676, 0.404733, 0.471542, 0.589642, 0.818725, 1.2638, 2.09606", \
+            "0.48872, 0.524922, 0.596639, 0.718888, 0.949451, 1.39515, 2.22722", \
+            "0.728889, 0.772066, 0.856025, 0.992602, 1.23723, 1.6897, 2.52273" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0545903, 0.0803708, 0.138979, 0.259268, 0.535251, 1.11169, 2.20429", \
+            "0.0545907, 0.08037, 0.138985, 0.25927, 0.535318, 1.11165, 2.20444", \
+            "0.0545833, 0.0803761, 0.139023, 0.259302, 0.535316, 1.11166, 2.20442", \
+            "0.0564093, 0.0819889, 0.140077, 0.259869, 0.535469, 1.11173, 2.20443", \
+            "0.0613923, 0.0878916, 0.146386, 0.264775, 0.537639, 1.11208, 2.20447", \
+            "0.0725428, 0.100848, 0.160309, 0.275411, 0.543022, 1.11436, 2.20499", \
+            "0.0967355, 0.130437, 0.195629, 0.312075, 0.573241, 1.13009, 2.20978" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.322826, 0.350207, 0.408979, 0.523029, 0.755114, 1.20984, 2.05842", \
+            "0.332223, 0.359606, 0.418417, 0.532472, 0.76423, 1.21887, 2.06747", \
+            "0.357811, 0.385195, 0.44402, 0.558177, 0.790403, 1.24422, 2.09276", \
+            "0.402588, 0.429973, 0.488789, 0.602856, 0.834616, 1.28734, 2.13422", \
+            "0.457512, 0.4849, 0.543724, 0.657757, 0.889346, 1.34196, 2.18857", \
+            "0.520501, 0.547876, 0.606705, 0.720734, 0.952244, 1.40522, 2.2502", \
+            "0.605328, 0.63263, 0.691416, 0.805441, 1.03685, 1.48993, 2.33462" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0466644, 0.072386, 0.136914, 0.277943, 0.593745, 1.24045, 2.46104", \
+            "0.0466649, 0.0723856, 0.136921, 0.277942, 0.59374, 1.24043, 2.46103", \
+            "0.0466621, 0.0723876, 0.136928, 0.277939, 0.593722, 1.24043, 2.46107", \
+            "0.0466533, 0.0723791, 0.136909, 0.277932, 0.593716, 1.24046, 2.46093", \
+            "0.0466243, 0.0723621, 0.136899, 0.277934, 0.593731, 1.2405, 2.46092", \
+            "0.0464689, 0.0722416, 0.136837, 0.277905, 0.593755, 1.24038, 2.46107", \
+            "0.045985, 0.0718707, 0.136619, 0.277791, 0.593703, 1.24042, 2.46091" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.289811, 0.321404, 0.386387, 0.503032, 0.731871, 1.1778, 2.01103", \
+            "0.299427, 0.331022, 0.396049, 0.512714, 0.741225, 1.18721, 2.02026", \
+            "0.324332, 0.355925, 0.420948, 0.537647, 0.766184, 1.21065, 2.04312", \
+            "0.369955, 0.401499, 0.466443, 0.583128, 0.811738, 1.25699, 2.08818", \
+            "0.427603, 0.459163, 0.524077, 0.640744, 0.869385, 1.31478, 2.14633", \
+            "0.496971, 0.528736, 0.5938, 0.710532, 0.939069, 1.38446, 2.21596", \
+            "0.5961, 0.62901, 0.695216, 0.812561, 1.04123, 1.48649, 2.31806" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0539492, 0.0796479, 0.13838, 0.259001, 0.535241, 1.1117, 2.20436", \
+            "0.0539431, 0.0796418, 0.138377, 0.259004, 0.535178, 1.1116, 2.20438", \
+            "0.053912, 0.0796139, 0.138359, 0.258998, 0.535229, 1.11159, 2.20435", \
+            "0.0539906, 0.0797013, 0.138454, 0.259049, 0.535243, 1.1116, 2.20438", \
+            "0.0545453, 0.0802608, 0.138925, 0.25938, 0.535374, 1.11173, 2.20435", \
+            "0.0562498, 0.081888, 0.140242, 0.260154, 0.535619, 1.11169, 2.20448", \
+            "0.0614904, 0.087098, 0.14455, 0.262874, 0.536891, 1.11228, 2.20452" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.208584, 0.236095, 0.295069, 0.409037, 0.640627, 1.09489, 1.9438", \
+            "0.215056, 0.242553, 0.301562, 0.415554, 0.646811, 1.10111, 1.95016", \
+            "0.223722, 0.251167, 0.310091, 0.424139, 0.655881, 1.10997, 1.95936", \
+            "0.238869, 0.266776, 0.326159, 0.440226, 0.671774, 1.12561, 1.97371", \
+            "0.252867, 0.28251, 0.344269, 0.460721, 0.693283, 1.14719, 1.99524", \
+            "0.24572, 0.279013, 0.346092, 0.468705, 0.704271, 1.15872, 2.00719", \
+            "0.140562, 0.181362, 0.260091, 0.398646, 0.648796, 1.11469, 1.96715" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0466681, 0.0723767, 0.136714, 0.277602, 0.593634, 1.24046, 2.46094", \
+            "0.0466697, 0.0723765, 0.136716, 0.277609, 0.593628, 1.24045, 2.46102", \
+            "0.046672, 0.0723893, 0.136742, 0.277632, 0.593653, 1.24045, 2.46107", \
+            "0.0487018, 0.0744759, 0.138407, 0.278396, 0.593846, 1.24035, 2.46104", \
+            "0.0545667, 0.0807113, 0.144982, 0.283581, 0.596028, 1.24083, 2.46091", \
+            "0.0660826, 0.0933567, 0.159007, 0.296228, 0.60243, 1.24277, 2.46164", \
+            "0.0898408, 0.120916, 0.191033, 0.331174, 0.63272, 1.26328, 2.47045" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.244578, 0.279574, 0.348575, 0.467249, 0.696478, 1.14186, 1.97501", \
+            "0.255594, 0.290591, 0.359643, 0.478386, 0.706982, 1.15231, 1.98538", \
+            "0.285256, 0.320242, 0.389264, 0.508085, 0.737109, 1.18174, 2.01371", \
+            "0.358073, 0.392783, 0.461408, 0.579971, 0.809052, 1.25413, 2.08592", \
+            "0.491788, 0.528671, 0.599377, 0.718411, 0.946893, 1.39159, 2.22367", \
+            "0.692614, 0.733301, 0.809711, 0.933279, 1.16304, 1.60743, 2.43936", \
+            "1.1398, 1.18734, 1.27514, 1.40964, 1.64401, 2.08735, 2.9191" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0629406, 0.090136, 0.147424, 0.264166, 0.537215, 1.11202, 2.20431", \
+            "0.0629368, 0.0901288, 0.147421, 0.264148, 0.537198, 1.11212, 2.2043", \
+            "0.06291, 0.090115, 0.147438, 0.26417, 0.537208, 1.11206, 2.20423", \
+            "0.0627417, 0.0901504, 0.147654, 0.26436, 0.537271, 1.11211, 2.20432", \
+            "0.0726213, 0.100006, 0.155392, 0.268358, 0.538357, 1.11228, 2.20435", \
+            "0.0863568, 0.115877, 0.171778, 0.280518, 0.543725, 1.11367, 2.20436", \
+            "0.113572, 0.147559, 0.206394, 0.309783, 0.558596, 1.11877, 2.20659" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0912363, 0.0903561, 0.0898413, 0.08991, 0.090417, 0.090855, 0.091161", \
+            "0.0903954, 0.0894963, 0.0890631, 0.08934, 0.08967, 0.090312, 0.090297", \
+            "0.0906714, 0.0897459, 0.089229, 0.089421, 0.090063, 0.090924, 0.090987", \
+            "0.0974193, 0.0961851, 0.0951858, 0.094923, 0.095211, 0.09501, 0.095118", \
+            "0.118005, 0.116203, 0.114367, 0.113226, 0.112947, 0.113013, 0.113196", \
+            "0.163398, 0.160711, 0.157679, 0.155169, 0.153684, 0.153171, 0.152757", \
+            "0.290781, 0.286581, 0.281217, 0.276183, 0.272007, 0.269598, 0.267936" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.129513, 0.128089, 0.126916, 0.126541, 0.126267, 0.126259, 0.125836", \
+            "0.128377, 0.126937, 0.125757, 0.125274, 0.125066, 0.124621, 0.124341", \
+            "0.127919, 0.126465, 0.125233, 0.124735, 0.124683, 0.124876, 0.124178", \
+            "0.134125, 0.132477, 0.130875, 0.130042, 0.129835, 0.12984, 0.129544", \
+            "0.154752, 0.15271, 0.150417, 0.148845, 0.148121, 0.147988, 0.148055", \
+            "0.201917, 0.199218, 0.195741, 0.192794, 0.1909, 0.190292, 0.189285", \
+            "0.331353, 0.327594, 0.321972, 0.316374, 0.311646, 0.308826, 0.306825" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.164754, 0.16384, 0.163309, 0.163407, 0.164112, 0.164457, 0.164598", \
+            "0.163282, 0.162376, 0.161899, 0.162048, 0.162675, 0.163152, 0.163116", \
+            "0.164454, 0.163545, 0.163057, 0.163278, 0.164046, 0.16476, 0.165066", \
+            "0.173353, 0.172442, 0.171951, 0.172149, 0.172995, 0.173574, 0.174138", \
+            "0.195828, 0.194921, 0.194436, 0.194598, 0.195207, 0.196086, 0.195864", \
+            "0.241045, 0.240157, 0.2397, 0.239889, 0.240441, 0.241188, 0.240546", \
+            "0.364071, 0.36324, 0.362847, 0.36309, 0.363621, 0.364506, 0.36366" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.157445, 0.156158, 0.155256, 0.155074, 0.15521, 0.154425, 0.154154", \
+            "0.156092, 0.154795, 0.153878, 0.153664, 0.153799, 0.152928, 0.15316", \
+            "0.157045, 0.155759, 0.154829, 0.15458, 0.15491, 0.154482, 0.154508", \
+            "0.165881, 0.164555, 0.163554, 0.163262, 0.163721, 0.16334, 0.164116", \
+            "0.18889, 0.187478, 0.186323, 0.185896, 0.186002, 0.186516, 0.185829", \
+            "0.236377, 0.234784, 0.233323, 0.232625, 0.232545, 0.23253, 0.232488", \
+            "0.367245, 0.365268, 0.363177, 0.361848, 0.361335, 0.361353, 0.361077" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0963654, 0.0955266, 0.0951684, 0.095643, 0.095973, 0.096516, 0.096825", \
+            "0.0958164, 0.0949365, 0.0945429, 0.094794, 0.095337, 0.096048, 0.096144", \
+            "0.0955917, 0.0946728, 0.0941916, 0.094452, 0.095139, 0.095871, 0.095958", \
+            "0.0998763, 0.0987156, 0.0978477, 0.097719, 0.098016, 0.098178, 0.098241", \
+            "0.115563, 0.113852, 0.112189, 0.111267, 0.111129, 0.111447, 0.111606", \
+            "0.15289, 0.150265, 0.147344, 0.145041, 0.143745, 0.143319, 0.143352", \
+            "0.261024, 0.256956, 0.251553, 0.246591, 0.24261, 0.240351, 0.238878" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.152755, 0.15104, 0.149425, 0.148519, 0.14806, 0.147989, 0.147061", \
+            "0.151673, 0.149937, 0.148267, 0.147296, 0.146803, 0.146411, 0.145747", \
+            "0.151801, 0.150042, 0.148316, 0.147335, 0.146854, 0.146332, 0.145573", \
+            "0.156766, 0.154899, 0.152911, 0.151669, 0.151137, 0.150937, 0.150658", \
+            "0.176952, 0.174496, 0.171458, 0.169018, 0.167624, 0.167656, 0.166825", \
+            "0.217641, 0.214528, 0.210253, 0.206281, 0.203341, 0.201989, 0.200698", \
+            "0.329544, 0.325476, 0.319152, 0.312444, 0.306378, 0.302331, 0.300102" \
           );
         }
       }

@@ -40,6 +40,16 @@ library (ebtaper_typ_3p30V_25C) {
     index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
     index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.06, 0.35, 1.5");
+    index_2 ("0.06, 0.35, 1.5");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.06, 0.35, 1.5");
+  }
   cell (ebtaper_inv_1) {
     area : 14.5152;
     cell_footprint : "inv";
@@ -565,6 +575,428 @@ library (ebtaper_typ_3p30V_25C) {
             "0.0609124, 0.0566947, 0.0483133, 0.0367643, 0.024279, 0.0141642, 0.00706782", \
             "0.152103, 0.146569, 0.134682, 0.115515, 0.0897748, 0.0637471, 0.0419153", \
             "0.398234, 0.391182, 0.375335, 0.347143, 0.30186, 0.244578, 0.185029" \
+          );
+        }
+      }
+    }
+  }
+  cell (ebtaper_dlhrq_1) {
+    area : 68.9472;
+    cell_footprint : "dlhrq";
+    cell_leakage_power : 2.55006;
+    leakage_power () {
+      value : 2.27533;
+      when : "!D&!GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 2.28192;
+      when : "!D&GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 2.53397;
+      when : "!D&GATE&RESET_B";
+    }
+    leakage_power () {
+      value : 2.28417;
+      when : "D&!GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 2.51234;
+      when : "D&GATE&!RESET_B";
+    }
+    leakage_power () {
+      value : 2.66736;
+      when : "D&GATE&RESET_B";
+    }
+    leakage_power () {
+      value : 2.42526;
+      when : "!D&!GATE&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 3.03818;
+      when : "!D&!GATE&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 2.74856;
+      when : "D&!GATE&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2.73346;
+      when : "D&!GATE&RESET_B&Q";
+    }
+    latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00527058;
+      rise_capacitance : 0.00527833;
+      fall_capacitance : 0.00526282;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.0398438, -0.0386312, -0.195996", \
+            "0.0854818, 0.00634764, -0.163493", \
+            "0.169629, 0.0907187, -0.0893555" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.116895, 0.0813721, 0.0131836", \
+            "0.168909, 0.130127, 0.0488485", \
+            "0.349805, 0.307048, 0.234375" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.0175781, 0.0591797, 0.214453", \
+            "-0.0583578, 0.0201008, 0.188416", \
+            "-0.116895, -0.0388795, 0.146484" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.104883, -0.0739746, -0.0114258", \
+            "-0.156169, -0.122721, -0.0468547", \
+            "-0.330469, -0.298076, -0.23291" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00530309;
+      rise_capacitance : 0.00530655;
+      fall_capacitance : 0.00529964;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.152783, 0.211323, 0.303223" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      capacitance : 0.00455591;
+      rise_capacitance : 0.00455136;
+      fall_capacitance : 0.00456045;
+      timing () {
+        related_pin : "GATE";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.0550781, -0.0242472, -0.182813", \
+            "0.0731527, -0.00634764, -0.173462", \
+            "0.0764648, 0, -0.171387" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : removal_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.06, 0.35, 1.5");
+          index_2 ("0.06, 0.35, 1.5");
+          values ( \
+            "-0.0313477, 0.0456177, 0.202148", \
+            "-0.0460287, 0.0306802, 0.197388", \
+            "-0.0228516, 0.0518393, 0.219727" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_3) {
+          index_1 ("0.06, 0.35, 1.5");
+          values ( \
+            "0.172998, 0.338541, 0.790283" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.166054, 0.187748, 0.233606, 0.321111, 0.495281, 0.834047, 1.46695", \
+            "0.169375, 0.191066, 0.236956, 0.324523, 0.49862, 0.837394, 1.47038", \
+            "0.181557, 0.203162, 0.248879, 0.336338, 0.510517, 0.849, 1.48162", \
+            "0.209163, 0.231533, 0.27805, 0.366155, 0.540266, 0.878049, 1.50999", \
+            "0.247417, 0.271647, 0.320235, 0.410216, 0.585946, 0.924515, 1.55641", \
+            "0.287264, 0.315041, 0.368664, 0.464303, 0.645047, 0.986086, 1.61886", \
+            "0.321484, 0.35597, 0.420762, 0.529648, 0.725761, 1.08584, 1.73155" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0398228, 0.0590551, 0.107317, 0.211384, 0.442971, 0.920182, 1.82409", \
+            "0.0398207, 0.059055, 0.107324, 0.211416, 0.44304, 0.92019, 1.82424", \
+            "0.0398863, 0.059168, 0.107463, 0.211519, 0.443073, 0.920196, 1.82429", \
+            "0.0434377, 0.0627061, 0.110773, 0.213706, 0.443769, 0.92027, 1.82427", \
+            "0.0508526, 0.0704726, 0.118027, 0.220093, 0.448134, 0.921988, 1.82426", \
+            "0.0635092, 0.0848455, 0.133298, 0.235408, 0.459847, 0.928185, 1.82688", \
+            "0.08862, 0.114606, 0.167773, 0.272394, 0.500094, 0.967829, 1.85222" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.189284, 0.21386, 0.264887, 0.358163, 0.544456, 0.910808, 1.5965", \
+            "0.193813, 0.218378, 0.269465, 0.362812, 0.549057, 0.915554, 1.60154", \
+            "0.207591, 0.23209, 0.283028, 0.376298, 0.562712, 0.92882, 1.6148", \
+            "0.246526, 0.271583, 0.323021, 0.416167, 0.602101, 0.967803, 1.65193", \
+            "0.31795, 0.344888, 0.399031, 0.494435, 0.681007, 1.04611, 1.72969", \
+            "0.424749, 0.455407, 0.515871, 0.617965, 0.808461, 1.17365, 1.85727", \
+            "0.638347, 0.675839, 0.748702, 0.864808, 1.07269, 1.45606, 2.14543" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.044152, 0.0647817, 0.112301, 0.21222, 0.443563, 0.925234, 1.83601", \
+            "0.0441515, 0.0647822, 0.112312, 0.212228, 0.443567, 0.925229, 1.83603", \
+            "0.0441522, 0.0648259, 0.112407, 0.212289, 0.443564, 0.925277, 1.83609", \
+            "0.0472999, 0.0681703, 0.115168, 0.213675, 0.443931, 0.925182, 1.83602", \
+            "0.0553411, 0.0772222, 0.12456, 0.220939, 0.447156, 0.925894, 1.83622", \
+            "0.0696789, 0.0943879, 0.144243, 0.23914, 0.457757, 0.92963, 1.83705", \
+            "0.0978578, 0.128768, 0.184783, 0.28276, 0.503519, 0.966884, 1.85338" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.262647, 0.284329, 0.330208, 0.418103, 0.592962, 0.931655, 1.56498", \
+            "0.271718, 0.293402, 0.339311, 0.427198, 0.601833, 0.940829, 1.57354", \
+            "0.29601, 0.317693, 0.363608, 0.451537, 0.626632, 0.964321, 1.59709", \
+            "0.334161, 0.35583, 0.401731, 0.489576, 0.664061, 1.00065, 1.63285", \
+            "0.381595, 0.403259, 0.449161, 0.536974, 0.711333, 1.04787, 1.67963", \
+            "0.434405, 0.455992, 0.501842, 0.58961, 0.763884, 1.10045, 1.73177", \
+            "0.500486, 0.521915, 0.567645, 0.655383, 0.829592, 1.16603, 1.79526" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0397662, 0.059019, 0.10753, 0.211785, 0.443187, 0.920197, 1.82423", \
+            "0.03976, 0.0590202, 0.107525, 0.211785, 0.443132, 0.920112, 1.82413", \
+            "0.0397645, 0.0590155, 0.107529, 0.211787, 0.44312, 0.920108, 1.82422", \
+            "0.0396782, 0.0589529, 0.10749, 0.211765, 0.443093, 0.920042, 1.82422", \
+            "0.0396016, 0.0588915, 0.107447, 0.211733, 0.44313, 0.920236, 1.82432", \
+            "0.0392364, 0.0585862, 0.107244, 0.2116, 0.443114, 0.92014, 1.82413", \
+            "0.0385363, 0.0580259, 0.106909, 0.211481, 0.44298, 0.920082, 1.82428" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.227781, 0.252481, 0.303724, 0.397265, 0.584282, 0.95063, 1.63652", \
+            "0.236864, 0.261566, 0.312844, 0.406385, 0.592921, 0.959327, 1.64492", \
+            "0.260037, 0.284737, 0.336008, 0.429571, 0.616049, 0.980943, 1.66625", \
+            "0.298826, 0.323552, 0.374803, 0.468339, 0.654889, 1.02001, 1.70406", \
+            "0.3485, 0.373276, 0.424521, 0.518017, 0.704496, 1.06976, 1.75378", \
+            "0.406231, 0.431444, 0.483098, 0.57679, 0.763205, 1.1284, 1.81264", \
+            "0.483267, 0.50976, 0.5629, 0.657548, 0.843922, 1.20937, 1.89315" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0437074, 0.0642501, 0.111845, 0.211988, 0.443555, 0.925159, 1.83597", \
+            "0.0437038, 0.0642461, 0.111837, 0.211983, 0.443522, 0.925134, 1.83611", \
+            "0.043661, 0.0642132, 0.111826, 0.211959, 0.443556, 0.925123, 1.83609", \
+            "0.043981, 0.0645745, 0.112144, 0.212121, 0.443578, 0.925273, 1.83616", \
+            "0.0449647, 0.0655047, 0.112909, 0.212588, 0.44379, 0.925297, 1.83599", \
+            "0.0474529, 0.0680062, 0.11501, 0.213976, 0.444283, 0.925287, 1.83618", \
+            "0.0533021, 0.0742271, 0.1207, 0.217778, 0.445867, 0.926014, 1.83642" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.174945, 0.196708, 0.242694, 0.330422, 0.504808, 0.843759, 1.47675", \
+            "0.178752, 0.200512, 0.246543, 0.334306, 0.508614, 0.84756, 1.48056", \
+            "0.183481, 0.205167, 0.251065, 0.338794, 0.513283, 0.852096, 1.48526", \
+            "0.191345, 0.213726, 0.260319, 0.348584, 0.522942, 0.861274, 1.49324", \
+            "0.191542, 0.216115, 0.265508, 0.356833, 0.532751, 0.871418, 1.50293", \
+            "0.158827, 0.187291, 0.242341, 0.341118, 0.524435, 0.866128, 1.49867", \
+            "-0.00654231, 0.0291103, 0.0959037, 0.210086, 0.411236, 0.774582, 1.42569" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0398231, 0.0590565, 0.107376, 0.211466, 0.443079, 0.920104, 1.82408", \
+            "0.0398199, 0.0590548, 0.10738, 0.211505, 0.44299, 0.920195, 1.82419", \
+            "0.0398603, 0.0591233, 0.107462, 0.211543, 0.443045, 0.920181, 1.82427", \
+            "0.0429438, 0.0622249, 0.110301, 0.213419, 0.443646, 0.920228, 1.82414", \
+            "0.0508893, 0.0708352, 0.119065, 0.221124, 0.447777, 0.921245, 1.82423", \
+            "0.0643824, 0.0862783, 0.136157, 0.239739, 0.462713, 0.92829, 1.82598", \
+            "0.0905511, 0.117417, 0.173034, 0.280809, 0.507276, 0.974339, 1.85846" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.190617, 0.217781, 0.271897, 0.366773, 0.553458, 0.919537, 1.60526", \
+            "0.201707, 0.228869, 0.283032, 0.377892, 0.564016, 0.929902, 1.61591", \
+            "0.231978, 0.25913, 0.313245, 0.408153, 0.594677, 0.959839, 1.64481", \
+            "0.306587, 0.333315, 0.386718, 0.480987, 0.66718, 1.03242, 1.71616", \
+            "0.434692, 0.464111, 0.52078, 0.61656, 0.802028, 1.16659, 1.85004", \
+            "0.635578, 0.668352, 0.730379, 0.830458, 1.01669, 1.38011, 2.06302", \
+            "1.08937, 1.12849, 1.20183, 1.31363, 1.50789, 1.87278, 2.55454" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.0520993, 0.0734284, 0.11965, 0.216496, 0.445206, 0.925538, 1.8359", \
+            "0.0520908, 0.0734234, 0.119647, 0.216471, 0.445126, 0.925544, 1.83594", \
+            "0.0520417, 0.0733842, 0.119659, 0.216489, 0.445193, 0.925518, 1.83597", \
+            "0.053521, 0.0745126, 0.120539, 0.217083, 0.445383, 0.925577, 1.83607", \
+            "0.0647986, 0.0868874, 0.131676, 0.223857, 0.447404, 0.925786, 1.83607", \
+            "0.0800659, 0.104271, 0.149849, 0.237957, 0.453864, 0.927605, 1.83639", \
+            "0.110301, 0.139708, 0.189685, 0.275614, 0.479776, 0.940021, 1.84046" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.119295, 0.117063, 0.115282, 0.114526, 0.11454, 0.114817, 0.115137", \
+            "0.118378, 0.116151, 0.114451, 0.113965, 0.113942, 0.114157, 0.114411", \
+            "0.121526, 0.119214, 0.117281, 0.116513, 0.116688, 0.117094, 0.116952", \
+            "0.140384, 0.137487, 0.134574, 0.132772, 0.132106, 0.131716, 0.131769", \
+            "0.189731, 0.185838, 0.181242, 0.177543, 0.175329, 0.17419, 0.174009", \
+            "0.290828, 0.285662, 0.278586, 0.272052, 0.266897, 0.263739, 0.26235", \
+            "0.564297, 0.557545, 0.546232, 0.534402, 0.523225, 0.515014, 0.509091" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.167983, 0.165602, 0.16342, 0.16184, 0.16132, 0.160556, 0.159542", \
+            "0.166484, 0.164108, 0.161783, 0.160514, 0.159765, 0.159223, 0.158303", \
+            "0.168469, 0.166048, 0.163578, 0.162128, 0.161417, 0.160918, 0.160194", \
+            "0.186843, 0.183981, 0.180657, 0.17828, 0.17677, 0.176229, 0.176447", \
+            "0.238435, 0.234767, 0.229835, 0.225554, 0.22271, 0.22118, 0.220072", \
+            "0.342784, 0.338075, 0.330888, 0.323686, 0.317705, 0.313809, 0.311008", \
+            "0.618918, 0.61282, 0.602237, 0.589997, 0.57782, 0.568369, 0.562185" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.210997, 0.208777, 0.206943, 0.206369, 0.2066, 0.20656, 0.206778", \
+            "0.210187, 0.207967, 0.206237, 0.205669, 0.205699, 0.206006, 0.205854", \
+            "0.21636, 0.214136, 0.212388, 0.211771, 0.211794, 0.212593, 0.212652", \
+            "0.238431, 0.236214, 0.234478, 0.233871, 0.234485, 0.234481, 0.235455", \
+            "0.288302, 0.286099, 0.284387, 0.283767, 0.284054, 0.283853, 0.284295", \
+            "0.384655, 0.3825, 0.380853, 0.380275, 0.380566, 0.380563, 0.380523", \
+            "0.642183, 0.640111, 0.638563, 0.638071, 0.638332, 0.638636, 0.637593" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.200996, 0.198758, 0.196858, 0.195699, 0.195558, 0.194293, 0.193773", \
+            "0.200149, 0.197952, 0.196024, 0.19518, 0.194582, 0.193378, 0.19239", \
+            "0.205883, 0.2037, 0.201743, 0.200739, 0.199956, 0.198769, 0.198683", \
+            "0.228582, 0.226318, 0.2242, 0.223114, 0.222951, 0.221905, 0.222431", \
+            "0.281186, 0.278746, 0.276297, 0.274893, 0.274571, 0.274067, 0.273377", \
+            "0.384928, 0.382166, 0.379134, 0.377131, 0.376309, 0.376144, 0.374764", \
+            "0.663769, 0.660419, 0.656268, 0.653004, 0.651097, 0.650242, 0.649925" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.126305, 0.124131, 0.122507, 0.122219, 0.122014, 0.122321, 0.122694", \
+            "0.125496, 0.123292, 0.12163, 0.121097, 0.121206, 0.121305, 0.122034", \
+            "0.126777, 0.124491, 0.122641, 0.121984, 0.122298, 0.122635, 0.122793", \
+            "0.14032, 0.137531, 0.134838, 0.133313, 0.132891, 0.132643, 0.132858", \
+            "0.180899, 0.177095, 0.172653, 0.169254, 0.167333, 0.166525, 0.165825", \
+            "0.267708, 0.262703, 0.255644, 0.249328, 0.244556, 0.241563, 0.240405", \
+            "0.505464, 0.499079, 0.487948, 0.476055, 0.465277, 0.457598, 0.452397" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
+          index_2 ("0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3");
+          values ( \
+            "0.200326, 0.197476, 0.194294, 0.192102, 0.190604, 0.189113, 0.187906", \
+            "0.199185, 0.196318, 0.193062, 0.190741, 0.189329, 0.187551, 0.186596", \
+            "0.201141, 0.198251, 0.194915, 0.192541, 0.191117, 0.189811, 0.189066", \
+            "0.217231, 0.213999, 0.209893, 0.206603, 0.204595, 0.203081, 0.202062", \
+            "0.264086, 0.259958, 0.254075, 0.248521, 0.244436, 0.241948, 0.240444", \
+            "0.35569, 0.350618, 0.342629, 0.334132, 0.326624, 0.321644, 0.318209", \
+            "0.600451, 0.594079, 0.582839, 0.569382, 0.555327, 0.544226, 0.536603" \
           );
         }
       }

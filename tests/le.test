@@ -153,6 +153,7 @@ test le-command-parse "le/size.tcl prints the package's values" -body {
     set effort [path_effort $gs 1 64]
     set f [stage_effort $effort 3]
     set expected [list F $effort f $f D [path_delay $effort 3 5]]
+    set i 0
     foreach s [sizes $gs 64 $f] {lappend expected size_[incr i] $s}
     lappend expected best_stages 4 best_delay [lindex [best_stages $path $ref 1 64] 1]
     lappend expected best_stages_same_sense 5 \

@@ -122,6 +122,33 @@ test libcheck-axis "the load axis is taken from the template" -body {
 
 # our own library, both corners
 
+# the latch, whose held states are split by the level of Q
+set latch_lib [ebtest::slurp [ebtest::path lib ebtaper_typ_3p30V_25C.lib]]
+proc latch_findings {name text} {
+    set file [file join [ebtest::workdir libcheck-latch] $name.lib]
+    set fd [open $file w]
+    puts -nonewline $fd $text
+    close $fd
+    lassign [findings $file] status lines
+    list $status [lsearch -all -inline $lines "*ebtaper_dlhrq_1*"]
+}
+
+test libcheck-latch-level "a held state given at one level of Q only fails" -body {
+    latch_findings one_level [regsub {leakage_power \(\) \{\s*value : [^;]*;\s*when : "!D&!GATE&RESET_B&Q";\s*\}} $latch_lib {}]
+} -result {1 {{cell ebtaper_dlhrq_1 has leakage_power for !D&!GATE&RESET_B at only 0}}}
+
+test libcheck-latch-whole "a state both whole and split by Q fails" -body {
+    latch_findings whole [string map {{when : "!D&GATE&RESET_B";} {when : "!D&!GATE&RESET_B";}} $latch_lib]
+} -result {1 {{cell ebtaper_dlhrq_1 has leakage_power for !D&!GATE&RESET_B both whole and split by output} {cell ebtaper_dlhrq_1 has no leakage_power for !D&GATE&RESET_B}}}
+
+test libcheck-latch-energy "an arc with a rise delay and no rise_power fails" -body {
+    set at [string first {related_pin : "RESET_B";} $latch_lib [string first internal_power $latch_lib [string first {pin (Q)} $latch_lib]]]
+    set cut [string replace $latch_lib $at [expr {[string first rise_power $latch_lib $at] + 9}] \
+        {related_pin : "RESET_B";
+        fall_power}]
+    latch_findings energy $cut
+} -result {1 {{cell ebtaper_dlhrq_1 arc RESET_B->Q internal_power has no rise_power table}}}
+
 test libcheck-ebtaper "the built library at both corners is sane" -body {
     libcheck sanity {*}[lmap corner {typ_3p30V_25C slow_3p00V_25C} {
         ebtest::path build lib ebtaper_$corner.lib

@@ -9,6 +9,7 @@ The cells drawn so far:
 | ebtaper_inv_1 | Y = !A |
 | ebtaper_nand2_1 | Y = !(A & B) |
 | ebtaper_nor2_1 | Y = !(A \| B) |
+| ebtaper_dlhrq_1 | latch: Q follows D while GATE is high, cleared while RESET_B is low |
 | ebtaper_tap | NWell and substrate ties for the tapless cells |
 | ebtaper_fill_1, ebtaper_fill_2 | one and two sites of rails, NWell and oxide |
 | ebtaper_endcap | closes a row |

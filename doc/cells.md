@@ -9,6 +9,7 @@ Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the n
 | ebtaper_inv_1 | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45 | 1.66/0.40 |
 | ebtaper_nand2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in series, 1.00/0.45 each | 2 in parallel, 1.66/0.40 each |
 | ebtaper_nor2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in parallel, 0.66/0.45 each | 2 in series, 2.70/0.40 each |
+| ebtaper_dlhrq_1 | 19 | 9.12 x 7.56 | 68.947 | 9 devices, see below | 9 devices, see below |
 | ebtaper_tap | 4 | 1.92 x 7.56 | 14.515 | substrate tie | NWell tie |
 | ebtaper_fill_1 | 1 | 0.48 x 7.56 | 3.6288 | none | none |
 | ebtaper_fill_2 | 2 | 0.96 x 7.56 | 7.2576 | none | none |
@@ -19,6 +20,32 @@ Sizes are the SIZE lines of the committed LEFs, and areas are the figures CELL.a
 Each layout script ran in 0.26 to 0.32 s (`tclsh tools/layout.tcl CELL cells/CELL/CELL.tcl build`, timed with /usr/bin/time on an 8-core machine).
 
 The fill cells and the end cap carry only the rails, the NWell, the oxide hint and the pSD hint, so that a filled row has continuous NWell, ThickGateOx and pSD from end to end. One site of end cap keeps the NWell 0.75 um past the pmos of a cell at the row end, where NW.c1 asks for 0.62 um, and ends the oxide and NWell of every row at the same x, so rows meet cleanly across a shared rail.
+
+## The enable latch
+
+ebtaper_dlhrq_1 stores D while GATE is high and holds it while GATE is low. RESET_B low clears it whatever GATE does, and the latch then holds 0 until GATE is high again. The slice keeps each pad's output enable in it, and the chip holds RESET_B low while VDD ramps.
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data, stored while GATE is high |
+| GATE | input | transparent while high, holds while low |
+| RESET_B | input | clears Q to 0 while low |
+| Q | output | the stored value, buffered |
+
+The storage node (store) is driven by two clocked stages that are never on together, so nothing fights. While GATE is high, a clocked inverter from D drives it; while GATE is low, a clocked inverter from the feedback node keep drives it, and keep is store inverted. Both stages share one nmos foot, switched by RESET_B, and a pmos from VDD to store is gated by RESET_B. So with RESET_B low the pull-down of both stages is cut and store is pulled high, which makes Q low in either phase and leaves the latch holding 0. GATE drives one inverter (gate_n), and a second inverter makes gate_p, so the GATE pin is one cell input. Q is an X1 inverter from store, apart from the keep inverter.
+
+| Devices | nmos W (um) | pmos W (um) |
+|---|---|---|
+| GATE buffer, two inverters | 0.70 | 1.66 |
+| clear: pmos to store, nmos foot | 1.00 | 1.00 |
+| input stage (D, then gate_p or gate_n) | 1.00 in series | 1.66 in series |
+| feedback stage (keep, then gate_n or gate_p) | 0.50 in series | 0.70 in series |
+| keep inverter | 0.50 | 0.70 |
+| output inverter | 0.70 | 1.66 |
+
+All lengths are the template's (0.45 um nmos, 0.40 um pmos). The layout is one row of nine gate columns in three diffusion segments: the GATE buffer, the core (RESET_B, D, the clocked input column, the clocked feedback column and keep, with store as the shared contact in the middle), and the keep and output inverters. The clocked columns carry different nets on their nmos and pmos halves (gate_n and gate_p), so their poly is split, and gate_n jogs across in poly under a Metal1 crossing of gate_p. One Metal2 strap with a Via1 at each end joins the core's nmos store contact to the store wire; everything else is Metal1. Each strip needs at least two diffusion breaks, so nine columns take 9.07 um of drawn width, and 19 sites is the narrowest one row allows. The kit's sg13g2_dlhrq_1 is 7.2 x 3.78 um (27.2 um²) at 1.2 V.
+
+Series thick-oxide gates on one active must be 0.25 um apart (Gat.b1), more than the 0.18 um poly space. The logic cells never met this rule, because a contact on the other strip set their pitch; the drawing procedures now take the larger of the two, and the other cells' GDS is unchanged by it.
 
 ## How the X1 devices were sized
 

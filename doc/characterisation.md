@@ -13,7 +13,34 @@ Each (cell, corner) job holds every point of every arc in one ngspice run, in it
 
 The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF), which lie inside both corners' tables.
 
-Characterising all row cells at both corners took 21.5 s on this machine's 8 cores, with 90 s of processor time (`time make lib` after removing build/lib). The plan's budget is 15 minutes on 2 cores.
+Characterising every row cell at both corners, the latch with its 24 jobs included, took 6 min 36 s on two cores (12.1 min of processor time; `time taskset -c 0,1 make lib` after removing build/lib and build/char/lib). The plan's budget is 15 minutes on 2 cores. On all 8 cores it takes about 2 min 15 s.
+
+### The latch
+
+char/latch.tcl characterises ebtaper_dlhrq_1 for char/liberty.tcl. Each of its three delay arcs to Q has the same 7 by 7 tables as a logic cell, and each table point is one transient in which the other pins are sequenced so that the measured edge moves Q:
+
+| Arc | Sequence | Timing type |
+|---|---|---|
+| D to Q | GATE and RESET_B high; D rises, then falls | combinational, positive unate |
+| GATE to Q | RESET_B and D high, the latch cleared; GATE rises (Q rises), falls, D falls, GATE rises again (Q falls) | rising_edge, non-unate |
+| RESET_B to Q | GATE and D high; RESET_B falls (Q clears), then rises (Q follows D again) | combinational, positive unate |
+
+The RESET_B arc is taken with GATE high because that is its slowest side state: the D stage pulls store low against the clear pmos until the RESET_B foot is off. Leakage is taken at an operating point of each of ten states. In the six states where the inputs decide Q, the when names only the inputs; in the four where the latch holds (GATE low, RESET_B high), it also names the level of Q, and a nodeset on the storage node selects that level.
+
+The constraints are found by bisection inside one ngspice run per constraint, on 12 steps over a range of (slew_D + slew_GATE)/(2 · 0.6) + 0.5 ns either side of zero (a pulse starts from zero width), after the two ends of the range have been simulated to pass and to fail. The separation is between the 50% points of the two edges. The cell passes when Q ends within 10% of the expected rail and is still there 1 ns earlier; for hold and removal, where Q must keep its level, it must also never move by half its swing on the way. The figure is the least passing separation. Q carries 0.001 pF, the lightest load of the tables, because a Q that should hold moves most when it is lightest loaded. The tables are 3 by 3 over 0.06, 0.35 and 1.5 ns of constrained and related slew (1-D for the pulse widths):
+
+| Constraint | Liberty timing type | Moving edge |
+|---|---|---|
+| setup, hold of D | setup_falling, hold_falling to GATE | D rising and falling |
+| recovery, removal of RESET_B | recovery_falling, removal_falling to GATE | RESET_B rising, with D high |
+| GATE high pulse | min_pulse_width (rise_constraint) | GATE pulse into a latch holding 0, D high |
+| RESET_B low pulse | min_pulse_width (fall_constraint) | RESET_B pulse into a latch holding 1 |
+
+A pulse narrower than its full ramp is a triangle that crosses 50% at the same two times. Under this definition setup plus hold is close to zero at every point: the D stage is switched off at one instant, and an edge either makes it or does not. The Verilog timing checks are the constraint tables' entry at 0.35 ns of both slews.
+
+### Second simulation of a setup time
+
+char/checks/setup_latch.sp is a plain deck, written apart from char/latch.tcl, with two extracted latches at typ_3p30V_25C. char/checks/setup_latch.tcl takes the setup of a rising D to the falling GATE at 0.06 ns of both slews from the typical Liberty (39.8 ps) and lets D rise, with the table's ramps, 5% or at least 3 ps before it in one latch and as much after it in the other. The first must store 1 and the second must not. tests/latch.test runs it, and runs it again with the setup doubled, halved and moved by 1 ns (as a setup taken from the rising GATE edge of a 1 ns pulse would be), each of which must fail.
 
 The sign-off's liberty and arcs checks judge that every arc, constraint and input capacitance is there and re-simulate inner table points. Our own tests check what the sign-off does not judge. char/libcheck.tcl, run by tests/libcheck.test on both corners, requires a leakage figure for every input state, an internal power group with both edges for every arc, and delay and transition tables that grow with load along every row. The Verilog writer, these checks and the second simulation all read the Liberty through one reader, char/liberty_reader.tcl.
 

@@ -1,14 +1,16 @@
 # Test block
 
-ebtaper_padctl is a small 3.3 V pad-enable decoder built only from our row cells: oe[k] is high while en is high and the two-bit pad address a equals k. It exists to prove that the cells place, fill and route in a real block and that the result passes the kit's deck. This first version has no bank macro and no latches; both come with their cells.
+ebtaper_padctl is a small 3.3 V pad-enable register built only from our row cells. While le is high, oe[k] follows the decode of en and the two-bit pad address a (high while en is high and a equals k); while le is low it holds, and reset_b low clears every oe[k]. It exists to prove that the cells place, fill and route in a real block and that the result passes the kit's deck. It has no bank macro yet.
 
 | Port | Direction | Function |
 |---|---|---|
 | a[1:0] | input | pad address |
 | en | input | enable |
-| oe[3:0] | output | one-hot pad enables |
+| le | input | latch enable, transparent while high |
+| reset_b | input | clears the enables while low |
+| oe[3:0] | output | one-hot pad enables, held in latches |
 
-flow/ebtaper_padctl.v instantiates three ebtaper_inv_1, four ebtaper_nand2_1 (miss[k], low for address k) and four ebtaper_nor2_1 (oe[k] = !(miss[k] | !en)).
+flow/ebtaper_padctl.v instantiates three ebtaper_inv_1, four ebtaper_nand2_1 (miss[k], low for address k), four ebtaper_nor2_1 (hit[k] = !(miss[k] | !en)) and four ebtaper_dlhrq_1 (oe[k] stores hit[k] while le is high, cleared by reset_b).
 
 ## Flow
 
@@ -22,10 +24,11 @@ The sign-off's routed check runs the kit's full DRC deck and LVS on the merged G
 |---|---|
 | die | 45.60 x 45.36 um |
 | core | 36.00 x 30.24 um (4 rows) |
-| instances | 137: 3 ebtaper_inv_1, 4 ebtaper_nand2_1, 4 ebtaper_nor2_1, 3 ebtaper_tap, 8 ebtaper_endcap, 105 ebtaper_fill_2, 10 ebtaper_fill_1 |
-| worst path, typ_3p30V_25C | a[0] to oe[0], 0.297 ns |
-| worst path, slow_3p00V_25C | a[0] to oe[0], 0.365 ns |
-| place and route | 0.97 s (`openroad -exit -no_init flow/padctl.tcl`) |
+| instances | 101: 3 ebtaper_inv_1, 4 ebtaper_nand2_1, 4 ebtaper_nor2_1, 4 ebtaper_dlhrq_1, 3 ebtaper_tap, 8 ebtaper_endcap, 69 ebtaper_fill_2, 6 ebtaper_fill_1 |
+| worst path, typ_3p30V_25C | en to u_oe1/D, 0.321 ns, borrowed from the transparent latch |
+| worst path, slow_3p00V_25C | en to u_oe1/D, 0.394 ns, borrowed from the transparent latch |
+| recovery of reset_b at u_oe0 | 4.932 ns slack at typ, 4.930 ns at slow |
+| place and route | 4.3 s (`openroad -exit -no_init flow/padctl.tcl`, while a sign-off run shared the cores) |
 | GDS merge | 1.8 s (technology file and def2stream) |
 
-The instance counts and areas were read from build/flow/ebtaper_padctl.odb, and the times measured with /usr/bin/time on this 8-core machine. The worst paths are OpenSTA's, with input and output delays of zero against a virtual clock and wire parasitics estimated from global routing with the platform's layer RC; flow/ebtaper_padctl_timing.rpt holds both reports as written by the run. The plan's budget for place and route is 10 minutes.
+The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the times measured with /usr/bin/time on this 8-core machine. The worst paths are OpenSTA's, with a 10 ns clock on le, input and output delays of zero against it, and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time; flow/ebtaper_padctl_timing.rpt holds both reports as written by the run. The plan's budget for place and route is 10 minutes.
