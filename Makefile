@@ -14,7 +14,8 @@ endif
 # extraction reads build/, as the sign-off configuration does.
 BUILD ?= build
 CELLS_DIR ?= cells
-CELLS := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
+CELLS := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
+	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
 SITE := ebtaper_hvsite
 TCLSH ?= tclsh
 

@@ -393,6 +393,71 @@ proc ::hv::strap {contacts net ya yb} {
     }
 }
 
+# Strip items of count fingers side by side, from a source contact: the
+# contact columns alternate between source and drain, so that neighbouring
+# fingers share each one, as in {c VSS g 0 c Y g 1 c VSS}
+proc ::hv::fingers {count source drain} {
+    set items [list c $source]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend items g $i c [expr {$i % 2 ? $source : $drain}]
+    }
+    return $items
+}
+
+# Inverter of count fingers, each as wide as wn and wp.  The gates meet in a
+# poly bar on the input row, under pin A on the first column as in
+# ebtaper_inv_1.  Each shared drain is a Metal1 column from its nmos to its
+# pmos contact, and a trunk joins the columns between the input row and the
+# pmos.  The trunk is as tall as that space allows, because it carries the
+# whole output current of the widest cell.
+proc ::hv::folded_inverter {name sites count wn wp} {
+    begin $name $sites
+    lassign [strip_edges $wn $wp] nb nt pb pt
+    set x0 [first_column]
+    set step [pitch contact contact]
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend columns [expr {$x0 + $i * $step}]
+    }
+
+    # devices
+    set n [strip n $nb $nt $columns [fingers $count VSS Y]]
+    set p [strip p $pb $pt $columns [fingers $count VDD Y]]
+    foreach x $columns {column $x $nb $pt}
+    strap $n VSS 0 $nt
+    strap $p VDD $pb [v site height]
+
+    # gate bar
+    set ya [input_y]
+    set pad [expr {[v rules contact] / 2.0 + [v rules poly_enclosure]}]
+    rect poly $x0 [expr {$ya - $pad}] [expr {[lindex $columns end] + [v length nmos]}] \
+        [expr {$ya + $pad}]
+
+    # drain columns
+    set pinw [v pin width]
+    set drains {}
+    foreach nrange [dict get $n Y] prange [dict get $p Y] {
+        lassign $nrange nx1 nx2 ny1
+        lassign $prange px1 px2 - py2
+        set x1 [expr {min($nx1, $px1)}]
+        set x2 [expr {max($nx2, $px2, $x1 + $pinw)}]
+        rect metal1 $x1 $ny1 $x2 $py2
+        lappend drains $x1 $x2
+    }
+
+    # The trunk keeps the wide-metal space of M1.e from the input pin below
+    # and from the pmos source contacts above.
+    set space [v rules metal1_wide_space]
+    set enc [v rules active_enclosure]
+    set bottom [expr {$ya + [v tracks metal1] + $space}]
+    set top [expr {$pb + $enc - [v rules metal1_end] - $space}]
+    set first [lindex $drains 0]
+    input A [expr {$first - [v rules metal1_space] - $pinw / 2.0}] $ya
+    pin Y output $first $bottom [lindex $drains end] $top
+    rail_ports
+    finish
+}
+
 # Cell box, oxide and pSD hints, LEF properties; write GDS, LEF and .mag,
 # then the marker that the Makefile looks for.  A cell with an NWell tie
 # takes no pSD hint.

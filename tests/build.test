@@ -2,7 +2,8 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tap
+set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8
+           ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 
 # First record of a GDS stream: HEADER, 6 bytes long

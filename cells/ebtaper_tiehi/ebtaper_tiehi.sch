@@ -1,0 +1,20 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ebtaper_tiehi: Y = 1} -160 -220 0 0 0.4 0.4 {}
+C {opin.sym} 160 0 0 0 {name=p1 lab=Y}
+C {iopin.sym} -160 -140 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -160 140 0 1 {name=p3 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=P0 l=0.40u w=1.66u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=N0 l=0.45u w=0.70u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=low}
+C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=Y}
+C {lab_pin.sym} -20 60 0 0 {name=l5 lab=Y}
+C {lab_pin.sym} 20 30 0 1 {name=l6 lab=low}
+C {lab_pin.sym} 20 60 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 90 0 1 {name=l8 lab=VSS}
