@@ -47,7 +47,8 @@ build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) bu
 
 # Liberty at both corners and Verilog with the typical delays
 CORNERS := typ_3p30V_25C slow_3p00V_25C
-LOGIC := ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1
+LOGIC := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
+	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
 lib: $(CORNERS:%=build/lib/ebtaper_%.lib)
 verilog: $(LOGIC:%=build/verilog/%.v)
 

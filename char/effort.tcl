@@ -5,8 +5,11 @@
 # Each gate is measured inside a chain of equal stages at each fan-out h, so
 # that its input edge is that of a stage of the same effort, as logical effort
 # is calibrated.  The delay is the mean of rise and fall at 50%; a straight
-# line through d(h) gives slope and intercept.  A second kind of job measures
-# the gate charge of the kit's pad driver devices, the predriver loads.
+# line through d(h) gives slope and intercept.  The taper drives (ebtaper_inv_2,
+# _4, _8) get chains of their own, and one job per corner measures the input
+# charge of every drive under a load of four copies of itself.  A last kind of
+# job measures the gate charge of the kit's pad driver devices, the predriver
+# loads.
 #
 # usage: tclsh char/effort.tcl run OUTDIR RESULTS
 #        tclsh char/effort.tcl plot OUTDIR PNGDIR
@@ -15,7 +18,10 @@ source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 
 namespace eval ::effort {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # fan-outs of the gate chains and of the drives' own chains
     variable fanouts {1 2 4 6 8}
+    variable drive_fanouts {1 2 4 6 8}
 
     # study corner: process, supply and temperature of our cells and the kit's
     variable corners {
@@ -23,12 +29,13 @@ namespace eval ::effort {
         slow_3p00V_25C {ebtaper {ss 3.0 25} kit {ss 1.08 25}}
     }
 
-    # cell set: model library, netlist, and the cell of each gate
+    # cell set: model library, netlist, the cell of each gate, and our taper drives
     variable sets {
         ebtaper {
             models cornerMOShv.lib
             netlist {build extracted {$cell.spice}}
             cells {inv ebtaper_inv_1 nand2 ebtaper_nand2_1 nor2 ebtaper_nor2_1}
+            drives {inv_2 ebtaper_inv_2 inv_4 ebtaper_inv_4 inv_8 ebtaper_inv_8}
         }
         kit {
             models cornerMOSlv.lib
@@ -54,6 +61,9 @@ namespace eval ::effort {
     # point's delay
     variable ramp_ps 150
     variable residual_bound_pct 3.0
+
+    # copies of a drive on its output, and on each of theirs, in the cin job
+    variable cin_load 4
 }
 
 proc ::effort::kit_root {} {
@@ -83,6 +93,45 @@ proc ::effort::ports {file cell} {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
             return [regexp -all -inline {\S+} $ports]
         }
+    }
+    error "effort: no subcircuit $cell in $file"
+}
+
+# A taper drive of our set, as against a gate
+proc ::effort::is_drive {gate} {
+    variable sets
+    return [dict exists [dict get $sets ebtaper drives] $gate]
+}
+
+proc ::effort::cell_of {set gate} {
+    variable sets
+    if {[is_drive $gate]} {return [dict get $sets $set drives $gate]}
+    return [dict get $sets $set cells $gate]
+}
+
+# Inputs of a gate, a drive's being the inverter's
+proc ::effort::inputs_of {gate} {
+    variable gates
+    if {[is_drive $gate]} {return [dict get $gates inv]}
+    return [dict get $gates $gate]
+}
+
+proc ::effort::fanouts_of {gate} {
+    variable fanouts
+    variable drive_fanouts
+    return [expr {[is_drive $gate] ? $drive_fanouts : $fanouts}]
+}
+
+# Devices of a subcircuit in a netlist file
+proc ::effort::devices {file cell} {
+    set inside 0
+    set count 0
+    foreach line [split [read_file $file] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {set inside 1; continue}
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} {return $count}
+        if {[regexp -nocase {^[mx]\S*\s.*\msg13_(lv|hv)_[np]mos\M} $line]} {incr count}
     }
     error "effort: no subcircuit $cell in $file"
 }
@@ -130,11 +179,10 @@ proc ::effort::chain {cell order input others h k} {
 
 proc ::effort::gate_deck {set gate corner h} {
     variable sets
-    variable gates
     variable corners
     variable ramp_ps
     lassign [dict get $corners $corner $set] process vdd temp
-    set cell [dict get $sets $set cells $gate]
+    set cell [cell_of $set $gate]
     set file [netlist_file $set $cell]
     set order [ports $file $cell]
     set half [expr {$vdd / 2.0}]
@@ -144,13 +192,62 @@ proc ::effort::gate_deck {set gate corner h} {
         ".temp $temp" ".options method=gear num_threads=1" \
         "vdd vdd 0 $vdd"]
     set k 0
-    dict for {input others} [dict get $gates $gate] {
+    dict for {input others} [inputs_of $gate] {
         incr k
         lappend lines "vin$k in$k 0 pulse(0 $vdd 0.2n ${ramp_ps}p ${ramp_ps}p 2.3n 5n)"
         lassign [chain $cell $order $input $others $h $k] chain a y
         lappend lines {*}$chain
         lappend lines ".meas tran [measure rise $input $h] trig v($a) val=$half fall=1 targ v($y) val=$half rise=1"
         lappend lines ".meas tran [measure fall $input $h] trig v($a) val=$half rise=1 targ v($y) val=$half fall=1"
+    }
+    lappend lines ".tran 1p 5n 0 5p" ".end"
+    return [join $lines \n]
+}
+
+# Cells of the cin job: ebtaper_inv_1 and the drives
+proc ::effort::cin_cells {} {
+    variable sets
+    return [dict merge [list inv_1 [dict get $sets ebtaper cells inv]] \
+        [dict get $sets ebtaper drives]]
+}
+
+proc ::effort::cin_measures {} {
+    set names {}
+    foreach drive [dict keys [cin_cells]] {
+        lappend names q_rise_$drive q_fall_$drive
+    }
+    return $names
+}
+
+# Input charge of each drive on both edges of its own source.  The output
+# carries cin_load copies of the drive and each of them cin_load more, so the
+# gate-drain charge is that of a stage in a chain; each window ends long
+# after the last copy has settled.
+proc ::effort::cin_deck {corner} {
+    variable corners
+    variable ramp_ps
+    variable cin_load
+    lassign [dict get $corners $corner ebtaper] process vdd temp
+    set lines [list "* Drive input charge at $corner ($process, $vdd V, $temp C)" \
+        ".lib cornerMOShv.lib mos_$process"]
+    dict for {drive cell} [cin_cells] {
+        lappend lines ".include [netlist_file ebtaper $cell]"
+    }
+    lappend lines ".temp $temp" ".options method=gear num_threads=1" "vdd vdd 0 $vdd"
+
+    dict for {drive cell} [cin_cells] {
+        set order [ports [netlist_file ebtaper $cell] $cell]
+        lappend lines "vin_$drive a_$drive 0 pulse(0 $vdd 0.2n ${ramp_ps}p ${ramp_ps}p 2.3n 5n)"
+        lappend lines [instance xu_$drive $cell $order A a_$drive y_$drive {}]
+        for {set j 1} {$j <= $cin_load} {incr j} {
+            set load l_${drive}_$j
+            lappend lines [instance x$load $cell $order A y_$drive $load {}]
+            for {set m 1} {$m <= $cin_load} {incr m} {
+                lappend lines [instance xm_${drive}_${j}_$m $cell $order A $load m_${drive}_${j}_$m {}]
+            }
+        }
+        lappend lines ".meas tran q_rise_$drive integ i(vin_$drive) from=0.1n to=2.5n"
+        lappend lines ".meas tran q_fall_$drive integ i(vin_$drive) from=2.6n to=5n"
     }
     lappend lines ".tran 1p 5n 0 5p" ".end"
     return [join $lines \n]
@@ -248,10 +345,11 @@ proc ::effort::fit {points} {
 }
 
 # Mean delay against fan-out of one input, from the measures of a gate job
-proc ::effort::points {values input} {
+proc ::effort::points {values input {hs ""}} {
     variable fanouts
+    if {$hs eq ""} {set hs $fanouts}
     set points {}
-    foreach h $fanouts {
+    foreach h $hs {
         set rise [dict get $values [measure rise $input $h]]
         set fall [dict get $values [measure fall $input $h]]
         if {$rise <= 0 || $fall <= 0} {
@@ -263,22 +361,32 @@ proc ::effort::points {values input} {
 }
 
 proc ::effort::gate_measures {gate} {
-    variable gates
-    variable fanouts
     set names {}
-    foreach input [dict keys [dict get $gates $gate]] {
-        foreach h $fanouts {
+    foreach input [dict keys [inputs_of $gate]] {
+        foreach h [fanouts_of $gate] {
             lappend names [measure rise $input $h] [measure fall $input $h]
         }
     }
     return $names
 }
 
+# g and p of a line through d(h) in units of tau, and its worst residual
+proc ::effort::line_figures {points tau} {
+    lassign [fit $points] slope intercept residual
+    return [list [round [expr {$slope / $tau}]] [round [expr {$intercept / $tau}]] $residual]
+}
+
+proc ::effort::check_residual {worst} {
+    variable residual_bound_pct
+    if {$worst > $residual_bound_pct} {
+        error "effort: a fit misses a point by [format %.2f $worst]%, more than $residual_bound_pct%"
+    }
+}
+
 # Figures of one cell set at one corner from its three gate jobs' measures:
 # values is a dict gate -> measures
 proc ::effort::block {values} {
     variable gates
-    variable residual_bound_pct
     lassign [fit [points [dict get $values inv] A]] slope intercept worst
     if {$slope <= 0} {error "effort: the inverter's delay does not grow with load"}
     set tau $slope
@@ -292,18 +400,50 @@ proc ::effort::block {values} {
     set table {}
     dict for {gate inputs} $gates {
         foreach input [dict keys $inputs] {
-            lassign [fit [points [dict get $values $gate] $input]] slope intercept residual
+            lassign [line_figures [points [dict get $values $gate] $input] $tau] g p residual
             if {$residual > $worst} {set worst $residual}
-            dict set table $gate $input [list g [round [expr {$slope / $tau}]] \
-                p [round [expr {$intercept / $tau}]]]
+            dict set table $gate $input [list g $g p $p]
         }
     }
-    if {$worst > $residual_bound_pct} {
-        error "effort: a fit misses a point by [format %.2f $worst]%, more than $residual_bound_pct%"
-    }
+    check_residual $worst
     dict set figures residual_pct [format %.2f $worst]
     dict set figures gates $table
     return $figures
+}
+
+# Input capacitance in fF of each cell of the cin job, the mean of the charge
+# drawn on the rising edge and returned on the falling one over the swing
+proc ::effort::cin_figures {values vdd} {
+    set figures {}
+    foreach drive [dict keys [cin_cells]] {
+        set rise [expr {-[dict get $values q_rise_$drive]}]
+        set fall [dict get $values q_fall_$drive]
+        if {$rise <= 0 || $fall <= 0} {
+            error "effort: input charge of $drive is not drawn and returned"
+        }
+        dict set figures $drive [expr {($rise + $fall) / 2.0 / $vdd * 1e15}]
+    }
+    return $figures
+}
+
+# Figures of the drives at one corner: cin against ebtaper_inv_1's and in fF,
+# and g and p in units of ebtaper_inv_1's tau from each drive's chain.
+# charges are the cin job's measures, chains a dict drive -> measures.
+# Returns {cin_ff CIN drives TABLE residual_pct WORST}, CIN being inv_1's.
+proc ::effort::drive_block {charges chains tau vdd} {
+    set cins [cin_figures $charges $vdd]
+    set unit [dict get $cins inv_1]
+    set table {}
+    set worst 0.0
+    dict for {drive measures} $chains {
+        set points [points $measures A [fanouts_of $drive]]
+        lassign [line_figures $points $tau] g p residual
+        if {$residual > $worst} {set worst $residual}
+        set cin [dict get $cins $drive]
+        dict set table $drive [list cin [round [expr {$cin / $unit}]] cin_ff [round $cin] g $g p $p]
+    }
+    check_residual $worst
+    return [list cin_ff [round $unit] drives $table residual_pct $worst]
 }
 
 proc ::effort::round {value} {
@@ -326,23 +466,62 @@ proc ::effort::load_figures {values vdd} {
     return $figures
 }
 
-# Every job of the study: {kind set gate corner h}, the largest decks first
+# Every job of the study: {kind set gate corner h}, the largest decks first.
+# ::jobs::run waits on the oldest running job, so a large deck late in the
+# list holds idle cores; the size is the count of devices in the deck.
 proc ::effort::jobs {} {
+    set sized {}
+    foreach job [job_list] {
+        lappend sized [list [size $job] $job]
+    }
+    return [lmap pair [lsort -integer -decreasing -index 0 $sized] {lindex $pair 1}]
+}
+
+# Devices in the deck of a job
+proc ::effort::size {job} {
+    variable loads
+    lassign $job kind set gate corner h
+    switch -- $kind {
+        gate {
+            set cell [cell_of $set $gate]
+            set instances [regexp -all -line {^x} [gate_deck $set $gate $corner $h]]
+            return [expr {$instances * [devices [netlist_file $set $cell] $cell]}]
+        }
+        cin {
+            set deck [cin_deck $corner]
+            set count 0
+            dict for {drive cell} [cin_cells] {
+                set instances [regexp -all -line " $cell\$" $deck]
+                incr count [expr {$instances * [devices [netlist_file ebtaper $cell] $cell]}]
+            }
+            return $count
+        }
+        load {return [dict size $loads]}
+    }
+}
+
+# Every job of the study, in no particular order
+proc ::effort::job_list {} {
     variable corners
     variable sets
     variable gates
     variable fanouts
+    variable drive_fanouts
     set jobs {}
-    foreach h [lsort -integer -decreasing $fanouts] {
-        foreach corner [dict keys $corners] {
-            foreach set [dict keys $sets] {
-                foreach gate [dict keys $gates] {
+    foreach corner [dict keys $corners] {
+        foreach set [dict keys $sets] {
+            foreach gate [dict keys $gates] {
+                foreach h $fanouts {
                     lappend jobs [list gate $set $gate $corner $h]
                 }
             }
         }
-    }
-    foreach corner [dict keys $corners] {
+        foreach drive [dict keys [dict get $sets ebtaper drives]] {
+            foreach h $drive_fanouts {
+                lappend jobs [list gate ebtaper $drive $corner $h]
+            }
+        }
+        lappend jobs [list cin ebtaper cin $corner {}]
         lappend jobs [list load ebtaper loads $corner {}]
     }
     return $jobs
@@ -355,9 +534,8 @@ proc ::effort::job_dir {outdir job} {
 
 # Measure lines of one gate of a set at a corner, from its jobs at every h
 proc ::effort::gate_log {outdir set gate corner} {
-    variable fanouts
     set text ""
-    foreach h $fanouts {
+    foreach h [fanouts_of $gate] {
         append text [read_file [file join [job_dir $outdir [list gate $set $gate $corner $h]] study.log]]
     }
     return $text
@@ -372,7 +550,11 @@ proc ::effort::run {outdir {cores ""}} {
         set dir [job_dir $outdir $job]
         file delete -force $dir
         file mkdir $dir
-        set deck [expr {$kind eq "gate" ? [gate_deck $set $gate $corner $h] : [load_deck $corner]}]
+        switch -- $kind {
+            gate {set deck [gate_deck $set $gate $corner $h]}
+            cin {set deck [cin_deck $corner]}
+            load {set deck [load_deck $corner]}
+        }
         set fd [open [file join $dir study.sp] w]
         puts $fd $deck
         close $fd
@@ -397,8 +579,18 @@ proc ::effort::collect {outdir} {
                     [gate_measures $gate]]
             }
             lassign [dict get $corners $corner $set] process vdd temp
-            dict set results $corner $set [dict merge \
-                [dict create process $process vdd $vdd temp $temp] [block $values]]
+            set figures [dict merge [dict create process $process vdd $vdd temp $temp] \
+                [block $values]]
+            if {[dict exists $sets $set drives]} {
+                set tau [lindex [fit [points [dict get $values inv] A]] 0]
+                set drives [drive_block [drive_charges $outdir $corner] \
+                    [drive_chains $outdir $corner] $tau $vdd]
+                set worst [expr {max([dict get $figures residual_pct], [dict get $drives residual_pct])}]
+                dict set figures residual_pct [format %.2f $worst]
+                dict set figures cin_ff [dict get $drives cin_ff]
+                dict set figures drives [dict get $drives drives]
+            }
+            dict set results $corner $set $figures
         }
         set log [file join [job_dir $outdir [list load ebtaper loads $corner {}]] study.log]
         set vdd [lindex [dict get $corners $corner ebtaper] 1]
@@ -408,9 +600,26 @@ proc ::effort::collect {outdir} {
     return $results
 }
 
+# Measures of the cin job at a corner
+proc ::effort::drive_charges {outdir corner} {
+    set log [file join [job_dir $outdir [list cin ebtaper cin $corner {}]] study.log]
+    return [parse [read_file $log] [cin_measures]]
+}
+
+# Measures of each drive's chains at a corner, as a dict drive -> measures
+proc ::effort::drive_chains {outdir corner} {
+    variable sets
+    set chains {}
+    foreach drive [dict keys [dict get $sets ebtaper drives]] {
+        dict set chains $drive [parse [gate_log $outdir ebtaper $drive $corner] \
+            [gate_measures $drive]]
+    }
+    return $chains
+}
+
 # The results file: a header, then one corner a block
 proc ::effort::format_results {results} {
-    set lines [list "# Fan-out study figures (tau, fo4 in ps, loads in pF), written by" \
+    set lines [list "# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, loads in pF), written by" \
         "# char/effort.tcl through make sizes; do not edit"]
     dict for {corner blocks} $results {
         lappend lines "$corner \{"
@@ -421,13 +630,17 @@ proc ::effort::format_results {results} {
             }
             lappend lines "    $name \{"
             dict for {key value} $figures {
-                if {$key ne "gates"} {lappend lines "        $key $value"}
+                if {$key ni {gates drives}} {lappend lines "        $key $value"}
             }
-            lappend lines "        gates \{"
-            dict for {gate inputs} [dict get $figures gates] {
-                lappend lines "            $gate \{$inputs\}"
+            foreach key {gates drives} {
+                if {![dict exists $figures $key]} continue
+                lappend lines "        $key \{"
+                dict for {name entry} [dict get $figures $key] {
+                    lappend lines "            $name \{$entry\}"
+                }
+                lappend lines "        \}"
             }
-            lappend lines "        \}" "    \}"
+            lappend lines "    \}"
         }
         lappend lines "\}"
     }
@@ -491,26 +704,44 @@ proc ::effort::plot_line {slope intercept} {
 # measures (dict gate -> measures): {data script}
 proc ::effort::plot_script {values data png title} {
     variable gates
+    set series {}
+    dict for {gate inputs} $gates {
+        foreach input [dict keys $inputs] {
+            lappend series "$gate $input" [points [dict get $values $gate] $input]
+        }
+    }
+    return [plot_series $series $data $png $title]
+}
+
+# Data and gnuplot script of the inverter and the drives at one corner
+proc ::effort::drive_plot_script {values chains data png title} {
+    set series [list inv_1 [points [dict get $values inv] A]]
+    dict for {drive measures} $chains {
+        lappend series $drive [points $measures A [fanouts_of $drive]]
+    }
+    return [plot_series $series $data $png $title]
+}
+
+# Points and fitted line of each series, a list of title and points
+proc ::effort::plot_series {series data png title} {
     set text ""
     set plots {}
     set index 0
-    dict for {gate inputs} $gates {
-        foreach input [dict keys $inputs] {
-            set points [points [dict get $values $gate] $input]
-            lassign [fit $points] slope intercept
-            append text "# $gate $input\n"
-            foreach point $points {
-                lassign $point h d
-                append text [format "%g %.4f\n" $h [expr {$d * 1e12}]]
-            }
-            append text "\n\n"
-            lappend plots "'$data' index $index with points pt [expr {$index + 5}] lc $index title '$gate $input'"
-            lappend plots "[plot_line $slope $intercept] with lines lc $index notitle"
-            incr index
+    foreach {name points} $series {
+        lassign [fit $points] slope intercept
+        append text "# $name\n"
+        foreach point $points {
+            lassign $point h d
+            append text [format "%g %.4f\n" $h [expr {$d * 1e12}]]
         }
+        append text "\n\n"
+        lappend plots "'$data' index $index with points pt [expr {$index + 5}] lc $index title '$name'"
+        lappend plots "[plot_line $slope $intercept] with lines lc $index notitle"
+        incr index
     }
     set script [join [list \
         "set terminal pngcairo size 480,360 font ',9'" \
+        "set termoption noenhanced" \
         "set output '$png'" \
         "set title '$title'" \
         "set xlabel 'fan-out h'" "set ylabel 'delay (ps)'" \
@@ -519,7 +750,14 @@ proc ::effort::plot_script {values data png title} {
     return [list $text $script]
 }
 
-# One PNG per corner and cell set
+proc ::effort::draw {data text script} {
+    set fd [open $data w]
+    puts -nonewline $fd $text
+    close $fd
+    exec gnuplot << $script
+}
+
+# One PNG per corner and cell set, and one of our drives per corner
 proc ::effort::plot {outdir pngdir} {
     variable corners
     variable sets
@@ -535,11 +773,13 @@ proc ::effort::plot {outdir pngdir} {
             lassign [dict get $corners $corner $set] process vdd
             set data [file join $outdir plot-$set-$corner.dat]
             set png [file join $pngdir fit_${set}_$corner.png]
-            lassign [plot_script $values $data $png "$set INV, NAND2, NOR2 at $process, $vdd V"] text script
-            set fd [open $data w]
-            puts -nonewline $fd $text
-            close $fd
-            exec gnuplot << $script
+            draw $data {*}[plot_script $values $data $png "$set INV, NAND2, NOR2 at $process, $vdd V"]
+            if {![dict exists $sets $set drives]} continue
+
+            set data [file join $outdir plot-drives-$corner.dat]
+            set png [file join $pngdir fit_drives_$corner.png]
+            draw $data {*}[drive_plot_script $values [drive_chains $outdir $corner] $data $png \
+                "$set INV X1 to X8 at $process, $vdd V"]
         }
     }
 }

@@ -31,14 +31,22 @@ namespace eval ::liberty {
     # tables of each arc, as written per input pin
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
 
-    # logic cells: function, footprint, and the level of the other inputs
-    # that lets each input through
+    # logic cells: function, footprint, the level of the other inputs that
+    # lets each input through, and the drive, by which the loads scale
     variable cells {
         ebtaper_inv_1 {function "!A" footprint inv inputs {A {}}}
+        ebtaper_inv_2 {function "!A" footprint inv inputs {A {}} drive 2}
+        ebtaper_inv_4 {function "!A" footprint inv inputs {A {}} drive 4}
+        ebtaper_inv_8 {function "!A" footprint inv inputs {A {}} drive 8}
         ebtaper_nand2_1 {function "!(A&B)" footprint nand2 inputs {A {B 1} B {A 1}}}
         ebtaper_nor2_1 {function "!(A|B)" footprint nor2 inputs {A {B 0} B {A 0}}}
     }
     variable latches {ebtaper_dlhrq_1}
+    variable ties {
+        ebtaper_tiehi {function 1 footprint tiehi}
+        ebtaper_tielo {function 0 footprint tielo}
+    }
+    variable tie_abstol 1e-16
     variable others {ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 
     # start of the first input edge, and the settling allowed per pF of load
@@ -101,10 +109,25 @@ proc ::liberty::fmt {value} {
     return [format %.6g $value]
 }
 
-# Times of one table point: ramp, settling, window ends and maximum step
-proc ::liberty::timing {slew load} {
+# Drive of a cell and its loads (pF), which scale with it
+proc ::liberty::drive {cell} {
+    variable cells
+    if {[dict exists $cells $cell drive]} {return [dict get $cells $cell drive]}
+    return 1
+}
+
+proc ::liberty::cell_loads {cell} {
+    variable loads
+    set drive [drive $cell]
+    return [lmap load $loads {fmt [expr {$load * $drive}]}]
+}
+
+# Times of one table point: ramp, settling, window ends and maximum step;
+# the output edge of a drive d into load C is that of X1 into C/d
+proc ::liberty::timing {slew load {drive 1}} {
     variable start_ns
     variable settle_s_per_f
+    set load [expr {double($load) / $drive}]
     set ramp [expr {$slew * 1e-9 / 0.6}]
     set settle [expr {1e-9 + $settle_s_per_f * $load * 1e-12}]
     set width [expr {$ramp + $settle}]
@@ -121,8 +144,9 @@ proc ::liberty::deck {cell corner} {
     variable cells
     variable corners
     variable slews
-    variable loads
     variable start_ns
+    set loads [cell_loads $cell]
+    set drive [drive $cell]
     set vdd [dict get $corners $corner vdd]
     set inputs [dict keys [dict get $cells $cell inputs]]
     set lines [list "* Liberty characterisation: $cell at $corner" \
@@ -176,7 +200,7 @@ proc ::liberty::deck {cell corner} {
         set in [string tolower $pin]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
-                lassign [timing [lindex $slews $i] [lindex $loads $j]] ramp width t0 t1 t2 step
+                lassign [timing [lindex $slews $i] [lindex $loads $j] $drive] ramp width t0 t1 t2 step
                 set id ${pin}_${i}_$j
                 lappend lines "alterparam ramp=[fmt $ramp]" "alterparam width=[fmt $width]" \
                     "alterparam cl=[fmt [expr {[lindex $loads $j] * 1e-12}]]" "reset" \
@@ -198,6 +222,40 @@ proc ::liberty::deck {cell corner} {
     return [join $lines \n]
 }
 
+# A tie cell's leakage at an operating point, and the level of its output
+proc ::liberty::tie_deck {cell corner} {
+    variable corners
+    set c [dict get $corners $corner]
+    set vdd [dict get $c vdd]
+    set nodes [lmap port [ports $cell] {
+        expr {$port eq "VDD" ? "vdd" : $port eq "VSS" ? "0" : [string tolower $port]}
+    }]
+    return [join [list "* Liberty characterisation: $cell at $corner" \
+        ".lib cornerMOShv.lib mos_[dict get $c process]" ".include [netlist $cell]" \
+        ".temp [dict get $c temp]" ".options num_threads=1" "vdd vdd 0 $vdd" \
+        "xdut $nodes $cell" ".control" "option abstol=$::liberty::tie_abstol" "op" \
+        "let leak = -i(vdd) * $vdd" "echo \"tie \$&leak \$&v(y)\"" "quit" ".endc" ".end"] \n]
+}
+
+# Leakage in pW of a tie cell from its log; its output must sit within 1% of
+# the rail that its function names.  A tie has no path from VDD to VSS, and
+# its supply current lies below the operating point's abstol, where its sign
+# is noise, so the Liberty gives that resolution as an upper bound instead.
+proc ::liberty::tie_figures {text cell corner} {
+    variable tie_abstol
+    variable ties
+    set vdd [dict get $::liberty::corners $corner vdd]
+    if {![regexp -line {^tie (\S+) (\S+)$} $text -> power level]
+            || ![::jobs::finite $power] || ![::jobs::finite $level]} {
+        error "liberty: $cell: no leakage and level line"
+    }
+    set expect [expr {[dict get $ties $cell function] * $vdd}]
+    if {abs($level - $expect) > 0.01 * $vdd} {
+        error "liberty: $cell: Y sits at $level V"
+    }
+    return [dict create leakage [expr {max($power, $tie_abstol * $vdd) * 1e12}]]
+}
+
 # Figures of one job from its log: dict leak -> state index -> W, and
 # point -> pin -> {i j} -> {rise fall rise_slew fall_slew rise_supply
 # fall_supply rise_charge fall_charge} in SI units, as ngspice printed them;
@@ -206,7 +264,7 @@ proc ::liberty::deck {cell corner} {
 proc ::liberty::parse {text cell} {
     variable cells
     variable slews
-    variable loads
+    set loads [cell_loads $cell]
     set inputs [dict keys [dict get $cells $cell inputs]]
     set result {}
     foreach line [split $text \n] {
@@ -257,9 +315,10 @@ proc ::liberty::figures {measures cell corner} {
     variable cells
     variable corners
     variable slews
-    variable loads
     variable capacitance_point
     variable tables
+    set loads [cell_loads $cell]
+    set drive [drive $cell]
     set vdd [dict get $corners $corner vdd]
     set inputs [dict keys [dict get $cells $cell inputs]]
 
@@ -283,7 +342,7 @@ proc ::liberty::figures {measures cell corner} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 lassign [dict get $measures point $pin [list $i $j]] \
                     rise fall rise_slew fall_slew rise_supply fall_supply
-                lassign [timing [lindex $slews $i] [lindex $loads $j]] ramp width t0 t1 t2
+                lassign [timing [lindex $slews $i] [lindex $loads $j] $drive] ramp width t0 t1 t2
                 set load [expr {[lindex $loads $j] * 1e-12}]
                 # the supply current integrals are negative while it delivers
                 set rise_energy [expr {-$rise_supply * $vdd - $leak_low * ($t2 - $t1)
@@ -328,9 +387,9 @@ proc ::liberty::ordered {state inputs} {
     return $result
 }
 
-proc ::liberty::table {indent name template values} {
+proc ::liberty::table {indent name template values {loads ""}} {
     variable slews
-    variable loads
+    if {$loads eq ""} {set loads $::liberty::loads}
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{" \
         "$pad  index_1 (\"[join $slews {, }]\");" \
@@ -348,6 +407,7 @@ proc ::liberty::write {corner results} {
     variable corners
     variable cells
     variable latches
+    variable ties
     variable others
     variable slews
     variable loads
@@ -419,28 +479,37 @@ proc ::liberty::write {corner results} {
         lappend lines "    pin (Y) \{" \
             "      direction : output;" \
             "      function : \"[dict get $info function]\";" \
-            "      max_capacitance : [lindex $loads end];"
+            "      max_capacitance : [lindex [cell_loads $cell] end];"
         dict for {pin p} [dict get $figures pins] {
             lappend lines "      timing () \{" \
                 "        related_pin : \"$pin\";" \
                 "        timing_sense : negative_unate;" \
                 "        timing_type : combinational;"
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines [table 8 $name delay_7x7 [dict get $p $name]]
+                lappend lines [table 8 $name delay_7x7 [dict get $p $name] [cell_loads $cell]]
             }
             lappend lines "      \}"
         }
         dict for {pin p} [dict get $figures pins] {
             lappend lines "      internal_power () \{" \
                 "        related_pin : \"$pin\";" \
-                [table 8 rise_power energy_7x7 [dict get $p rise_power]] \
-                [table 8 fall_power energy_7x7 [dict get $p fall_power]] \
+                [table 8 rise_power energy_7x7 [dict get $p rise_power] [cell_loads $cell]] \
+                [table 8 fall_power energy_7x7 [dict get $p fall_power] [cell_loads $cell]] \
                 "      \}"
         }
         lappend lines "    \}" "  \}"
     }
     foreach cell $latches {
         lappend lines {*}[::latch::cell_lines $cell [dict get $results $cell] [area $cell]]
+    }
+    dict for {cell info} $ties {
+        set leakage [fmt [dict get $results $cell leakage]]
+        lappend lines "  cell ($cell) \{" "    area : [area $cell];" \
+            "    cell_footprint : \"[dict get $info footprint]\";" \
+            "    cell_leakage_power : $leakage;" \
+            "    leakage_power () \{" "      value : $leakage;" "    \}" \
+            "    pin (Y) \{" "      direction : output;" \
+            "      function : \"[dict get $info function]\";" "    \}" "  \}"
     }
     foreach cell $others {
         lappend lines "  cell ($cell) \{" \
@@ -464,6 +533,7 @@ proc ::liberty::write_deck {dir text} {
 proc ::liberty::run {outdir libdir {cores ""}} {
     variable cells
     variable latches
+    variable ties
     variable corners
     set dirs {}
     foreach corner [dict keys $corners] {
@@ -481,6 +551,11 @@ proc ::liberty::run {outdir libdir {cores ""}} {
             write_deck $dir [deck $cell $corner]
             lappend dirs $dir
         }
+        foreach cell [dict keys $ties] {
+            set dir [file join $outdir $cell $corner]
+            write_deck $dir [tie_deck $cell $corner]
+            lappend dirs $dir
+        }
     }
     if {[catch {::jobs::run $dirs char.sp char.log $cores} message]} {
         error "liberty: $message"
@@ -492,6 +567,7 @@ proc ::liberty::run {outdir libdir {cores ""}} {
 proc ::liberty::collect {outdir libdir} {
     variable cells
     variable latches
+    variable ties
     variable corners
     file mkdir $libdir
     foreach corner [dict keys $corners] {
@@ -507,6 +583,10 @@ proc ::liberty::collect {outdir libdir} {
                 dict set logs $name [read_file [file join $outdir $cell $corner $name char.log]]
             }
             dict set results $cell [::latch::figures $logs $cell $corner]
+        }
+        foreach cell [dict keys $ties] {
+            set log [file join $outdir $cell $corner char.log]
+            dict set results $cell [tie_figures [read_file $log] $cell $corner]
         }
         set fd [open [file join $libdir ebtaper_$corner.lib] w]
         puts $fd [write $corner $results]

@@ -101,6 +101,13 @@ proc ::verilog::cells {text} {
                 dict set delays $related [list $rise $fall]
             }
         }
+        if {$footprint in {tiehi tielo}} {
+            dict set result $name [dict create footprint $footprint inputs {} \
+                output [lindex [::libreader::outputs $cell] 0] \
+                function [lindex [::libreader::attributes \
+                    [lindex [::libreader::groups $cell pin] 0] function] end]]
+            continue
+        }
         if {[dict size $delays] == 0} {
             error "verilog: $name: no timing group"
         }
@@ -119,6 +126,9 @@ proc ::verilog::module {cell info lib} {
     set footprint [dict get $info footprint]
     if {$footprint eq "dlhrq"} {
         return [latch $cell $info $lib]
+    }
+    if {$footprint in {tiehi tielo}} {
+        return [tie $cell $info $lib]
     }
     if {![dict exists $primitives $footprint]} {
         error "verilog: $cell: no primitive for footprint $footprint"
@@ -140,6 +150,19 @@ proc ::verilog::module {cell info lib} {
     }
     lappend lines "  endspecify" "endmodule" "`endcelldefine"
     return [join $lines \n]
+}
+
+# A constant output, which has no timing
+proc ::verilog::tie {cell info lib} {
+    set output [dict get $info output]
+    set level [dict get {tiehi 1 tielo 0} [dict get $info footprint]]
+    if {[string trim [dict get $info function] {"}] ne $level} {
+        error "verilog: $cell: function [dict get $info function] does not match [dict get $info footprint]"
+    }
+    return [join [list \
+        "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
+        "`timescale 1ns/1ps" "`celldefine" "module $cell ($output);" "  output $output;" "" \
+        "  assign $output = 1'b$level;" "endmodule" "`endcelldefine"] \n]
 }
 
 # A latch with an active-low clear; the timing checks take the constraint

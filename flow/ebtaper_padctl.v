@@ -1,17 +1,22 @@
 // Pad-enable register at 3.3 V: while le is high, oe[k] follows the decode
 // of en and the pad address a (high while en is high and a equals k), and
-// while le is low it holds; reset_b low clears every oe[k].  Structural, on
-// the Ebtaper row cells.
+// while le is low it holds; reset_b low clears every oe[k].  drive is oe[0]
+// through a taper of X2, X4 and X8 stages, and oe_n[1] and oe_n[2] are
+// oe[1] and oe[2] inverted by a NAND2 and a NOR2 whose other input is tied.
+// Structural, on the Ebtaper row cells.
 module ebtaper_padctl (
     input  [1:0] a,
     input        en,
     input        le,
     input        reset_b,
-    output [3:0] oe
+    output [3:0] oe,
+    output       drive,
+    output [2:1] oe_n
 );
     wire a0_n, a1_n, en_n;
     wire [3:0] miss;
     wire [3:0] hit;
+    wire taper1, taper2, one, zero;
 
     ebtaper_inv_1 u_a0 (.A(a[0]), .Y(a0_n));
     ebtaper_inv_1 u_a1 (.A(a[1]), .Y(a1_n));
@@ -32,4 +37,15 @@ module ebtaper_padctl (
     ebtaper_dlhrq_1 u_oe1 (.D(hit[1]), .GATE(le), .RESET_B(reset_b), .Q(oe[1]));
     ebtaper_dlhrq_1 u_oe2 (.D(hit[2]), .GATE(le), .RESET_B(reset_b), .Q(oe[2]));
     ebtaper_dlhrq_1 u_oe3 (.D(hit[3]), .GATE(le), .RESET_B(reset_b), .Q(oe[3]));
+
+    // taper, inverting three times
+    ebtaper_inv_2 u_taper1 (.A(oe[0]), .Y(taper1));
+    ebtaper_inv_4 u_taper2 (.A(taper1), .Y(taper2));
+    ebtaper_inv_8 u_taper3 (.A(taper2), .Y(drive));
+
+    // gates with one input tied
+    ebtaper_tiehi u_one (.Y(one));
+    ebtaper_tielo u_zero (.Y(zero));
+    ebtaper_nand2_1 u_oe1_n (.A(oe[1]), .B(one), .Y(oe_n[1]));
+    ebtaper_nor2_1 u_oe2_n (.A(oe[2]), .B(zero), .Y(oe_n[2]));
 endmodule

@@ -14,7 +14,8 @@ set rail [dict get $template rail width]
 set design ebtaper_padctl
 set out build/flow
 set kit $::env(PDK_ROOT)/ihp-sg13g2
-set cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tap
+set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1
+           ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 file mkdir $out
 

@@ -68,11 +68,11 @@ test effort-failed-ngspice "a failed ngspice run fails the study, never a zero" 
 } -result {1 1}
 
 # chain decks
-proc deck_nodes {deck} {
+proc deck_nodes {deck {cell ebtaper_inv_1}} {
     set drives {}
     set loads {}
     foreach line [split $deck \n] {
-        if {![regexp {^x\S+\s+(\S+)\s+(\S+)\s+vdd 0 ebtaper_inv_1$} $line -> in out]} continue
+        if {![regexp "^x\\S+\\s+(\\S+)\\s+(\\S+)\\s+vdd 0 $cell\$" $line -> in out]} continue
         dict incr loads $in
         dict set drives $out 1
     }
@@ -96,6 +96,21 @@ test effort-chain-fanout "every stage and side load of a chain drives h inputs" 
     }
     set counts
 } -result {1 {} 4 {} 8 {}}
+
+test effort-chain-drive "a drive's chain is all that drive, each stage driving h inputs" -body {
+    set counts {}
+    foreach h {1 4 8} {
+        set deck [::effort::gate_deck ebtaper inv_8 typ_3p30V_25C $h]
+        lassign [deck_nodes $deck ebtaper_inv_8] drives loads
+        set driving {}
+        foreach node [dict keys $drives] {
+            if {[dict exists $loads $node]} {lappend driving [dict get $loads $node]}
+        }
+        set others [llength [regexp -all -inline -line {^x.* ebtaper_inv_[124]$} $deck]]
+        lappend counts [lsort -unique $driving] $others
+    }
+    set counts
+} -result {1 0 4 0 8 0}
 
 test effort-chain-measured "the gate under test is the third stage" -body {
     set deck [::effort::gate_deck ebtaper inv typ_3p30V_25C 4]
@@ -169,6 +184,190 @@ test effort-residual-bound "a worst residual just past the bound fails" -body {
     list $below $above [string match "effort: a fit misses a point by *" $message]
 } -result {1 0 1}
 
+# drives
+proc cin_case {} {
+    ebtest::slurp [ebtest::path tests cases effort_cin_typ.out]
+}
+
+test effort-cin-parse "the input charges are read, signed as ngspice gives them" -body {
+    set values [::effort::parse [cin_case] [::effort::cin_measures]]
+    list [dict size $values] [dict get $values q_rise_inv_8] [dict get $values q_fall_inv_1]
+} -result {8 -1.22293e-13 1.65362e-14}
+
+test effort-cin-missing "a missing charge fails" -body {
+    ::effort::parse [regsub -line {^q_fall_inv_4 .*$} [cin_case] {}] [::effort::cin_measures]
+} -returnCodes error -result "effort: no measure q_fall_inv_4"
+
+test effort-cin-nonnumeric "a failed charge measure fails" -body {
+    ::effort::parse [regsub -line {^q_rise_inv_8 .*$} [cin_case] {q_rise_inv_8 = failed}] \
+        [::effort::cin_measures]
+} -returnCodes error -result "effort: measure q_rise_inv_8 is 'failed'"
+
+test effort-cin-garbled "a garbled charge fails" -body {
+    ::effort::parse [regsub -line {^q_rise_inv_2 .*$} [cin_case] {q_rise_inv_2 = -3.1e-1x4}] \
+        [::effort::cin_measures]
+} -returnCodes error -result "effort: measure q_rise_inv_2 is '-3.1e-1x4'"
+
+test effort-cin-case "the charges of the case give inv_1 5.01 fF" -body {
+    set cins [::effort::cin_figures [::effort::parse [cin_case] [::effort::cin_measures]] 3.3]
+    lmap drive {inv_1 inv_8} {format %.2f [dict get $cins $drive]}
+} -result {5.01 37.07}
+
+test effort-cin-deck "each drive has its own source and four copies of itself on its output, each loaded alike" -body {
+    set deck [::effort::cin_deck typ_3p30V_25C]
+    set found {}
+    dict for {drive cell} [::effort::cin_cells] {
+        set loads {}
+        set cells {}
+        foreach line [split $deck \n] {
+            if {![regexp "^x\[ulm\]_${drive}(?:_\\S+)?\\s+(\\S+)\\s+\\S+\\s+vdd 0 (\\S+)\$" $line -> in used]} continue
+            dict incr loads $in
+            lappend cells $used
+        }
+        set outputs [lsort -unique [lmap j {1 2 3 4} {dict get $loads l_${drive}_$j}]]
+        lappend found $drive [dict get $loads a_$drive] [dict get $loads y_$drive] $outputs \
+            [lsort -unique $cells] \
+            [regexp -line "^vin_$drive a_$drive 0 pulse\\(0 3.3 " $deck] \
+            [llength [regexp -all -inline -line "^\\.meas tran q_\\w+_$drive integ i\\(vin_$drive\\) " $deck]]
+    }
+    lappend found [regexp -line {^x.* m=} $deck]
+} -result {inv_1 1 4 4 ebtaper_inv_1 1 2 inv_2 1 4 4 ebtaper_inv_2 1 2 inv_4 1 4 4 ebtaper_inv_4 1 2 inv_8 1 4 4 ebtaper_inv_8 1 2 0}
+
+test effort-cin-no-netlist "a drive with no netlist fails" -body {
+    set child [interp create]
+    $child eval [list source [ebtest::path char effort.tcl]]
+    set status [catch {$child eval {
+        dict set ::effort::sets ebtaper drives inv_16 ebtaper_inv_16
+        ::effort::cin_deck typ_3p30V_25C
+    }} message]
+    interp delete $child
+    list $status [string match "effort: *ebtaper_inv_16.spice is missing or unreadable" $message]
+} -result {1 1}
+
+test effort-jobs "one cin job a corner, the drives' chains at their fan-outs, largest first" -body {
+    set jobs [::effort::jobs]
+    set cin [lsearch -all -inline -index 0 $jobs cin]
+    set inv_8 [lsearch -all -inline -index 2 $jobs inv_8]
+    list [lsort -index 3 $cin] [llength $inv_8] [lindex $jobs 0]
+} -result [list {{cin ebtaper cin slow_3p00V_25C {}} {cin ebtaper cin typ_3p30V_25C {}}} \
+    [expr {2 * [llength $::effort::drive_fanouts]}] \
+    [list gate ebtaper inv_8 typ_3p30V_25C [lindex [lsort -integer $::effort::drive_fanouts] end]]]
+
+test effort-jobs-size "the jobs come largest deck first, by their count of devices" -body {
+    set sizes [lmap job [::effort::jobs] {::effort::size $job}]
+    set rising 0
+    foreach a [lrange $sizes 0 end-1] b [lrange $sizes 1 end] {
+        if {$b > $a} {incr rising}
+    }
+    list $rising [::effort::size {gate ebtaper inv_8 typ_3p30V_25C 8}] \
+        [::effort::size {gate kit nand2 slow_3p00V_25C 8}] [::effort::size {cin ebtaper cin typ_3p30V_25C {}}]
+} -result {0 3216 1608 630}
+
+test effort-devices "devices are counted in the named subcircuit only" -body {
+    list [::effort::devices [::effort::netlist_file ebtaper ebtaper_inv_8] ebtaper_inv_8] \
+        [::effort::devices [::effort::netlist_file kit sg13g2_nand2_1] sg13g2_nand2_1] \
+        [catch {::effort::devices [::effort::netlist_file ebtaper ebtaper_inv_8] ebtaper_inv_1} message] \
+        [string match "effort: no subcircuit ebtaper_inv_1 in *" $message]
+} -result {16 4 1 1}
+
+# Made-up charges at 2 V and chains at tau = 20 ps, for hand arithmetic:
+# inv_1 draws 10 fC and returns 12 fC, so 5.5 fF, and inv_2 draws 21 and
+# returns 23, so 11 fF and a cin of 2.  Each edge of a chain lies 2% off the
+# line d = slope h + intercept, rise above and fall below.
+set hand_charges {
+    inv_1 {-10e-15 12e-15} inv_2 {-21e-15 23e-15} inv_4 {-40e-15 44e-15} inv_8 {-80e-15 82e-15}
+}
+set hand_lines {inv_2 {19e-12 11e-12} inv_4 {18e-12 10e-12} inv_8 {21e-12 9e-12}}
+
+proc hand_values {charges} {
+    set values {}
+    dict for {drive charge} $charges {
+        dict set values q_rise_$drive [lindex $charge 0]
+        dict set values q_fall_$drive [lindex $charge 1]
+    }
+    return $values
+}
+
+proc hand_chains {lines {bend {}}} {
+    set chains {}
+    dict for {drive line} $lines {
+        lassign $line slope intercept
+        foreach h [::effort::fanouts_of $drive] {
+            set d [expr {$slope * $h + $intercept}]
+            if {[dict exists $bend $drive $h]} {set d [expr {$d * [dict get $bend $drive $h]}]}
+            dict set chains $drive [::effort::measure rise A $h] [expr {$d * 1.02}]
+            dict set chains $drive [::effort::measure fall A $h] [expr {$d * 0.98}]
+        }
+    }
+    return $chains
+}
+
+proc swapped {tree a b} {
+    set copy $tree
+    dict set copy $a [dict get $tree $b]
+    dict set copy $b [dict get $tree $a]
+    return $copy
+}
+
+test effort-drive-hand "cin, cin_ff, g and p of each drive by hand" -body {
+    set block [::effort::drive_block [hand_values $hand_charges] [hand_chains $hand_lines] 20e-12 2.0]
+    list [dict get $block cin_ff] [dict get $block drives]
+} -result {5.5 {inv_2 {cin 2 cin_ff 11 g 0.95 p 0.55} inv_4 {cin 3.818 cin_ff 21 g 0.9 p 0.5} inv_8 {cin 7.364 cin_ff 40.5 g 1.05 p 0.45}}}
+
+test effort-drive-swap "the figures of inv_2 and inv_4 follow their own charges and chains" -body {
+    set block [::effort::drive_block [hand_values [swapped $hand_charges inv_2 inv_4]] \
+        [hand_chains [swapped $hand_lines inv_2 inv_4]] 20e-12 2.0]
+    dict get $block drives
+} -result {inv_2 {cin 3.818 cin_ff 21 g 0.9 p 0.5} inv_4 {cin 2 cin_ff 11 g 0.95 p 0.55} inv_8 {cin 7.364 cin_ff 40.5 g 1.05 p 0.45}}
+
+test effort-drive-edges "drawn and returned charges exchanged give the same cin" -body {
+    set exchanged [dict map {drive charge} $hand_charges {
+        lassign $charge rise fall
+        list [expr {-$fall}] [expr {-$rise}]
+    }]
+    set plain [::effort::drive_block [hand_values $hand_charges] [hand_chains $hand_lines] 20e-12 2.0]
+    set other [::effort::drive_block [hand_values $exchanged] [hand_chains $hand_lines] 20e-12 2.0]
+    expr {[dict get $plain drives] eq [dict get $other drives]}
+} -result 1
+
+test effort-drive-sign "a charge of zero or of the wrong sign fails" -body {
+    set results {}
+    set messages {}
+    foreach charge {{0.0 12e-15} {10e-15 12e-15} {-10e-15 0.0} {-10e-15 -12e-15} {-1e-18 1e-18}} {
+        lappend results [catch {::effort::cin_figures \
+            [hand_values [dict replace $hand_charges inv_1 $charge]] 2.0} message]
+        if {[lindex $results end]} {lappend messages $message}
+    }
+    list $results [lsort -unique $messages]
+} -result {{1 1 1 1 0} {{effort: input charge of inv_1 is not drawn and returned}}}
+
+test effort-drive-residual "a drive's fit just past the bound fails" -body {
+    set saved $::effort::residual_bound_pct
+    set chains [hand_chains $hand_lines [list inv_4 [list [lindex $::effort::drive_fanouts end] 1.03]]]
+    set values [hand_values $hand_charges]
+    set worst [dict get [::effort::drive_block $values $chains 20e-12 2.0] residual_pct]
+    set ::effort::residual_bound_pct [expr {$worst - 0.01}]
+    set below [catch {::effort::drive_block $values $chains 20e-12 2.0} message]
+    set ::effort::residual_bound_pct [expr {$worst + 0.01}]
+    set above [catch {::effort::drive_block $values $chains 20e-12 2.0}]
+    set ::effort::residual_bound_pct $saved
+    list [expr {$worst > 1.0}] $below $above [string match "effort: a fit misses a point by *" $message]
+} -result {1 1 0 1}
+
+test effort-drive-case "the inv_8 chains of the case give g and p near the committed figures" -body {
+    set measures [::effort::parse [ebtest::slurp [ebtest::path tests cases effort_inv_8_typ.out]] \
+        [::effort::gate_measures inv_8]]
+    set tau [lindex [::effort::fit [::effort::points [dict get [case_values] inv] A]] 0]
+    lassign [::effort::line_figures [::effort::points $measures A {1 2 4 6 8}] $tau] g p
+    list $g $p
+} -result {0.9273 0.5439}
+
+test effort-drive-missing "a drive's missing point fails" -body {
+    ::effort::parse [regsub -line {^fall_a_2 .*$} \
+        [ebtest::slurp [ebtest::path tests cases effort_inv_8_typ.out]] {}] \
+        [::effort::gate_measures inv_8]
+} -returnCodes error -result "effort: no measure fall_a_2"
+
 # drift comparison
 set committed [::effort::read_results [ebtest::path char results effort.tcl]]
 
@@ -192,6 +391,23 @@ test effort-compare-down "a figure 2.1% down is found, 1.9% is not" -body {
     list [llength [::effort::compare $committed [scaled $committed $path 0.979] 2.0]] \
         [llength [::effort::compare $committed [scaled $committed $path 0.981] 2.0]]
 } -result {1 0}
+
+test effort-compare-drive "a drive's p 2.1% up is found, 1.9% is not, and a lost cin_ff is found" -body {
+    set path {typ_3p30V_25C ebtaper drives inv_8 p}
+    set lost $committed
+    dict unset lost slow_3p00V_25C ebtaper cin_ff
+    list [llength [::effort::compare $committed [scaled $committed $path 1.021] 2.0]] \
+        [llength [::effort::compare $committed [scaled $committed $path 1.019] 2.0]] \
+        [::effort::compare $committed $lost 2.0]
+} -result {1 0 {{slow_3p00V_25C/ebtaper/cin_ff is missing}}}
+
+test effort-format "the committed file is exactly as written, drives after gates" -body {
+    set text [ebtest::slurp [ebtest::path char results effort.tcl]]
+    set ebtaper [dict get $committed typ_3p30V_25C ebtaper]
+    list [expr {"[::effort::format_results $committed]\n" eq $text}] \
+        [lrange [dict keys $ebtaper] end-2 end] \
+        [regexp -all {\n        \}\n        drives \{\n} $text]
+} -result {1 {cin_ff gates drives} 2}
 
 test effort-compare-missing "a figure missing from the fresh run is found" -body {
     ::effort::compare $committed [dict remove $committed slow_3p00V_25C] 2.0
@@ -246,6 +462,35 @@ test effort-load-hand "each load between half and 1.2 times W L Cox" -body {
     set ngate [expr {[dict get $fresh typ_3p30V_25C loads ngate_pf] / 0.184}]
     list [expr {$pgate > 0.5 && $pgate < 1.2}] [expr {$ngate > 0.5 && $ngate < 1.2}]
 } -result {1 1}
+
+# Input capacitance of each drive at tt with its output unloaded, from the
+# layout check.  The charge over a whole edge depends only on the node
+# voltages at its ends, so the load of the study must not move it.
+test effort-cin-unloaded "each cin_ff within 1% of the unloaded figure" -body {
+    set bad {}
+    set block [dict get $fresh typ_3p30V_25C ebtaper]
+    foreach {drive unloaded} {inv_1 5.01 inv_2 9.44 inv_4 18.64 inv_8 37.05} {
+        set path [expr {$drive eq "inv_1" ? "cin_ff" : "drives $drive cin_ff"}]
+        if {abs([dict get $block {*}$path] - $unloaded) > 0.01 * $unloaded} {lappend bad $drive}
+    }
+    set bad
+} -result {}
+
+# A drive of n fingers has n times the current of inv_1, so its g is its cin
+# over n; the two come from different jobs
+test effort-drive-g "each drive's g within 3% of its cin per finger, every corner" -body {
+    set bad {}
+    dict for {corner blocks} $fresh {
+        dict for {drive figures} [dict get $blocks ebtaper drives] {
+            set fingers [string range $drive 4 end]
+            set per_finger [expr {[dict get $figures cin] / $fingers}]
+            if {abs([dict get $figures g] - $per_finger) > 0.03 * $per_finger} {
+                lappend bad $corner/$drive
+            }
+        }
+    }
+    set bad
+} -result {}
 
 test effort-calculator "the calculator reads the committed figures" -body {
     lassign [ebtest::run tclsh [ebtest::path le size.tcl] -gates "inv nand2 nor2" \

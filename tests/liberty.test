@@ -63,7 +63,7 @@ set lib [ebtest::slurp [ebtest::path lib ebtaper_typ_3p30V_25C.lib]]
 
 test verilog-cells "each logic cell, no tap" -body {
     dict keys [::verilog::cells $lib]
-} -result {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1}
+} -result {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo}
 
 test verilog-module "a primitive and one specify path per input" -body {
     set text [::verilog::module ebtaper_nor2_1 [dict get [::verilog::cells $lib] ebtaper_nor2_1] x.lib]
@@ -91,5 +91,44 @@ test verilog-zero-delay "a zero delay at the entry fails" -body {
     lassign [lindex $rows 2] first last
     ::verilog::cells [string replace $lib $first $last {"0, 0, 0, 0, 0, 0, 0"}]
 } -returnCodes error -result "verilog: ebtaper_inv_1: cell_rise of A at entry 2 2 is '0'"
+
+# drives and ties
+test liberty-drive-loads "the loads scale with the drive" -body {
+    list [::liberty::cell_loads ebtaper_inv_1] [::liberty::cell_loads ebtaper_inv_8]
+} -result {{0.001 0.004 0.012 0.03 0.07 0.15 0.3} {0.008 0.032 0.096 0.24 0.56 1.2 2.4}}
+
+test liberty-drive-timing "X8 into 8C is timed as X1 into C" -body {
+    expr {[::liberty::timing 0.15 2.4 8] eq [::liberty::timing 0.15 0.3]}
+} -result 1
+
+test liberty-tie "a tie's leakage in pW" -body {
+    ::liberty::tie_figures "tie 3.3e-13 3.3\n" ebtaper_tiehi typ_3p30V_25C
+} -result {leakage 0.33}
+
+test liberty-tie-resolution "below the resolution, or negative, a tie gives the resolution" -body {
+    list [::liberty::tie_figures "tie -1.3e-18 3.0\n" ebtaper_tiehi slow_3p00V_25C] \
+        [::liberty::tie_figures "tie 4.3e-18 3.3\n" ebtaper_tiehi typ_3p30V_25C]
+} -result {{leakage 0.0003} {leakage 0.00033}}
+
+test liberty-tie-level "a tie output just past 1% of the rail fails, just inside passes" -body {
+    list [catch {::liberty::tie_figures "tie 3.3e-13 0.034\n" ebtaper_tielo typ_3p30V_25C} message] \
+        $message [catch {::liberty::tie_figures "tie 3.3e-13 0.032\n" ebtaper_tielo typ_3p30V_25C}]
+} -result {1 {liberty: ebtaper_tielo: Y sits at 0.034 V} 0}
+
+test liberty-tie-garbled "a tie log without its line, or with a word for a number, fails" -body {
+    list [catch {::liberty::tie_figures "" ebtaper_tiehi typ_3p30V_25C} a] $a \
+        [catch {::liberty::tie_figures "tie failed 3.3\n" ebtaper_tiehi typ_3p30V_25C} b] $b
+} -result {1 {liberty: ebtaper_tiehi: no leakage and level line} 1 {liberty: ebtaper_tiehi: no leakage and level line}}
+
+test verilog-tie "a tie is a constant assignment" -body {
+    set cells [::verilog::cells $lib]
+    list [regexp -line {^  assign Y = 1'b1;$} [::verilog::module ebtaper_tiehi [dict get $cells ebtaper_tiehi] x.lib]] \
+        [regexp -line {^  assign Y = 1'b0;$} [::verilog::module ebtaper_tielo [dict get $cells ebtaper_tielo] x.lib]]
+} -result {1 1}
+
+test verilog-tie-function "a tie whose function is the other level fails" -body {
+    set info [dict get [::verilog::cells $lib] ebtaper_tiehi]
+    ::verilog::module ebtaper_tiehi [dict replace $info function {"0"}] x.lib
+} -returnCodes error -result {verilog: ebtaper_tiehi: function "0" does not match tiehi}
 
 cleanupTests

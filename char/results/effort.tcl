@@ -1,4 +1,4 @@
-# Fan-out study figures (tau, fo4 in ps, loads in pF), written by
+# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, loads in pF), written by
 # char/effort.tcl through make sizes; do not edit
 typ_3p30V_25C {
     ebtaper {
@@ -11,10 +11,16 @@ typ_3p30V_25C {
         fo4_rise 144.8
         fo4_fall 142.5
         residual_pct 0.11
+        cin_ff 5.01
         gates {
             inv {A {g 1 p 0.7204}}
             nand2 {A {g 1.152 p 0.9724} B {g 1.101 p 1.238}}
             nor2 {A {g 1.262 p 1.67} B {g 1.316 p 1.118}}
+        }
+        drives {
+            inv_2 {cin 1.885 cin_ff 9.446 g 0.9478 p 0.5519}
+            inv_4 {cin 3.724 cin_ff 18.65 g 0.9342 p 0.5463}
+            inv_8 {cin 7.4 cin_ff 37.07 g 0.9273 p 0.5439}
         }
     }
     kit {
@@ -46,10 +52,16 @@ slow_3p00V_25C {
         fo4_rise 181.2
         fo4_fall 176.2
         residual_pct 0.10
+        cin_ff 4.792
         gates {
             inv {A {g 1 p 0.7412}}
             nand2 {A {g 1.14 p 0.9865} B {g 1.088 p 1.26}}
             nor2 {A {g 1.268 p 1.71} B {g 1.334 p 1.165}}
+        }
+        drives {
+            inv_2 {cin 1.88 cin_ff 9.011 g 0.9455 p 0.5589}
+            inv_4 {cin 3.711 cin_ff 17.78 g 0.9312 p 0.5534}
+            inv_8 {cin 7.373 cin_ff 35.33 g 0.9241 p 0.5504}
         }
     }
     kit {

@@ -7,9 +7,11 @@ The cells drawn so far:
 | Cell | Function |
 |---|---|
 | ebtaper_inv_1 | Y = !A |
+| ebtaper_inv_2, ebtaper_inv_4, ebtaper_inv_8 | Y = !A at 2, 4 and 8 times the drive, the taper stages |
 | ebtaper_nand2_1 | Y = !(A & B) |
 | ebtaper_nor2_1 | Y = !(A \| B) |
 | ebtaper_dlhrq_1 | latch: Q follows D while GATE is high, cleared while RESET_B is low |
+| ebtaper_tiehi, ebtaper_tielo | Y = 1 and Y = 0 for unused inputs |
 | ebtaper_tap | NWell and substrate ties for the tapless cells |
 | ebtaper_fill_1, ebtaper_fill_2 | one and two sites of rails, NWell and oxide |
 | ebtaper_endcap | closes a row |

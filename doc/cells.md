@@ -7,9 +7,14 @@ Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the n
 | Cell | Sites | Size (um) | Area (um²) | nmos W/L (um) | pmos W/L (um) |
 |---|---|---|---|---|---|
 | ebtaper_inv_1 | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45 | 1.66/0.40 |
+| ebtaper_inv_2 | 6 | 2.88 x 7.56 | 21.773 | 2 fingers, 0.70/0.45 each | 2 fingers, 1.66/0.40 each |
+| ebtaper_inv_4 | 9 | 4.32 x 7.56 | 32.659 | 4 fingers, 0.70/0.45 each | 4 fingers, 1.66/0.40 each |
+| ebtaper_inv_8 | 16 | 7.68 x 7.56 | 58.061 | 8 fingers, 0.70/0.45 each | 8 fingers, 1.66/0.40 each |
 | ebtaper_nand2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in series, 1.00/0.45 each | 2 in parallel, 1.66/0.40 each |
 | ebtaper_nor2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in parallel, 0.66/0.45 each | 2 in series, 2.70/0.40 each |
 | ebtaper_dlhrq_1 | 19 | 9.12 x 7.56 | 68.947 | 9 devices, see below | 9 devices, see below |
+| ebtaper_tiehi | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45, holds the pmos gate low | 1.66/0.40, drives Y |
+| ebtaper_tielo | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45, drives Y | 1.66/0.40, holds the nmos gate high |
 | ebtaper_tap | 4 | 1.92 x 7.56 | 14.515 | substrate tie | NWell tie |
 | ebtaper_fill_1 | 1 | 0.48 x 7.56 | 3.6288 | none | none |
 | ebtaper_fill_2 | 2 | 0.96 x 7.56 | 7.2576 | none | none |
@@ -20,6 +25,20 @@ Sizes are the SIZE lines of the committed LEFs, and areas are the figures CELL.a
 Each layout script ran in 0.26 to 0.32 s (`tclsh tools/layout.tcl CELL cells/CELL/CELL.tcl build`, timed with /usr/bin/time on an 8-core machine).
 
 The fill cells and the end cap carry only the rails, the NWell, the oxide hint and the pSD hint, so that a filled row has continuous NWell, ThickGateOx and pSD from end to end. One site of end cap keeps the NWell 0.75 um past the pmos of a cell at the row end, where NW.c1 asks for 0.62 um, and ends the oxide and NWell of every row at the same x, so rows meet cleanly across a shared rail.
+
+For comparison, the kit's 1.2 V cells are 3.78 um tall: sg13g2_inv_2 is 1.92 um wide (7.26 um²), sg13g2_inv_4 2.88 um (10.89 um²), sg13g2_inv_8 4.80 um (18.14 um²), and sg13g2_tiehi and sg13g2_tielo 1.92 um each (7.26 um²), from the kit's LEF.
+
+## Taper stages
+
+ebtaper_inv_2, _4 and _8 drive the slice's taper chains. Each is ebtaper_inv_1's devices folded into 2, 4 or 8 fingers of the same strip widths, with the contacts along each strip alternating source, drain, source, so that every drain is shared by two fingers and both ends are sources. The gates are joined by a poly bar on the input row, and pin A sits on the first column as in ebtaper_inv_1. Each shared drain is a 0.26 um Metal1 column from the nmos to the pmos, and a Metal1 trunk across the columns joins them into Y. The schematics hold one device line per finger group, such as w=13.28u ng=8 for the X8's pmos, and the sign-off's LVS compares that total width with the merged fingers of the layout.
+
+The output Metal1 is sized by the average current rule of the kit's process specification (its section on current density for 11 years at 105 C), which allows 1 mA per um of Metal1 width above 0.36 um, 0.36 mA for narrower lines and 0.3 mA per contact. On the extracted X8 into 0.42 pF, the slice's PGATE load, with a 100 ps input edge, each edge moves 1.386 pC with a peak of 3.26 mA rising and 2.94 mA falling. Toggling as fast as it still settles to 1% (a 1.81 ns period) averages 0.77 mA each way, so the trunk is as tall as the cell allows, 1.30 um, good for 1.30 mA. Each drain column carries about a quarter of that, 0.19 mA. The whole Y net is in the LEF pin, so a router could land its via at the far end of one column, which would then carry the full current; that column stays within its 0.36 mA only up to about 260 MHz of continuous toggling into 0.42 pF, and the trunk alone up to about 940 MHz.
+
+On the extracted netlists at tt and 3.3 V, with the output unloaded and a 100 ps input ramp, the input capacitances are 5.01 fF (X1), 9.44 fF (X2), 18.64 fF (X4) and 37.05 fF (X8), so 1.89, 3.72 and 7.40 times X1; the input pin and its poly are shared across the fingers. The fan-out study gives the figures with a loaded output (doc/characterisation.md).
+
+## Tie cells
+
+ebtaper_tiehi and ebtaper_tielo give a constant for an unused input without a gate on a rail. In the tie-high, Y is the drain of a pmos whose gate (node low) is held at VSS by an nmos whose gate is Y; the tie-low is the mirror image, with node high. The single gate column is split, with the nmos gate on the input row and the pmos gate one poly space above. At an operating point both outputs sit within 1e-12 V of their rails. When VDD ramps from 0 in 10 us, the tie-low's Y rose briefly to 0.44 V while VDD was near 0.8 V and then settled at 0 V.
 
 ## The enable latch
 

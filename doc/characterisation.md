@@ -11,7 +11,9 @@ Each (cell, corner) job holds every point of every arc in one ngspice run, in it
 | input slew (ns) | 0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5 | from the fastest edge an X1 cell gives at a light load (18 ps at tt) to the slowest it gives at 0.3 pF, 3.08 ns at ss |
 | load (pF) | 0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3 | from a pin with a short stub to fan-out 8 of X1 inputs (5 to 6 fF each) with a few hundred micrometres of wire, with room above; the last value is each output's max_capacitance |
 
-The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF), which lie inside both corners' tables.
+The load index of each inverter scales with its drive: ebtaper_inv_2, _4 and _8 use the loads above times 2, 4 and 8, so that X8's table runs from 0.008 to 2.4 pF. That covers fan-out 8 of its own input (8 × 37 fF = 0.30 pF) and the slice's heaviest load, 0.42 pF on PGATE, with room above, and every drive sees the same range of electrical effort. The settling time and the time step of each point follow load over drive, because X8 into 8C switches like X1 into C. The tie cells get their area, a function ("1" or "0"), their leakage at an operating point, and no timing arc; the characteriser fails if a tie's output is more than 1% of VDD off its rail. A tie has no path from VDD to VSS, and at the operating point its supply power came out between −1.3e-18 and 4.3e-18 W, a current far below the abstol of 1e-16 A, so its sign is noise; the Liberty gives abstol times VDD (3.3e-4 pW at typ, 3e-4 pW at slow) as an upper bound.
+
+The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. The tie cells' models are a constant assignment.
 
 Characterising every row cell at both corners, the latch with its 24 jobs included, took 6 min 36 s on two cores (12.1 min of processor time; `time taskset -c 0,1 make lib` after removing build/lib and build/char/lib). The plan's budget is 15 minutes on 2 cores. On all 8 cores it takes about 2 min 15 s.
 
@@ -68,7 +70,7 @@ The driver of the gate under test carries the same fan-out because the delay of 
 
 A least-squares line through d(h) gives a slope and an intercept. For the inverter the slope is τ and the intercept over τ is p_inv; for the other gates the slope over τ is g and the intercept over τ is p, per input. FO4 is the inverter's measured delay at h = 4. The kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 go through the same script on the kit's own netlists (libs.ref/sg13g2_stdcell/spice), at tt, 1.2 V and at ss, 1.08 V, both at 25 C. They are context only and never used for sizing.
 
-`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner, h) job and each load job has its own folder under build/char and one single-threaded ngspice run, and the jobs run in parallel up to the core count, the largest first. The NAND2 and NOR2 decks at h = 8 hold about 400 cells each. On this 8-core machine the 62 jobs took 146 s (12.3 min of processor time), timed with `time make sizes`.
+`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner, h) job, each load job and each input capacitance job has its own folder under build/char and one single-threaded ngspice run, and the jobs run in parallel up to the core count, the decks with the most devices first. The NAND2 and NOR2 decks at h = 8 hold about 400 cells each. On this 8-core machine the 94 jobs took 2 min 28 s (14.4 min of processor time), timed with `time make -o all sizes`.
 
 ### Results
 
@@ -93,6 +95,19 @@ Our g values lie below the textbook 4/3 and 5/3. The hv devices are strongly vel
 ![fit, ours at ss](../char/results/fit_ebtaper_slow_3p00V_25C.png)
 ![fit, kit at tt](../char/results/fit_kit_typ_3p30V_25C.png)
 ![fit, kit at ss](../char/results/fit_kit_slow_3p00V_25C.png)
+
+### Taper stages
+
+The taper stages ebtaper_inv_2, _4 and _8 go through the same chains of equal stages, every stage and side load being that drive, at h = 1 to 8. Their slope over ebtaper_inv_1's τ is g and their intercept over that τ is p. A further job per corner measures the input capacitance of X1 to X8 as the charge over the swing of a 150 ps ramp, both edges averaged, with each output loaded by four copies of its own input, each loaded in turn. From char/results/effort.tcl:
+
+| Drive | cin (fF), tt | cin / X1, tt | g, tt | p, tt | cin (fF), ss | cin / X1, ss | g, ss | p, ss |
+|---|---|---|---|---|---|---|---|---|
+| ebtaper_inv_1 | 5.01 | 1 | 1 | 0.7204 | 4.792 | 1 | 1 | 0.7412 |
+| ebtaper_inv_2 | 9.446 | 1.885 | 0.9478 | 0.5519 | 9.011 | 1.88 | 0.9455 | 0.5589 |
+| ebtaper_inv_4 | 18.65 | 3.724 | 0.9342 | 0.5463 | 17.78 | 3.711 | 0.9312 | 0.5534 |
+| ebtaper_inv_8 | 37.07 | 7.4 | 0.9273 | 0.5439 | 35.33 | 7.373 | 0.9241 | 0.5504 |
+
+Each drive's g equals its input capacitance per finger over X1's, within 0.5%: the drive current scales with the fingers and the input capacitance a little less. The slice sizing reads these figures, so that a chain as built is predicted with each stage's real input capacitance and p.
 
 ### Drift
 
@@ -124,6 +139,10 @@ The study measures 30.42 ps, 0.86 of the estimate; the estimate leaves out that 
 ### Loads against W·L·Cox
 
 PGATE: W·L = 199.8 × 0.6 = 119.9 um², times 4.97 fF/um² gives 0.596 pF. NGATE: 66 × 0.6 = 39.6 um², times 4.65 fF/um² gives 0.184 pF. The measured charge-over-swing figures are 0.71 and 0.80 of these, as expected, because over part of the swing the channel is not inverted and the depletion capacitance in series lowers the gate capacitance, while the overlap capacitance adds a little. The test effort-load-hand holds each measured load between 0.5 and 1.2 times W·L·Cox.
+
+### X8 input capacitance against eight X1
+
+X8's input capacitance at tt is 37.07 fF against 8 × 5.01 = 40.08 fF, 3.01 fF or 7.5% short. Taking the extracted wiring capacitance on A out of both leaves 3.523 fF of device per finger in every drive (28.18 fF = 8 × 3.523 fF in X8), with the A to Y capacitance counted twice because Y swings the other way. The shortfall is all in the input wiring, 8.886 fF in X8 against 8 × 1.487 = 11.90 fF: the fingers share one input pin and poly bar, so each carries about 1.08 fF of wiring against 1.49 fF in X1. Of the 3.01 fF, 1.69 fF is wiring to VSS, 1.17 fF to Y and 0.15 fF to VDD. Loaded and unloaded outputs give the same figure within 0.05%, because the charge over a whole edge depends only on the node voltages at its two ends.
 
 ### FO4
 

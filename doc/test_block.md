@@ -1,6 +1,6 @@
 # Test block
 
-ebtaper_padctl is a small 3.3 V pad-enable register built only from our row cells. While le is high, oe[k] follows the decode of en and the two-bit pad address a (high while en is high and a equals k); while le is low it holds, and reset_b low clears every oe[k]. It exists to prove that the cells place, fill and route in a real block and that the result passes the kit's deck. It has no bank macro yet.
+ebtaper_padctl is a small 3.3 V pad-enable register built only from our row cells. While le is high, oe[k] follows the decode of en and the two-bit pad address a (high while en is high and a equals k); while le is low it holds, and reset_b low clears every oe[k]. Two side outputs put the taper stages and the tie cells to use. It exists to prove that the cells place, fill and route in a real block and that the result passes the kit's deck. It has no bank macro yet.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -9,8 +9,10 @@ ebtaper_padctl is a small 3.3 V pad-enable register built only from our row cell
 | le | input | latch enable, transparent while high |
 | reset_b | input | clears the enables while low |
 | oe[3:0] | output | one-hot pad enables, held in latches |
+| drive | output | oe[0] inverted through an X2, X4 and X8 taper |
+| oe_n[2:1] | output | oe[1] and oe[2] inverted, by a NAND2 with one input tied high and a NOR2 with one input tied low |
 
-flow/ebtaper_padctl.v instantiates three ebtaper_inv_1, four ebtaper_nand2_1 (miss[k], low for address k), four ebtaper_nor2_1 (hit[k] = !(miss[k] | !en)) and four ebtaper_dlhrq_1 (oe[k] stores hit[k] while le is high, cleared by reset_b).
+flow/ebtaper_padctl.v instantiates three ebtaper_inv_1, four ebtaper_nand2_1 (miss[k], low for address k), four ebtaper_nor2_1 (hit[k] = !(miss[k] | !en)) and four ebtaper_dlhrq_1 (oe[k] stores hit[k] while le is high, cleared by reset_b). ebtaper_inv_2, ebtaper_inv_4 and ebtaper_inv_8 taper oe[0] out to drive, and an ebtaper_tiehi and an ebtaper_tielo hold the spare inputs of one more NAND2 and NOR2, so the block uses all twelve row cells.
 
 ## Flow
 
@@ -24,11 +26,11 @@ The sign-off's routed check runs the kit's full DRC deck and LVS on the merged G
 |---|---|
 | die | 45.60 x 45.36 um |
 | core | 36.00 x 30.24 um (4 rows) |
-| instances | 101: 3 ebtaper_inv_1, 4 ebtaper_nand2_1, 4 ebtaper_nor2_1, 4 ebtaper_dlhrq_1, 3 ebtaper_tap, 8 ebtaper_endcap, 69 ebtaper_fill_2, 6 ebtaper_fill_1 |
-| worst path, typ_3p30V_25C | en to u_oe1/D, 0.321 ns, borrowed from the transparent latch |
-| worst path, slow_3p00V_25C | en to u_oe1/D, 0.394 ns, borrowed from the transparent latch |
-| recovery of reset_b at u_oe0 | 4.932 ns slack at typ, 4.930 ns at slow |
-| place and route | 4.3 s (`openroad -exit -no_init flow/padctl.tcl`, while a sign-off run shared the cores) |
+| instances | 82: 3 ebtaper_inv_1, 1 each of ebtaper_inv_2, _4 and _8, 5 ebtaper_nand2_1, 5 ebtaper_nor2_1, 4 ebtaper_dlhrq_1, 1 ebtaper_tiehi, 1 ebtaper_tielo, 3 ebtaper_tap, 8 ebtaper_endcap, 44 ebtaper_fill_2, 5 ebtaper_fill_1 |
+| worst path, typ_3p30V_25C | en to u_oe0/D, 0.311 ns, borrowed from the transparent latch |
+| worst path, slow_3p00V_25C | en to u_oe0/D, 0.381 ns, borrowed from the transparent latch |
+| recovery of reset_b at u_oe2 | 4.931 ns slack at typ, 4.930 ns at slow |
+| place and route | 4.3 s (`openroad -exit -no_init flow/padctl.tcl`, while a sign-off run shared the cores), with the latches and before the taper stages and ties were added |
 | GDS merge | 1.8 s (technology file and def2stream) |
 
 The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the times measured with /usr/bin/time on this 8-core machine. The worst paths are OpenSTA's, with a 10 ns clock on le, input and output delays of zero against it, and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time; flow/ebtaper_padctl_timing.rpt holds both reports as written by the run. The plan's budget for place and route is 10 minutes.
