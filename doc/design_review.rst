@@ -30,7 +30,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
    * - R7
      - The slice is characterised at 7 slews by 3 loads within its own budget.
-     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint, 6 min 36 s for both corners on 2 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
+     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint, 7 min 19 s for every row cell at both corners on 2 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
    * - R8
      - A layout fault's build remakes only the patched GDS.
      - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1, which ``signoff run signoff/ebtaper.toml`` reports as caught. The slice and bank faults are not planted yet.

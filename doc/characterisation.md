@@ -15,7 +15,7 @@ The load index of each inverter scales with its drive: ebtaper_inv_2, _4 and _8 
 
 The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. The tie cells' models are a constant assignment.
 
-Characterising every row cell at both corners, the latch with its 24 jobs included, took 6 min 36 s on two cores (12.1 min of processor time; `time taskset -c 0,1 make lib` after removing build/lib and build/char/lib). The plan's budget is 15 minutes on 2 cores. On all 8 cores it takes about 2 min 15 s.
+Characterising every row cell at both corners, the latch with its 24 jobs and the X2 to X8 inverters and tie cells included, took 7 min 19 s on two cores (13.1 min of processor time; `time taskset -c 0,1 make lib` after removing build/lib and build/char/lib). The plan's budget is 15 minutes on 2 cores.
 
 ### The latch
 
