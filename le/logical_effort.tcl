@@ -145,7 +145,8 @@ proc ::ebtaper::le::half_swing_delay {rc} {
 
 # Measured gate data of our cells at one corner, from the fan-out study's
 # file: corner -> ebtaper -> gates -> gate -> input -> {g G p P}
-proc ::ebtaper::le::read_data {file corner} {
+# The corner's block of our cells in a data file, comments left out
+proc ::ebtaper::le::corner_block {file corner} {
     if {![file readable $file]} {
         error "data file $file is missing or unreadable"
     }
@@ -163,6 +164,24 @@ proc ::ebtaper::le::read_data {file corner} {
     if {![dict exists $body $corner]} {
         error "data file $file has no corner $corner"
     }
+    if {[catch {dict get $body $corner ebtaper} block] || [catch {dict size $block}]} {
+        error "corner $corner of $file has no block for our cells"
+    }
+    return $block
+}
+
+# tau in ps of the corner of a data file
+proc ::ebtaper::le::read_tau {file corner} {
+    set block [corner_block $file $corner]
+    if {![dict exists $block tau] || ![finite [dict get $block tau]]
+            || [dict get $block tau] <= 0} {
+        error "corner $corner of $file has no valid tau"
+    }
+    return [dict get $block tau]
+}
+
+proc ::ebtaper::le::read_data {file corner} {
+    set body [dict create $corner [dict create ebtaper [corner_block $file $corner]]]
     if {[catch {dict get $body $corner ebtaper gates} data] || [catch {dict size $data}]} {
         error "corner $corner of $file has no dict of gates for our cells"
     }

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Size a path by logical effort and print its figures as "name = value" lines
+# Size a path by logical effort and print its figures as "name = value" lines;
+# with -data, the delays also in ps from the corner's tau
 #
 # usage: tclsh le/size.tcl -gates "inv nand2 nor2" -cin 1 -cout 64
 #            ?-branch B? ?-stages N? ?-data FILE -corner NAME?
@@ -48,6 +49,9 @@ if {($file eq "") != ($corner eq "")} {
 if {$file ne "" && [catch {::ebtaper::le::read_data $file $corner} data]} {
     fail $data
 }
+if {$file ne "" && [catch {::ebtaper::le::read_tau $file $corner} tau]} {
+    fail $tau
+}
 
 set stages [dict get $options -stages]
 if {$stages eq ""} {
@@ -81,3 +85,12 @@ puts "best_stages = $best"
 puts [format "best_delay = %.10g" $best_delay]
 puts "best_stages_same_sense = $same"
 puts [format "best_delay_same_sense = %.10g" $same_delay]
+
+# delays in ps from the corner's tau
+if {$file ne ""} {
+    puts [format "tau_ps = %.10g" $tau]
+    foreach {name value} [list D $delay best_delay $best_delay \
+            best_delay_same_sense $same_delay] {
+        puts [format "%s_ps = %.10g" $name [expr {$value * $tau}]]
+    }
+}

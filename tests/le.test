@@ -174,6 +174,25 @@ test le-data "measured data of one corner" -body {
         [r 4 [dict get $values D]]
 } -result {30.00 5.4772 17.4545}
 
+test le-data-ps "delays in ps are the delays in tau times the corner's tau" -body {
+    set values [parse_size [lindex [size_cmd -gates "inv nand2 nor2" -cin 1 -cout 64 \
+        -data [ebtest::path tests cases effort_case.tcl] -corner typ_3p30V_25C] 1]]
+    # D = 23.5664 tau by hand from g 1, 1.2, 2.0 and p 1.5, 2.5, 3.5 at F = 153.6
+    list [dict get $values tau_ps] [r 2 [dict get $values D_ps]] \
+        [expr {abs([dict get $values best_delay_ps] - 20.0 * [dict get $values best_delay]) < 1e-6}]
+} -result {20 471.33 1}
+
+test le-data-ps-slow "the slow corner's tau scales the same path" -body {
+    set values [parse_size [lindex [size_cmd -gates "inv nand2" -cin 1 -cout 16 \
+        -data [ebtest::path tests cases effort_case.tcl] -corner slow_3p00V_25C] 1]]
+    expr {abs([dict get $values D_ps] - 26.0 * [dict get $values D]) < 1e-6}
+} -result 1
+
+test le-no-data-no-ps "without data no delay in ps is printed" -body {
+    set values [parse_size [lindex [size_cmd -gates inv -cin 1 -cout 4] 1]]
+    lsearch -all -inline [dict keys $values] *_ps
+} -result {}
+
 # bad input: each ends with a message and status 1
 set case [ebtest::path tests cases effort_case.tcl]
 foreach {name arguments message} [list \
@@ -197,6 +216,8 @@ foreach {name arguments message} [list \
     data-garbled [list -gates inv -cin 1 -cout 4 -data [ebtest::path tests cases effort_garbled.tcl] -corner typ_3p30V_25C] "data file * is not a dict of corners" \
     data-bad-g [list -gates nand2 -cin 1 -cout 4 -data [ebtest::path tests cases effort_bad_g.tcl] -corner typ_3p30V_25C] "gate nand2 input A at typ_3p30V_25C in * has no valid g" \
     data-no-corner-option [list -gates inv -cin 1 -cout 4 -data $case] "-data and -corner go together" \
+    data-no-tau [list -gates inv -cin 1 -cout 4 -data [ebtest::path tests cases effort_no_tau.tcl] -corner typ_3p30V_25C] "corner typ_3p30V_25C of * has no valid tau" \
+    data-zero-tau [list -gates inv -cin 1 -cout 4 -data [ebtest::path tests cases effort_zero_tau.tcl] -corner typ_3p30V_25C] "corner typ_3p30V_25C of * has no valid tau" \
 ] {
     test le-bad-$name "bad input: $name" -body {
         lassign [size_cmd {*}$arguments] status output

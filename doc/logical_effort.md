@@ -10,7 +10,7 @@ It prints one `name = value` line each for F, f, D, size_1 to size_N, best_stage
 
 ## Gate data
 
-By default the gates are the reference's: INV g 1 p 1, NAND2 g 4/3 p 2, NOR2 g 5/3 p 2. With -data and -corner the figures come from the fan-out study's file (char/results/effort.tcl, doc/characterisation.md), a dict corner → cell set → figures, where the calculator reads `gates` of our cells (`ebtaper`): gate → input → {g G p P}. Lines starting with # are comments, and the other figures are not read by the calculator. A gate in -gates is named by its short name (inv, nand2, nor2), which means its input A, or with its input, as in nand2:B. Stages beyond the given gates are inverters with the inverter's g and p.
+By default the gates are the reference's: INV g 1 p 1, NAND2 g 4/3 p 2, NOR2 g 5/3 p 2. With -data and -corner the figures come from the fan-out study's file (char/results/effort.tcl, doc/characterisation.md), a dict corner → cell set → figures, where the calculator reads `gates` of our cells (`ebtaper`): gate → input → {g G p P}. Lines starting with # are comments. Besides `gates`, the calculator reads the corner's τ and prints tau_ps and each delay again in ps (D_ps, best_delay_ps, best_delay_same_sense_ps); it fails if τ is missing or not positive. A gate in -gates is named by its short name (inv, nand2, nor2), which means its input A, or with its input, as in nand2:B. Stages beyond the given gates are inverters with the inverter's g and p.
 
 ## Choices the reference leaves open
 
