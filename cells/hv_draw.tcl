@@ -314,6 +314,22 @@ proc ::hv::poly_contact {x y} {
     rect metal1 [expr {$x - $half}] [expr {$y - $m1}] [expr {$x + $half}] [expr {$y + $m1}]
 }
 
+# A gate column split between an nmos gate at the input row and a pmos gate a
+# poly space above it, each with a poly contact; returns {x_nmos y_nmos
+# x_pmos y_pmos}, the centres of the two contacts
+proc ::hv::split_column {x ybottom ytop} {
+    set pad [expr {[v rules contact] / 2.0 + [v rules poly_enclosure]}]
+    set y_nmos [input_y]
+    set y_pmos [expr {$y_nmos + 2 * $pad + [v rules poly_space]}]
+    set x_nmos [expr {$x + [v length nmos] / 2.0}]
+    set x_pmos [expr {$x + [v length pmos] / 2.0}]
+    half_column n $x $ybottom [expr {$y_nmos + $pad}]
+    half_column p $x $ytop [expr {$y_pmos - $pad}]
+    poly_contact $x_nmos $y_nmos
+    poly_contact $x_pmos $y_pmos
+    return [list $x_nmos $y_nmos $x_pmos $y_pmos]
+}
+
 # One half of a split column: the gate of one strip only, from its end cap
 # beyond the rail-side active edge to y in the space between the strips
 proc ::hv::half_column {kind x edge y} {

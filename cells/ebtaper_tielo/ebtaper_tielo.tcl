@@ -12,7 +12,6 @@ set wp 1.66
 hv::begin ebtaper_tielo 4
 lassign [hv::strip_edges $wn $wp] nb nt pb pt
 set x0 [hv::first_column]
-set pad [expr {[hv::v rules contact] / 2.0 + [hv::v rules poly_enclosure]}]
 set wire [hv::v rules metal1_width]
 set pinw [hv::v pin width]
 
@@ -23,14 +22,7 @@ hv::strap $n VSS 0 $nt
 hv::strap $p VDD $pb [hv::v site height]
 
 # split column
-set y_nmos [hv::input_y]
-set y_pmos [expr {$y_nmos + 2 * $pad + [hv::v rules poly_space]}]
-set x_nmos [expr {$x0 + [hv::v length nmos] / 2.0}]
-set x_pmos [expr {$x0 + [hv::v length pmos] / 2.0}]
-hv::half_column n $x0 $nb [expr {$y_nmos + $pad}]
-hv::half_column p $x0 $pt [expr {$y_pmos - $pad}]
-hv::poly_contact $x_nmos $y_nmos
-hv::poly_contact $x_pmos $y_pmos
+lassign [hv::split_column $x0 $nb $pt] x_nmos y_nmos x_pmos y_pmos
 
 # high: from the pmos drain down to the nmos gate
 set high [lindex [dict get $p high] 0]
