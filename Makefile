@@ -27,12 +27,18 @@ DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
 all: cdl layout lef extract lib verilog flow
 
-cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
+SLICE := ebtaper_slice
+
+cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(BUILD)/lef/$(SITE).lef
 
 $(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl
 	$(TCLSH) tools/cdl.tcl $* $< $@
+
+# the slice's schematic instantiates our cells' symbols
+$(BUILD)/cdl/$(SLICE).cdl: slice/$(SLICE).sch slice/$(SLICE).sym $(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) tools/cdl.tcl
+	$(TCLSH) tools/cdl.tcl $(SLICE) $< $@
 
 # Magic writes the GDS, the LEF and the .mag in one run
 $(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
@@ -94,10 +100,12 @@ check: test signoff
 balance: all
 	$(TCLSH) char/balance.tcl build/balance
 
-# fan-out study: tau, p_inv, FO4, g and p, and the predriver loads
+# fan-out study: tau, p_inv, FO4, g and p, and the predriver loads; then
+# the slice's taper sizes and schematic from it
 sizes: all
 	$(TCLSH) char/effort.tcl run build/char char/results/effort.tcl
 	$(TCLSH) char/effort.tcl plot build/char char/results
+	$(TCLSH) slice/sizing.tcl char/results/effort.tcl slice
 
 # schematic-level runs behind the review cases, one folder each
 REVIEW := $(basename $(notdir $(wildcard char/review/*.sp)))
@@ -114,7 +122,7 @@ clean:
 
 # refresh the committed views from the build
 views: all
-	cp $(CELLS:%=build/cdl/%.cdl) cdl/
+	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl cdl/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
 	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/

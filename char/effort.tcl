@@ -7,7 +7,8 @@
 # is calibrated.  The delay is the mean of rise and fall at 50%; a straight
 # line through d(h) gives slope and intercept.  The taper drives (ebtaper_inv_2,
 # _4, _8) get chains of their own, and one job per corner measures the input
-# charge of every drive under a load of four copies of itself.  A last kind of
+# charge of every drive and of each NAND2 and NOR2 input under a load of four
+# copies of its own cell.  A last kind of
 # job measures the gate charge of the kit's pad driver devices, the predriver
 # loads.
 #
@@ -62,7 +63,7 @@ namespace eval ::effort {
     variable ramp_ps 150
     variable residual_bound_pct 3.0
 
-    # copies of a drive on its output, and on each of theirs, in the cin job
+    # copies of a cell on its output, and on each of theirs, in the cin job
     variable cin_load 4
 }
 
@@ -204,50 +205,67 @@ proc ::effort::gate_deck {set gate corner h} {
     return [join $lines \n]
 }
 
-# Cells of the cin job: ebtaper_inv_1 and the drives
+# Entries of the cin job, name -> {cell input others}: ebtaper_inv_1, the
+# drives, and each input of our NAND2 and NOR2 with the other one let through
 proc ::effort::cin_cells {} {
     variable sets
-    return [dict merge [list inv_1 [dict get $sets ebtaper cells inv]] \
-        [dict get $sets ebtaper drives]]
+    variable gates
+    set entries [list inv_1 [list [dict get $sets ebtaper cells inv] A {}]]
+    dict for {drive cell} [dict get $sets ebtaper drives] {
+        dict set entries $drive [list $cell A {}]
+    }
+    dict for {gate inputs} $gates {
+        if {$gate eq "inv"} continue
+        dict for {input others} $inputs {
+            dict set entries ${gate}_$input [list [dict get $sets ebtaper cells $gate] $input $others]
+        }
+    }
+    return $entries
+}
+
+# The cells that the cin job includes, once each
+proc ::effort::cin_cell_names {} {
+    return [lsort -unique [lmap entry [dict values [cin_cells]] {lindex $entry 0}]]
 }
 
 proc ::effort::cin_measures {} {
     set names {}
-    foreach drive [dict keys [cin_cells]] {
-        lappend names q_rise_$drive q_fall_$drive
+    foreach entry [dict keys [cin_cells]] {
+        lappend names q_rise_$entry q_fall_$entry
     }
     return $names
 }
 
-# Input charge of each drive on both edges of its own source.  The output
-# carries cin_load copies of the drive and each of them cin_load more, so the
-# gate-drain charge is that of a stage in a chain; each window ends long
-# after the last copy has settled.
+# Input charge of each entry on both edges of its own source.  The output
+# carries cin_load copies of the cell, driven on the same input, and each of
+# them cin_load more, so the gate-drain charge is that of a stage in a chain;
+# each window ends long after the last copy has settled.
 proc ::effort::cin_deck {corner} {
     variable corners
     variable ramp_ps
     variable cin_load
     lassign [dict get $corners $corner ebtaper] process vdd temp
-    set lines [list "* Drive input charge at $corner ($process, $vdd V, $temp C)" \
+    set lines [list "* Input charge at $corner ($process, $vdd V, $temp C)" \
         ".lib cornerMOShv.lib mos_$process"]
-    dict for {drive cell} [cin_cells] {
+    foreach cell [cin_cell_names] {
         lappend lines ".include [netlist_file ebtaper $cell]"
     }
     lappend lines ".temp $temp" ".options method=gear num_threads=1" "vdd vdd 0 $vdd"
 
-    dict for {drive cell} [cin_cells] {
+    dict for {name entry} [cin_cells] {
+        lassign $entry cell input others
         set order [ports [netlist_file ebtaper $cell] $cell]
-        lappend lines "vin_$drive a_$drive 0 pulse(0 $vdd 0.2n ${ramp_ps}p ${ramp_ps}p 2.3n 5n)"
-        lappend lines [instance xu_$drive $cell $order A a_$drive y_$drive {}]
+        lappend lines "vin_$name a_$name 0 pulse(0 $vdd 0.2n ${ramp_ps}p ${ramp_ps}p 2.3n 5n)"
+        lappend lines [instance xu_$name $cell $order $input a_$name y_$name $others]
         for {set j 1} {$j <= $cin_load} {incr j} {
-            set load l_${drive}_$j
-            lappend lines [instance x$load $cell $order A y_$drive $load {}]
+            set load l_${name}_$j
+            lappend lines [instance x$load $cell $order $input y_$name $load $others]
             for {set m 1} {$m <= $cin_load} {incr m} {
-                lappend lines [instance xm_${drive}_${j}_$m $cell $order A $load m_${drive}_${j}_$m {}]
+                lappend lines [instance xm_${name}_${j}_$m $cell $order $input $load m_${name}_${j}_$m $others]
             }
         }
-        lappend lines ".meas tran q_rise_$drive integ i(vin_$drive) from=0.1n to=2.5n"
-        lappend lines ".meas tran q_fall_$drive integ i(vin_$drive) from=2.6n to=5n"
+        lappend lines ".meas tran q_rise_$name integ i(vin_$name) from=0.1n to=2.5n"
+        lappend lines ".meas tran q_fall_$name integ i(vin_$name) from=2.6n to=5n"
     }
     lappend lines ".tran 1p 5n 0 5p" ".end"
     return [join $lines \n]
@@ -307,10 +325,10 @@ proc ::effort::parse {text names} {
     }
     set result {}
     foreach name $names {
-        if {![dict exists $values $name]} {
+        if {![dict exists $values [string tolower $name]]} {
             error "effort: no measure $name"
         }
-        set value [dict get $values $name]
+        set value [dict get $values [string tolower $name]]
         if {![::jobs::finite $value]} {
             error "effort: measure $name is '$value'"
         }
@@ -411,26 +429,29 @@ proc ::effort::block {values} {
     return $figures
 }
 
-# Input capacitance in fF of each cell of the cin job, the mean of the charge
-# drawn on the rising edge and returned on the falling one over the swing
+# Input capacitance in fF of each entry of the cin job, the mean of the
+# charge drawn on the rising edge and returned on the falling one over the swing
 proc ::effort::cin_figures {values vdd} {
     set figures {}
-    foreach drive [dict keys [cin_cells]] {
-        set rise [expr {-[dict get $values q_rise_$drive]}]
-        set fall [dict get $values q_fall_$drive]
+    foreach entry [dict keys [cin_cells]] {
+        set rise [expr {-[dict get $values q_rise_$entry]}]
+        set fall [dict get $values q_fall_$entry]
         if {$rise <= 0 || $fall <= 0} {
-            error "effort: input charge of $drive is not drawn and returned"
+            error "effort: input charge of $entry is not drawn and returned"
         }
-        dict set figures $drive [expr {($rise + $fall) / 2.0 / $vdd * 1e15}]
+        dict set figures $entry [expr {($rise + $fall) / 2.0 / $vdd * 1e15}]
     }
     return $figures
 }
 
 # Figures of the drives at one corner: cin against ebtaper_inv_1's and in fF,
-# and g and p in units of ebtaper_inv_1's tau from each drive's chain.
-# charges are the cin job's measures, chains a dict drive -> measures.
-# Returns {cin_ff CIN drives TABLE residual_pct WORST}, CIN being inv_1's.
+# and g and p in units of ebtaper_inv_1's tau from each drive's chain; and
+# the cin of each gate input against inv_1's.  charges are the cin job's
+# measures, chains a dict drive -> measures.  Returns {cin_ff CIN drives
+# TABLE inputs {gate {input CIN ...} ...} residual_pct WORST}, CIN being
+# inv_1's.
 proc ::effort::drive_block {charges chains tau vdd} {
+    variable gates
     set cins [cin_figures $charges $vdd]
     set unit [dict get $cins inv_1]
     set table {}
@@ -443,7 +464,14 @@ proc ::effort::drive_block {charges chains tau vdd} {
         dict set table $drive [list cin [round [expr {$cin / $unit}]] cin_ff [round $cin] g $g p $p]
     }
     check_residual $worst
-    return [list cin_ff [round $unit] drives $table residual_pct $worst]
+    set inputs [dict create inv [dict create A 1]]
+    dict for {gate pins} $gates {
+        if {$gate eq "inv"} continue
+        foreach input [dict keys $pins] {
+            dict set inputs $gate $input [round [expr {[dict get $cins ${gate}_$input] / $unit}]]
+        }
+    }
+    return [list cin_ff [round $unit] drives $table inputs $inputs residual_pct $worst]
 }
 
 proc ::effort::round {value} {
@@ -490,7 +518,7 @@ proc ::effort::size {job} {
         cin {
             set deck [cin_deck $corner]
             set count 0
-            dict for {drive cell} [cin_cells] {
+            foreach cell [cin_cell_names] {
                 set instances [regexp -all -line " $cell\$" $deck]
                 incr count [expr {$instances * [devices [netlist_file ebtaper $cell] $cell]}]
             }
@@ -588,6 +616,11 @@ proc ::effort::collect {outdir} {
                 set worst [expr {max([dict get $figures residual_pct], [dict get $drives residual_pct])}]
                 dict set figures residual_pct [format %.2f $worst]
                 dict set figures cin_ff [dict get $drives cin_ff]
+                dict for {gate pins} [dict get $drives inputs] {
+                    dict for {input cin} $pins {
+                        dict set figures gates $gate $input cin $cin
+                    }
+                }
                 dict set figures drives [dict get $drives drives]
             }
             dict set results $corner $set $figures
@@ -619,8 +652,9 @@ proc ::effort::drive_chains {outdir corner} {
 
 # The results file: a header, then one corner a block
 proc ::effort::format_results {results} {
-    set lines [list "# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, loads in pF), written by" \
-        "# char/effort.tcl through make sizes; do not edit"]
+    set lines [list "# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, cin in units of" \
+        "# ebtaper_inv_1's, loads in pF), written by char/effort.tcl through make sizes;" \
+        "# do not edit"]
     dict for {corner blocks} $results {
         lappend lines "$corner \{"
         dict for {name figures} $blocks {

@@ -12,13 +12,13 @@ Each finding of the design review of the architecture is listed with the test or
      - Covered by
    * - R1
      - A clean build must run in one pass, with the measured sizes committed.
-     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The sizing and its committed sizes are not built yet.
+     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The slice's committed sizes and schematic (slice/sizes.tcl, slice/ebtaper_slice.sch) are checked by sizing-committed in tests/slice.test, which sizes the committed study again and fails if either file differs, and by effort-drift-sizes, which sizes the fresh study and fails if a chain's input, stage count or cells change. The slice layout, which is to read the committed sizes, is not built yet.
    * - R2
      - A 1.2 V core cannot drive the 3.3 V inputs without a level-up cell.
      - Not built yet (ebtaper_lsup_1).
    * - R3
      - The enable latch needs a clear, held low while VDD ramps.
-     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The slice and the power-up bench are not built yet.
+     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The power-up bench char/powerup.sp runs under ``signoff run signoff/ebtaper.toml`` for row power_up_off on the slice's schematic, as power_up_off/schematic, at both corners: 2.4e-05 V at tt and 3.1e-05 V at ss against at most 0.3 V (doc/slice.md). The test powerup-enabled runs the same deck with the latch enabled and sees the full drive, so the deck does see a driver left on. The row on the extracted slice waits for its layout.
    * - R4
      - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
      - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
@@ -36,7 +36,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1, which ``signoff run signoff/ebtaper.toml`` reports as caught. The slice and bank faults are not planted yet.
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
-     - Not built yet (the slice and its taper bench).
+     - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the slice's schematic at both corners: 218.2 ps at tt and 257.5 ps at ss on a falling D edge, and 51.8 and 45.8 ps on a rising one (doc/slice.md). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. The extracted slice and ebtaper_slice_nov are not built yet.
    * - R10
      - The fan-out study drove each gate from a copy of itself that drove nothing else, so its τ and FO4 came out about 20% short of a real chain.
      - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.

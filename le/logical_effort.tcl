@@ -9,7 +9,8 @@ package provide ebtaper::le 1.0
 
 namespace eval ::ebtaper::le {
     namespace export stage_delay path_effort stage_effort path_delay sizes \
-        delay_of_sizes stage_data sum best_stages elmore half_swing_delay read_data
+        delay_of_sizes stage_data sum best_stages elmore half_swing_delay read_data \
+        read_drives read_cin_ff read_file corners
     variable reference {
         inv {A {g 1.0 p 1.0}}
         nand2 {A {g 1.3333333333333333 p 2.0} B {g 1.3333333333333333 p 2.0}}
@@ -23,6 +24,10 @@ namespace eval ::ebtaper::le {
 proc ::ebtaper::le::finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]
                   && abs(double($value)) < 1e300}]
+}
+
+proc ::ebtaper::le::positive {value} {
+    return [expr {[finite $value] && $value > 0}]
 }
 
 proc ::ebtaper::le::stage_delay {g h p} {
@@ -143,10 +148,8 @@ proc ::ebtaper::le::half_swing_delay {rc} {
     return [expr {$half_swing * $rc}]
 }
 
-# Measured gate data of our cells at one corner, from the fan-out study's
-# file: corner -> ebtaper -> gates -> gate -> input -> {g G p P}
-# The corner's block of our cells in a data file, comments left out
-proc ::ebtaper::le::corner_block {file corner} {
+# A data file as a dict of corners, comments left out
+proc ::ebtaper::le::read_file {file} {
     if {![file readable $file]} {
         error "data file $file is missing or unreadable"
     }
@@ -161,6 +164,17 @@ proc ::ebtaper::le::corner_block {file corner} {
     if {[catch {dict size $body}]} {
         error "data file $file is not a dict of corners"
     }
+    return $body
+}
+
+# Corner names of a data file, in its order
+proc ::ebtaper::le::corners {file} {
+    return [dict keys [read_file $file]]
+}
+
+# The corner's block of our cells in a data file
+proc ::ebtaper::le::corner_block {file corner} {
+    set body [read_file $file]
     if {![dict exists $body $corner]} {
         error "data file $file has no corner $corner"
     }
@@ -170,16 +184,22 @@ proc ::ebtaper::le::corner_block {file corner} {
     return $block
 }
 
-# tau in ps of the corner of a data file
-proc ::ebtaper::le::read_tau {file corner} {
+# A positive figure of the corner's block
+proc ::ebtaper::le::read_figure {file corner key} {
     set block [corner_block $file $corner]
-    if {![dict exists $block tau] || ![finite [dict get $block tau]]
-            || [dict get $block tau] <= 0} {
-        error "corner $corner of $file has no valid tau"
+    if {![dict exists $block $key] || ![positive [dict get $block $key]]} {
+        error "corner $corner of $file has no valid $key"
     }
-    return [dict get $block tau]
+    return [dict get $block $key]
 }
 
+# tau in ps of the corner of a data file
+proc ::ebtaper::le::read_tau {file corner} {
+    return [read_figure $file $corner tau]
+}
+
+# Measured gate data of our cells at one corner, from the fan-out study's
+# file: corner -> ebtaper -> gates -> gate -> input -> {g G p P ?cin C?}
 proc ::ebtaper::le::read_data {file corner} {
     set body [dict create $corner [dict create ebtaper [corner_block $file $corner]]]
     if {[catch {dict get $body $corner ebtaper gates} data] || [catch {dict size $data}]} {
@@ -197,7 +217,32 @@ proc ::ebtaper::le::read_data {file corner} {
                     error "gate $gate input $input at $corner in $file has no valid $key"
                 }
             }
+            if {[dict exists $figures cin] && ![positive [dict get $figures cin]]} {
+                error "gate $gate input $input at $corner in $file has no valid cin"
+            }
         }
     }
     return $data
+}
+
+# The taper drives of the corner: drive -> {cin CIN g G p P ...}, cin
+# against the X1 inverter's
+proc ::ebtaper::le::read_drives {file corner} {
+    set block [corner_block $file $corner]
+    if {[catch {dict get $block drives} drives] || [catch {dict size $drives}]} {
+        error "corner $corner of $file has no dict of drives"
+    }
+    dict for {drive figures} $drives {
+        foreach key {cin g p} {
+            if {[catch {dict get $figures $key} value] || ![positive $value]} {
+                error "drive $drive at $corner in $file has no valid $key"
+            }
+        }
+    }
+    return $drives
+}
+
+# Input capacitance of the X1 inverter in fF at the corner
+proc ::ebtaper::le::read_cin_ff {file corner} {
+    return [read_figure $file $corner cin_ff]
 }

@@ -191,8 +191,9 @@ proc cin_case {} {
 
 test effort-cin-parse "the input charges are read, signed as ngspice gives them" -body {
     set values [::effort::parse [cin_case] [::effort::cin_measures]]
-    list [dict size $values] [dict get $values q_rise_inv_8] [dict get $values q_fall_inv_1]
-} -result {8 -1.22293e-13 1.65362e-14}
+    list [dict size $values] [dict get $values q_rise_inv_8] [dict get $values q_fall_inv_1] \
+        [dict get $values q_rise_nor2_B]
+} -result {16 -1.22293e-13 1.65361e-14 -2.02886e-14}
 
 test effort-cin-missing "a missing charge fails" -body {
     ::effort::parse [regsub -line {^q_fall_inv_4 .*$} [cin_case] {}] [::effort::cin_measures]
@@ -208,30 +209,37 @@ test effort-cin-garbled "a garbled charge fails" -body {
         [::effort::cin_measures]
 } -returnCodes error -result "effort: measure q_rise_inv_2 is '-3.1e-1x4'"
 
-test effort-cin-case "the charges of the case give inv_1 5.01 fF" -body {
+test effort-cin-case "the charges of the case give inv_1 5.01 fF and the NAND2 and NOR2 inputs theirs" -body {
     set cins [::effort::cin_figures [::effort::parse [cin_case] [::effort::cin_measures]] 3.3]
-    lmap drive {inv_1 inv_8} {format %.2f [dict get $cins $drive]}
-} -result {5.01 37.07}
+    lmap drive {inv_1 inv_8 nand2_A nand2_B nor2_A nor2_B} {format %.2f [dict get $cins $drive]}
+} -result {5.01 37.07 5.72 5.59 5.97 6.15}
 
-test effort-cin-deck "each drive has its own source and four copies of itself on its output, each loaded alike" -body {
+test effort-cin-deck "each entry has its own source and four copies of its cell on its output, each loaded alike" -body {
     set deck [::effort::cin_deck typ_3p30V_25C]
     set found {}
-    dict for {drive cell} [::effort::cin_cells] {
+    dict for {name entry} [::effort::cin_cells] {
+        lassign $entry cell input others
+        set order [::effort::ports [::effort::netlist_file ebtaper $cell] $cell]
+        set at [lsearch -exact $order $input]
         set loads {}
         set cells {}
         foreach line [split $deck \n] {
-            if {![regexp "^x\[ulm\]_${drive}(?:_\\S+)?\\s+(\\S+)\\s+\\S+\\s+vdd 0 (\\S+)\$" $line -> in used]} continue
-            dict incr loads $in
-            lappend cells $used
+            if {![regexp "^x\[ulm\]_${name}(?:_\\S+)?\\s" $line]} continue
+            set words [lrange $line 1 end]
+            dict incr loads [lindex $words $at]
+            lappend cells [lindex $words end]
+            dict for {pin level} $others {
+                if {[lindex $words [lsearch -exact $order $pin]] ne $level} {lappend cells held_wrong}
+            }
         }
-        set outputs [lsort -unique [lmap j {1 2 3 4} {dict get $loads l_${drive}_$j}]]
-        lappend found $drive [dict get $loads a_$drive] [dict get $loads y_$drive] $outputs \
+        set outputs [lsort -unique [lmap j {1 2 3 4} {dict get $loads l_${name}_$j}]]
+        lappend found $name [dict get $loads a_$name] [dict get $loads y_$name] $outputs \
             [lsort -unique $cells] \
-            [regexp -line "^vin_$drive a_$drive 0 pulse\\(0 3.3 " $deck] \
-            [llength [regexp -all -inline -line "^\\.meas tran q_\\w+_$drive integ i\\(vin_$drive\\) " $deck]]
+            [regexp -line "^vin_$name a_$name 0 pulse\\(0 3.3 " $deck] \
+            [llength [regexp -all -inline -line "^\\.meas tran q_\\w+_$name integ i\\(vin_$name\\) " $deck]]
     }
     lappend found [regexp -line {^x.* m=} $deck]
-} -result {inv_1 1 4 4 ebtaper_inv_1 1 2 inv_2 1 4 4 ebtaper_inv_2 1 2 inv_4 1 4 4 ebtaper_inv_4 1 2 inv_8 1 4 4 ebtaper_inv_8 1 2 0}
+} -result {inv_1 1 4 4 ebtaper_inv_1 1 2 inv_2 1 4 4 ebtaper_inv_2 1 2 inv_4 1 4 4 ebtaper_inv_4 1 2 inv_8 1 4 4 ebtaper_inv_8 1 2 nand2_A 1 4 4 ebtaper_nand2_1 1 2 nand2_B 1 4 4 ebtaper_nand2_1 1 2 nor2_A 1 4 4 ebtaper_nor2_1 1 2 nor2_B 1 4 4 ebtaper_nor2_1 1 2 0}
 
 test effort-cin-no-netlist "a drive with no netlist fails" -body {
     set child [interp create]
@@ -261,7 +269,7 @@ test effort-jobs-size "the jobs come largest deck first, by their count of devic
     }
     list $rising [::effort::size {gate ebtaper inv_8 typ_3p30V_25C 8}] \
         [::effort::size {gate kit nand2 slow_3p00V_25C 8}] [::effort::size {cin ebtaper cin typ_3p30V_25C {}}]
-} -result {0 3216 1608 630}
+} -result {0 3216 1608 966}
 
 test effort-devices "devices are counted in the named subcircuit only" -body {
     list [::effort::devices [::effort::netlist_file ebtaper ebtaper_inv_8] ebtaper_inv_8] \
@@ -276,6 +284,7 @@ test effort-devices "devices are counted in the named subcircuit only" -body {
 # line d = slope h + intercept, rise above and fall below.
 set hand_charges {
     inv_1 {-10e-15 12e-15} inv_2 {-21e-15 23e-15} inv_4 {-40e-15 44e-15} inv_8 {-80e-15 82e-15}
+    nand2_A {-12e-15 13e-15} nand2_B {-11e-15 12e-15} nor2_A {-13e-15 14e-15} nor2_B {-15e-15 14e-15}
 }
 set hand_lines {inv_2 {19e-12 11e-12} inv_4 {18e-12 10e-12} inv_8 {21e-12 9e-12}}
 
@@ -313,6 +322,15 @@ test effort-drive-hand "cin, cin_ff, g and p of each drive by hand" -body {
     set block [::effort::drive_block [hand_values $hand_charges] [hand_chains $hand_lines] 20e-12 2.0]
     list [dict get $block cin_ff] [dict get $block drives]
 } -result {5.5 {inv_2 {cin 2 cin_ff 11 g 0.95 p 0.55} inv_4 {cin 3.818 cin_ff 21 g 0.9 p 0.5} inv_8 {cin 7.364 cin_ff 40.5 g 1.05 p 0.45}}}
+
+test effort-drive-inputs "the cin of each NAND2 and NOR2 input by hand, against inv_1's 11 fC" -body {
+    dict get [::effort::drive_block [hand_values $hand_charges] [hand_chains $hand_lines] 20e-12 2.0] inputs
+} -result {inv {A 1} nand2 {A 1.136 B 1.045} nor2 {A 1.227 B 1.318}}
+
+test effort-drive-inputs-swap "the cins of nand2 A and nor2 B follow their own charges" -body {
+    dict get [::effort::drive_block [hand_values [swapped $hand_charges nand2_A nor2_B]] \
+        [hand_chains $hand_lines] 20e-12 2.0] inputs
+} -result {inv {A 1} nand2 {A 1.318 B 1.045} nor2 {A 1.227 B 1.136}}
 
 test effort-drive-swap "the figures of inv_2 and inv_4 follow their own charges and chains" -body {
     set block [::effort::drive_block [hand_values [swapped $hand_charges inv_2 inv_4]] \
@@ -435,6 +453,25 @@ test effort-drift "a fresh study moves no figure more than 2%" -body {
     ::effort::compare $committed $::fresh 2.0
 } -result {}
 
+test effort-drift-sizes "the fresh study gives the committed taper sizes" -body {
+    source [ebtest::path slice sizing.tcl]
+    set file [file join [ebtest::workdir effort-drift-sizes] effort.tcl]
+    set fd [open $file w]
+    puts $fd [::effort::format_results $::fresh]
+    close $fd
+    set sized [::sizing::size_all $file]
+    set written [::sizing::read_sizes [ebtest::path slice sizes.tcl]]
+    set moved {}
+    foreach chain {pgate ngate} {
+        foreach key {input stages cells} {
+            if {[dict get $sized $chain $key] ne [dict get $written $chain $key]} {
+                lappend moved $chain/$key
+            }
+        }
+    }
+    set moved
+} -result {}
+
 test effort-fo4 "FO4 within 10% of tau (4 + p_inv), every corner and set" -body {
     set bad {}
     dict for {corner blocks} $fresh {
@@ -472,6 +509,27 @@ test effort-cin-unloaded "each cin_ff within 1% of the unloaded figure" -body {
     foreach {drive unloaded} {inv_1 5.01 inv_2 9.44 inv_4 18.64 inv_8 37.05} {
         set path [expr {$drive eq "inv_1" ? "cin_ff" : "drives $drive cin_ff"}]
         if {abs([dict get $block {*}$path] - $unloaded) > 0.01 * $unloaded} {lappend bad $drive}
+    }
+    set bad
+} -result {}
+
+# The characteriser finds pin capacitance by another deck, an unloaded cell
+# under a ramp, so the committed Liberty is a second simulation of each input
+test effort-cin-liberty "each NAND2 and NOR2 input's cin within 2% of the typical Liberty's pin capacitance over inv_1's" -body {
+    source [ebtest::path char liberty_reader.tcl]
+    set library [::libreader::read [ebtest::path lib ebtaper_typ_3p30V_25C.lib]]
+    proc pin_cap {library cell pin} {
+        set group [lindex [::libreader::pin_groups [lindex [::libreader::named $library cell $cell] 0] $pin] 0]
+        return [lindex [::libreader::attributes $group capacitance] 0]
+    }
+    set unit [pin_cap $library ebtaper_inv_1 A]
+    set bad {}
+    foreach {gate cell} {nand2 ebtaper_nand2_1 nor2 ebtaper_nor2_1} {
+        foreach input {A B} {
+            set liberty [expr {[pin_cap $library $cell $input] / $unit}]
+            set study [dict get $committed typ_3p30V_25C ebtaper gates $gate $input cin]
+            if {abs($study - $liberty) > 0.02 * $liberty} {lappend bad $gate/$input}
+        }
     }
     set bad
 } -result {}

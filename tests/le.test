@@ -225,4 +225,28 @@ foreach {name arguments message} [list \
     } -result {1 1}
 }
 
+# readers of the study file
+set study [ebtest::path char results effort.tcl]
+set bad_cin [ebtest::path tests cases le_bad_cin.tcl]
+
+test le-read-drives "the drives of the committed study, and a drive without p fails" -body {
+    list [dict get [read_drives $study typ_3p30V_25C] inv_8 cin] \
+        [catch {read_drives $bad_cin typ_3p30V_25C} message] $message \
+        [catch {read_drives [ebtest::path tests cases sizing_no_drives.tcl] typ_3p30V_25C}]
+} -result [list 7.4 1 "drive inv_2 at typ_3p30V_25C in $bad_cin has no valid p" 1]
+
+test le-read-cin "a gate input's cin of zero fails" -body {
+    catch {read_data $bad_cin typ_3p30V_25C} message
+    set message
+} -result "gate nand2 input A at typ_3p30V_25C in $bad_cin has no valid cin"
+
+test le-read-cin-ff "cin_ff of the committed study, and a study without one fails" -body {
+    list [read_cin_ff $study slow_3p00V_25C] [catch {read_cin_ff $bad_cin typ_3p30V_25C}]
+} -result {4.792 1}
+
+test le-corners "the corners of a study in their order, and a garbled study fails" -body {
+    list [corners $study] [catch {corners [ebtest::path tests cases effort_garbled.tcl]}] \
+        [catch {corners [ebtest::path tests cases no_such_study.tcl]}]
+} -result {{typ_3p30V_25C slow_3p00V_25C} 1 1}
+
 cleanupTests

@@ -10,6 +10,7 @@ if {[llength $argv] != 3} {
 lassign $argv cell schematic out
 
 set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+set cells [file normalize [file join [file dirname [info script]] .. cells]]
 set work [file join [file dirname $out] .. xschem $cell]
 file delete -force $work
 file mkdir $work [file dirname $out]
@@ -17,7 +18,7 @@ file mkdir $work [file dirname $out]
 set env(PDK) ihp-sg13g2
 if {[catch {
     exec xschem -n -s -q -x -r --rcfile $rc \
-        --tcl {set top_subckt 1; set lvs_netlist 1; set undo_type memory} \
+        --tcl "set top_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$cells" \
         -o $work -N $cell.cdl [file normalize $schematic] >& [file join $work xschem.log]
 } message]} {
     puts stderr "cdl: xschem failed on $schematic: $message"
@@ -35,7 +36,7 @@ close $fd
 
 set body {}
 foreach line $lines {
-    if {[string match "\*\* sch_path:*" $line]} continue
+    if {[string match "\*\* sch_path:*" $line] || [string match "\*\* sym_path:*" $line]} continue
     if {[string trim $line] eq ""} continue
     lappend body $line
 }

@@ -1,5 +1,6 @@
-# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, loads in pF), written by
-# char/effort.tcl through make sizes; do not edit
+# Fan-out study figures (tau, fo4 in ps, cin_ff in fF, cin in units of
+# ebtaper_inv_1's, loads in pF), written by char/effort.tcl through make sizes;
+# do not edit
 typ_3p30V_25C {
     ebtaper {
         process tt
@@ -13,9 +14,9 @@ typ_3p30V_25C {
         residual_pct 0.11
         cin_ff 5.01
         gates {
-            inv {A {g 1 p 0.7204}}
-            nand2 {A {g 1.152 p 0.9724} B {g 1.101 p 1.238}}
-            nor2 {A {g 1.262 p 1.67} B {g 1.316 p 1.118}}
+            inv {A {g 1 p 0.7204 cin 1}}
+            nand2 {A {g 1.152 p 0.9724 cin 1.142} B {g 1.101 p 1.238 cin 1.116}}
+            nor2 {A {g 1.262 p 1.67 cin 1.191} B {g 1.316 p 1.118 cin 1.227}}
         }
         drives {
             inv_2 {cin 1.885 cin_ff 9.446 g 0.9478 p 0.5519}
@@ -54,9 +55,9 @@ slow_3p00V_25C {
         residual_pct 0.10
         cin_ff 4.792
         gates {
-            inv {A {g 1 p 0.7412}}
-            nand2 {A {g 1.14 p 0.9865} B {g 1.088 p 1.26}}
-            nor2 {A {g 1.268 p 1.71} B {g 1.334 p 1.165}}
+            inv {A {g 1 p 0.7412 cin 1}}
+            nand2 {A {g 1.14 p 0.9865 cin 1.14} B {g 1.088 p 1.26 cin 1.112}}
+            nor2 {A {g 1.268 p 1.71 cin 1.184} B {g 1.334 p 1.165 cin 1.223}}
         }
         drives {
             inv_2 {cin 1.88 cin_ff 9.011 g 0.9455 p 0.5589}

@@ -109,9 +109,22 @@ The taper stages ebtaper_inv_2, _4 and _8 go through the same chains of equal st
 
 Each drive's g equals its input capacitance per finger over X1's, within 0.5%: the drive current scales with the fingers and the input capacitance a little less. The slice sizing reads these figures, so that a chain as built is predicted with each stage's real input capacitance and p.
 
+### Gate input capacitance
+
+The same job measures each input of ebtaper_nand2_1 and ebtaper_nor2_1, driven alone with the other input at the level that lets it through and the output loaded by four copies of the cell, each loaded in turn. The slice sizing needs these figures for the first stage of each chain, whose input is the slice's D. From char/results/effort.tcl, in units of ebtaper_inv_1's input:
+
+| Input | cin / X1, tt | cin / X1, ss |
+|---|---|---|
+| NAND2 A | 1.142 | 1.14 |
+| NAND2 B | 1.116 | 1.112 |
+| NOR2 A | 1.191 | 1.184 |
+| NOR2 B | 1.227 | 1.223 |
+
+The characteriser measures pin capacitance with another deck, the cell unloaded under a ramp, and the test effort-cin-liberty holds each figure within 2% of the typical Liberty's pin capacitance over ebtaper_inv_1's. The two agree within 0.1%. Because each gate's g comes from a chain of its own copies, g·h with h taken against this input capacitance is the gate's delay into any load, so a NAND2 or NOR2 of X1 size need not have X1 drive.
+
 ### Drift
 
-The test effort-drift in tests/effort.test runs the whole study again in its own folder during `make check` and fails if any figure of the committed file moved by more than 2%, if a figure is missing or new, if a point is missing or not a number, or if the worst residual of any fit is larger than 3% of that point's delay. After a change to a cell, `make sizes` renews the committed figures and plots.
+The test effort-drift in tests/effort.test runs the whole study again in its own folder during `make check` and fails if any figure of the committed file moved by more than 2%, if a figure is missing or new, if a point is missing or not a number, or if the worst residual of any fit is larger than 3% of that point's delay. The test effort-drift-sizes then sizes the slice from the fresh figures and fails if a chain's input, stage count or cells differ from the committed slice/sizes.tcl. After a change to a cell, `make sizes` renews the committed figures and plots, the sizes and the slice schematic.
 
 ## Predriver loads
 
