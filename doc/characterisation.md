@@ -70,7 +70,7 @@ The driver of the gate under test carries the same fan-out because the delay of 
 
 A least-squares line through d(h) gives a slope and an intercept. For the inverter the slope is τ and the intercept over τ is p_inv; for the other gates the slope over τ is g and the intercept over τ is p, per input. FO4 is the inverter's measured delay at h = 4. The kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 go through the same script on the kit's own netlists (libs.ref/sg13g2_stdcell/spice), at tt, 1.2 V and at ss, 1.08 V, both at 25 C. They are context only and never used for sizing.
 
-`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner, h) job, each load job and each input capacitance job has its own folder under build/char and one single-threaded ngspice run, and the jobs run in parallel up to the core count, the decks with the most devices first. The NAND2 and NOR2 decks at h = 8 hold about 400 cells each. On this 8-core machine the 94 jobs took 2 min 28 s (14.4 min of processor time), timed with `time make -o all sizes`.
+`make sizes` runs the study (char/effort.tcl) and writes char/results/effort.tcl and the plots below. Each (gate, cell set, corner, h) job, each load job and each input capacitance job has its own folder under build/char and one single-threaded ngspice run, and the jobs run in parallel up to the core count, the decks with the most devices first. The NAND2 and NOR2 decks at h = 8 hold about 400 cells each. On this 8-core machine the 94 jobs and the slice sizing after them took 2 min 51 s (16.6 min of processor time), timed with `time make -o all sizes` once the gate inputs had joined the input capacitance job.
 
 ### Results
 
