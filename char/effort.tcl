@@ -8,9 +8,8 @@
 # line through d(h) gives slope and intercept.  The taper drives (ebtaper_inv_2,
 # _4, _8) get chains of their own, and one job per corner measures the input
 # charge of every drive and of each NAND2 and NOR2 input under a load of four
-# copies of its own cell.  A last kind of
-# job measures the gate charge of the kit's pad driver devices, the predriver
-# loads.
+# copies of its own cell.  A last kind of job measures the gate charge of the
+# kit's pad driver devices, the predriver loads.
 #
 # usage: tclsh char/effort.tcl run OUTDIR RESULTS
 #        tclsh char/effort.tcl plot OUTDIR PNGDIR
