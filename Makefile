@@ -33,11 +33,11 @@ cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(BUILD)/lef/$(SITE).lef
 
-$(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl
+$(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl xschemrc
 	$(TCLSH) tools/cdl.tcl $* $< $@
 
 # the slice's schematic instantiates our cells' symbols
-$(BUILD)/cdl/$(SLICE).cdl: slice/$(SLICE).sch slice/$(SLICE).sym $(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) tools/cdl.tcl
+$(BUILD)/cdl/$(SLICE).cdl: slice/$(SLICE).sch slice/$(SLICE).sym $(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) tools/cdl.tcl xschemrc
 	$(TCLSH) tools/cdl.tcl $(SLICE) $< $@
 
 # Magic writes the GDS, the LEF and the .mag in one run

@@ -9,8 +9,7 @@ if {[llength $argv] != 3} {
 }
 lassign $argv cell schematic out
 
-set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-set cells [file normalize [file join [file dirname [info script]] .. cells]]
+set rc [file normalize [file join [file dirname [info script]] .. xschemrc]]
 set work [file join [file dirname $out] .. xschem $cell]
 file delete -force $work
 file mkdir $work [file dirname $out]
@@ -18,7 +17,7 @@ file mkdir $work [file dirname $out]
 set env(PDK) ihp-sg13g2
 if {[catch {
     exec xschem -n -s -q -x -r --rcfile $rc \
-        --tcl "set top_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$cells" \
+        --tcl {set top_subckt 1; set lvs_netlist 1; set undo_type memory} \
         -o $work -N $cell.cdl [file normalize $schematic] >& [file join $work xschem.log]
 } message]} {
     puts stderr "cdl: xschem failed on $schematic: $message"

@@ -33,7 +33,7 @@ After cloning:
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off: DRC and LVS in the kit's decks, abutment, extraction, LEF, Liberty and the specification rows |
-| xschem | schematics and their netlists, with the kit's xschemrc |
+| xschem | schematics and their netlists, with the project's xschemrc, which reads the kit's and adds our cells' symbols |
 | Magic 8.3 | layout scripts, GDS and LEF |
 | ngspice 45 | benches, with the kit's .spiceinit and models |
 | tclsh 8.6 with tcltest | build steps and tests |
