@@ -89,12 +89,9 @@ proc ::effort::netlist_file {set cell} {
 
 # Port order of a subcircuit in a netlist file
 proc ::effort::ports {file cell} {
-    foreach line [split [read_file $file] \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
-            return [regexp -all -inline {\S+} $ports]
-        }
-    }
-    error "effort: no subcircuit $cell in $file"
+    set ports [::jobs::ports [read_file $file] $cell]
+    if {![llength $ports]} {error "effort: no subcircuit $cell in $file"}
+    return $ports
 }
 
 # A taper drive of our set, as against a gate
@@ -316,24 +313,7 @@ proc ::effort::load_deck {corner} {
 
 # Numbers printed by .meas, as a dict; each must be there and a number
 proc ::effort::parse {text names} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s+=\s*(\S*)} $line -> name value]} {
-            dict set values [string tolower $name] $value
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $values [string tolower $name]]} {
-            error "effort: no measure $name"
-        }
-        set value [dict get $values [string tolower $name]]
-        if {![::jobs::finite $value]} {
-            error "effort: measure $name is '$value'"
-        }
-        dict set result $name $value
-    }
-    return $result
+    return [::jobs::measures $text $names effort]
 }
 
 # Least-squares line through {x y} points: {slope intercept worst_residual_pct}

@@ -16,6 +16,39 @@ proc ::jobs::finite {value} {
                   && abs(double($value)) < 1e300}]
 }
 
+# The named measures of an ngspice log, each a finite number; ngspice
+# prints .meas names in lower case.  who names the caller in an error.
+proc ::jobs::measures {text names who} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s+=\s*(\S*)} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $values [string tolower $name]]} {
+            error "$who: no measure $name"
+        }
+        set value [dict get $values [string tolower $name]]
+        if {![finite $value]} {
+            error "$who: measure $name is '$value'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Port names of a subcircuit in a netlist text, parameters left out, or ""
+proc ::jobs::ports {text cell} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" [string trim $line] -> ports]} {
+            return [lsearch -all -inline -not [regexp -all -inline {\S+} $ports] *=*]
+        }
+    }
+    return ""
+}
+
 # Cores to use; nproc follows OMP_NUM_THREADS, which each ngspice gets as 1
 proc ::jobs::cores {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {

@@ -29,13 +29,9 @@ namespace eval ::taper {
 
 # Port order of a subcircuit in a netlist text
 proc ::taper::ports {text cell} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
-        error "taper: the netlist has no subcircuit $cell"
-    }
-    return [lmap port [regexp -all -inline {\S+} $ports] {
-        if {[string match *=* $port]} continue
-        string toupper $port
-    }]
+    set ports [::jobs::ports $text $cell]
+    if {![llength $ports]} {error "taper: the netlist has no subcircuit $cell"}
+    return [string toupper $ports]
 }
 
 # One instance line, nodes by port name
@@ -87,18 +83,12 @@ proc ::taper::deck {corner vdd header netlist driver sizes} {
 
 # Measures of the run, in s
 proc ::taper::measures {text} {
-    set values {}
-    foreach name {pgate_rise pgate_fall ngate_rise ngate_fall overlap_d_fall overlap_d_rise} {
-        if {![regexp -line "^$name\\s+=\\s*(\\S+)" $text -> value]} {
-            error "taper: the run printed no $name"
-        }
-        if {![::jobs::finite $value] || $value < 0} {
+    set values [::jobs::measures $text \
+        {pgate_rise pgate_fall ngate_rise ngate_fall overlap_d_fall overlap_d_rise} taper]
+    dict for {name value} $values {
+        if {$value < 0 || ($value == 0 && ![string match overlap_* $name])} {
             error "taper: $name is '$value'"
         }
-        dict set values $name $value
-    }
-    foreach name {pgate_rise pgate_fall ngate_rise ngate_fall} {
-        if {[dict get $values $name] == 0} {error "taper: $name is zero"}
     }
     return $values
 }
