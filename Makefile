@@ -30,7 +30,7 @@ all: cdl layout lef extract lib verilog flow
 SLICE := ebtaper_slice
 
 cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl
-layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+layout: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(SLICE).gds
 lef: $(BUILD)/lef/$(SITE).lef
 
 $(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl xschemrc
@@ -44,10 +44,18 @@ $(BUILD)/cdl/$(SLICE).cdl: slice/$(SLICE).sch slice/$(SLICE).sym $(foreach c,$(C
 $(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
 	$(TCLSH) tools/layout.tcl $* $< $(BUILD)
 
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds ;
+
+# the slice reads the row cells' GDS and LEF and the committed sizes
+$(BUILD)/gds/$(SLICE).gds: slice/$(SLICE).tcl slice/sizes.tcl slice/sizing.tcl $(DRAW) \
+		$(CELLS:%=$(BUILD)/gds/%.gds)
+	$(TCLSH) tools/layout.tcl $(SLICE) $< $(BUILD)
+
 # the netlists with parasitics that the studies and the sign-off simulate
 extract: build/extracted/.stamp
 
-build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) build/lef/$(SITE).lef
+build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) build/lef/$(SITE).lef \
+		build/gds/$(SLICE).gds build/cdl/$(SLICE).cdl
 	signoff extract signoff/ebtaper.toml
 	touch $@
 
@@ -123,7 +131,7 @@ clean:
 # refresh the committed views from the build
 views: all
 	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl cdl/
-	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef lef/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
 	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/
 	cp $(LOGIC:%=build/verilog/%.v) verilog/

@@ -88,10 +88,16 @@ proc ::hv::port_label {name layer x1 y1 x2 y2 class use} {
     variable ports
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
-    port make [expr {[llength $ports] + 1}]
+    if {$name ni $ports} {lappend ports $name}
+    port make [expr {[lsearch -exact $ports $name] + 1}]
     port class $class
     port use $use
-    lappend ports $name
+}
+
+# Label of a net that is no port, at a point
+proc ::hv::text {name layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
 }
 
 # Signal pin: a Metal1 shape with its port label
@@ -500,5 +506,131 @@ proc ::hv::finish {{class CORE} {psd 1}} {
     lef write [file join $build lef $cell.lef]
     cd [file join $build mag]
     save $cell
+    puts "EBTAPER LAYOUT DONE $cell"
+}
+
+# Via of level n (1 for Via1) over the contact box x1 y1 x2 y2, which Magic
+# fills with as many cuts as fit.  The metal below and above keeps its
+# enclosure all round and its end enclosure along its own direction, x or y.
+proc ::hv::via {n x1 y1 x2 y2 {lower_end y} {upper_end y}} {
+    set lower metal$n
+    set upper metal[expr {$n + 1}]
+    set border [v via$n ${upper}_enclosure]
+    foreach metal [list $lower $upper] end [list $lower_end $upper_end] {
+        set all [expr {[v via$n ${metal}_enclosure] - $border}]
+        set long [expr {[v via$n ${metal}_end] - $border}]
+        set dx [expr {$end eq "x" ? $long : $all}]
+        set dy [expr {$end eq "y" ? $long : $all}]
+        rect $metal [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
+    rect via$n $x1 $y1 $x2 $y2
+}
+
+# Contact box of one cut centred at x, y, as wide as width in x where given
+proc ::hv::cut_box {n x y {width ""}} {
+    set half [expr {[v via$n cut] / 2.0 + [v via$n metal[expr {$n + 1}]_enclosure]}]
+    set halfx [expr {$width eq "" ? $half : $width / 2.0}]
+    return [list [expr {$x - $halfx}] [expr {$y - $half}] [expr {$x + $halfx}] [expr {$y + $half}]]
+}
+
+# Metal1 pin rectangles of every pin of a macro in a LEF file, and its size:
+# {size {W H} pins {NAME {{x1 y1 x2 y2} ...} ...}}
+proc ::hv::lef_pins {file macro} {
+    if {![file readable $file]} {error "lef: $file is missing"}
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    set inside 0
+    set pin ""
+    set layer ""
+    set size ""
+    set pins {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            MACRO {set inside [expr {[lindex $words 1] eq $macro}]}
+            SIZE {
+                if {$inside} {
+                    if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> w h]
+                            || ![string is double -strict $w] || ![string is double -strict $h]} {
+                        error "lef: garbled SIZE of $macro in $file: [string trim $line]"
+                    }
+                    set size [list $w $h]
+                }
+            }
+            PIN {if {$inside} {set pin [lindex $words 1]}}
+            OBS {set pin ""}
+            LAYER {set layer [lindex $words 1]}
+            RECT {
+                if {$inside && $pin ne "" && $layer eq "Metal1"} {
+                    set box [lrange $words 1 4]
+                    foreach value $box {
+                        if {![string is double -strict $value]} {
+                            error "lef: garbled RECT in $macro of $file: [string trim $line]"
+                        }
+                    }
+                    dict lappend pins $pin $box
+                }
+            }
+            END {
+                if {$inside && [lindex $words 1] eq $pin} {set pin ""}
+                if {$inside && [lindex $words 1] eq $macro} {set inside 0}
+            }
+        }
+    }
+    if {$size eq ""} {error "lef: no macro $macro with a SIZE in $file"}
+    return [dict create size $size pins $pins]
+}
+
+# Instance of a subcell with its origin at x, y, or its right edge at x when
+# mirrored about the vertical axis, named name
+proc ::hv::place {cell name x y width {mirror 0}} {
+    box values 0 0 0 0
+    if {$mirror} {
+        getcell $cell child 0 0 parent [g [expr {$x + $width}]]um [g $y]um h
+    } else {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    }
+    identify $name
+}
+
+# New block cell built from row cells.  The row cells are read from their GDS
+# with gds readonly, because the oxide and pSD hints exist only there: a
+# block built from the .mag files would lose them at every junction.
+proc ::hv::begin_block {name cells} {
+    variable cell $name
+    variable t
+    variable ports {}
+
+    source [template_file]
+    set t [::ebtaper::template::load]
+    gds readonly true
+    foreach subcell $cells {
+        set file [file join [build_dir] gds $subcell.gds]
+        if {![file readable $file]} {error "block $name: no GDS of $subcell in $file"}
+        gds read $file
+    }
+    load $name
+    select top cell
+    erase
+    snap internal
+}
+
+# Block box and LEF class; write GDS and LEF, then the marker.  The LEF
+# shows only the labelled pin shapes and one obstruction a layer, so a router
+# reaches the block at its pins alone.  No .mag is saved, since it would name
+# subcells whose .mag lack the hints.
+proc ::hv::finish_block {width height} {
+    variable cell
+    property FIXED_BBOX "0 0 $width $height"
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y"
+
+    set build [build_dir]
+    foreach folder {gds lef} {
+        file mkdir [file join $build $folder]
+    }
+    gds write [file join $build gds $cell.gds]
+    lef write [file join $build lef $cell.lef] -hide
     puts "EBTAPER LAYOUT DONE $cell"
 }

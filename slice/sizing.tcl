@@ -266,26 +266,15 @@ proc ::sizing::instance {name cell x y nets counter} {
     return $lines
 }
 
-# The slice schematic from the sizes
-proc ::sizing::schematic {sizes study} {
+# Every instance of the slice with its nets, in schematic order: a list of
+# {name cell nets chain stage copy}, where chain is "" for the latch and the
+# EN_N inverter, stage counts from 1 at the gate and copy from 1
+proc ::sizing::instances {sizes} {
     variable chains
-    set lines [list "v \{xschem version=3.4.8RC file_version=1.2\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
-    lappend lines "T \{ebtaper_slice, written by slice/sizing.tcl from $study and slice/sizes.tcl; do not edit\} -200 -620 0 0 0.4 0.4 \{\}"
-    set ports {D in OE in LE in RESET_B in PGATE out NGATE out VDD inout VSS inout}
-    set i 0
-    dict for {port dir} $ports {
-        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
-        set x [expr {$dir eq "out" ? 1600 : -400}]
-        lappend lines "C \{$symbol\} $x [expr {-300 + 40 * $i}] 0 0 \{name=p[incr i] lab=$port\}"
-    }
     set supply {VDD VDD VSS VSS}
-    set labels 0
-    lappend lines {*}[instance xlatch ebtaper_dlhrq_1 -200 0 \
-        [dict merge $supply {D OE GATE LE RESET_B RESET_B Q EN}] labels]
-    lappend lines {*}[instance xen_n ebtaper_inv_1 -200 200 \
-        [dict merge $supply {A EN Y EN_N}] labels]
-
-    set row 0
+    set result [list \
+        [list xlatch ebtaper_dlhrq_1 [dict merge $supply {D OE GATE LE RESET_B RESET_B Q EN}] "" 0 1] \
+        [list xen_n ebtaper_inv_1 [dict merge $supply {A EN Y EN_N}] "" 0 1]]
     dict for {chain spec} $chains {
         set figures [dict get $sizes $chain]
         set enable [dict get $spec enable]
@@ -293,8 +282,6 @@ proc ::sizing::schematic {sizes study} {
         set input [dict get $figures input]
         set other [expr {$input eq "A" ? "B" : "A"}]
         set cells [dict get $figures cells]
-        set y [expr {$row == 0 ? -200 : 300}]
-        set x 100
         set k 0
         foreach stage $cells {
             lassign $stage cell count
@@ -305,12 +292,39 @@ proc ::sizing::schematic {sizes study} {
                 set name [expr {$count > 1 ? "x$prefix${k}_$j" : "x$prefix$k"}]
                 set nets [expr {$k == 1 ? [list $input $in $other $enable Y $out]
                                         : [list A $in Y $out]}]
-                lappend lines {*}[instance $name $cell $x [expr {$y + 160 * ($j - 1)}] \
-                    [dict merge $supply $nets] labels]
+                lappend result [list $name $cell [dict merge $supply $nets] $chain $k $j]
             }
-            incr x 200
         }
-        incr row
+    }
+    return $result
+}
+
+# The slice schematic from the sizes
+proc ::sizing::schematic {sizes study} {
+    set lines [list "v \{xschem version=3.4.8RC file_version=1.2\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
+    lappend lines "T \{ebtaper_slice, written by slice/sizing.tcl from $study and slice/sizes.tcl; do not edit\} -200 -620 0 0 0.4 0.4 \{\}"
+    set ports {D in OE in LE in RESET_B in PGATE out NGATE out VDD inout VSS inout}
+    set i 0
+    dict for {port dir} $ports {
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+        set x [expr {$dir eq "out" ? 1600 : -400}]
+        lappend lines "C \{$symbol\} $x [expr {-300 + 40 * $i}] 0 0 \{name=p[incr i] lab=$port\}"
+    }
+
+    # latch and inverter in a column, each chain in a row of stages
+    set labels 0
+    set rows {}
+    foreach item [instances $sizes] {
+        lassign $item name cell nets chain stage copy
+        if {$chain eq ""} {
+            set x -200
+            set y [expr {$name eq "xlatch" ? 0 : 200}]
+        } else {
+            if {![dict exists $rows $chain]} {dict set rows $chain [dict size $rows]}
+            set x [expr {100 + 200 * ($stage - 1)}]
+            set y [expr {([dict get $rows $chain] == 0 ? -200 : 300) + 160 * ($copy - 1)}]
+        }
+        lappend lines {*}[instance $name $cell $x $y $nets labels]
     }
     return [join $lines \n]\n
 }

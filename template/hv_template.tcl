@@ -9,7 +9,7 @@ namespace eval ::ebtaper::template {
         kit ihp-sg13g2
         grid 0.005
         site {name ebtaper_hvsite width 0.48 height 7.56}
-        tracks {metal1 0.42 metal2 0.48}
+        tracks {metal1 0.42 metal2 0.48 metal3 0.42}
         rail {layer metal1 width 0.48 ground VSS power VDD}
         length {nmos 0.45 pmos 0.40}
         nwell {bottom 3.78 above_top 0.36 margin 0.62}
@@ -21,16 +21,26 @@ namespace eval ::ebtaper::template {
             contact_to_gate 0.11 metal1_space 0.18 metal1_end 0.05
             poly_space 0.18 poly_endcap 0.18 poly_to_active 0.07
             gate_space 0.25 active_space 0.21 metal1_width 0.16
-            metal1_wide_space 0.22 metal2_width 0.20
+            metal1_wide_space 0.22
         }
+        metal {width 0.20 space 0.21 wide 0.39 wide_space 0.24 area 0.144}
         via1 {
-            cut 0.19 metal1_enclosure 0.01 metal1_end 0.05
+            cut 0.19 space 0.22 metal1_enclosure 0.01 metal1_end 0.05
             metal2_enclosure 0.005 metal2_end 0.05
         }
-        tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28}}
+        via2 {
+            cut 0.19 space 0.22 metal2_enclosure 0.005 metal2_end 0.05
+            metal3_enclosure 0.005 metal3_end 0.05
+        }
+        via3 {
+            cut 0.19 space 0.22 metal3_enclosure 0.005 metal3_end 0.05
+            metal4_enclosure 0.005 metal4_end 0.05
+        }
+        tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28} reach 20.0}
         slice {
             lef libs.ref/sg13g2_io/lef/sg13g2_io.lef macro sg13g2_IOPad*
             edge 0.16 pin_layer metal2 pin_width 0.68
+            strap_layer metal4 strap_width 0.72
         }
     }
 }

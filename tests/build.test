@@ -114,4 +114,136 @@ foreach cell $cells {
     } -result {1 1 1 1 1}
 }
 
+# The slice, built from the row cells' GDS
+set slice ebtaper_slice
+set slice_script [ebtest::path slice $slice.tcl]
+
+test build-slice "the slice: completion marker and GDS" -body {
+    set log [ebtest::slurp [ebtest::path build log $slice.magic.log]]
+    list [regexp -line "^EBTAPER LAYOUT DONE $slice\$" $log] \
+        [gds_ok [ebtest::path build gds $slice.gds] $slice]
+} -result {1 1}
+
+# Merged layers of a slice GDS, from a KLayout script: name -> values
+proc slice_layers {gds} {
+    lassign [ebtest::run klayout -b -rd gds=$gds -r [ebtest::path tests cases slice_layers.py]] status output
+    if {$status} {error "klayout: $output"}
+    set layers {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (.+)$} $line -> name value]} {dict set layers $name $value}
+    }
+    if {![dict exists $layers bbox]} {error "no layers in the output: $output"}
+    return $layers
+}
+
+# Within 1 nm
+proc near {a b} {expr {abs($a - $b) < 1e-3}}
+
+set template_now [::ebtaper::template::load]
+set pitch [dict get $template_now slice width]
+set y0 [expr {$rail / 2.0}]
+set slice_height [expr {$y0 + $height + [dict get $template_now nwell above_top]}]
+
+test build-slice-outline "every shape lies inside the pad pitch and the row with its NWell" -body {
+    lassign [dict get [slice_layers [ebtest::path build gds $slice.gds]] bbox] x1 y1 x2 y2
+    list [near $x1 0] [near $y1 0] [near $x2 $pitch] [near $y2 $slice_height]
+} -result {1 1 1 1}
+
+test build-slice-oxide "ThickGateOx is one box over the row from edge to edge" -body {
+    set layers [slice_layers [ebtest::path build gds $slice.gds]]
+    lassign [dict get $layers thickox_0] x1 y1 x2 y2 corners
+    list [dict get $layers thickox_pieces] [near $x1 0] [near $y1 $y0] [near $x2 $pitch] \
+        [near $y2 [expr {$y0 + $height}]] $corners
+} -result {1 1 1 1 1 4}
+
+test build-slice-well-psd "NWell spans the slice, and pSD over it reaches both edges" -body {
+    set layers [slice_layers [ebtest::path build gds $slice.gds]]
+    lassign [dict get $layers nwell_0] nx1 - nx2
+    set left 0
+    set right 0
+    for {set k 0} {$k < [dict get $layers psd_pieces]} {incr k} {
+        lassign [dict get $layers psd_$k] x1 y1 x2 y2
+        if {$y2 < $y0 + $height - 1e-3} continue
+        if {[near $x1 0]} {incr left}
+        if {[near $x2 $pitch]} {incr right}
+    }
+    list [dict get $layers nwell_pieces] [near $nx1 0] [near $nx2 $pitch] $left $right
+} -result {1 1 1 1 1}
+
+# A build of the slice in its own folder from copies of the row cells'
+# views, with the environment given; returns {status output}
+proc slice_build {work args} {
+    foreach folder {gds lef} {
+        file mkdir $work/$folder
+        foreach file [glob -directory [ebtest::path build $folder] ebtaper_*] {
+            if {![string match *slice* $file]} {file copy -force $file $work/$folder}
+        }
+    }
+    foreach {name value} $args {set ::env($name) $value}
+    set result [ebtest::run tclsh [ebtest::path tools layout.tcl] ebtaper_slice $::slice_script $work]
+    foreach {name value} $args {unset ::env($name)}
+    return $result
+}
+
+# Instances of each cell in a slice GDS: cell -> count
+proc slice_cells {gds} {
+    lassign [ebtest::run klayout -b -rd gds=$gds -r [ebtest::path tests cases slice_cells.py]] status output
+    if {$status} {error "klayout: $output"}
+    return [string map {\n " "} [string trim $output]]
+}
+
+test build-slice-sizes "three X8 on PGATE give three X8 instances in that chain, without an edit" -body {
+    set work [ebtest::workdir build-slice-sizes]
+    set sizes [ebtest::slurp [ebtest::path slice sizes.tcl]]
+    set sizes [string map {"{ebtaper_inv_8 2}" "{ebtaper_inv_8 3}"} $sizes]
+    set fd [open $work/sizes.tcl w]
+    puts -nonewline $fd $sizes
+    close $fd
+    lassign [slice_build $work EBTAPER_SIZES $work/sizes.tcl] status output
+    if {$status} {error $output}
+    set counts [slice_cells $work/gds/ebtaper_slice.gds]
+    list [dict get $counts ebtaper_inv_8] [dict get [slice_cells [ebtest::path build gds $slice.gds]] ebtaper_inv_8]
+} -result {4 3}
+
+test build-slice-edge "a slice width that is no whole number of sites inside its edges fails" -body {
+    set work [ebtest::workdir build-slice-edge]
+    set edge [dict get $::ebtaper::template::base slice edge]
+    set edited [regsub "edge $edge\\M" $template "edge [expr {$edge + 0.01}]"]
+    if {$edited eq $template} {error "the template copy is unchanged"}
+    set fd [open $work/hv_template.tcl w]
+    puts -nonewline $fd $edited
+    close $fd
+    lassign [slice_build $work EBTAPER_TEMPLATE $work/hv_template.tcl] status output
+    list $status [string match "*is not 166 sites and two edges of 0.17 um*" $output] \
+        [file exists $work/gds/ebtaper_slice.gds]
+} -result {1 1 0}
+
+test build-slice-no-cell "a slice whose row cells are not built fails" -body {
+    set work [ebtest::workdir build-slice-no-cell]
+    file mkdir $work/gds $work/lef
+    lassign [ebtest::run tclsh [ebtest::path tools layout.tcl] ebtaper_slice $slice_script $work] status output
+    list $status [string match "*no GDS of ebtaper_*" $output]
+} -result {1 1}
+
+# LEF pin reader of the drawing procedures
+source [ebtest::path cells hv_draw.tcl]
+
+test build-lef-pins "the reader gives the Metal1 rects of each pin and the size" -body {
+    set lef [::hv::lef_pins [ebtest::path lef ebtaper_nand2_1.lef] ebtaper_nand2_1]
+    list [dict get $lef size] [dict get $lef pins A] [llength [dict get $lef pins Y]]
+} -result {{2.880 7.560} {{1.560 2.940 1.820 3.780}} 3}
+
+test build-lef-pins-bad "a missing file, a missing macro and a garbled RECT fail" -body {
+    set work [ebtest::workdir build-lef-pins-bad]
+    set text [ebtest::slurp [ebtest::path lef ebtaper_inv_1.lef]]
+    set fd [open $work/garbled.lef w]
+    puts -nonewline $fd [regsub {RECT 0.680 2.940} $text {RECT 0.680 2.9x0}]
+    close $fd
+    lmap call [list [list $work/none.lef ebtaper_inv_1] \
+                   [list [ebtest::path lef ebtaper_inv_1.lef] ebtaper_inv_9] \
+                   [list $work/garbled.lef ebtaper_inv_1]] {
+        list [catch {::hv::lef_pins {*}$call} message] $message
+    }
+} -match glob -result {{1 {lef: */none.lef is missing}} {1 {lef: no macro ebtaper_inv_9 with a SIZE in *}} {1 {lef: garbled RECT in ebtaper_inv_1 of *garbled.lef: RECT 0.680 2.9x0 *}}}
+
 cleanupTests

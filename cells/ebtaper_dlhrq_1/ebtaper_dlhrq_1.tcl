@@ -159,7 +159,7 @@ set strap_x [expr {($x1 + $x2) / 2.0}]
 set strap_y [expr {($y1 + $y2) / 2.0}]
 hv::via1 $strap_x $strap_y
 hv::via1 $strap_x $y_store
-hv::wire metal2 [hv::v rules metal2_width] $strap_x $strap_y $strap_x $y_store
+hv::wire metal2 [hv::v metal width] $strap_x $strap_y $strap_x $y_store
 
 # keep: from its wall to the keep column
 set keep_contact [expr {$x_keep + $ln / 2.0}]
