@@ -3,7 +3,8 @@
 # by an ebtaper_inv_1 from a 100 ps ramp with the latch transparent and
 # enabled, and both taper outputs carry their stated loads.  Prints each
 # output's slower-edge delay, its error against the logical-effort prediction
-# for the chain as built, and the time per D edge with both drivers on.
+# for the chain as built, its peak current into the load on each edge, and
+# the time per D edge with both drivers on.
 #
 # usage: tclsh char/taper.tcl   (signoff sets SIGNOFF_CORNER, SIGNOFF_VDD,
 #        SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)
@@ -65,13 +66,18 @@ proc ::taper::deck {corner vdd header netlist driver sizes} {
         {A in Y d VDD vdd VSS 0}]
     lappend lines [instance xdut ebtaper_slice [ports $text ebtaper_slice] \
         {D d OE vdd LE vdd RESET_B vdd PGATE pgate NGATE ngate VDD vdd VSS 0}]
-    lappend lines "cpgate pgate 0 [dict get $sizes pgate load_pf]p" \
-        "cngate ngate 0 [dict get $sizes ngate load_pf]p"
+    # each load through a 0 V source that measures its current
+    foreach output {pgate ngate} {
+        lappend lines "v$output $output ${output}_load 0" \
+            "c$output ${output}_load 0 [dict get $sizes $output load_pf]p"
+    }
     lappend lines "* 1 while the PMOS and the NMOS driver are both on" \
         "bboth both 0 v = u($on_p - v(pgate)) * u(v(ngate) - $threshold)"
-    foreach {output node} {pgate pgate ngate ngate} {
-        lappend lines ".meas tran ${output}_rise trig v(d) val=$half fall=1 targ v($node) val=$half rise=1"
-        lappend lines ".meas tran ${output}_fall trig v(d) val=$half rise=1 targ v($node) val=$half fall=1"
+    foreach output {pgate ngate} {
+        lappend lines ".meas tran ${output}_rise trig v(d) val=$half fall=1 targ v($output) val=$half rise=1"
+        lappend lines ".meas tran ${output}_fall trig v(d) val=$half rise=1 targ v($output) val=$half fall=1"
+        lappend lines ".meas tran ${output}_current_max max i(v$output)" \
+            ".meas tran ${output}_current_min min i(v$output)"
     }
     set middle [expr {($rise_ns + $fall_ns) / 2.0}]
     lappend lines ".meas tran overlap_d_fall integ v(both) from=1n to=${middle}n" \
@@ -84,11 +90,15 @@ proc ::taper::deck {corner vdd header netlist driver sizes} {
 # Measures of the run, in s
 proc ::taper::measures {text} {
     set values [::jobs::measures $text \
-        {pgate_rise pgate_fall ngate_rise ngate_fall overlap_d_fall overlap_d_rise} taper]
+        {pgate_rise pgate_fall ngate_rise ngate_fall overlap_d_fall overlap_d_rise
+         pgate_current_max pgate_current_min ngate_current_max ngate_current_min} taper]
     dict for {name value} $values {
-        if {$value < 0 || ($value == 0 && ![string match overlap_* $name])} {
-            error "taper: $name is '$value'"
+        if {[string match *_current_min $name]} {
+            set bad [expr {$value >= 0}]
+        } else {
+            set bad [expr {$value < 0 || ($value == 0 && ![string match overlap_* $name])}]
         }
+        if {$bad} {error "taper: $name is '$value'"}
     }
     return $values
 }
@@ -110,7 +120,9 @@ proc ::taper::figures {values predicted} {
             [format "%s_fall_ns = %.4f" $output [expr {$fall * 1e9}]] \
             [format "%s_delay_ns = %.4f" $output [expr {max($rise, $fall) * 1e9}]] \
             [format "%s_predicted_ns = %.4f" $output [expr {$expected / 1000.0}]] \
-            [format "%s_error_pct = %.2f" $output [expr {abs($mean_ps - $expected) / $expected * 100.0}]]
+            [format "%s_error_pct = %.2f" $output [expr {abs($mean_ps - $expected) / $expected * 100.0}]] \
+            [format "%s_peak_rise_ma = %.3f" $output [expr {[dict get $values ${output}_current_max] * 1e3}]] \
+            [format "%s_peak_fall_ma = %.3f" $output [expr {-[dict get $values ${output}_current_min] * 1e3}]]
     }
     set overlap [expr {max([dict get $values overlap_d_fall], [dict get $values overlap_d_rise])}]
     lappend lines [format "overlap_d_fall_ps = %.1f" [expr {[dict get $values overlap_d_fall] * 1e12}]] \

@@ -23,13 +23,19 @@ proc spice_netlist {dir} {
     return [file join $dir slice.spice]
 }
 
-# A deck run at tt, 3.3 V on the slice's schematic netlist; returns the log
-proc run_deck {name body {netlist 1}} {
+# A deck run at tt, 3.3 V on the slice's schematic netlist, on another
+# netlist given by its path, or on none; returns the log
+proc run_deck {name body {netlist schematic}} {
     set dir [ebtest::workdir slice-$name]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
     set fd [open [file join $dir deck.sp] w]
     puts $fd "* slice test $name\n.lib $models mos_tt\n.temp 25\n.param vdd=3.3"
-    if {$netlist} {puts $fd ".include [spice_netlist $dir]"}
+    if {$netlist eq "schematic"} {
+        puts $fd ".include [spice_netlist $dir]"
+    } elseif {$netlist ne ""} {
+        if {![file readable $netlist]} {error "no netlist $netlist"}
+        puts $fd ".include $netlist"
+    }
     puts $fd $body
     close $fd
     ::jobs::run [list $dir] deck.sp deck.log 1
@@ -215,14 +221,14 @@ test sizing-netlist-enable "EN is the latch's Q on the NAND2, EN_N its inverse o
 # PGATE and NGATE at the end of each phase
 set phases {clear 10 high 00 low 11 held_low 11 held_high 00 off_high 10 off_low 10}
 
-test slice-function "clear, transparent, held and disabled phases give the driver states" -body {
-    set log [run_deck function [ebtest::slurp [ebtest::path tests cases slice_function.sp]]]
+# Driver states at the end of each phase of the function deck: 1 within 10%
+# of VDD, 0 within 10% of ground, x between
+proc phase_states {log} {
     set states {}
     foreach phase {clear high low held_low held_high off_high off_low} {
-        set pgate [measure $log pgate_$phase]
-        set ngate [measure $log ngate_$phase]
         set bits {}
-        foreach level [list $pgate $ngate] {
+        foreach output {pgate ngate} {
+            set level [measure $log ${output}_$phase]
             if {$level > 0.9 * 3.3} {
                 lappend bits 1
             } elseif {$level < 0.1 * 3.3} {
@@ -233,8 +239,30 @@ test slice-function "clear, transparent, held and disabled phases give the drive
         }
         lappend states $phase [join $bits ""]
     }
+    return $states
+}
+
+test slice-function "clear, transparent, held and disabled phases give the driver states" -body {
+    set log [run_deck function [ebtest::slurp [ebtest::path tests cases slice_function.sp]]]
+    set states [phase_states $log]
     expr {$states eq $phases ? "match" : $states}
 } -result match
+
+test slice-extracted "the netlist extracted from the layout goes through the same phases" -body {
+    set log [run_deck extracted [ebtest::slurp [ebtest::path tests cases slice_function.sp]] \
+        [ebtest::path build extracted ebtaper_slice.spice]]
+    set states [phase_states $log]
+    expr {$states eq $phases ? "match" : $states}
+} -result match
+
+test slice-phase-levels "a level between the 10% bands reads x, in either output" -body {
+    set text {}
+    foreach phase {clear high low held_low held_high off_high off_low} {
+        append text "pgate_$phase = 3.3\nngate_$phase = 0\n"
+    }
+    set text [string map {"pgate_low = 3.3" "pgate_low = 2.9" "ngate_off_low = 0" "ngate_off_low = 0.34"} $text]
+    phase_states $text
+} -result {clear 10 high 10 low x0 held_low 10 held_high 10 off_high 10 off_low 1x}
 
 test slice-model "the Verilog model goes through the same phases alike" -body {
     set work [ebtest::workdir slice-model]
@@ -260,6 +288,8 @@ test powerup-enabled "with RESET_B, LE and OE high the power-up deck reports the
 set hand_measures {
     pgate_rise 400e-12 pgate_fall 500e-12 ngate_rise 300e-12 ngate_fall 280e-12
     overlap_d_fall 200e-12 overlap_d_rise 50e-12
+    pgate_current_max 3.5e-3 pgate_current_min -2.75e-3
+    ngate_current_max 1.25e-3 ngate_current_min -1.5e-3
 }
 proc hand_text {values} {
     join [lmap {name value} $values {format "%-20s=  %s" $name $value}] \n
@@ -278,11 +308,16 @@ test taper-figures-hand "slower edge, error of the mean against the prediction, 
 } -result {0.5000 2.27 0.3000 3.33 200.0}
 
 test taper-figures-order "edges and overlaps exchanged give the same figures" -body {
-    set swapped [dict create pgate_rise 500e-12 pgate_fall 400e-12 ngate_rise 280e-12 ngate_fall 300e-12 \
-        overlap_d_fall 50e-12 overlap_d_rise 200e-12]
+    set swapped [dict merge $hand_measures [dict create pgate_rise 500e-12 pgate_fall 400e-12 \
+        ngate_rise 280e-12 ngate_fall 300e-12 overlap_d_fall 50e-12 overlap_d_rise 200e-12]]
     set values [figure_values [::taper::figures [::taper::measures [hand_text $swapped]] {pgate 440 ngate 300}]]
     lmap name {pgate_delay_ns pgate_error_pct ngate_delay_ns ngate_error_pct overlap_ps} {dict get $values $name}
 } -result {0.5000 2.27 0.3000 3.33 200.0}
+
+test taper-figures-current "peak currents in mA, the falling edge's as a positive figure" -body {
+    set values [figure_values [::taper::figures [::taper::measures [hand_text $hand_measures]] {pgate 440 ngate 300}]]
+    lmap name {pgate_peak_rise_ma pgate_peak_fall_ma ngate_peak_rise_ma ngate_peak_fall_ma} {dict get $values $name}
+} -result {3.500 2.750 1.250 1.500}
 
 test taper-figures-error-sense "a delay above and one below the prediction give the same absolute error" -body {
     set fast [figure_values [::taper::figures [::taper::measures [hand_text $hand_measures]] {pgate 460 ngate 300}]]
@@ -299,6 +334,7 @@ test taper-measures-bad "a missing, failed, negative or zero measure fails" -bod
     set results {}
     foreach edit {
         {pgate_fall {}} {ngate_rise failed} {overlap_d_rise -1e-12} {pgate_rise 0} {ngate_fall 3.1e-1x0}
+        {pgate_current_min 1e-4} {ngate_current_max -1e-4} {ngate_current_min 0} {pgate_current_max {}}
     } {
         lassign $edit name value
         set values $hand_measures
@@ -310,7 +346,7 @@ test taper-measures-bad "a missing, failed, negative or zero measure fails" -bod
         lappend results [catch {::taper::measures [hand_text $values]}]
     }
     set results
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test taper-predictions-committed "the bench's predictions equal the ones the sizing wrote" -body {
     set bad {}
@@ -330,7 +366,8 @@ test taper-deck "the deck drives D from ebtaper_inv_1, holds the latch open and 
         $committed_sizes]
     list [regexp -line {^xdrv in d vdd 0 ebtaper_inv_1$} $deck] \
         [regexp -line {^xdut d vdd vdd vdd pgate ngate vdd 0 ebtaper_slice$} $deck] \
-        [regexp -line {^cpgate pgate 0 0.42p$} $deck] [regexp -line {^cngate ngate 0 0.15p$} $deck] \
+        [regexp -line {^vpgate pgate pgate_load 0\ncpgate pgate_load 0 0.42p$} $deck] \
+        [regexp -line {^vngate ngate ngate_load 0\ncngate ngate_load 0 0.15p$} $deck] \
         [regexp -line {^vin in 0 pwl\(0 0 3.0n 0 3.1n 3.3 } $deck]
 } -result {1 1 1 1 1}
 
@@ -352,12 +389,39 @@ test taper-overlap-crossings "the overlap integral agrees with the threshold cro
         ".meas tran p_on trig at=0 targ v(pgate) val=2.6 fall=1" \
         ".meas tran n_off trig at=0 targ v(ngate) val=0.7 fall=1"]
     set deck [string map [list ".end\n" "[join $lines \n]\n.end\n"] $deck]
-    set log [run_deck taper-crossings $deck 0]
+    set log [run_deck taper-crossings $deck ""]
     set falling [expr {([measure $log p_off] - [measure $log n_on]) * 1e12}]
     set rising [expr {([measure $log n_off] - [measure $log p_on]) * 1e12}]
     list [expr {abs($falling - [measure $log overlap_d_fall] * 1e12) < 3.0}] \
         [expr {abs($rising - [measure $log overlap_d_rise] * 1e12) < 3.0}] \
         [expr {$falling > 0 && $rising > 0}]
 } -result {1 1 1}
+
+# A second measure of the peak currents from the same run: the load times
+# the steepest slope of its node, rising and falling
+test taper-current-slope "the peak load current agrees with C dV/dt of the output within 2% at tt" -body {
+    set netlist [spice_netlist [ebtest::workdir slice-taper-current-netlist]]
+    set deck [::taper::deck typ_3p30V_25C 3.3 "" $netlist "" $committed_sizes]
+    set deck [regsub -line {^\.include $} $deck {}]
+    set deck [regsub -line {^\* Taper bench.*$} $deck {}]
+    set lines {}
+    foreach output {pgate ngate} {
+        lappend lines "b${output}_slope ${output}_slope 0 v = ddt(v(${output}_load))" \
+            ".meas tran ${output}_slope_max max v(${output}_slope)" \
+            ".meas tran ${output}_slope_min min v(${output}_slope)"
+    }
+    set deck [string map [list ".end\n" "[join $lines \n]\n.end\n"] $deck]
+    set log [run_deck taper-current $deck ""]
+    set figures [figure_values [::taper::figures [::taper::measures $log] {pgate 440 ngate 300}]]
+    set result {}
+    foreach output {pgate ngate} {
+        set load [expr {[dict get $committed_sizes $output load_pf] * 1e-12}]
+        set rise [expr {$load * [measure $log ${output}_slope_max] * 1e3}]
+        set fall [expr {-$load * [measure $log ${output}_slope_min] * 1e3}]
+        lappend result [expr {abs($rise / [dict get $figures ${output}_peak_rise_ma] - 1) < 0.02}] \
+            [expr {abs($fall / [dict get $figures ${output}_peak_fall_ma] - 1) < 0.02}]
+    }
+    set result
+} -result {1 1 1 1}
 
 cleanupTests
