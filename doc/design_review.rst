@@ -12,19 +12,19 @@ Each finding of the design review of the architecture is listed with the test or
      - Covered by
    * - R1
      - A clean build must run in one pass, with the measured sizes committed.
-     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The slice's committed sizes and schematic (slice/sizes.tcl, slice/ebtaper_slice.sch) are checked by sizing-committed in tests/slice.test, which sizes the committed study again and fails if either file differs, and by effort-drift-sizes, which sizes the fresh study and fails if a chain's input, stage count or cells change. The slice layout, which is to read the committed sizes, is not built yet.
+     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The slice's committed sizes and schematic (slice/sizes.tcl, slice/ebtaper_slice.sch) are checked by sizing-committed in tests/slice.test, which sizes the committed study again and fails if either file differs, and by effort-drift-sizes, which sizes the fresh study and fails if a chain's input, stage count or cells change. The slice layout reads the committed sizes through the same procedure as the schematic, and build-slice-sizes shows that a new sizing changes it without an edit.
    * - R2
      - A 1.2 V core cannot drive the 3.3 V inputs without a level-up cell.
      - Not built yet (ebtaper_lsup_1).
    * - R3
      - The enable latch needs a clear, held low while VDD ramps.
-     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The power-up bench char/powerup.sp runs under ``signoff run signoff/ebtaper.toml`` for row power_up_off on the slice's schematic, as power_up_off/schematic, at both corners: 2.4e-05 V at tt and 3.1e-05 V at ss against at most 0.3 V (doc/slice.md). The test powerup-enabled runs the same deck with the latch enabled and sees the full drive, so the deck does see a driver left on. The row on the extracted slice waits for its layout.
+     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The power-up bench char/powerup.sp runs under ``signoff run signoff/ebtaper.toml`` for row power_up_off on the extracted slice at both corners: 2.9e-05 V at tt and 3.5e-05 V at ss against at most 0.3 V (doc/slice.md). The test powerup-enabled runs the same deck with the latch enabled and sees the full drive, so the deck does see a driver left on.
    * - R4
      - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
      - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
    * - R5
      - The bank keeps NWell, pSD and ThickGateOx inside its outline, with a 2.5 um halo to 1.2 V neighbours.
-     - Not built yet (the bank and ``make shuttle-drc``).
+     - The slice keeps every shape inside its outline of 80.00 by 8.16 um: the test build-slice-outline reads the merged layers of its GDS with KLayout and finds the bounding box equal to the outline, and build-slice-oxide and build-slice-well-psd find one ThickGateOx box and one NWell box from edge to edge and pSD over the NWell half at both edges. The bank, its halo and ``make shuttle-drc`` are not built yet.
    * - R6
      - The pending list is locked; the project may only drop or narrow rows and add tool: rows.
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
@@ -33,13 +33,28 @@ Each finding of the design review of the architecture is listed with the test or
      - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint, 7 min 19 s for every row cell at both corners on 2 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
    * - R8
      - A layout fault's build remakes only the patched GDS.
-     - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1, which ``signoff run signoff/ebtaper.toml`` reports as caught. The slice and bank faults are not planted yet.
+     - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1. The fault taper_node_cut draws the slice's Metal3 wire of net p2 in two pieces with a gap between the X4 output and the X8 inputs, and its build, ``tclsh tools/layout.tcl ebtaper_slice slice/ebtaper_slice.tcl build``, remakes only the slice's GDS and LEF; it must fail lvs:ebtaper_slice. ``signoff run signoff/ebtaper.toml`` reports both as caught. The bank's fault slice_shifted is not planted yet.
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
-     - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the slice's schematic at both corners: 218.2 ps at tt and 257.5 ps at ss on a falling D edge, and 51.8 and 45.8 ps on a rising one (doc/slice.md). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. The extracted slice and ebtaper_slice_nov are not built yet.
+     - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the extracted slice at both corners: 246.2 ps at tt and 288.2 ps at ss on a falling D edge, and 61.5 and 54.0 ps on a rising one, against 218.2 and 257.5 ps on the schematic (doc/slice.md). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. ebtaper_slice_nov is not built yet.
    * - R10
      - The fan-out study drove each gate from a copy of itself that drove nothing else, so its τ and FO4 came out about 20% short of a real chain.
      - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.
+   * - R11
+     - A slice or bank built from the cells' .mag files loses the oxide and pSD hints, which live only in the GDS.
+     - slice/ebtaper_slice.tcl reads every row cell from build/gds after ``gds readonly true`` (hv::begin_block) and saves no .mag of the slice. drc:ebtaper_slice passes in ``signoff run signoff/ebtaper.toml`` on a clean build, and build-slice-oxide finds the slice's ThickGateOx to be one box over the whole row. The tiler is not built yet.
+   * - R12
+     - The slice's edge strips must carry the pSD hint of the NWell half to the edge, or an end cap next to a slice leaves a pSD gap.
+     - The slice's edge strips are a cell of their own (ebtaper_slice_edge, drawn by the slice script) with the rails, NWell and both hints of a fill cell, because Magic dropped one of two hint boxes drawn in the slice itself. build-slice-well-psd finds pSD over the NWell half reaching both edges. drc:ebtaper_bank4 with end caps at both ends is not built yet.
+   * - R13
+     - The slice's characterisation must fit 10 minutes per corner on one core.
+     - Not built yet (the slice's Liberty).
+   * - R14
+     - Re-simulating the bank bit by bit may take far longer than the plan allowed.
+     - Not built yet (the bank).
+   * - R15
+     - The bank must be extracted with resistance like the slice whose Liberty it reuses.
+     - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is not built yet.
 
 Second review of the plan
 -------------------------

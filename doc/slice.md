@@ -1,6 +1,6 @@
 # The slice
 
-ebtaper_slice is the control for one output pad. It stores the pad's output enable in a latch with a clear, gates the pad data with it, and drives the gates of an external output driver through two taper chains. The slice's schematic is generated from the measured figures of our cells (slice/sizing.tcl), and its layout follows in a later step.
+ebtaper_slice is the control for one output pad. It stores the pad's output enable in a latch with a clear, gates the pad data with it, and drives the gates of an external output driver through two taper chains. The slice's schematic is generated from the measured figures of our cells (slice/sizing.tcl), and its layout is one row of our cells at exactly the pad pitch of the kit's sg13g2_io ring, drawn by slice/ebtaper_slice.tcl from the same sizes.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -64,9 +64,78 @@ From char/results/effort.tcl at tt (τ = 30.42 ps, X1 input 5.01 fF):
 
 The sum is 14.78τ, or 449.7 ps, which is what slice/sizing.tcl prints and the test sizing-predict-hand recomputes. The taper bench on the schematic at tt measured 0.4363 ns for PGATE rising and 0.4607 ns falling, a mean of 448.5 ps, 0.27% from the prediction. Half or twice the prediction, or the stages taken in the wrong order, would be far outside that.
 
+## Layout
+
+The slice is 80.00 um wide, the width of every sg13g2_IOPad* macro in the kit's io LEF, and 8.16 um tall, which is one row of 7.56 um with half a rail below it and the NWell's 0.36 um above the VDD rail, so every shape lies inside the outline. The area is 652.8 um². The row starts 0.24 um above the bottom edge, so the VSS rail runs along the bottom edge and the VDD rail 0.12 um below the top. Inside a 0.16 um strip at each side, the 166 sites of the row hold our row cells, placed from their GDS, so the oxide and pSD hints of every cell survive (Magic's .mag files of the cells carry only the hints' names). The strips carry the rails, NWell, ThickGateOx and the pSD of the NWell half out to the edge, like a fill cell, so two slices, or a slice and an end cap, meet without a gap.
+
+| x (um) | Cells | Note |
+|---|---|---|
+| 0.00 to 0.16 | edge strip | rails, NWell, oxide, pSD |
+| 0.16 to 11.68 | 12 × ebtaper_fill_2 | |
+| 11.68 to 13.60 | ebtaper_tap | VSS and VDD straps |
+| 13.60 to 28.96 | 2 × ebtaper_inv_8 (xp3_2, xp3_1), mirrored | PGATE output stage, PGATE pin at 24.86 to 25.54 |
+| 28.96 to 33.28 | ebtaper_inv_4 (xp2), mirrored | |
+| 33.28 to 36.16 | ebtaper_nand2_1 (xp1), mirrored | D pin above its A input |
+| 36.16 to 38.08 | ebtaper_tap | VSS and VDD straps |
+| 38.08 to 47.20 | ebtaper_dlhrq_1 (xlatch) | LE, RESET_B and OE pins above its inputs |
+| 47.20 to 49.12 | ebtaper_inv_1 (xen_n) | |
+| 49.12 to 51.04 | ebtaper_tap | VSS and VDD straps |
+| 51.04 to 53.92 | ebtaper_nor2_1 (xn1) | |
+| 53.92 to 58.24 | ebtaper_inv_4 (xn2) | |
+| 58.24 to 65.92 | ebtaper_inv_8 (xn3) | NGATE output stage, NGATE pin at 61.67 to 62.35 |
+| 65.92 to 67.84 | ebtaper_tap | VSS and VDD straps |
+| 67.84 to 79.84 | 12 × ebtaper_fill_2, ebtaper_fill_1 | |
+| 79.84 to 80.00 | edge strip | |
+
+The PGATE chain is mirrored, so that it runs from the NAND2 at the middle towards its output stage at the left, and each inverter's input faces the stage that drives it. The NGATE chain runs the other way. A tap sits at both ends of the cells and between the three groups, so that no chain is split by a tap. A run between two taps may be up to 38.76 um, twice the LU.a distance of 20 um less the 0.62 um by which a tap's NWell tie sits inside the tap, so every pmos diffusion is within 20 um of a tie. The 117 sites of cells and taps are centred, with fill out to both edges.
+
+| Layer | Carries |
+|---|---|
+| Metal1 | the cells' own wiring and pins, and the rails |
+| Metal2 | a drop from each pin to its net's Metal3 track; the input pins at the top edge; PGATE and NGATE from the output stages to the bottom edge |
+| Metal3 | one horizontal track per net over the cells (D, EN, EN_N, p1, p2, n1, n2), and a bar that joins the two PGATE stages |
+| Metal4 | the VDD and VSS straps, the slice's supply pins |
+
+The inputs D, OE, LE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+
+Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
+
+### Output wires
+
+The PGATE and NGATE wires carry the charge of their loads on every edge, 1.386 pC for PGATE (0.42 pF at 3.3 V) and 0.495 pC for NGATE. The taper bench measures the peak current into each load through a 0 V source: on the extracted slice at tt, 4.79 mA rising and 4.55 mA falling into PGATE, and 2.49 and 2.36 mA into NGATE. The wires are sized by the average current rule of the kit's process specification (its section on maximum current densities, 11 years at 105 C), which allows 2 mA per um of Metal2 or Metal3 wider than 0.3 um and 0.4 mA per Via1 or Via2. We assume the pad toggles at up to 500 MHz, a period of four D to PGATE delays at tt. Then each direction averages 0.69 mA in PGATE and 0.25 mA in NGATE.
+
+| Part | Size | Allowed (mA) | At 500 MHz (mA) |
+|---|---|---|---|
+| PGATE drop, Metal2 | 0.68 um | 1.36 | 0.69 |
+| PGATE bar between the stages, Metal3 | 0.68 um | 1.36 | 0.35 |
+| Via1 on each X8 trunk | 6 cuts | 2.4 | 0.35 |
+| Via2 on each X8 trunk | 4 cuts | 1.6 | 0.35 |
+| NGATE drop, Metal2 | 0.68 um | 1.36 | 0.25 |
+| Via1 on the NGATE X8 trunk | 6 cuts | 2.4 | 0.25 |
+
+The narrowest part, the PGATE drop, would reach its limit at about 980 MHz. Each X8's own trunk of Metal1 is good for 1.30 mA (doc/cells.md), and carries half of PGATE's charge.
+
+### Wiring on the chain nodes
+
+The slice is extracted with resistance and capacitance (`parasitics = "rc"`), 324 capacitors and 332 resistors, 79.95 fF in all, which is signoff's figure ebtaper_slice.wiring_fF. `tclsh char/wiring.tcl build/extracted/ebtaper_slice.spice build/cdl/ebtaper_slice.cdl build/extracted D EN EN_N p1 p2 PGATE n1 n2 NGATE` sums the capacitors on each net over its pieces and sets beside it what the cells' own extracted netlists put on the same pins, so the difference is the slice's own wiring:
+
+| Net | In the slice (fF) | The cells' own (fF) | The slice's wiring (fF) |
+|---|---|---|---|
+| p1 | 5.69 | 4.95 | 0.74 |
+| p2 | 17.31 | 16.14 | 1.17 |
+| PGATE | 10.08 | 8.70 | 1.38 |
+| n1 | 5.44 | 4.86 | 0.57 |
+| n2 | 9.65 | 9.18 | 0.46 |
+| NGATE | 4.95 | 4.35 | 0.60 |
+| D | 8.03 | 2.33 | 5.70 |
+| EN | 6.86 | 3.18 | 3.68 |
+| EN_N | 3.31 | 2.07 | 1.24 |
+
+On the chain nodes the slice adds 0.5 to 1.4 fF, against an input load of 18.6 fF (X4) to 74 fF (two X8) on those nodes. D and EN run the width of the latch and add more, but D's wiring lies ahead of the measured delay, and EN moves only with the latch.
+
 ## Benches
 
-char/taper.tcl runs under signoff as a command bench, once per corner. An ebtaper_inv_1 driven by a 100 ps ramp drives D, LE, OE and RESET_B are high, and PGATE and NGATE carry their loads. D falls at 3 ns and rises at 8 ns. The bench prints each output's delay as the slower of its two edges at 50%, and its error as the distance of the mean of both edges from the logical-effort prediction for the chain as built at the same corner, because τ, g and p were fitted to the mean of rise and fall. The prediction is computed from the committed study and slice/sizes.tcl by the same procedure as the sizing.
+char/taper.tcl runs under signoff as a command bench, once per corner. An ebtaper_inv_1 driven by a 100 ps ramp drives D, LE, OE and RESET_B are high, and PGATE and NGATE carry their loads. D falls at 3 ns and rises at 8 ns. The bench prints each output's delay as the slower of its two edges at 50%, and its error as the distance of the mean of both edges from the logical-effort prediction for the chain as built at the same corner, because τ, g and p were fitted to the mean of rise and fall. The prediction is computed from the committed study and slice/sizes.tcl by the same procedure as the sizing. Each load hangs from its output through a 0 V source, whose largest and smallest current the bench prints as the peak current on the rising and the falling edge. The test taper-current-slope takes the load times the steepest slope of its node in the same run as a second measure, and finds all four within 2%.
 
 The overlap is the time during which PGATE is below vdd − 0.7 V, so the PMOS conducts, while NGATE is above 0.7 V, so the NMOS conducts. The bench integrates that condition over a window around each D edge, with a time step of at most 2 ps, and prints the larger of the two as taper.overlap_ps. The test taper-overlap-crossings takes the same run's threshold crossings as a second measure and finds both edges within 3 ps of the integral.
 
@@ -76,20 +145,24 @@ char/powerup.sp is a plain deck for signoff. It ramps VDD from 0 to the corner's
 
 ## Figures
 
-All figures are on the schematic netlist, because the slice has no layout yet; signoff holds the schematic to each row as ROW/schematic. They come from `signoff sim signoff/ebtaper.toml taper --schematic` and `signoff sim signoff/ebtaper.toml powerup --schematic`, and the same values appear in `signoff run signoff/ebtaper.toml`.
+The figures after extraction come from `signoff sim signoff/ebtaper.toml taper` and `signoff sim signoff/ebtaper.toml powerup`, on the netlist that `signoff extract` writes for the slice with resistance, and the same values appear in `signoff run signoff/ebtaper.toml`. The schematic figures come from the same commands with `--schematic`. The prediction is that of the chain as built, from the study's τ, g and p of each corner.
 
-| Figure | typ_3p30V_25C | slow_3p00V_25C | Limit |
-|---|---|---|---|
-| PGATE rise / fall (ns) | 0.4363 / 0.4607 | 0.5467 / 0.5657 | |
-| taper.pgate_delay_ns | 0.4607 | 0.5657 | at most 1.0 |
-| PGATE predicted (ns) | 0.4497 | 0.5651 | |
-| taper.pgate_error_pct | 0.27 | 1.58 | at most 15 |
-| NGATE rise / fall (ns) | 0.3673 / 0.3669 | 0.4671 / 0.4495 | |
-| taper.ngate_delay_ns | 0.3673 | 0.4671 | at most 1.0 |
-| NGATE predicted (ns) | 0.3593 | 0.4557 | |
-| taper.ngate_error_pct | 2.17 | 0.58 | at most 15 |
-| overlap on D falling / rising (ps) | 218.2 / 51.8 | 257.5 / 45.8 | |
-| taper.overlap_ps | 218.2 | 257.5 | 0, stretch |
-| powerup.driver_on_v (V) | 2.44e-05 | 3.13e-05 | at most 0.3 |
+| Figure | Limit | typ_3p30V_25C schematic | typ_3p30V_25C extracted | slow_3p00V_25C schematic | slow_3p00V_25C extracted |
+|---|---|---|---|---|---|
+| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4730 / 0.4906 | 0.5467 / 0.5657 | 0.5924 / 0.6061 |
+| PGATE predicted (ns) | | 0.4497 | 0.4497 | 0.5651 | 0.5651 |
+| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4906 | 0.5657 | 0.6061 |
+| taper.pgate_error_pct | at most 15 | 0.27 | 7.13 | 1.58 | 6.04 |
+| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3895 / 0.3906 | 0.4671 / 0.4495 | 0.4973 / 0.4839 |
+| NGATE predicted (ns) | | 0.3593 | 0.3593 | 0.4557 | 0.4557 |
+| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3906 | 0.4671 | 0.4973 |
+| taper.ngate_error_pct | at most 15 | 2.17 | 8.57 | 0.58 | 7.66 |
+| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 4.790 / 4.553 | 3.739 / 3.735 | 3.423 / 3.417 |
+| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.485 / 2.356 | 1.884 / 1.896 | 1.753 / 1.767 |
+| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 246.2 / 61.5 | 257.5 / 45.8 | 288.2 / 54.0 |
+| taper.overlap_ps | 0, stretch | 218.2 | 246.2 | 257.5 | 288.2 |
+| powerup.driver_on_v (V) | at most 0.3 | 2.44e-05 | 2.86e-05 | 3.13e-05 | 3.51e-05 |
 
-The limits are the specification's. Every binding row holds on the schematic at both corners, and the stretch row break_before_make does not. The schematic netlist has no wiring, while τ, g and p come from the extracted cells, so the close agreement here says more about the method than about the layout, which will add the slice's own wiring to every stage.
+The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 6 to 9% slower than their prediction, against 0.3 to 2% on the schematic. Most of the difference is the resistance: the same layout extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.16% (PGATE) and 5.94% (NGATE) at tt and 2.80% and 5.53% at ss, while τ, g and p were fitted on the cells extracted with capacitance only. The rest is the slice's own wiring of the table above. The overlap grows by about 30 ps, because the PGATE chain slows more than the NGATE chain.
+
+For context, the kit's own predrive (sg13g2_GateLevelUpInv, schematic, tt, 3.3 V, with its level shift) takes about 1.42 ns for PGATE falling and 1.45 ns rising into the same loads, and 0.96 and 0.88 ns for NGATE, so the extracted slice is about 2.9 times faster on PGATE and 2.4 times on NGATE. That figure was not run here.
