@@ -386,7 +386,7 @@ proc ::slice::main {} {
         expr {abs($a - $row) != abs($b - $row) ? abs($a - $row) - abs($b - $row) : $a - $b}
     }} $row_track] $tracks]
 
-    # pins first, in the schematic's port order; the outputs' bars block tracks
+    # each net's pins and landings
     set nets {}
     foreach item $items {
         lassign $item instance cell pins
@@ -402,19 +402,20 @@ proc ::slice::main {} {
     set gate [lindex [lsearch -inline -index 3 $items pgate] 0]
     set d_input [lsearch -inline -index 0 [dict get $nets D] $gate]
 
+    # the output stages, whose bars block the tracks near them, then the
+    # inputs that leave at the top edge
     set blocked {}
-    set d_landing [landing {*}$d_input]
+    foreach chain {pgate ngate} {
+        set out [dict get $sizes $chain output]
+        lappend blocked [output $out [lmap pin [dict get $nets $out] {lindex $pin 0}]]
+    }
     set drops {}
     foreach net {OE LE RESET_B} {
         lappend drops {*}[input_pin $net [lindex [dict get $landings $net] 0]]
     }
     set d_track [route D [dict get $landings D] $blocked]
-    lappend drops {*}[input_pin D $d_landing $d_track]
+    lappend drops {*}[input_pin D [landing {*}$d_input] $d_track]
     top_pins $drops
-    foreach chain {pgate ngate} {
-        set out [dict get $sizes $chain output]
-        lappend blocked [output $out [lmap pin [dict get $nets $out] {lindex $pin 0}]]
-    }
 
     # the other nets, longest first
     set rest {}

@@ -23,17 +23,17 @@ namespace eval ::ebtaper::template {
             gate_space 0.25 active_space 0.21 metal1_width 0.16
             metal1_wide_space 0.22
         }
-        metal {width 0.20 space 0.21 wide 0.39 wide_space 0.24 area 0.144}
+        metal {width 0.20 space 0.21 wide_space 0.24 area 0.144}
         via1 {
-            cut 0.19 space 0.22 metal1_enclosure 0.01 metal1_end 0.05
+            cut 0.19 metal1_enclosure 0.01 metal1_end 0.05
             metal2_enclosure 0.005 metal2_end 0.05
         }
         via2 {
-            cut 0.19 space 0.22 metal2_enclosure 0.005 metal2_end 0.05
+            cut 0.19 metal2_enclosure 0.005 metal2_end 0.05
             metal3_enclosure 0.005 metal3_end 0.05
         }
         via3 {
-            cut 0.19 space 0.22 metal3_enclosure 0.005 metal3_end 0.05
+            cut 0.19 metal3_enclosure 0.005 metal3_end 0.05
             metal4_enclosure 0.005 metal4_end 0.05
         }
         tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28} reach 20.0}
