@@ -382,14 +382,7 @@ proc ::hv::wire {layer width args} {
 # y, as the tracks run (Metal1 horizontal, Metal2 vertical).  Magic's via1
 # is the cut grown by the Metal2 enclosure.
 proc ::hv::via1 {x y} {
-    set half [expr {[v via1 cut] / 2.0}]
-    set m1x [expr {$half + [v via1 metal1_end]}]
-    set m1y [expr {$half + [v via1 metal1_enclosure]}]
-    set m2x [expr {$half + [v via1 metal2_enclosure]}]
-    set m2y [expr {$half + [v via1 metal2_end]}]
-    rect metal1 [expr {$x - $m1x}] [expr {$y - $m1y}] [expr {$x + $m1x}] [expr {$y + $m1y}]
-    rect metal2 [expr {$x - $m2x}] [expr {$y - $m2y}] [expr {$x + $m2x}] [expr {$y + $m2y}]
-    rect via1 [expr {$x - $m2x}] [expr {$y - $m2x}] [expr {$x + $m2x}] [expr {$y + $m2x}]
+    via 1 {*}[cut_box 1 $x $y] x y
 }
 
 # Box {x1 y1 x2 y2} that joins the first nmos and the first pmos contact of
