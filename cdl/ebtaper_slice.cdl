@@ -1,7 +1,7 @@
 * ebtaper_slice, written by tools/cdl.tcl from slice/ebtaper_slice.sch with xschem; do not edit
-.subckt ebtaper_slice D OE LE RESET_B PGATE NGATE VDD VSS
-*.PININFO D:I OE:I LE:I RESET_B:I PGATE:O NGATE:O VDD:B VSS:B
-xlatch OE LE RESET_B EN VDD VSS ebtaper_dlhrq_1
+.subckt ebtaper_slice D OE GATE RESET_B PGATE NGATE VDD VSS
+*.PININFO D:I OE:I GATE:I RESET_B:I PGATE:O NGATE:O VDD:B VSS:B
+xlatch OE GATE RESET_B EN VDD VSS ebtaper_dlhrq_1
 xen_n EN EN_N VDD VSS ebtaper_inv_1
 xp1 D EN p1 VDD VSS ebtaper_nand2_1
 xp2 p1 p2 VDD VSS ebtaper_inv_4

@@ -1,4 +1,4 @@
-* Power-up of ebtaper_slice: VDD ramps from 0 in 10 us with RESET_B, LE and OE low
+* Power-up of ebtaper_slice: VDD ramps from 0 in 10 us with RESET_B, GATE and OE low
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 

@@ -65,7 +65,7 @@ proc ::taper::deck {corner vdd header netlist driver sizes} {
     lappend lines [instance xdrv ebtaper_inv_1 [ports $inv_text ebtaper_inv_1] \
         {A in Y d VDD vdd VSS 0}]
     lappend lines [instance xdut ebtaper_slice [ports $text ebtaper_slice] \
-        {D d OE vdd LE vdd RESET_B vdd PGATE pgate NGATE ngate VDD vdd VSS 0}]
+        {D d OE vdd GATE vdd RESET_B vdd PGATE pgate NGATE ngate VDD vdd VSS 0}]
     # each load through a 0 V source that measures its current
     foreach output {pgate ngate} {
         lappend lines "v$output $output ${output}_load 0" \

@@ -55,6 +55,12 @@ Each finding of the design review of the architecture is listed with the test or
    * - R15
      - The bank must be extracted with resistance like the slice whose Liberty it reuses.
      - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is not built yet.
+   * - R16
+     - The slice's latch enable was named LE, which ngspice's control language reads as its less-or-equal operator, so ``print v(le)`` in a .control block ends in a syntax error and the sign-off's logic deck for the slice never finished.
+     - The latch enable is now GATE, the kit's name (doc/slice.md, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are not covered by that test.
+   * - R17
+     - Bus bits such as ``v(gate[0])`` and ``v(d<1>)`` are read by the control language as an index and a redirection, so a bank with bused ports may stop the logic deck and a user's probes.
+     - Not built yet (the bank). The port-name test refuses a bus bit as not covered rather than judging it.
 
 Second review of the plan
 -------------------------

@@ -7,7 +7,7 @@ E {}
 T {ebtaper_slice, written by slice/sizing.tcl from char/results/effort.tcl and slice/sizes.tcl; do not edit} -200 -620 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=OE}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=LE}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=GATE}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=RESET_B}
 C {opin.sym} 1600 -140 0 0 {name=p5 lab=PGATE}
 C {opin.sym} 1600 -100 0 0 {name=p6 lab=NGATE}
@@ -15,7 +15,7 @@ C {iopin.sym} -400 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS}
 C {ebtaper_dlhrq_1/ebtaper_dlhrq_1.sym} -200 0 0 0 {name=xlatch}
 C {lab_pin.sym} -250 -20 0 0 {name=l1 lab=OE}
-C {lab_pin.sym} -250 0 0 0 {name=l2 lab=LE}
+C {lab_pin.sym} -250 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} -250 20 0 0 {name=l3 lab=RESET_B}
 C {lab_pin.sym} -150 0 0 1 {name=l4 lab=EN}
 C {lab_pin.sym} -200 -60 0 0 {name=l5 lab=VDD}

@@ -18,7 +18,7 @@ L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 B 5 -72.5 -32.5 -67.5 -27.5 {name=D dir=in}
 B 5 -72.5 -12.5 -67.5 -7.5 {name=OE dir=in}
-B 5 -72.5 7.5 -67.5 12.5 {name=LE dir=in}
+B 5 -72.5 7.5 -67.5 12.5 {name=GATE dir=in}
 B 5 -72.5 27.5 -67.5 32.5 {name=RESET_B dir=in}
 B 5 67.5 -12.5 72.5 -7.5 {name=PGATE dir=out}
 B 5 67.5 7.5 72.5 12.5 {name=NGATE dir=out}
@@ -26,7 +26,7 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {D} -46 -36 0 0 0.15 0.15 {}
 T {OE} -46 -16 0 0 0.15 0.15 {}
-T {LE} -46 4 0 0 0.15 0.15 {}
+T {GATE} -46 4 0 0 0.15 0.15 {}
 T {RESET_B} -46 24 0 0 0.15 0.15 {}
 T {PGATE} 12 -16 0 0 0.15 0.15 {}
 T {NGATE} 12 4 0 0 0.15 0.15 {}

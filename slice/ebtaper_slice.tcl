@@ -285,7 +285,7 @@ proc ::slice::main {} {
     set items [::sizing::instances $sizes]
     set cells [lsort -unique [concat [lmap item $items {lindex $item 1}] $tap [dict values $fills]]]
     ::hv::begin_block $name $cells
-    set ::hv::ports {D OE LE RESET_B PGATE NGATE VDD VSS}
+    set ::hv::ports {D OE GATE RESET_B PGATE NGATE VDD VSS}
 
     # geometry from the template and the io LEF
     set width [v slice width]
@@ -410,7 +410,7 @@ proc ::slice::main {} {
         lappend blocked [output $out [lmap pin [dict get $nets $out] {lindex $pin 0}]]
     }
     set drops {}
-    foreach net {OE LE RESET_B} {
+    foreach net {OE GATE RESET_B} {
         lappend drops {*}[input_pin $net [lindex [dict get $landings $net] 0]]
     }
     set d_track [route D [dict get $landings D] $blocked]
@@ -420,7 +420,7 @@ proc ::slice::main {} {
     # the other nets, longest first
     set rest {}
     dict for {net spots} $landings {
-        if {$net in {D OE LE RESET_B PGATE NGATE}} continue
+        if {$net in {D OE GATE RESET_B PGATE NGATE}} continue
         set xs [lmap spot $spots {lindex $spot 0}]
         lappend rest [list $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
     }

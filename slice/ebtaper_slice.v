@@ -1,19 +1,19 @@
 // ebtaper_slice: functional model without delays; the slice has no Liberty yet
 `timescale 1ns/1ps
 `celldefine
-module ebtaper_slice (PGATE, NGATE, D, OE, LE, RESET_B);
+module ebtaper_slice (PGATE, NGATE, D, OE, GATE, RESET_B);
   output PGATE;
   output NGATE;
   input D;
   input OE;
-  input LE;
+  input GATE;
   input RESET_B;
   reg enable;
 
-  always @(OE or LE or RESET_B)
+  always @(OE or GATE or RESET_B)
     if (!RESET_B)
       enable = 1'b0;
-    else if (LE)
+    else if (GATE)
       enable = OE;
 
   nand (PGATE, D, enable);

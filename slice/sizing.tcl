@@ -273,7 +273,7 @@ proc ::sizing::instances {sizes} {
     variable chains
     set supply {VDD VDD VSS VSS}
     set result [list \
-        [list xlatch ebtaper_dlhrq_1 [dict merge $supply {D OE GATE LE RESET_B RESET_B Q EN}] "" 0 1] \
+        [list xlatch ebtaper_dlhrq_1 [dict merge $supply {D OE GATE GATE RESET_B RESET_B Q EN}] "" 0 1] \
         [list xen_n ebtaper_inv_1 [dict merge $supply {A EN Y EN_N}] "" 0 1]]
     dict for {chain spec} $chains {
         set figures [dict get $sizes $chain]
@@ -303,7 +303,7 @@ proc ::sizing::instances {sizes} {
 proc ::sizing::schematic {sizes study} {
     set lines [list "v \{xschem version=3.4.8RC file_version=1.2\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
     lappend lines "T \{ebtaper_slice, written by slice/sizing.tcl from $study and slice/sizes.tcl; do not edit\} -200 -620 0 0 0.4 0.4 \{\}"
-    set ports {D in OE in LE in RESET_B in PGATE out NGATE out VDD inout VSS inout}
+    set ports {D in OE in GATE in RESET_B in PGATE out NGATE out VDD inout VSS inout}
     set i 0
     dict for {port dir} $ports {
         set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]

@@ -60,4 +60,19 @@ test flow-no-database "a missing database fails" -body {
     list $status [string match "*ROWS FAIL: no database to read*" $output]
 } -result {1 1}
 
+# The committed report, quoted in the test block's notes, must be the one the
+# flow writes now.  The report holds no date, path or run time, so every line
+# is compared.
+test flow-timing-report "the committed timing report equals the one the flow writes" -body {
+    set committed [split [ebtest::slurp [ebtest::path flow ebtaper_padctl_timing.rpt]] \n]
+    set written [split [ebtest::slurp [ebtest::path build flow timing.rpt]] \n]
+    set differences {}
+    for {set i 0} {$i < max([llength $committed], [llength $written])} {incr i} {
+        if {[lindex $committed $i] ne [lindex $written $i]} {
+            lappend differences "line [expr {$i + 1}]: '[lindex $committed $i]' against '[lindex $written $i]'"
+        }
+    }
+    list [expr {[llength $written] > 20}] [lrange $differences 0 2]
+} -result {1 {}}
+
 cleanupTests

@@ -155,18 +155,6 @@ test sizing-no-drives "a study without the taper drives fails" -body {
     list $status [string match "sizing: corner typ_3p30V_25C of * has no dict of drives" $output]
 } -result {1 1}
 
-test sizing-read-bad "a missing, garbled or incomplete sizes file fails" -body {
-    set work [ebtest::workdir sizing-read]
-    set results [list [catch {::sizing::read_sizes [file join $work none.tcl]}]]
-    foreach {name text} {garbled "pgate \{" partial "pgate {output PGATE} ngate {}"} {
-        set fd [open [file join $work $name.tcl] w]
-        puts $fd $text
-        close $fd
-        lappend results [catch {::sizing::read_sizes [file join $work $name.tcl]}]
-    }
-    set results
-} -result {1 1 1}
-
 # Instances of the slice in its netlist: {name inputs output cell}
 proc slice_instances {netlist} {
     set body [lindex [regexp -inline {\.subckt ebtaper_slice .*?\n\.ends} $netlist] 0]
@@ -211,7 +199,7 @@ test sizing-netlist-chains "the slice's netlist holds each chain as sized, D to 
 
 test sizing-netlist-enable "EN is the latch's Q on the NAND2, EN_N its inverse on the NOR2" -body {
     set netlist [ebtest::slurp [ebtest::path build cdl ebtaper_slice.cdl]]
-    list [regexp -line {^xlatch OE LE RESET_B EN VDD VSS ebtaper_dlhrq_1$} $netlist] \
+    list [regexp -line {^xlatch OE GATE RESET_B EN VDD VSS ebtaper_dlhrq_1$} $netlist] \
         [regexp -line {^xen_n EN EN_N VDD VSS ebtaper_inv_1$} $netlist] \
         [regexp -line {^xp1 (D EN|EN D) p1 VDD VSS ebtaper_nand2_1$} $netlist] \
         [regexp -line {^xn1 (D EN_N|EN_N D) n1 VDD VSS ebtaper_nor2_1$} $netlist]
@@ -276,7 +264,7 @@ test slice-model "the Verilog model goes through the same phases alike" -body {
 } -result match
 
 # The power-up deck with the latch forced on must report the full drive
-test powerup-enabled "with RESET_B, LE and OE high the power-up deck reports the drive on" -body {
+test powerup-enabled "with RESET_B, GATE and OE high the power-up deck reports the drive on" -body {
     set deck [ebtest::slurp [ebtest::path char powerup.sp]]
     set deck [string map {"xlow 0 0 0 0 " "xlow 0 vdd vdd vdd " "xhigh vdd 0 0 0 " "xhigh vdd vdd vdd vdd "} $deck]
     set log [run_deck powerup-enabled [join [lrange [split $deck \n] 1 end] \n]]

@@ -2,14 +2,14 @@
 * The test prepends the models and the slice netlist.
 
 vdd vdd 0 3.3
-* clear until 20 ns, then transparent; LE falls at 60 ns and OE at 65 ns,
-* so EN is held high; LE rises again at 100 ns and EN follows OE low
+* clear until 20 ns, then transparent; GATE falls at 60 ns and OE at 65 ns,
+* so EN is held high; GATE rises again at 100 ns and EN follows OE low
 vreset_b reset_b 0 pwl(0 0 20n 0 20.1n 3.3)
-vle le 0 pwl(0 3.3 60n 3.3 60.1n 0 100n 0 100.1n 3.3)
+vgate gate 0 pwl(0 3.3 60n 3.3 60.1n 0 100n 0 100.1n 3.3)
 voe oe 0 pwl(0 3.3 65n 3.3 65.1n 0)
 vd d 0 pwl(0 3.3 40n 3.3 40.1n 0 80n 0 80.1n 3.3 120n 3.3 120.1n 0)
 
-xdut d oe le reset_b pgate ngate vdd 0 ebtaper_slice
+xdut d oe gate reset_b pgate ngate vdd 0 ebtaper_slice
 cpgate pgate 0 0.42p
 cngate ngate 0 0.15p
 

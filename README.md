@@ -52,6 +52,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 |---|---|
 | cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.tcl (Magic layout script) |
 | template/ | hv_template.tcl, the layout template that every script reads |
+| tools/ | the CDL, layout and site LEF steps, and the port-name check (tools/portnames.tcl) |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
 | slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script, symbol and Verilog model |
 | char/ | characteriser, benches and studies; char/results holds the committed study figures |

@@ -6,15 +6,17 @@ ebtaper_slice is the control for one output pad. It stores the pad's output enab
 |---|---|---|
 | D | input | data for the pad |
 | OE | input | output enable, stored by the latch |
-| LE | input | latch enable, transparent while high |
+| GATE | input | latch enable, transparent while high |
 | RESET_B | input | clears the latch while low, so the driver is off |
 | PGATE | output | gate of the external PMOS driver, low turns it on; load 0.42 pF |
 | NGATE | output | gate of the external NMOS driver, high turns it on; load 0.15 pF |
 | VDD, VSS | supply | 3.3 V and ground |
 
+The latch enable is called GATE, the kit's name for it, and not LE, because ngspice's control language reads `le` as its less-or-equal operator. A `print v(le)` or `plot v(le)` in a .control block stops with a syntax error, in the sign-off's logic deck and in a user's testbench alike. The test portnames-cells in tests/portnames.test prints every port of every cell as `v(NAME)` in one ngspice run, so no later cell brings such a name back.
+
 ## Function
 
-The latch ebtaper_dlhrq_1 takes OE on D and LE on GATE, and its output is EN. An ebtaper_inv_1 makes EN_N. The PGATE chain starts with a NAND2 of D and EN, the NGATE chain with a NOR2 of D and EN_N, and each goes on through an even number of inverters, so
+The latch ebtaper_dlhrq_1 takes OE on D and the slice's GATE on its own GATE, and its output is EN. An ebtaper_inv_1 makes EN_N. The PGATE chain starts with a NAND2 of D and EN, the NGATE chain with a NOR2 of D and EN_N, and each goes on through an even number of inverters, so
 
 | EN | D | PGATE | NGATE | Driver |
 |---|---|---|---|---|
@@ -22,7 +24,7 @@ The latch ebtaper_dlhrq_1 takes OE on D and LE on GATE, and its output is EN. An
 | 1 | 1 | 0 | 0 | PMOS on, pad driven high |
 | 1 | 0 | 1 | 1 | NMOS on, pad driven low |
 
-While RESET_B is low the latch is cleared and EN is low, whatever LE and OE do, so the chip holds RESET_B low while VDD ramps and the pad stays released. Once RESET_B is high, EN follows OE while LE is high and holds while LE is low. The test slice-function in tests/slice.test runs the schematic netlist through a clear, a transparent phase with D high and low, a held phase after OE has fallen, and a disabled phase, and checks both outputs at the end of each.
+While RESET_B is low the latch is cleared and EN is low, whatever GATE and OE do, so the chip holds RESET_B low while VDD ramps and the pad stays released. Once RESET_B is high, EN follows OE while GATE is high and holds while GATE is low. The test slice-function in tests/slice.test runs the schematic netlist through a clear, a transparent phase with D high and low, a held phase after OE has fallen, and a disabled phase, and checks both outputs at the end of each.
 
 The loads stand for the gates of the driver devices in the kit's 30 mA pad (sg13g2_IOPadOut30mA): 0.42 pF for the PMOS and 0.15 pF for the NMOS, as the specification states them. The fan-out study measures them again on the kit's devices (doc/characterisation.md).
 
@@ -77,7 +79,7 @@ The slice is 80.00 um wide, the width of every sg13g2_IOPad* macro in the kit's 
 | 28.96 to 33.28 | ebtaper_inv_4 (xp2), mirrored | |
 | 33.28 to 36.16 | ebtaper_nand2_1 (xp1), mirrored | D pin above its A input |
 | 36.16 to 38.08 | ebtaper_tap | VSS and VDD straps |
-| 38.08 to 47.20 | ebtaper_dlhrq_1 (xlatch) | LE, RESET_B and OE pins above its inputs |
+| 38.08 to 47.20 | ebtaper_dlhrq_1 (xlatch) | GATE, RESET_B and OE pins above its inputs |
 | 47.20 to 49.12 | ebtaper_inv_1 (xen_n) | |
 | 49.12 to 51.04 | ebtaper_tap | VSS and VDD straps |
 | 51.04 to 53.92 | ebtaper_nor2_1 (xn1) | |
@@ -96,7 +98,7 @@ The PGATE chain is mirrored, so that it runs from the NAND2 at the middle toward
 | Metal3 | one horizontal track per net over the cells (D, EN, EN_N, p1, p2, n1, n2), and a bar that joins the two PGATE stages |
 | Metal4 | the VDD and VSS straps, the slice's supply pins |
 
-The inputs D, OE, LE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
 
 Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
 
@@ -135,13 +137,13 @@ On the chain nodes the slice adds 0.5 to 1.4 fF, against an input load of 18.6 f
 
 ## Benches
 
-char/taper.tcl runs under signoff as a command bench, once per corner. An ebtaper_inv_1 driven by a 100 ps ramp drives D, LE, OE and RESET_B are high, and PGATE and NGATE carry their loads. D falls at 3 ns and rises at 8 ns. The bench prints each output's delay as the slower of its two edges at 50%, and its error as the distance of the mean of both edges from the logical-effort prediction for the chain as built at the same corner, because τ, g and p were fitted to the mean of rise and fall. The prediction is computed from the committed study and slice/sizes.tcl by the same procedure as the sizing. Each load hangs from its output through a 0 V source, whose largest and smallest current the bench prints as the peak current on the rising and the falling edge. The test taper-current-slope takes the load times the steepest slope of its node in the same run as a second measure, and finds all four within 2%.
+char/taper.tcl runs under signoff as a command bench, once per corner. An ebtaper_inv_1 driven by a 100 ps ramp drives D while GATE, OE and RESET_B are held high, and PGATE and NGATE carry their loads. D falls at 3 ns and rises at 8 ns. The bench prints each output's delay as the slower of its two edges at 50%, and its error as the distance of the mean of both edges from the logical-effort prediction for the chain as built at the same corner, because τ, g and p were fitted to the mean of rise and fall. The prediction is computed from the committed study and slice/sizes.tcl by the same procedure as the sizing. Each load hangs from its output through a 0 V source, whose largest and smallest current the bench prints as the peak current on the rising and the falling edge. The test taper-current-slope takes the load times the steepest slope of its node in the same run as a second measure, and finds all four within 2%.
 
 The overlap is the time during which PGATE is below vdd − 0.7 V, so the PMOS conducts, while NGATE is above 0.7 V, so the NMOS conducts. The bench integrates that condition over a window around each D edge, with a time step of at most 2 ps, and prints the larger of the two as taper.overlap_ps. The test taper-overlap-crossings takes the same run's threshold crossings as a second measure and finds both edges within 3 ps of the integral.
 
 On a falling D edge both outputs rise. The NMOS turns on as soon as NGATE passes 0.7 V, early in its rise, while the PMOS only turns off when PGATE passes 2.6 V, late in its rise, and the PGATE chain drives almost three times the load. So both devices conduct for about 220 ps at tt, and the kit's pad driver would see a crowbar current for that long. On a rising D edge the order is reversed, but the PMOS now turns on early in PGATE's fall while NGATE has to fall all the way to 0.7 V, and they overlap for about 50 ps. The specification keeps plain chains in this slice, so that each can be held to logical effort, and reports the overlap in a stretch row that gates nothing. The variant with non-overlap feedback, ebtaper_slice_nov, is not designed yet.
 
-char/powerup.sp is a plain deck for signoff. It ramps VDD from 0 to the corner's supply in 10 us with RESET_B, LE and OE low, with one slice whose D is low and one whose D follows VDD, and prints the larger of NGATE and vdd − PGATE over both at the end of the ramp. The test powerup-enabled runs the same deck with the latch enabled and checks that it then reports the full drive.
+char/powerup.sp is a plain deck for signoff. It ramps VDD from 0 to the corner's supply in 10 us with RESET_B, GATE and OE low, with one slice whose D is low and one whose D follows VDD, and prints the larger of NGATE and vdd − PGATE over both at the end of the ramp. The test powerup-enabled runs the same deck with the latch enabled and checks that it then reports the full drive.
 
 ## Figures
 

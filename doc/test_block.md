@@ -33,4 +33,4 @@ The sign-off's routed check runs the kit's full DRC deck and LVS on the merged G
 | place and route | 4.3 s (`openroad -exit -no_init flow/padctl.tcl`, while a sign-off run shared the cores), with the latches and before the taper stages and ties were added |
 | GDS merge | 1.8 s (technology file and def2stream) |
 
-The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the times measured with /usr/bin/time on this 8-core machine. The worst paths are OpenSTA's, with a 10 ns clock on le, input and output delays of zero against it, and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time; flow/ebtaper_padctl_timing.rpt holds both reports as written by the run. The plan's budget for place and route is 10 minutes.
+The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the times measured with /usr/bin/time on this 8-core machine. The worst paths are OpenSTA's, with a 10 ns clock on le, input and output delays of zero against it, and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time; flow/ebtaper_padctl_timing.rpt holds both reports as written by the run. The test flow-timing-report compares it line by line with the report that the flow has just written, so a changed constraint cannot leave stale figures here. The plan's budget for place and route is 10 minutes.
