@@ -63,13 +63,18 @@ build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) bu
 CORNERS := typ_3p30V_25C slow_3p00V_25C
 LOGIC := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
 	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
-lib: $(CORNERS:%=build/lib/ebtaper_%.lib)
-verilog: $(LOGIC:%=build/verilog/%.v)
+LIBS := $(CORNERS:%=build/lib/ebtaper_%.lib) $(CORNERS:%=build/lib/$(SLICE)_%.lib)
+lib: $(LIBS)
+verilog: $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v
 
-$(CORNERS:%=build/lib/ebtaper_%.lib) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/jobs.tcl
+$(LIBS) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/slice.tcl char/events.tcl \
+		char/jobs.tcl slice/sizes.tcl
 	$(TCLSH) char/liberty.tcl build/char/lib build/lib
 
 $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl
+	$(TCLSH) char/verilog.tcl $< build/verilog
+
+build/verilog/$(SLICE).v: build/lib/$(SLICE)_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog
 
 # the routed test block and its GDS with our cells merged in
@@ -133,6 +138,6 @@ views: all
 	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl cdl/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
-	cp $(CORNERS:%=build/lib/ebtaper_%.lib) lib/
-	cp $(LOGIC:%=build/verilog/%.v) verilog/
+	cp $(LIBS) lib/
+	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v verilog/
 	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt

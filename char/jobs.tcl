@@ -1,6 +1,11 @@
 # Parallel ngspice runs, one folder and one thread each
 
-namespace eval ::jobs {}
+namespace eval ::jobs {
+    # the simulator that every job runs, and the jobs that have ended and
+    # are not yet closed
+    variable program ngspice
+    variable ended {}
+}
 
 proc ::jobs::read_file {file} {
     if {![file readable $file]} {error "$file is missing or unreadable"}
@@ -58,8 +63,11 @@ proc ::jobs::cores {} {
 }
 
 # Run ngspice -b on DECK in each folder, at most cores at a time; each
-# writes LOG there.  Fails naming every folder whose run failed.
+# writes LOG there.  A new job starts as soon as any running one ends.
+# Fails naming every folder whose run failed.
 proc ::jobs::run {dirs deck log {cores ""}} {
+    variable program
+    variable ended
     if {$cores eq ""} {set cores [cores]}
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
@@ -68,22 +76,39 @@ proc ::jobs::run {dirs deck log {cores ""}} {
     set queue $dirs
     set running {}
     set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $cores} {
+    set ended {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $cores} {
             set dir [lindex $queue 0]
             set queue [lrange $queue 1 end]
             file copy -force $init $dir
-            set pipe [open |[list sh -c "cd '$dir' && exec ngspice -b -o '$log' '$deck'" 2>@1] r]
-            lappend running [list $pipe $dir]
+            set pipe [open |[list sh -c "cd '$dir' && exec $program -b -o '$log' '$deck'" 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::jobs::drain $pipe]
+            dict set running $pipe $dir
         }
-        lassign [lindex $running 0] pipe dir
-        set running [lrange $running 1 end]
-        read $pipe
-        if {[catch {close $pipe} message]} {
-            lappend failed "[file tail [file dirname $dir]]/[file tail $dir]: $message"
+        while {[llength $ended] == 0} {vwait ::jobs::ended}
+        foreach pipe $ended {
+            set dir [dict get $running $pipe]
+            dict unset running $pipe
+            fconfigure $pipe -blocking 1
+            if {[catch {close $pipe} message]} {
+                lappend failed "[file tail [file dirname $dir]]/[file tail $dir]: $message"
+            }
         }
+        set ended {}
     }
     if {[llength $failed]} {
         error "ngspice failed in [join $failed {; }]"
+    }
+}
+
+# Reads what a job prints; at its end the job joins the ended list
+proc ::jobs::drain {pipe} {
+    variable ended
+    read $pipe
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        lappend ended $pipe
     }
 }

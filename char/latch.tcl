@@ -14,12 +14,9 @@
 namespace eval ::latch {
     variable cell ebtaper_dlhrq_1
 
-    # constraint tables: slews of the constrained and related pins (ns), the
-    # load on Q (pF; the tables' lightest, on which a Q that holds moves
-    # most), bisection steps, and the settling allowed after the last edge
-    # (ns)
+    # constraint tables: slews of the constrained and related pins (ns),
+    # bisection steps, and the settling allowed after the last edge (ns)
     variable constraint_slews {0.06 0.35 1.5}
-    variable constraint_load 0.001
     variable steps 12
     variable settle_ns 2.0
 
@@ -51,6 +48,35 @@ namespace eval ::latch {
 
     # fast edge that sets up a state before the measured events, s
     variable setup_edge 20e-12
+
+    # what the constraint decks drive and judge in each cell: the pin that
+    # the latch stores, the loads (node and pF; the lightest of the tables,
+    # on which an output that holds moves most), and one or more sides, each
+    # with the pins it holds (pin and level), the node whose level shows the
+    # stored value and whether it shows it inverted.  A constraint is the
+    # largest over the sides.
+    variable profiles {
+        ebtaper_dlhrq_1 {data D loads {q 0.001} sides {{suffix "" held {} out q invert 0}}}
+    }
+
+    # a pulse works only if the output has crossed 50% by the time that it
+    # does after a wide pulse, measured from the opening edge, times this
+    variable pulse_delay_factor 1.05
+
+    # hidden power: every input toggles at the constraint slews while Q
+    # holds 0, with the settling time after each edge (ns) and the load on Q
+    # (pF); when names the states in which a toggle of that pin moves no
+    # output
+    variable hidden_settle_ns 2.0
+    variable hidden_load 0.012
+    variable hidden {
+        starts {D 0 GATE 1 RESET_B 1}
+        steps {{GATE 0 fast} {D 1 slew} {D 0 slew} {RESET_B 0 slew} {RESET_B 1 slew}
+               {GATE 1 slew} {GATE 0 slew}}
+        measured {2 {D rise} 3 {D fall} 4 {RESET_B fall} 5 {RESET_B rise} 6 {GATE rise}
+                  7 {GATE fall}}
+        when {D "!GATE|!RESET_B" GATE "!RESET_B|(D&Q)|(!D&!Q)" RESET_B "!Q&(!GATE|!D)"}
+    }
 }
 
 # Leakage states: the six in which the inputs decide Q, then the four in
@@ -282,24 +308,30 @@ proc ::latch::span {rc rr} {
 # Sources of a constraint job.  Parameters: rc and rr, the full ramps of the
 # constrained and the related pin, tg, the 50% point of GATE's fall (or of a
 # pulse's second edge), and sep, the separation under test.
-proc ::latch::constraint_sources {name vdd} {
+proc ::latch::constraint_sources {cell name side vdd} {
     variable constraints
+    variable profiles
     variable setup_edge
     set c [dict get $constraints $name]
     set kind [dict get $c kind]
+    set data [string tolower [dict get $profiles $cell data]]
+    set held {}
+    dict for {pin level} [dict get $side held] {
+        lappend held "v[string tolower $pin] [string tolower $pin] 0 [expr {$level * $vdd}]"
+    }
     set new [expr {[dict get $c edge] eq "rise" ? $vdd : 0}]
     set old [expr {$vdd - $new}]
     set gate_fall [edge tg rr $vdd 0]
     switch -- $kind {
         setup - hold {
             set at [expr {$kind eq "setup" ? "tg-sep" : "tg+sep"}]
-            return [list "vreset_b reset_b 0 $vdd" \
+            return [list {*}$held "vreset_b reset_b 0 $vdd" \
                 [pwl vgate gate $vdd $gate_fall] \
-                [pwl vd d $old [edge $at rc $old $new]]]
+                [pwl v$data $data $old [edge $at rc $old $new]]]
         }
         recovery - removal {
             set at [expr {$kind eq "recovery" ? "tg-sep" : "tg+sep"}]
-            return [list "vd d 0 $vdd" [pwl vgate gate $vdd $gate_fall] \
+            return [list {*}$held "v$data $data 0 $vdd" [pwl vgate gate $vdd $gate_fall] \
                 [pwl vreset_b reset_b 0 [edge $at rc 0 $vdd]]]
         }
         pulse {
@@ -312,11 +344,11 @@ proc ::latch::constraint_sources {name vdd} {
             set pulse [list [list "tg-sep-rr/2" $base] [list "min(tg-sep+rr/2,tg-sep/2)" $level] \
                 [list "max(tg-rr/2,tg-sep/2+1f)" $level] [list "tg+rr/2" $base]]
             if {$pin eq "GATE"} {
-                return [list "vd d 0 $vdd" \
+                return [list {*}$held "v$data $data 0 $vdd" \
                     [pwl vreset_b reset_b 0 [list {50p 0} [list 50p+$setup_edge $vdd]]] \
                     [pwl vgate gate 0 $pulse]]
             }
-            return [list "vd d 0 $vdd" \
+            return [list {*}$held "v$data $data 0 $vdd" \
                 [pwl vgate gate $vdd [list [list 50p $vdd] [list 50p+$setup_edge 0]]] \
                 [pwl vreset_b reset_b $vdd $pulse]]
         }
@@ -324,21 +356,30 @@ proc ::latch::constraint_sources {name vdd} {
     error "liberty: no constraint kind $kind"
 }
 
+# Slews of a cell's constraint tables (ns): the profile's, or every
+# constraint slew
+proc ::latch::slews_of {cell} {
+    variable profiles
+    variable constraint_slews
+    if {[dict exists $profiles $cell slews]} {return [dict get $profiles $cell slews]}
+    return $constraint_slews
+}
+
 # Points of a constraint job: {i j rc rr}, the constrained pin's slew index
 # and the related pin's; a pulse has only its own slew
-proc ::latch::constraint_points {name} {
+proc ::latch::constraint_points {cell name} {
     variable constraints
-    variable constraint_slews
+    set slews [slews_of $cell]
     set points {}
-    set count [llength $constraint_slews]
+    set count [llength $slews]
     for {set i 0} {$i < $count} {incr i} {
-        set rc [expr {[lindex $constraint_slews $i] * 1e-9 / 0.6}]
+        set rc [expr {[lindex $slews $i] * 1e-9 / 0.6}]
         if {[dict get $constraints $name kind] eq "pulse"} {
             lappend points [list $i 0 $rc $rc]
             continue
         }
         for {set j 0} {$j < $count} {incr j} {
-            lappend points [list $i $j $rc [expr {[lindex $constraint_slews $j] * 1e-9 / 0.6}]]
+            lappend points [list $i $j $rc [expr {[lindex $slews $j] * 1e-9 / 0.6}]]
         }
     }
     return $points
@@ -347,24 +388,32 @@ proc ::latch::constraint_points {name} {
 # One job per constraint: a bisection inside ngspice for every point.  The
 # bracket is simulated first, and a bracket that does not hold is printed so
 # that the parse fails.
-proc ::latch::constraint_deck {cell corner name} {
+proc ::latch::constraint_deck {cell corner name side} {
     variable constraints
-    variable constraint_load
+    variable profiles
     variable steps
     variable settle_ns
     variable level_tolerance
     variable hold_tolerance
+    variable pulse_delay_factor
     set vdd [dict get $::liberty::corners $corner vdd]
     set f ::liberty::fmt
-    set expect [expr {[dict get $constraints $name expect] ? $vdd : 0}]
+    set profile [dict get $profiles $cell]
+    set level [expr {[dict get $constraints $name expect] ^ [dict get $side invert]}]
+    set expect [expr {$level ? $vdd : 0}]
+    set out [dict get $side out]
     set tolerance [expr {$level_tolerance * $vdd}]
+    set half [expr {$vdd / 2.0}]
     set holds [expr {[dict get $constraints $name kind] in {hold removal}}]
+    set pulse [expr {[dict get $constraints $name kind] eq "pulse"}]
 
     set lines [header $cell $corner "Latch constraint $name"]
-    lappend lines ".param rc=100p rr=100p tg=5n sep=0" \
-        {*}[constraint_sources $name $vdd] \
-        "cload q 0 [$f [expr {$constraint_load * 1e-12}]]" ".control" "option abstol=1e-12"
-    foreach point [constraint_points $name] {
+    lappend lines ".param rc=100p rr=100p tg=5n sep=0" {*}[constraint_sources $cell $name $side $vdd]
+    foreach {node load} [dict get $profile loads] {
+        lappend lines "c$node $node 0 [$f [expr {$load * 1e-12}]]"
+    }
+    lappend lines ".control" "option abstol=1e-12"
+    foreach point [constraint_points $cell $name] {
         lassign $point i j rc rr
         set span [span $rc $rr]
         set low [expr {[dict get $constraints $name kind] eq "pulse" ? 0.0 : -$span}]
@@ -375,32 +424,81 @@ proc ::latch::constraint_deck {cell corner name} {
         set step [expr {min(50e-12, max(2e-12, min($rc, $rr) / 25.0))}]
         set tran "tran [$f $step] [$f [expr {$stop + 0.1e-9}]] 0 [$f $step]"
         set judge [list \
-            "meas tran qa find v(q) at=[$f [expr {$stop - 1e-9}]]" \
-            "meas tran qb find v(q) at=[$f $stop]" \
+            "meas tran qa find v($out) at=[$f [expr {$stop - 1e-9}]]" \
+            "meas tran qb find v($out) at=[$f $stop]" \
             "let ok = (abs(qa - $expect) lt $tolerance) * (abs(qb - $expect) lt $tolerance)"]
         if {$holds} {
             set extreme [expr {$expect > 0 ? "min" : "max"}]
-            lappend judge "meas tran qx $extreme v(q) from=0 to=[$f $stop]" \
+            lappend judge "meas tran qx $extreme v($out) from=0 to=[$f $stop]" \
                 "let ok = ok * (abs(qx - $expect) lt [$f [expr {$hold_tolerance * $vdd}]])"
+        }
+        # a pulse's output must also cross 50% by its deadline: the wide
+        # end of the range sets the delay from the opening edge (tg - sep)
+        foreach separation {const.hi const.lo const.mid} {
+            set lines_of($separation) {}
+            if {$pulse} {
+                set lines_of($separation) [list \
+                    "let deadline = [$f $tg] - $separation + const.delay * $pulse_delay_factor" \
+                    "let level_ok = ok" "let ok = 0" "meas tran qd find v($out) at=\$&deadline" \
+                    "let ok = level_ok * (abs(qd - $expect) lt $half)"]
+            }
         }
         lappend lines "setplot const" \
             "alterparam rc=[$f $rc]" "alterparam rr=[$f $rr]" "alterparam tg=[$f $tg]" \
             "let lo = [$f $low]" "let hi = [$f $span]" "let k = 0" \
-            "let ok_high = -1" "let ok_low = -1"
+            "let ok_high = -1" "let ok_low = -1" "let delay = -1"
         foreach {bound label} {hi high lo low} {
-            lappend lines "alterparam sep=\$&$bound" "reset" $tran {*}$judge \
-                "let const.ok_$label = ok" "destroy all"
+            set reference {}
+            if {$pulse && $bound eq "hi"} {
+                set reference [list "meas tran qt when v($out)=$half cross=1" \
+                    "let const.delay = qt - ([$f $tg] - const.hi)"]
+            }
+            lappend lines "alterparam sep=\$&$bound" "reset" $tran {*}$judge {*}$reference \
+                {*}$lines_of(const.$bound) "let const.ok_$label = ok" "destroy all"
         }
         lappend lines "echo \"bracket $name $i $j \$&ok_high \$&ok_low\"" \
             "while k < $steps" \
             "  setplot const" "  let mid = (lo + hi) / 2" "  alterparam sep=\$&mid" "  reset" \
-            "  $tran" {*}[lmap line $judge {string cat "  " $line}] \
+            "  $tran" {*}[lmap line [concat $judge $lines_of(const.mid)] {string cat "  " $line}] \
             "  if ok" "    let const.hi = const.mid" "  else" "    let const.lo = const.mid" "  end" \
             "  destroy all" "  let const.k = const.k + 1" "end" \
             "echo \"constraint $name $i $j \$&hi \$&lo\""
     }
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]
+}
+
+# Hidden power: every input toggles with Q held
+proc ::latch::hidden_deck {cell corner} {
+    variable hidden
+    variable hidden_load
+    variable hidden_settle_ns
+    variable constraint_slews
+    set vdd [dict get $::liberty::corners $corner vdd]
+    set header [header $cell $corner "Latch hidden power"]
+    lappend header "cload q 0 [::liberty::fmt [expr {$hidden_load * 1e-12}]]"
+    return [::events::deck $header [dict get $hidden starts] [dict get $hidden steps] \
+        [::events::hidden_points hidden $constraint_slews [expr {$hidden_settle_ns * 1e-9}]] \
+        [list ::events::hidden_measures [dict get $hidden measured]] $vdd]
+}
+
+# Leakage in W after each step of the hidden-power sequence, from the leakage
+# per state in pW
+proc ::latch::hidden_leaks {leak} {
+    variable hidden
+    set state [dict merge [dict get $hidden starts] {Q 0}]
+    set leaks {}
+    foreach step [dict get $hidden steps] {
+        lassign $step pin level
+        dict set state $pin $level
+        if {![dict get $state RESET_B]} {
+            dict set state Q 0
+        } elseif {[dict get $state GATE]} {
+            dict set state Q [dict get $state D]
+        }
+        lappend leaks [expr {[dict get $leak [when $state]] * 1e-12}]
+    }
+    return $leaks
 }
 
 # Jobs of the latch at a corner: {name deck}
@@ -411,8 +509,20 @@ proc ::latch::jobs {cell corner} {
     foreach pin [dict keys $arcs] {
         lappend jobs [list arc_$pin [arc_deck $cell $corner $pin]]
     }
+    lappend jobs {*}[constraint_jobs $cell $corner]
+    lappend jobs [list hidden [hidden_deck $cell $corner]]
+    return $jobs
+}
+
+# The constraint jobs of a cell: one per constraint and side
+proc ::latch::constraint_jobs {cell corner} {
+    variable constraints
+    variable profiles
+    set jobs {}
     foreach name [dict keys $constraints] {
-        lappend jobs [list $name [constraint_deck $cell $corner $name]]
+        foreach side [dict get $profiles $cell sides] {
+            lappend jobs [list $name[dict get $side suffix] [constraint_deck $cell $corner $name $side]]
+        }
     }
     return $jobs
 }
@@ -427,9 +537,18 @@ proc ::latch::numbers {line count cell} {
     return $values
 }
 
+# Errors if an operating point of the log did not converge, in which case
+# ngspice falls back to a transient and prints its result all the same
+proc ::latch::converged {text cell} {
+    if {[regexp -line {^.*(Transient op started|DC solution failed).*$} $text line]} {
+        error "liberty: $cell: an operating point did not converge ('[string trim $line]')"
+    }
+}
+
 # Leakage in W per state index; the level of Q must be the state's
 proc ::latch::parse_leak {text cell vdd} {
     variable level_tolerance
+    converged $text $cell
     set states [leak_states]
     set result {}
     foreach line [split $text \n] {
@@ -494,13 +613,28 @@ proc ::latch::parse_constraint {text cell name} {
             }
         }
     }
-    foreach point [constraint_points $name] {
+    foreach point [constraint_points $cell $name] {
         set key [lrange $point 0 1]
         if {![dict exists $brackets $key] || ![dict exists $result $key]} {
             error "liberty: $cell: no $name at $key"
         }
     }
     return $result
+}
+
+# Leakage per state in pW, by the when that the command gives each state,
+# and their mean, from the leakage in W per state index
+proc ::latch::leak_figures {measured states when} {
+    set leak {}
+    set total 0.0
+    set k 0
+    foreach state $states {
+        incr k
+        set power [expr {[dict get $measured $k] * 1e12}]
+        dict set leak [{*}$when $state] $power
+        set total [expr {$total + $power}]
+    }
+    return [dict create leak $leak cell_leakage [expr {$total / $k}]]
 }
 
 # Liberty figures of the latch at a corner from its job logs (dict job ->
@@ -512,17 +646,8 @@ proc ::latch::figures {logs cell corner} {
     variable constraint_slews
     set vdd [dict get $::liberty::corners $corner vdd]
 
-    set leak {}
-    set k 0
-    set measured [parse_leak [dict get $logs leak] $cell $vdd]
-    set total 0.0
-    foreach state [leak_states] {
-        incr k
-        set power [expr {[dict get $measured $k] * 1e12}]
-        dict set leak [when $state] $power
-        set total [expr {$total + $power}]
-    }
-    set figures [dict create leak $leak cell_leakage [expr {$total / $k}]]
+    set figures [leak_figures [parse_leak [dict get $logs leak] $cell $vdd] [leak_states] ::latch::when]
+    set leak [dict get $figures leak]
 
     # final state of each Q edge, whose leakage is taken off its energy
     set after {rise "D&GATE&RESET_B" fall "!D&GATE&RESET_B"}
@@ -567,30 +692,58 @@ proc ::latch::figures {logs cell corner} {
             [dict get $points $::liberty::capacitance_point] $vdd]
     }
 
+    dict set figures hidden [::events::hidden_figures [dict get $logs hidden] $cell hidden \
+        [dict get $::latch::hidden steps] [dict get $::latch::hidden measured] $constraint_slews \
+        [expr {$::latch::hidden_settle_ns * 1e-9}] $vdd [hidden_leaks $leak]]
+
+    dict set figures constraints [constraint_tables $logs $cell]
+    dict set figures constraint_slews [slews_of $cell]
+    return $figures
+}
+
+# Two dicts of constraint points merged, each point the larger
+proc ::latch::largest {a b} {
+    dict for {key value} $b {
+        if {![dict exists $a $key] || $value > [dict get $a $key]} {
+            dict set a $key $value
+        }
+    }
+    return $a
+}
+
+# Every constraint's table in ns from the job logs: name -> rows, each
+# point the largest over the sides
+proc ::latch::constraint_tables {logs cell} {
+    variable constraints
+    variable profiles
+    set tables {}
     dict for {name constraint} $constraints {
-        set values [parse_constraint [dict get $logs $name] $cell $name]
+        set values {}
+        foreach side [dict get $profiles $cell sides] {
+            set job $name[dict get $side suffix]
+            set values [largest $values [parse_constraint [dict get $logs $job] $cell $name]]
+        }
         set rows {}
-        set count [llength $constraint_slews]
+        set count [llength [slews_of $cell]]
         for {set i 0} {$i < $count} {incr i} {
             set row {}
-            foreach point [constraint_points $name] {
+            foreach point [constraint_points $cell $name] {
                 if {[lindex $point 0] == $i} {
                     lappend row [expr {[dict get $values [lrange $point 0 1]] * 1e9}]
                 }
             }
             lappend rows $row
         }
-        dict set figures constraints $name $rows
+        dict set tables $name $rows
     }
-    return $figures
+    return $tables
 }
 
-proc ::latch::constraint_table {indent name template rows} {
-    variable constraint_slews
+proc ::latch::constraint_table {indent name template rows slews pulse} {
     set pad [string repeat " " $indent]
-    set slews [join $constraint_slews {, }]
+    set slews [join $slews {, }]
     set lines [list "$pad$name ($template) \{" "$pad  index_1 (\"$slews\");"]
-    if {[llength [lindex $rows 0]] > 1} {
+    if {!$pulse} {
         lappend lines "$pad  index_2 (\"$slews\");"
         set values [lmap row $rows {string cat "$pad    \"" [join [lmap v $row {::liberty::fmt $v}] {, }] "\""}]
     } else {
@@ -600,28 +753,52 @@ proc ::latch::constraint_table {indent name template rows} {
     return [join $lines \n]
 }
 
-# Templates of the constraint tables, for the library header
-proc ::latch::templates {} {
+# Templates of the constraint tables over the given slews and of the hidden
+# power, for the library header
+proc ::latch::templates {slews} {
     variable constraint_slews
-    set slews [join $constraint_slews {, }]
+    set n [llength $slews]
+    set slews [join $slews {, }]
     return [list \
-        "  lu_table_template (constraint_3x3) \{" \
+        "  lu_table_template (constraint_${n}x$n) \{" \
         "    variable_1 : constrained_pin_transition;" \
         "    variable_2 : related_pin_transition;" \
         "    index_1 (\"$slews\");" "    index_2 (\"$slews\");" "  \}" \
-        "  lu_table_template (pulse_3) \{" \
+        "  lu_table_template (pulse_$n) \{" \
         "    variable_1 : constrained_pin_transition;" \
-        "    index_1 (\"$slews\");" "  \}"]
+        "    index_1 (\"$slews\");" "  \}" \
+        "  power_lut_template (passive_[llength $constraint_slews]) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    index_1 (\"[join $constraint_slews {, }]\");" "  \}"]
+}
+
+# The internal_power group of an input pin whose toggle moves no output
+proc ::latch::hidden_lines {figures pin when} {
+    variable constraint_slews
+    set p [dict get $figures hidden $pin]
+    set lines [list "      internal_power () \{" "        when : \"$when\";"]
+    foreach name {rise_power fall_power} {
+        lappend lines "        $name (passive_[llength $constraint_slews]) \{" \
+            "          index_1 (\"[join $constraint_slews {, }]\");" \
+            "          values (\"[join [lmap v [dict get $p $name] {::liberty::fmt $v}] {, }]\");" \
+            "        \}"
+    }
+    lappend lines "      \}"
+    return $lines
 }
 
 # A timing group of constraints on a pin
 proc ::latch::constraint_group {related type edges figures} {
+    variable constraints
+    set slews [dict get $figures constraint_slews]
+    set n [llength $slews]
     set lines [list "      timing () \{" "        related_pin : \"$related\";" \
         "        timing_type : $type;"]
     dict for {edge name} $edges {
         set rows [dict get $figures constraints $name]
-        set template [expr {[llength [lindex $rows 0]] > 1 ? "constraint_3x3" : "pulse_3"}]
-        lappend lines [constraint_table 8 ${edge}_constraint $template $rows]
+        set pulse [expr {[dict get $constraints $name kind] eq "pulse"}]
+        set template [expr {$pulse ? "pulse_$n" : "constraint_${n}x$n"}]
+        lappend lines [constraint_table 8 ${edge}_constraint $template $rows $slews $pulse]
     }
     lappend lines "      \}"
     return $lines
@@ -650,15 +827,19 @@ proc ::latch::cell_lines {cell figures area} {
     lappend lines "    latch (IQ, IQN) \{" "      enable : \"GATE\";" "      data_in : \"D\";" \
         "      clear : \"!RESET_B\";" "    \}"
 
+    set when [dict get $::latch::hidden when]
     lappend lines {*}[input_lines $figures D {}] \
         {*}[constraint_group GATE setup_falling {rise setup_rise fall setup_fall} $figures] \
-        {*}[constraint_group GATE hold_falling {rise hold_rise fall hold_fall} $figures] "    \}" \
+        {*}[constraint_group GATE hold_falling {rise hold_rise fall hold_fall} $figures] \
+        {*}[hidden_lines $figures D [dict get $when D]] "    \}" \
         {*}[input_lines $figures GATE {"      clock : true;"}] \
-        {*}[constraint_group GATE min_pulse_width {rise pulse_gate} $figures] "    \}" \
+        {*}[constraint_group GATE min_pulse_width {rise pulse_gate} $figures] \
+        {*}[hidden_lines $figures GATE [dict get $when GATE]] "    \}" \
         {*}[input_lines $figures RESET_B {}] \
         {*}[constraint_group GATE recovery_falling {rise recovery} $figures] \
         {*}[constraint_group GATE removal_falling {rise removal} $figures] \
-        {*}[constraint_group RESET_B min_pulse_width {fall pulse_reset} $figures] "    \}"
+        {*}[constraint_group RESET_B min_pulse_width {fall pulse_reset} $figures] \
+        {*}[hidden_lines $figures RESET_B [dict get $when RESET_B]] "    \}"
 
     lappend lines "    pin (Q) \{" "      direction : output;" "      function : \"IQ\";" \
         "      max_capacitance : [lindex $::liberty::loads end];"

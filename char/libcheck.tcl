@@ -33,12 +33,14 @@ proc ::libcheck::check_value {group attribute where positive} {
 }
 
 # Leakage of every input state.  In a latch or flip-flop a state in which the
-# cell holds its output may be split by the output's level instead, so that
-# such an input state needs a group for each level of the outputs.
+# cell holds its outputs may be split by the outputs' levels instead, so that
+# such an input state needs a group for each value that the cell can store:
+# two for each latch or flip-flop group.
 proc ::libcheck::check_leakage {cell where inputs outputs} {
     set findings [check_value $cell cell_leakage_power $where 1]
-    set stored [expr {[llength [::libreader::groups $cell latch]]
-                      + [llength [::libreader::groups $cell ff]] > 0}]
+    set bits [expr {[llength [::libreader::groups $cell latch]]
+                    + [llength [::libreader::groups $cell ff]]}]
+    set stored [expr {$bits > 0}]
     set seen {}
     foreach group [::libreader::groups $cell leakage_power] {
         set whens [::libreader::attributes $group when]
@@ -67,7 +69,7 @@ proc ::libcheck::check_leakage {cell where inputs outputs} {
         dict set seen $key $held 1
         lappend findings {*}[check_value $group value "$where leakage_power '$when'" 1]
     }
-    set levels [expr {1 << [llength $outputs]}]
+    set levels [expr {1 << $bits}]
     set states [expr {1 << [llength $inputs]}]
     for {set state 0} {$state < $states} {incr state} {
         set key [string range [format %032b $state] [expr {32 - [llength $inputs]}] end]
@@ -102,7 +104,9 @@ proc ::libcheck::check_tables {library group where types} {
     return $findings
 }
 
-# Leakage of every state and internal_power of every arc of a logic cell
+# Leakage of every state and internal_power of every arc of a logic cell,
+# and in a latch or flip-flop the energy of every input's toggles that move
+# no output
 proc ::libcheck::check_power {library cell} {
     variable power_tables
     set where "cell [::libreader::name $cell]"
@@ -112,6 +116,22 @@ proc ::libcheck::check_power {library cell} {
     }
     set inputs [::libreader::inputs $cell]
     set findings [check_leakage $cell $where $inputs $outputs]
+    if {[llength [::libreader::groups $cell latch]] + [llength [::libreader::groups $cell ff]]} {
+        foreach input $inputs {
+            set pin [lindex [::libreader::pin_groups $cell $input] 0]
+            set powers [::libreader::groups $pin internal_power]
+            if {[llength $powers] == 0} {
+                lappend findings "$where input $input has no internal_power"
+            }
+            foreach power $powers {
+                if {[llength [::libreader::attributes $power when]] != 1} {
+                    lappend findings "$where input $input internal_power has no one when"
+                }
+                lappend findings {*}[check_tables $library $power \
+                    "$where input $input internal_power" $power_tables]
+            }
+        }
+    }
 
     # the energy tables of an arc are those of the edges that its delay
     # tables give, both for an arc without delay tables

@@ -1,17 +1,20 @@
 #!/usr/bin/env tclsh
-# Liberty characteriser for the row cells, on the netlists that
-# `signoff extract` writes.
+# Liberty characteriser for the row cells and the slice, on the netlists
+# that `signoff extract` writes.
 #
 # One job per (cell, corner) holds every point of every arc in one ngspice
 # run: each table point is one transient with a rising and a falling input
 # ramp into the load, and each input state one operating point for leakage.
 # The jobs run in parallel; the tables are then written as one Liberty file
-# per corner.
+# per corner for the row cells and one for the slice (char/slice.tcl).
 #
 # usage: tclsh char/liberty.tcl OUTDIR LIBDIR
 
 source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 source [file join [file dirname [file normalize [info script]]] latch.tcl]
+source [file join [file dirname [file normalize [info script]]] events.tcl]
+source [file join [file dirname [file normalize [info script]]] slice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. slice sizing.tcl]
 
 namespace eval ::liberty {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -245,6 +248,7 @@ proc ::liberty::tie_figures {text cell corner} {
     variable tie_abstol
     variable ties
     set vdd [dict get $::liberty::corners $corner vdd]
+    ::latch::converged $text $cell
     if {![regexp -line {^tie (\S+) (\S+)$} $text -> power level]
             || ![::jobs::finite $power] || ![::jobs::finite $level]} {
         error "liberty: $cell: no leakage and level line"
@@ -266,6 +270,7 @@ proc ::liberty::parse {text cell} {
     variable slews
     set loads [cell_loads $cell]
     set inputs [dict keys [dict get $cells $cell inputs]]
+    ::latch::converged $text $cell
     set result {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -387,9 +392,9 @@ proc ::liberty::ordered {state inputs} {
     return $result
 }
 
-proc ::liberty::table {indent name template values {loads ""}} {
-    variable slews
+proc ::liberty::table {indent name template values {loads ""} {slews ""}} {
     if {$loads eq ""} {set loads $::liberty::loads}
+    if {$slews eq ""} {set slews $::liberty::slews}
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{" \
         "$pad  index_1 (\"[join $slews {, }]\");" \
@@ -403,17 +408,13 @@ proc ::liberty::table {indent name template values {loads ""}} {
     return [join $lines \n]
 }
 
-proc ::liberty::write {corner results} {
+# Opening lines of a library: the units, thresholds and conditions that
+# every library of ours shares
+proc ::liberty::header {name corner} {
     variable corners
-    variable cells
-    variable latches
-    variable ties
-    variable others
     variable slews
-    variable loads
     set c [dict get $corners $corner]
-    set name ebtaper_$corner
-    set lines [list \
+    return [list \
         "/* $name: written by char/liberty.tcl (make lib) from the netlists of" \
         "   signoff extract; do not edit */" \
         "library ($name) \{" \
@@ -443,7 +444,19 @@ proc ::liberty::write {corner results} {
         "    temperature : [dict get $c temp];" \
         "    voltage : [dict get $c vdd];" \
         "  \}" \
-        "  default_operating_conditions : $corner;" \
+        "  default_operating_conditions : $corner;"]
+}
+
+proc ::liberty::write {corner results} {
+    variable corners
+    variable cells
+    variable latches
+    variable ties
+    variable others
+    variable slews
+    variable loads
+    set lines [header ebtaper_$corner $corner]
+    lappend lines \
         "  lu_table_template (delay_7x7) \{" \
         "    variable_1 : input_net_transition;" \
         "    variable_2 : total_output_net_capacitance;" \
@@ -455,7 +468,7 @@ proc ::liberty::write {corner results} {
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 (\"[join $slews {, }]\");" \
         "    index_2 (\"[join $loads {, }]\");" \
-        "  \}" {*}[::latch::templates]]
+        "  \}" {*}[::latch::templates $::latch::constraint_slews]
 
     dict for {cell info} $cells {
         set figures [dict get $results $cell]
@@ -537,7 +550,14 @@ proc ::liberty::run {outdir libdir {cores ""}} {
     variable corners
     set dirs {}
     foreach corner [dict keys $corners] {
-        # the latch's constraint jobs are the longest, so they go first
+        # the slice's and the latch's constraint jobs are the longest, so
+        # they go first
+        foreach job [::slice::jobs $corner] {
+            lassign $job name text
+            set dir [file join $outdir $::slice::cell $corner $name]
+            write_deck $dir $text
+            lappend dirs $dir
+        }
         foreach cell $latches {
             foreach job [::latch::jobs $cell $corner] {
                 lassign $job name text
@@ -590,6 +610,15 @@ proc ::liberty::collect {outdir libdir} {
         }
         set fd [open [file join $libdir ebtaper_$corner.lib] w]
         puts $fd [write $corner $results]
+        close $fd
+
+        set logs {}
+        foreach job [::slice::jobs $corner] {
+            set name [lindex $job 0]
+            dict set logs $name [read_file [file join $outdir $::slice::cell $corner $name char.log]]
+        }
+        set fd [open [file join $libdir ${::slice::cell}_$corner.lib] w]
+        puts $fd [::slice::library $corner [::slice::figures $logs $corner]]
         close $fd
     }
 }

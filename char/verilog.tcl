@@ -8,9 +8,12 @@ source [file join [file dirname [file normalize [info script]]] jobs.tcl]
 source [file join [file dirname [file normalize [info script]]] liberty_reader.tcl]
 
 namespace eval ::verilog {
-    # table entry of each specify delay: slew and load index, from 0; of
-    # each timing check: constrained and related slew index
-    variable entry {2 2}
+    # table entry of each specify delay: the slew nearest this one (ns), and
+    # the third load of a row cell's table or the middle one, the stated
+    # load, of the slice's; of each timing check: constrained and related
+    # slew index, or the one entry of a single value
+    variable entry_slew 0.15
+    variable entry_loads {7 2 3 1}
     variable check_entry {1 1}
     variable primitives {inv not nand2 nand nor2 nor}
     variable checks {setup_falling hold_falling recovery_falling removal_falling min_pulse_width}
@@ -21,10 +24,24 @@ proc ::verilog::read_file {file} {
     return $text
 }
 
+# Position of the specify entry in a table's indexes
+proc ::verilog::entry {slews loads} {
+    variable entry_slew
+    variable entry_loads
+    set i 0
+    for {set k 1} {$k < [llength $slews]} {incr k} {
+        if {abs([lindex $slews $k] - $entry_slew) < abs([lindex $slews $i] - $entry_slew)} {
+            set i $k
+        }
+    }
+    if {![dict exists $entry_loads [llength $loads]]} {
+        error "no specify entry for a table of [llength $loads] loads"
+    }
+    return [list $i [dict get $entry_loads [llength $loads]]]
+}
+
 # Value, slew and load of the specify entry of one table of a timing group
 proc ::verilog::delay {library cell related timing type} {
-    variable entry
-    lassign $entry i j
     set table [lindex [::libreader::groups $timing $type] 0]
     if {$table eq ""} {
         error "verilog: $cell: no $type table for $related"
@@ -35,11 +52,13 @@ proc ::verilog::delay {library cell related timing type} {
     if {[dict get $data variables] ne {input_net_transition total_output_net_capacitance}} {
         error "verilog: $cell: $type of $related has axes [dict get $data variables]"
     }
+    lassign [dict get $data indexes] slews loads
+    if {[catch {entry $slews $loads} position]} {error "verilog: $cell: $type of $related: $position"}
+    lassign $position i j
     set value [lindex [dict get $data rows] $i $j]
     if {![::libreader::number $value] || $value <= 0} {
         error "verilog: $cell: $type of $related at entry $i $j is '$value'"
     }
-    lassign [dict get $data indexes] slews loads
     return [list $value [lindex $slews $i] [lindex $loads $j]]
 }
 
@@ -50,6 +69,9 @@ proc ::verilog::check {library cell pin type table} {
         error "verilog: $cell: $type of $pin: $data"
     }
     lassign $check_entry i j
+    if {[llength [lindex [dict get $data indexes] 0]] == 1} {
+        lassign {0 0} i j
+    }
     if {[llength [dict get $data indexes]] == 1} {
         set value [lindex [dict get $data rows] 0 $i]
     } else {
@@ -62,9 +84,9 @@ proc ::verilog::check {library cell pin type table} {
 }
 
 # Logic cells of a Liberty text: dict cell ->
-# {footprint F inputs {A B} output Y delays {A {rise fall} ...} slew S
-# load L checks {PIN {TYPE {EDGE value ...}}}}; a delay edge that the cell
-# lacks is empty
+# {footprint F inputs {A B} outputs {Y} delays {Y {A {rise fall} ...}}
+# entries {Y {A {slew load}}} checks {PIN {TYPE {EDGE value ...}}}}; a delay
+# edge that the cell lacks is empty
 proc ::verilog::cells {text} {
     if {[catch {::libreader::parse $text} library]} {
         error "verilog: parse error at $library"
@@ -76,8 +98,10 @@ proc ::verilog::cells {text} {
         if {$footprint eq ""} continue
         set inputs [::libreader::inputs $cell]
         set delays {}
+        set entries {}
         set checks {}
         foreach pin [::libreader::groups $cell pin] {
+            set output [::libreader::name $pin]
             foreach timing [::libreader::groups $pin timing] {
                 set related [lindex [::libreader::attributes $timing related_pin] end]
                 if {$related eq ""} {
@@ -93,12 +117,19 @@ proc ::verilog::cells {text} {
                     }
                     continue
                 }
-                set rise ""
-                if {[llength [::libreader::groups $timing cell_rise]]} {
-                    lassign [delay $library $name $related $timing cell_rise] rise
+                set edges {}
+                foreach type {cell_rise cell_fall} {
+                    set value ""
+                    if {[llength [::libreader::groups $timing $type]]} {
+                        lassign [delay $library $name $related $timing $type] value slew load
+                        dict set entries $output $related [list $slew $load]
+                    }
+                    lappend edges $value
                 }
-                lassign [delay $library $name $related $timing cell_fall] fall slew load
-                dict set delays $related [list $rise $fall]
+                if {$edges eq {{} {}}} {
+                    error "verilog: $name: the timing group of $related to $output has no delay table"
+                }
+                dict set delays $output $related $edges
             }
         }
         if {$footprint in {tiehi tielo}} {
@@ -111,12 +142,16 @@ proc ::verilog::cells {text} {
         if {[dict size $delays] == 0} {
             error "verilog: $name: no timing group"
         }
-        foreach pin $inputs {
-            if {![dict exists $delays $pin]} {error "verilog: $name: no timing for $pin"}
+        set outputs [::libreader::outputs $cell]
+        foreach output $outputs {
+            foreach pin $inputs {
+                if {![dict exists $delays $output $pin]} {
+                    error "verilog: $name: no timing for $pin to $output"
+                }
+            }
         }
         dict set result $name [dict create footprint $footprint inputs $inputs \
-            output [lindex [::libreader::outputs $cell] 0] delays $delays \
-            slew $slew load $load checks $checks]
+            outputs $outputs delays $delays entries $entries checks $checks]
     }
     return $result
 }
@@ -127,6 +162,9 @@ proc ::verilog::module {cell info lib} {
     if {$footprint eq "dlhrq"} {
         return [latch $cell $info $lib]
     }
+    if {$footprint eq "slice"} {
+        return [slice $cell $info $lib]
+    }
     if {$footprint in {tiehi tielo}} {
         return [tie $cell $info $lib]
     }
@@ -134,8 +172,7 @@ proc ::verilog::module {cell info lib} {
         error "verilog: $cell: no primitive for footprint $footprint"
     }
     set inputs [dict get $info inputs]
-    set slew [string trim [dict get $info slew]]
-    set load [string trim [dict get $info load]]
+    lassign [dict get $info entries Y [lindex $inputs 0]] slew load
     set lines [list \
         "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
         "// Specify delays are cell_rise and cell_fall at input slew $slew ns and load $load pF." \
@@ -145,7 +182,10 @@ proc ::verilog::module {cell info lib} {
     foreach pin $inputs {lappend lines "  input $pin;"}
     lappend lines "" "  [dict get $primitives $footprint] (Y, [join $inputs {, }]);" "" "  specify"
     foreach pin $inputs {
-        lassign [dict get $info delays $pin] rise fall
+        lassign [dict get $info delays Y $pin] rise fall
+        foreach {edge value} [list rise $rise fall $fall] {
+            if {$value eq ""} {error "verilog: $cell: no cell_$edge table for $pin"}
+        }
         lappend lines "    ($pin => Y) = ($rise, $fall);"
     }
     lappend lines "  endspecify" "endmodule" "`endcelldefine"
@@ -169,19 +209,12 @@ proc ::verilog::tie {cell info lib} {
 # tables at the constrained and related slews of the check entry
 proc ::verilog::latch {cell info lib} {
     variable check_entry
-    set slew [string trim [dict get $info slew]]
-    set load [string trim [dict get $info load]]
+    lassign [dict get $info entries Q D] slew load
     set checks [dict get $info checks]
-    foreach {pin type edge} {D setup_falling rise D setup_falling fall D hold_falling rise
-            D hold_falling fall RESET_B recovery_falling rise RESET_B removal_falling rise
-            GATE min_pulse_width rise RESET_B min_pulse_width fall} {
-        if {![dict exists $checks $pin $type $edge]} {
-            error "verilog: $cell: no $edge $type on $pin"
-        }
-    }
-    lassign [dict get $info delays D] d_rise d_fall
-    lassign [dict get $info delays GATE] gate_rise gate_fall
-    lassign [dict get $info delays RESET_B] - reset_fall
+    require_checks $cell $checks D
+    lassign [dict get $info delays Q D] d_rise d_fall
+    lassign [dict get $info delays Q GATE] gate_rise gate_fall
+    lassign [dict get $info delays Q RESET_B] - reset_fall
     if {$reset_fall eq ""} {error "verilog: $cell: no fall delay from RESET_B"}
     set lines [list \
         "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
@@ -198,6 +231,62 @@ proc ::verilog::latch {cell info lib} {
         "    (negedge RESET_B => (Q : 1'b0)) = ($reset_fall, $reset_fall);" \
         "    \$setuphold (negedge GATE, posedge D, [dict get $checks D setup_falling rise], [dict get $checks D hold_falling rise]);" \
         "    \$setuphold (negedge GATE, negedge D, [dict get $checks D setup_falling fall], [dict get $checks D hold_falling fall]);" \
+        "    \$recrem (posedge RESET_B, negedge GATE, [dict get $checks RESET_B recovery_falling rise], [dict get $checks RESET_B removal_falling rise]);" \
+        "    \$width (posedge GATE, [dict get $checks GATE min_pulse_width rise]);" \
+        "    \$width (negedge RESET_B, [dict get $checks RESET_B min_pulse_width fall]);" \
+        "  endspecify" "endmodule" "`endcelldefine"]
+    return [join $lines \n]
+}
+
+# Every timing check that a latch with data pin data carries
+proc ::verilog::require_checks {cell checks data} {
+    foreach {pin type edge} [list $data setup_falling rise $data setup_falling fall \
+            $data hold_falling rise $data hold_falling fall RESET_B recovery_falling rise \
+            RESET_B removal_falling rise GATE min_pulse_width rise RESET_B min_pulse_width fall] {
+        if {![dict exists $checks $pin $type $edge]} {
+            error "verilog: $cell: no $edge $type on $pin"
+        }
+    }
+}
+
+# The slice: its enable latch, the gating, and a path delay from every input
+# to both outputs
+proc ::verilog::slice {cell info lib} {
+    set checks [dict get $info checks]
+    require_checks $cell $checks OE
+    set paths {}
+    foreach output {PGATE NGATE} {
+        foreach pin {D OE GATE RESET_B} {
+            lassign [dict get $info delays $output $pin] rise fall
+            if {$rise eq "" || $fall eq ""} {
+                error "verilog: $cell: no rise and fall delay from $pin to $output"
+            }
+            if {$pin eq "GATE"} {
+                lappend paths "    (posedge GATE => ($output : OE)) = ($rise, $fall);"
+            } else {
+                lappend paths "    ($pin => $output) = ($rise, $fall);"
+            }
+        }
+    }
+    lassign [dict get $info entries PGATE D] d_slew pgate_load
+    lassign [dict get $info entries PGATE OE] other_slew
+    lassign [dict get $info entries NGATE D] - ngate_load
+    set lines [list \
+        "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
+        "// Specify delays are cell_rise and cell_fall at the stated loads ([string trim $pgate_load] pF on PGATE," \
+        "// [string trim $ngate_load] pF on NGATE) and an input slew of [string trim $d_slew] ns from D and" \
+        "// [string trim $other_slew] ns from the other inputs;" \
+        "// timing checks are the single values of the constraint tables." \
+        "`timescale 1ns/1ps" "`celldefine" \
+        "module $cell (PGATE, NGATE, D, OE, GATE, RESET_B);" \
+        "  output PGATE;" "  output NGATE;" "  input D;" "  input OE;" "  input GATE;" \
+        "  input RESET_B;" "  reg enable;" "" \
+        "  always @(OE or GATE or RESET_B)" \
+        "    if (!RESET_B)" "      enable = 1'b0;" "    else if (GATE)" "      enable = OE;" "" \
+        "  not (enable_n, enable);" "  nand (PGATE, D, enable);" "  nor (NGATE, D, enable_n);" "" \
+        "  specify" {*}$paths \
+        "    \$setuphold (negedge GATE, posedge OE, [dict get $checks OE setup_falling rise], [dict get $checks OE hold_falling rise]);" \
+        "    \$setuphold (negedge GATE, negedge OE, [dict get $checks OE setup_falling fall], [dict get $checks OE hold_falling fall]);" \
         "    \$recrem (posedge RESET_B, negedge GATE, [dict get $checks RESET_B recovery_falling rise], [dict get $checks RESET_B removal_falling rise]);" \
         "    \$width (posedge GATE, [dict get $checks GATE min_pulse_width rise]);" \
         "    \$width (negedge RESET_B, [dict get $checks RESET_B min_pulse_width fall]);" \

@@ -30,7 +30,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
    * - R7
      - The slice is characterised at 7 slews by 3 loads within its own budget.
-     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint, 7 min 19 s for every row cell at both corners on 2 cores, doc/characterisation.md). The slice's 7 slews by 3 loads and its own budget are not built yet.
+     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint). char/slice.tcl characterises the slice on its RC netlist into a Liberty of its own at both corners: the D arcs 7 slews by 3 loads (a third, one and two times the stated loads), the OE, GATE and RESET_B arcs 3 by 3, single-valued constraints, pin capacitance, 20 leakage states and the hidden power of every input. ``signoff run signoff/ebtaper.toml`` passes liberty and logic for the slice at both corners and every arcs item but the GATE pulse width, which is pending as a tool row (its test pulse never reaches 50% below half a full ramp); the plain deck char/checks/pulse_slice.sp stands in (tests/slicechar.test). Every row cell and the slice at both corners took 9 min 53 s on 2 cores (Characterisation, Liberty).
    * - R8
      - A layout fault's build remakes only the patched GDS.
      - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1. The fault taper_node_cut draws the slice's Metal3 wire of net p2 in two pieces with a gap between the X4 output and the X8 inputs, and its build, ``tclsh tools/layout.tcl ebtaper_slice slice/ebtaper_slice.tcl build``, remakes only the slice's GDS and LEF; it must fail lvs:ebtaper_slice. ``signoff run signoff/ebtaper.toml`` reports both as caught. The bank's fault slice_shifted is not planted yet.
@@ -48,7 +48,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The slice's edge strips are a cell of their own (ebtaper_slice_edge, drawn by the slice script) with the rails, NWell and both hints of a fill cell, because Magic dropped one of two hint boxes drawn in the slice itself. build-slice-well-psd finds pSD over the NWell half reaching both edges. drc:ebtaper_bank4 with end caps at both ends is not built yet.
    * - R13
      - The slice's characterisation must fit 10 minutes per corner on one core.
-     - Not built yet (the slice's Liberty).
+     - Each corner of the slice is 22 jobs, one per related pin, constraint and side, with 275 transients and 20 operating points. Run one after another on one core they took 265 s at typ_3p30V_25C and 262 s at slow_3p00V_25C (Characterisation, The slice). In ``make lib`` they share the cores with the row cells' jobs, and a new job starts as soon as any ends (tests/jobs.test).
    * - R14
      - Re-simulating the bank bit by bit may take far longer than the plan allowed.
      - Not built yet (the bank).
@@ -57,7 +57,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is not built yet.
    * - R16
      - The slice's latch enable was named LE, which ngspice's control language reads as its less-or-equal operator, so ``print v(le)`` in a .control block ends in a syntax error and the sign-off's logic deck for the slice never finished.
-     - The latch enable is now GATE, the kit's name (doc/slice.md, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are not covered by that test.
+     - The latch enable is now GATE, the kit's name (The slice, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are not covered by that test.
    * - R17
      - Bus bits such as ``v(gate[0])`` and ``v(d<1>)`` are read by the control language as an index and a redirection, so a bank with bused ports may stop the logic deck and a user's probes.
      - Not built yet (the bank). The port-name test refuses a bus bit as not covered rather than judging it.
@@ -77,7 +77,7 @@ Second review of the plan
      - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt and 25 C with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
    * - S2
      - Only the latch cell gets setup, hold and pulse-width checks, so STA cannot see a wrongly stored enable in the slice or the bank, and RESET_B has no recovery or removal check.
-     - Read from the plan's characterisation section. The latch's Liberty now carries setup and hold of D, recovery and removal of RESET_B, and both pulse widths (char/latch.tcl, doc/characterisation.md), and signoff's arcs check re-simulates each. The slice and bank are not built yet; row miss:review_slice_constraints lists what their Liberty must carry.
+     - Read from the plan's characterisation section. The latch's Liberty carries setup and hold of D, recovery and removal of RESET_B, and both pulse widths (char/latch.tcl, doc/characterisation.md), and signoff's arcs check re-simulates each. The slice's Liberty carries setup and hold of OE to GATE falling, recovery and removal of RESET_B and both pulse widths, each the larger over D high and D low, and signoff's arcs check re-simulates each; all pass but the GATE pulse width, a tool row with the plain deck char/checks/pulse_slice.sp standing in. The bank is not built yet; row miss:review_slice_constraints lists what its Liberty must carry per bit.
    * - S3
      - The corners give VDD only, so the level-up can be signed off without its worst supply case (VDDL 1.08 V at slow).
      - Read from the locked limits, whose corners set no VDDL. ``char/review/lsup_drive_ratio.sp`` (``make review``) compares, at ss and 25 C, the current of an hv nmos with VDDL on its gate against an hv pmos with VDD on its gate, both drains at mid-rail: the ratio falls from 0.284 (VDDL 1.2 V, VDD 3.0 V) to 0.138 (VDDL 1.08 V, VDD 3.6 V), 2.05 times worse. The cell is not built; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.

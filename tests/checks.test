@@ -5,6 +5,7 @@ source [ebtest::path char checks compare.tcl]
 
 set timing_log [ebtest::slurp [ebtest::path tests cases checks_timing_nand2.out]]
 set energy_log [ebtest::slurp [ebtest::path tests cases checks_energy_nor2.out]]
+set hidden_log [ebtest::slurp [ebtest::path tests cases checks_hidden_latch.out]]
 
 proc library {name} {
     ::libreader::read [ebtest::path tests cases libcheck_$name.lib]
@@ -115,6 +116,35 @@ test checks-energy-unsettled "leakage of 1% of the switching energy or more fail
     ::checks::energy $values 3.3 30e-15 1e-9 6.25e-9 11.5e-9
 } -returnCodes error -match glob -result "checks: leakage is *% of the switching energy"
 
+# By hand at 0.35 ns: GATE rising draws 3.33831e-14 C, 0.110164 pJ, and
+# falling 4.62415e-14 C, 0.152597 pJ; the static copy's 0.768 pA over the
+# 4.35 ns windows is 1.1e-20 J.
+test checks-hidden "each GATE edge's energy less leakage, by hand" -body {
+    set values [::checks::measures hidden_latch $hidden_log]
+    lmap edge {rise fall} {
+        format %.6f [::checks::hidden $values 3.3 $edge 1e-9 5.35e-9 9.7e-9]
+    }
+} -result {0.110164 0.152597}
+
+test checks-hidden-exchanged "rise and fall exchanged, or doubled, fail" -body {
+    set values [::checks::measures hidden_latch $hidden_log]
+    set rise [::checks::hidden $values 3.3 rise 1e-9 5.35e-9 9.7e-9]
+    set fall [::checks::hidden $values 3.3 fall 1e-9 5.35e-9 9.7e-9]
+    list [verdict 0.111589 $fall 0.10] [verdict 0.153379 $rise 0.10] [verdict [expr {2 * 0.111589}] $rise 0.10] \
+        [verdict 0.111589 $rise 0.10] [verdict 0.153379 $fall 0.10]
+} -result {fail fail fail pass pass}
+
+test checks-hidden-leakage "leakage of 1% of an edge's energy or more fails" -body {
+    set values [::checks::measures hidden_latch $hidden_log]
+    dict set values static_current -7.8e-8
+    ::checks::hidden $values 3.3 rise 1e-9 5.35e-9 9.7e-9
+} -returnCodes error -match glob -result "checks: leakage is *% of the rise energy"
+
+test checks-hidden-moved "a Q that moved fails" -body {
+    set values [::checks::measures hidden_latch $hidden_log]
+    ::checks::settled hidden_latch [dict replace $values q_peak 0.04] 3.3 0.35
+} -returnCodes error -result "checks: hidden_latch has not settled, q_peak is 0.04"
+
 test checks-capacitance "mean charge of both swings over the swing" -body {
     format %.6f [::checks::simulated {kind capacitance} {rise_charge -1.65e-14 fall_charge 1.67e-14} 3.3]
 } -result 0.005030
@@ -180,6 +210,6 @@ test checks-typical "every figure of the typical Liberty within its tolerance" -
         if {[lindex $row end] ne "pass"} {lappend failing $row}
     }
     list [llength $rows] $failing
-} -result {7 {}}
+} -result {9 {}}
 
 cleanupTests

@@ -42,7 +42,7 @@ test latch-constraint "the least passing separation of every point" -body {
 test latch-constraint-order "rows are the constrained slew, columns the related slew" -body {
     set values [::latch::parse_constraint $setup_log $cell setup_rise]
     set rows {}
-    foreach point [::latch::constraint_points setup_rise] {
+    foreach point [::latch::constraint_points ebtaper_dlhrq_1 setup_rise] {
         lassign $point i j
         dict lappend rows $i [dict get $values [list $i $j]]
     }
@@ -123,7 +123,7 @@ proc crossings {pairs level} {
 }
 
 test latch-pulse-shape "a pulse crosses 50% at tg - sep and tg, wide or narrow" -body {
-    set line [lsearch -inline [::latch::constraint_sources pulse_gate 3.3] vgate*]
+    set line [lsearch -inline [::latch::constraint_sources ebtaper_dlhrq_1 pulse_gate {suffix "" held {} out q invert 0} 3.3] vgate*]
     set points [pwl_points $line]
     lmap sep {2e-9 0.5e-9 0.1e-9} {
         crossings [pwl_at $points [dict create tg 5e-9 rr 1e-9 sep $sep]] 1.65

@@ -72,7 +72,7 @@ test verilog-module "a primitive and one specify path per input" -body {
 } -result {1 2}
 
 test verilog-entry "the delays are the typical table's entry 2, 2" -body {
-    set delays [dict get [::verilog::cells $lib] ebtaper_inv_1 delays A]
+    set delays [dict get [::verilog::cells $lib] ebtaper_inv_1 delays Y A]
     set figures [::liberty::figures [::liberty::parse $log ebtaper_inv_1] \
         ebtaper_inv_1 typ_3p30V_25C]
     set rise [lindex [dict get $figures pins A cell_rise] 2 2]
@@ -82,7 +82,7 @@ test verilog-entry "the delays are the typical table's entry 2, 2" -body {
 
 test verilog-missing-table "a Liberty without a cell_fall table fails" -body {
     set cut [regsub {cell_fall \(delay_7x7\)} $lib {cell_gone (delay_7x7)}]
-    ::verilog::cells $cut
+    ::verilog::module ebtaper_inv_1 [dict get [::verilog::cells $cut] ebtaper_inv_1] x.lib
 } -returnCodes error -match glob -result "verilog: ebtaper_inv_1: no cell_fall table for A"
 
 test verilog-zero-delay "a zero delay at the entry fails" -body {

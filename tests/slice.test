@@ -254,14 +254,38 @@ test slice-phase-levels "a level between the 10% bands reads x, in either output
 
 test slice-model "the Verilog model goes through the same phases alike" -body {
     set work [ebtest::workdir slice-model]
-    exec iverilog -o [file join $work tb] [ebtest::path tests cases slice_model_tb.v] \
-        [ebtest::path slice ebtaper_slice.v]
+    exec iverilog -gspecify -o [file join $work tb] [ebtest::path tests cases slice_model_tb.v] \
+        [ebtest::path build verilog ebtaper_slice.v] 2>@1
     set states {}
     foreach line [split [exec vvp -n [file join $work tb]] \n] {
         if {[regexp {^(\w+) ([01x]{2})$} $line -> phase bits]} {lappend states $phase $bits}
     }
     expr {$states eq $phases ? "match" : $states}
 } -result match
+
+# Every output edge of the timing bench, against the model's own path
+# delays, within the 1 ps of its time precision
+test slice-model-timing "the model's D and OE path delays are its specify delays" -body {
+    set model [ebtest::slurp [ebtest::path build verilog ebtaper_slice.v]]
+    set delays {}
+    foreach {- pin output rise fall} [regexp -all -inline -line {^    \((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);$} $model] {
+        dict set delays $pin $output [list $rise $fall]
+    }
+    set work [ebtest::workdir slice-model-timing]
+    exec iverilog -gspecify -o [file join $work tb] [ebtest::path tests cases slice_timing_tb.v] \
+        [ebtest::path build verilog ebtaper_slice.v] 2>@1
+    set printed [regexp -all -inline -line {^[PN]GATE [01] [0-9.]+$} [exec vvp -n [file join $work tb]]]
+    set expected {{D NGATE 0} {D PGATE 0} {D NGATE 1} {D PGATE 1} {OE NGATE 0}}
+    set result {}
+    foreach line $printed cause $expected {
+        lassign $line output level time
+        lassign $cause pin wanted edge
+        lassign [dict get $delays $pin $output] rise fall
+        set delay [expr {$level ? $rise : $fall}]
+        lappend result [expr {$output eq $wanted && $level == $edge && abs($time - $delay) <= 0.001}]
+    }
+    set result
+} -result {1 1 1 1 1}
 
 # The power-up deck with the latch forced on must report the full drive
 test powerup-enabled "with RESET_B, GATE and OE high the power-up deck reports the drive on" -body {

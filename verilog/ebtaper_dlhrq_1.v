@@ -25,8 +25,8 @@ module ebtaper_dlhrq_1 (Q, D, GATE, RESET_B);
     $setuphold (negedge GATE, posedge D, 0.00634764, 0.0201008);
     $setuphold (negedge GATE, negedge D, 0.130127, -0.122721);
     $recrem (posedge RESET_B, negedge GATE, -0.00634764, 0.0306802);
-    $width (posedge GATE, 0.211323);
-    $width (negedge RESET_B, 0.338541);
+    $width (posedge GATE, 0.230102);
+    $width (negedge RESET_B, 0.399372);
   endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,8 @@
 #
 # The plain decks beside this script measure, on the extracted netlists, a
 # delay and a slew pair at edge entries of the tables, one input capacitance,
-# one leakage state and the switching energy of one arc.  This script takes
+# one leakage state, the switching energy of one arc and the energy of the
+# latch's GATE edges that move no output.  This script takes
 # each point from the Liberty, writes it into point.sp, runs the decks in
 # their own folders and compares every figure within its tolerance.
 #
@@ -17,7 +18,11 @@ namespace eval ::checks {
 
     # corner: model section, supply, temperature
     variable corner {typ_3p30V_25C mos_tt 3.3 25}
-    variable cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1}
+    variable cells {ebtaper_inv_1 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1}
+
+    # the hidden-power entry: its slew index and the load on Q, pF
+    variable hidden_position 1
+    variable hidden_load 0.012
 
     # input ramp of the capacitance deck, ns
     variable capacitance_slew 0.1
@@ -29,6 +34,7 @@ namespace eval ::checks {
         capacitance_inv {rise_charge fall_charge low_level high_level}
         leakage_nand2 {supply_current output_level}
         energy_nor2 {fall_charge rise_charge high_current low_current low_level high_level}
+        hidden_latch {rise_charge fall_charge static_current input_slew q_level q_peak}
     }
 }
 
@@ -69,6 +75,34 @@ proc ::checks::tables {library cell_name output input type} {
         }
     }
     return $found
+}
+
+# Slew and value of an entry of an input pin's internal power, of the group
+# without a related pin
+proc ::checks::hidden_entry {library cell_name pin_name type position} {
+    set where "$cell_name $pin_name hidden $type"
+    foreach cell [::libreader::named $library cell $cell_name] {
+        foreach pin [::libreader::pin_groups $cell $pin_name] {
+            foreach power [::libreader::groups $pin internal_power] {
+                if {[llength [::libreader::attributes $power related_pin]]} continue
+                set table [lindex [::libreader::groups $power $type] 0]
+                if {$table eq ""} continue
+                if {[catch {::libreader::table $library $table} data]} {
+                    error "checks: $where: $data"
+                }
+                if {[dict get $data variables] ne {input_transition_time}} {
+                    error "checks: $where has axes [dict get $data variables]"
+                }
+                set slew [lindex [dict get $data indexes] 0 $position]
+                set value [lindex [dict get $data rows] 0 $position]
+                if {$slew eq "" || $value eq ""} {
+                    error "checks: $where has no entry at $position"
+                }
+                return [list $slew $value]
+            }
+        }
+    }
+    error "checks: the Liberty has no $where table"
 }
 
 proc ::checks::capacitance {library cell_name input} {
@@ -128,6 +162,14 @@ proc ::checks::figures {library} {
     }
     lappend figures [dict create name "ebtaper_nor2_1 A->Y rise_power+fall_power" deck energy_nor2 \
         kind energy slew $slew load $load liberty [expr {$rise + $fall}] unit pJ tolerance 0.10]
+
+    variable hidden_position
+    variable hidden_load
+    foreach edge {rise fall} {
+        lassign [hidden_entry $library ebtaper_dlhrq_1 GATE ${edge}_power $hidden_position] slew value
+        lappend figures [dict create name "ebtaper_dlhrq_1 GATE hidden ${edge}_power" deck hidden_latch \
+            kind hidden edge $edge slew $slew load $hidden_load liberty $value unit pJ tolerance 0.10]
+    }
     return $figures
 }
 
@@ -211,6 +253,9 @@ proc ::checks::settled {deck values vdd slew} {
     if {$deck eq "leakage_nand2"} {
         set levels {output_level high}
     }
+    if {$deck eq "hidden_latch"} {
+        set levels {q_level low q_peak low}
+    }
     foreach {name level} $levels {
         set value [dict get $values $name]
         if {($level eq "low" && $value > 0.01 * $vdd) || ($level eq "high" && $value < 0.99 * $vdd)} {
@@ -247,6 +292,11 @@ proc ::checks::simulated {figure values vdd} {
             return [energy $values $vdd [expr {[dict get $figure load] * 1e-12}] \
                 [dict get $times first] [dict get $times second] [dict get $times third]]
         }
+        hidden {
+            set times [schedule [dict get $figure slew] [dict get $figure load]]
+            return [hidden $values $vdd [dict get $figure edge] \
+                [dict get $times first] [dict get $times second] [dict get $times third]]
+        }
     }
     error "checks: no figure of kind [dict get $figure kind]"
 }
@@ -263,6 +313,19 @@ proc ::checks::energy {values vdd load first second third} {
         error "checks: leakage is [format %.3g [expr {abs($static / $switching) * 100}]]% of the switching energy"
     }
     return [expr {$switching * 1e12}]
+}
+
+# Energy in pJ of one GATE edge that moves no output: the supply's energy
+# over that edge's window less the static copy's leakage over it, which must
+# stay a small correction
+proc ::checks::hidden {values vdd edge first second third} {
+    set window [expr {$edge eq "rise" ? $second - $first : $third - $second}]
+    set supplied [expr {-[dict get $values ${edge}_charge] * $vdd}]
+    set static [expr {-[dict get $values static_current] * $vdd * $window}]
+    if {abs($static) > 0.01 * abs($supplied - $static)} {
+        error "checks: leakage is [format %.3g [expr {abs($static / ($supplied - $static)) * 100}]]% of the $edge energy"
+    }
+    return [expr {($supplied - $static) * 1e12}]
 }
 
 # pass or fail, and the Liberty's difference from the second simulation

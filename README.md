@@ -40,7 +40,7 @@ After cloning:
 | GNU make | the build |
 | OpenROAD, KLayout | the test block, from OpenROAD-flow-scripts' flow folder in $FLOW_HOME |
 | gnuplot | the fit plots of `make sizes` |
-| Icarus Verilog | the test of the slice's Verilog model |
+| Icarus Verilog | the tests of the slice's Verilog model |
 
 The kit must be installed under $PDK_ROOT (ihp-sg13g2), and $FLOW_HOME must name OpenROAD-flow-scripts' flow folder. The Makefile sets PDK=ihp-sg13g2 for every tool it starts, because the kit's .spiceinit and xschemrc build their paths from $PDK.
 
@@ -54,13 +54,13 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | template/ | hv_template.tcl, the layout template that every script reads |
 | tools/ | the CDL, layout and site LEF steps, and the port-name check (tools/portnames.tcl) |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
-| slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script, symbol and Verilog model |
+| slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script and symbol |
 | char/ | characteriser, benches and studies; char/results holds the committed study figures |
 | flow/ | the test block: structural Verilog, OpenROAD script, row check and its timing report |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
-| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, written by char/liberty.tcl |
-| verilog/ | Verilog models with specify delays, written by char/verilog.tcl |
+| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl |
+| verilog/ | Verilog models of the logic cells and the slice with specify delays and timing checks, written by char/verilog.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | cell table, characterisation, logical-effort notes, the slice and the design review table |
 

@@ -2,7 +2,7 @@
 
 ## Liberty
 
-char/liberty.tcl writes build/lib/ebtaper_typ_3p30V_25C.lib and build/lib/ebtaper_slow_3p00V_25C.lib from ngspice runs on the netlists that `signoff extract` writes, and char/verilog.tcl writes a Verilog model of each logic cell with specify delays from the typical Liberty. The committed copies are lib/ and verilog/, which the sign-off's rebuilt check compares with a fresh build.
+char/liberty.tcl writes build/lib/ebtaper_typ_3p30V_25C.lib and build/lib/ebtaper_slow_3p00V_25C.lib for the row cells, and build/lib/ebtaper_slice_typ_3p30V_25C.lib and build/lib/ebtaper_slice_slow_3p00V_25C.lib for the slice, from ngspice runs on the netlists that `signoff extract` writes, and char/verilog.tcl writes a Verilog model of each logic cell and of the slice with specify delays from the typical Liberty. The committed copies are lib/ and verilog/, which the sign-off's rebuilt check compares with a fresh build.
 
 Each (cell, corner) job holds every point of every arc in one ngspice run, in its own folder under build/char/lib, with one thread. A table point is one transient: a straight ramp from 0 to 100% that lasts slew/0.6, so that its 20-80% time equals the table's slew, rises into the input and falls again after the output has settled, with the other input at the level that lets this one through. Delays are taken at 50%, output slews as the 20-80% time, as in the kit's Liberty. The energy of each output edge is the supply's energy over that edge's window, less the leakage of the final state over the window, and on the rising output less the load's C·V². The input capacitance is the charge that the ramp source puts into the pin over the swing, rising and falling, at a slew of 0.06 ns and a load of 0.012 pF. Leakage is taken at an operating point of each input state, with abstol lowered to 1e-16 A because the currents are well under a picoampere.
 
@@ -15,7 +15,7 @@ The load index of each inverter scales with its drive: ebtaper_inv_2, _4 and _8 
 
 The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. The tie cells' models are a constant assignment.
 
-Characterising every row cell at both corners, the latch with its 24 jobs and the X2 to X8 inverters and tie cells included, took 7 min 19 s on two cores (13.1 min of processor time; `time taskset -c 0,1 make lib` after removing build/lib and build/char/lib). The plan's budget is 15 minutes on 2 cores.
+The jobs run on all cores, and a new job starts as soon as any running one ends (char/jobs.tcl); the slice's and the latch's constraint jobs, the longest, are queued first. `time taskset -c 0,1 make lib`, after removing build/lib and build/char/lib, characterises every row cell and the slice at both corners, 86 jobs. With the runner that waited for the oldest job before starting the next, it took 10 min 6 s (17.8 min of processor time); with the present runner, 9 min 53 s (17.6 min), both measured in the same hour on separate pairs of cores of this 8-core machine. The gain is small because the longest jobs already go first, so few short jobs wait behind a long one. The plan's budget is 15 minutes on 2 cores.
 
 ### The latch
 
@@ -29,7 +29,7 @@ char/latch.tcl characterises ebtaper_dlhrq_1 for char/liberty.tcl. Each of its t
 
 The RESET_B arc is taken with GATE high because that is its slowest side state: the D stage pulls store low against the clear pmos until the RESET_B foot is off. Leakage is taken at an operating point of each of ten states. In the six states where the inputs decide Q, the when names only the inputs; in the four where the latch holds (GATE low, RESET_B high), it also names the level of Q, and a nodeset on the storage node selects that level.
 
-The constraints are found by bisection inside one ngspice run per constraint, on 12 steps over a range of (slew_D + slew_GATE)/(2 · 0.6) + 0.5 ns either side of zero (a pulse starts from zero width), after the two ends of the range have been simulated to pass and to fail. The separation is between the 50% points of the two edges. The cell passes when Q ends within 10% of the expected rail and is still there 1 ns earlier; for hold and removal, where Q must keep its level, it must also never move by half its swing on the way. The figure is the least passing separation. Q carries 0.001 pF, the lightest load of the tables, because a Q that should hold moves most when it is lightest loaded. The tables are 3 by 3 over 0.06, 0.35 and 1.5 ns of constrained and related slew (1-D for the pulse widths):
+The constraints are found by bisection inside one ngspice run per constraint, on 12 steps over a range of (slew_D + slew_GATE)/(2 · 0.6) + 0.5 ns either side of zero (a pulse starts from zero width), after the two ends of the range have been simulated to pass and to fail. The separation is between the 50% points of the two edges. The cell passes when Q ends within 10% of the expected rail and is still there 1 ns earlier; for hold and removal, where Q must keep its level, it must also never move by half its swing on the way. A pulse must also move Q past 50% no more than 5% later, counted from its opening edge, than the wide pulse at the end of the range does, because a pulse just wide enough to be stored resolves late and would make the GATE arc's delay untrue. The figure is the least passing separation. Q carries 0.001 pF, the lightest load of the tables, because a Q that should hold moves most when it is lightest loaded. The tables are 3 by 3 over 0.06, 0.35 and 1.5 ns of constrained and related slew (1-D for the pulse widths):
 
 | Constraint | Liberty timing type | Moving edge |
 |---|---|---|
@@ -39,6 +39,53 @@ The constraints are found by bisection inside one ngspice run per constraint, on
 | RESET_B low pulse | min_pulse_width (fall_constraint) | RESET_B pulse into a latch holding 1 |
 
 A pulse narrower than its full ramp is a triangle that crosses 50% at the same two times. Under this definition setup plus hold is close to zero at every point: the D stage is switched off at one instant, and an edge either makes it or does not. The Verilog timing checks are the constraint tables' entry at 0.35 ns of both slews.
+
+Every input also has an internal power group for the toggles that move no output (hidden power), over the three constraint slews. One more job toggles each input in turn while Q stays low: D and RESET_B with GATE low, then GATE with D low. Each edge's energy is the supply's energy over its window, less leakage, and the group's when names the states in which that input's toggles move nothing (D: `!GATE|!RESET_B`, GATE: `!RESET_B|(D&Q)|(!D&!Q)`, RESET_B: `!Q&(!GATE|!D)`). D and RESET_B come out with a rising figure of about −0.026 and −0.018 pJ and a falling one of the same size and opposite sign at tt, because the charge that the gate-to-rail overlap pushes into VDD on one edge is drawn back on the other; their sum is what the toggle costs. GATE drives the latch's two clock inverters and costs 0.11 pJ rising and 0.15 pJ falling at 0.35 ns.
+
+### The slice
+
+char/slice.tcl characterises ebtaper_slice for char/liberty.tcl on the RC netlist that `signoff extract` writes for it, into a library of its own with the row cells' header, units and thresholds. The cell carries a latch group (enable GATE, data_in OE, clear !RESET_B), and PGATE = !(D&IQ) and NGATE = !D&IQ. Both outputs are loaded in every transient, at a third, one and two times their stated loads (0.14, 0.42 and 0.84 pF on PGATE, 0.05, 0.15 and 0.30 pF on NGATE, from slice/sizes.tcl). The D arcs have 7 slews by 3 loads, the other arcs 3 slews (0.06, 0.35 and 1.5 ns) by 3 loads. Each arc job drives one input through a sequence in which every measured edge moves an output:
+
+| Arc | Sequence | Timing type |
+|---|---|---|
+| D to PGATE, NGATE | OE, GATE and RESET_B high; D rises (both fall), then falls (both rise) | combinational, negative unate |
+| OE to PGATE, NGATE | GATE and RESET_B high; with D high OE rises and falls (PGATE falls and rises), D falls, OE rises and falls again (NGATE rises and falls) | combinational, negative unate to PGATE, positive to NGATE |
+| GATE to PGATE, NGATE | RESET_B high; GATE falls, OE changes, GATE rises and moves the output, with D high for PGATE and low for NGATE | rising_edge, non-unate |
+| RESET_B to PGATE, NGATE | GATE and OE high; RESET_B falls (the output turns the driver off) and rises again (the output follows D), with D high and then low | combinational, negative unate to PGATE, positive to NGATE |
+
+Like the latch's, the RESET_B arc is taken with GATE high, its slowest side state. The energy of an edge is the supply's energy over its window, less the leakage of the state after it and the C·V² of a rising output's load. A D edge always moves both outputs, and their chains share one supply, so each output's group carries half of it; a power tool that adds the two outputs' groups gets the whole edge. Every other arc's edge moves one output, whose group carries all of it.
+
+Leakage is taken at an operating point of each of 20 states: the eight with RESET_B low, the four with GATE and RESET_B high, and the eight in which the latch holds, where the when also names PGATE and NGATE. The operating point of the extracted slice is found by gmin stepping, which drops a nodeset, so a source holds the latch's storage node at the state's level in every state. The leakage deck exposes that node as one more port of a copy of the subcircuit and changes nothing else. The source's current must stay below 100 pA, which shows that the circuit holds the level by itself; holding the wrong level draws 0.2 mA. Without a shunt of 1e-18 S on every node, the operating point failed to converge in two states at ss, and ngspice fell back to a transient whose result kept the stepping's shunts, 2.75 nW against 2.2 pW; the shunt draws at most 3.3 fA from about a thousand nodes, 0.01 pW, and any operating point that falls back to a transient is now an error in every leakage job.
+
+The constraints use the latch's bisection decks with OE as the stored pin, taken once with D high and judged at PGATE, once with D low and judged at NGATE, and the larger of the two is tabled. Each is a single value at 0.35 ns of both pins' slews, which keeps the slice within its budget: one job of a 3 by 3 setup table on one side took 132 s on one core, so tables on both sides would take about half an hour a corner. The pulse widths follow the same definition as the latch's, including the 5% limit on how late the output may move.
+
+Pin capacitance and hidden power come from one job that toggles every input in turn while no output moves, at the three short slews: D with the latch holding EN low, OE and RESET_B with GATE low, and GATE with OE equal to the stored value. The capacitance is taken at 0.06 ns.
+
+Each corner of the slice is 22 jobs: 275 transients (21 for the D arcs, 27 for the other arcs, 3 for hidden power, and 8 constraints on 2 sides of 14 transients each, the two ends of the range and 12 bisection steps) and 20 operating points. One transient of the D arc at 0.06 ns and 0.42 pF takes 1.5 s on one core at tt. All 22 jobs of a corner, run one after another with `taskset -c 4` on one core, took 265 s at typ_3p30V_25C and 262 s at slow_3p00V_25C, against the plan's budget of 10 minutes a corner on one core.
+
+The slice's figures at 0.06 ns, the grid point nearest 0.1 ns, and the stated load, from lib/:
+
+| Figure | typ_3p30V_25C | slow_3p00V_25C |
+|---|---|---|
+| D to PGATE rise, fall | 445.1, 464.6 ps | 557.9, 564.4 ps |
+| D to NGATE rise, fall | 365.3, 361.0 ps | 465.8, 436.9 ps |
+| GATE to PGATE rise, fall | 801.4, 827.2 ps | 1007.5, 1017.2 ps |
+| OE setup to GATE falling, OE rising, falling (0.35 ns) | 3.2, 129.6 ps | 4.2, 159.2 ps |
+| OE hold, rising, falling (0.35 ns) | −2.6, −129.1 ps | −3.7, −158.7 ps |
+| RESET_B recovery, removal (0.35 ns) | −7.9, 8.5 ps | −1.1, 1.6 ps |
+| GATE high, RESET_B low pulse width (0.35 ns) | 221.4, 402.0 ps | 258.4, 467.9 ps |
+| hidden energy of GATE, rise and fall | 0.0820, 0.1310 pJ | 0.0654, 0.1046 pJ |
+| hidden energy of D, rise and fall | −0.0617, 0.0649 pJ | −0.0502, 0.0525 pJ |
+
+The Verilog model build/verilog/ebtaper_slice.v has a path delay from every input to both outputs, cell_rise and cell_fall at the stated loads and at 0.15 ns of slew from D (0.06 ns from the other inputs, the nearest in their tables), and $setuphold, $recrem and $width from the single constraint values. tests/slice.test runs it through the function phases and checks its path delays against the time of every output edge.
+
+### Second simulation of a minimum pulse width
+
+The sign-off's pulse-width test of the slice's GATE fails at both corners, and is pending as a tool row: its pulse rises at the slew's slope for the tested width and then stays flat, so below half a full ramp (292 ps at 0.35 ns) it never reaches 50%. char/checks/pulse_slice.sp is a plain deck, written apart from the characteriser, with three extracted slices holding the enable cleared, OE and D high. One sees a wide GATE pulse, one the typical Liberty's width and one 70% of it, each with its 50% points that far apart. The tabled pulse must store OE and move PGATE no more than 5% later after its opening edge than the wide one; the short one must not store OE. tests/slicechar.test runs it, and runs it again at half and at twice the width, each of which must fail.
+
+### Second simulation of hidden power
+
+char/checks/hidden_latch.sp toggles GATE of an extracted ebtaper_dlhrq_1 with D and Q low, and compare.tcl compares each edge's energy at 0.35 ns with the Liberty's hidden power of GATE within 10%: 0.1102 pJ against 0.1116 pJ rising and 0.1526 pJ against 0.1534 pJ falling. Exchanged edges differ by 27% and 39%, and a doubled figure by 100%, so either fails.
 
 ### Second simulation of a setup time
 

@@ -135,6 +135,10 @@ The slice is extracted with resistance and capacitance (`parasitics = "rc"`), 32
 
 On the chain nodes the slice adds 0.5 to 1.4 fF, against an input load of 18.6 fF (X4) to 74 fF (two X8) on those nodes. D and EN run the width of the latch and add more, but D's wiring lies ahead of the measured delay, and EN moves only with the latch.
 
+## Liberty and Verilog
+
+The slice has a Liberty of its own at each corner (lib/ebtaper_slice_typ_3p30V_25C.lib and lib/ebtaper_slice_slow_3p00V_25C.lib), characterised by char/slice.tcl on the extracted RC netlist, and a Verilog model with path delays and timing checks from the typical Liberty (verilog/ebtaper_slice.v). Both are written by `make` and described in Characterisation, The slice. A block that uses the slice reads its library beside the row cells' one.
+
 ## Benches
 
 char/taper.tcl runs under signoff as a command bench, once per corner. An ebtaper_inv_1 driven by a 100 ps ramp drives D while GATE, OE and RESET_B are held high, and PGATE and NGATE carry their loads. D falls at 3 ns and rises at 8 ns. The bench prints each output's delay as the slower of its two edges at 50%, and its error as the distance of the mean of both edges from the logical-effort prediction for the chain as built at the same corner, because τ, g and p were fitted to the mean of rise and fall. The prediction is computed from the committed study and slice/sizes.tcl by the same procedure as the sizing. Each load hangs from its output through a 0 V source, whose largest and smallest current the bench prints as the peak current on the rising and the falling edge. The test taper-current-slope takes the load times the steepest slope of its node in the same run as a second measure, and finds all four within 2%.
