@@ -28,9 +28,11 @@ DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 all: cdl layout lef extract lib verilog flow
 
 SLICE := ebtaper_slice
+BANK := ebtaper_bank4
+BANK_SLICES := 4
 
-cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl
-layout: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(SLICE).gds
+cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl $(BUILD)/cdl/$(BANK).cdl
+layout: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(SLICE).gds $(BUILD)/gds/$(BANK).gds
 lef: $(BUILD)/lef/$(SITE).lef
 
 $(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.tcl xschemrc
@@ -39,6 +41,14 @@ $(BUILD)/cdl/%.cdl: $(CELLS_DIR)/$$*/$$*.sch $(CELLS_DIR)/$$*/$$*.sym tools/cdl.
 # the slice's schematic instantiates our cells' symbols
 $(BUILD)/cdl/$(SLICE).cdl: slice/$(SLICE).sch slice/$(SLICE).sym $(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) tools/cdl.tcl xschemrc
 	$(TCLSH) tools/cdl.tcl $(SLICE) $< $@
+
+# the bank's schematic is generated for its number of slices
+$(BUILD)/sch/$(BANK).sch: macro/schematic.tcl slice/sizing.tcl slice/$(SLICE).sym
+	$(TCLSH) macro/schematic.tcl $(BANK) $(BANK_SLICES) $@
+
+$(BUILD)/cdl/$(BANK).cdl: $(BUILD)/sch/$(BANK).sch slice/$(SLICE).sch slice/$(SLICE).sym \
+		$(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) tools/cdl.tcl xschemrc
+	$(TCLSH) tools/cdl.tcl $(BANK) $< $@
 
 # Magic writes the GDS, the LEF and the .mag in one run
 $(BUILD)/gds/%.gds: $(CELLS_DIR)/$$*/$$*.tcl $(DRAW)
@@ -51,11 +61,15 @@ $(BUILD)/gds/$(SLICE).gds: slice/$(SLICE).tcl slice/sizes.tcl slice/sizing.tcl $
 		$(CELLS:%=$(BUILD)/gds/%.gds)
 	$(TCLSH) tools/layout.tcl $(SLICE) $< $(BUILD)
 
+# the bank tiles the slice's and the end cap's GDS
+$(BUILD)/gds/$(BANK).gds: macro/tiler.tcl $(DRAW) $(BUILD)/gds/$(SLICE).gds $(BUILD)/gds/ebtaper_endcap.gds
+	$(TCLSH) tools/layout.tcl $(BANK) $< $(BUILD) $(BANK_SLICES)
+
 # the netlists with parasitics that the studies and the sign-off simulate
 extract: build/extracted/.stamp
 
 build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) build/lef/$(SITE).lef \
-		build/gds/$(SLICE).gds build/cdl/$(SLICE).cdl
+		build/gds/$(SLICE).gds build/cdl/$(SLICE).cdl build/gds/$(BANK).gds build/cdl/$(BANK).cdl
 	signoff extract signoff/ebtaper.toml
 	touch $@
 
@@ -65,7 +79,7 @@ LOGIC := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1
 	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
 LIBS := $(CORNERS:%=build/lib/ebtaper_%.lib) $(CORNERS:%=build/lib/$(SLICE)_%.lib)
 lib: $(LIBS)
-verilog: $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v
+verilog: $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v
 
 $(LIBS) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/slice.tcl char/events.tcl \
 		char/jobs.tcl slice/sizes.tcl
@@ -76,6 +90,9 @@ $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog
 
 build/verilog/$(SLICE).v: build/lib/$(SLICE)_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog
+
+build/verilog/$(BANK).v: build/lib/$(SLICE)_typ_3p30V_25C.lib char/verilog.tcl
+	$(TCLSH) char/verilog.tcl $< build/verilog $(BANK) $(BANK_SLICES)
 
 # the routed test block and its GDS with our cells merged in
 DESIGN := ebtaper_padctl
@@ -135,9 +152,9 @@ clean:
 
 # refresh the committed views from the build
 views: all
-	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl cdl/
-	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(SITE).lef lef/
+	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl build/cdl/$(BANK).cdl cdl/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(BANK).lef build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
-	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v verilog/
+	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v verilog/
 	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt

@@ -526,9 +526,9 @@ proc ::hv::cut_box {n x y {width ""}} {
     return [list [expr {$x - $halfx}] [expr {$y - $half}] [expr {$x + $halfx}] [expr {$y + $half}]]
 }
 
-# Metal1 pin rectangles of every pin of a macro in a LEF file, and its size:
-# {size {W H} pins {NAME {{x1 y1 x2 y2} ...} ...}}
-proc ::hv::lef_pins {file macro} {
+# Pin rectangles on one layer of every pin of a macro in a LEF file, and its
+# size: {size {W H} pins {NAME {{x1 y1 x2 y2} ...} ...}}
+proc ::hv::lef_pins {file macro {pin_layer Metal1}} {
     if {![file readable $file]} {error "lef: $file is missing"}
     set fd [open $file]
     set text [read $fd]
@@ -555,7 +555,7 @@ proc ::hv::lef_pins {file macro} {
             OBS {set pin ""}
             LAYER {set layer [lindex $words 1]}
             RECT {
-                if {$inside && $pin ne "" && $layer eq "Metal1"} {
+                if {$inside && $pin ne "" && $layer eq $pin_layer} {
                     set box [lrange $words 1 4]
                     foreach value $box {
                         if {![string is double -strict $value]} {

@@ -249,12 +249,10 @@ proc ::verilog::require_checks {cell checks data} {
     }
 }
 
-# The slice: its enable latch, the gating, and a path delay from every input
-# to both outputs
-proc ::verilog::slice {cell info lib} {
-    set checks [dict get $info checks]
-    require_checks $cell $checks OE
-    set paths {}
+# Path delays of the slice; on a bank's buses, whose bits have the same
+# delays, each path with => joins bit k to bit k
+proc ::verilog::slice_paths {cell info} {
+    set lines {}
     foreach output {PGATE NGATE} {
         foreach pin {D OE GATE RESET_B} {
             lassign [dict get $info delays $output $pin] rise fall
@@ -262,21 +260,50 @@ proc ::verilog::slice {cell info lib} {
                 error "verilog: $cell: no rise and fall delay from $pin to $output"
             }
             if {$pin eq "GATE"} {
-                lappend paths "    (posedge GATE => ($output : OE)) = ($rise, $fall);"
+                lappend lines "    (posedge GATE => ($output : OE)) = ($rise, $fall);"
             } else {
-                lappend paths "    ($pin => $output) = ($rise, $fall);"
+                lappend lines "    ($pin => $output) = ($rise, $fall);"
             }
         }
     }
+    return $lines
+}
+
+# Timing checks of the slice, for bit bit of a bank or, with bit "", for the
+# slice itself
+proc ::verilog::slice_checks {cell info bit} {
+    set checks [dict get $info checks]
+    require_checks $cell $checks OE
+    set b [expr {$bit eq "" ? "" : "\[$bit\]"}]
+    set lines {}
+    lappend lines \
+        "    \$setuphold (negedge GATE$b, posedge OE$b, [dict get $checks OE setup_falling rise], [dict get $checks OE hold_falling rise]);" \
+        "    \$setuphold (negedge GATE$b, negedge OE$b, [dict get $checks OE setup_falling fall], [dict get $checks OE hold_falling fall]);" \
+        "    \$recrem (posedge RESET_B$b, negedge GATE$b, [dict get $checks RESET_B recovery_falling rise], [dict get $checks RESET_B removal_falling rise]);" \
+        "    \$width (posedge GATE$b, [dict get $checks GATE min_pulse_width rise]);" \
+        "    \$width (negedge RESET_B$b, [dict get $checks RESET_B min_pulse_width fall]);"
+    return $lines
+}
+
+# Header comment lines of the slice's specify entries
+proc ::verilog::slice_entries {info} {
     lassign [dict get $info entries PGATE D] d_slew pgate_load
     lassign [dict get $info entries PGATE OE] other_slew
     lassign [dict get $info entries NGATE D] - ngate_load
-    set lines [list \
-        "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
+    return [list \
         "// Specify delays are cell_rise and cell_fall at the stated loads ([string trim $pgate_load] pF on PGATE," \
         "// [string trim $ngate_load] pF on NGATE) and an input slew of [string trim $d_slew] ns from D and" \
         "// [string trim $other_slew] ns from the other inputs;" \
-        "// timing checks are the single values of the constraint tables." \
+        "// timing checks are the single values of the constraint tables."]
+}
+
+# The slice: its enable latch, the gating, and a path delay from every input
+# to both outputs
+proc ::verilog::slice {cell info lib} {
+    set specify [concat [slice_paths $cell $info] [slice_checks $cell $info ""]]
+    set lines [list \
+        "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
+        {*}[slice_entries $info] \
         "`timescale 1ns/1ps" "`celldefine" \
         "module $cell (PGATE, NGATE, D, OE, GATE, RESET_B);" \
         "  output PGATE;" "  output NGATE;" "  input D;" "  input OE;" "  input GATE;" \
@@ -284,29 +311,65 @@ proc ::verilog::slice {cell info lib} {
         "  always @(OE or GATE or RESET_B)" \
         "    if (!RESET_B)" "      enable = 1'b0;" "    else if (GATE)" "      enable = OE;" "" \
         "  not (enable_n, enable);" "  nand (PGATE, D, enable);" "  nor (NGATE, D, enable_n);" "" \
-        "  specify" {*}$paths \
-        "    \$setuphold (negedge GATE, posedge OE, [dict get $checks OE setup_falling rise], [dict get $checks OE hold_falling rise]);" \
-        "    \$setuphold (negedge GATE, negedge OE, [dict get $checks OE setup_falling fall], [dict get $checks OE hold_falling fall]);" \
-        "    \$recrem (posedge RESET_B, negedge GATE, [dict get $checks RESET_B recovery_falling rise], [dict get $checks RESET_B removal_falling rise]);" \
-        "    \$width (posedge GATE, [dict get $checks GATE min_pulse_width rise]);" \
-        "    \$width (negedge RESET_B, [dict get $checks RESET_B min_pulse_width fall]);" \
-        "  endspecify" "endmodule" "`endcelldefine"]
+        "  specify" {*}$specify "  endspecify" "endmodule" "`endcelldefine"]
     return [join $lines \n]
 }
 
+# A bank of count slices: bit k of every bus is slice k, with the slice's
+# path delays and its timing checks on every bit
+proc ::verilog::bank {name count cell info lib} {
+    set top [expr {$count - 1}]
+    set specify [slice_paths $cell $info]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend specify {*}[slice_checks $cell $info $k]
+    }
+    set lines [list \
+        "// $name, $count slices of $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
+        {*}[slice_entries $info] \
+        "`timescale 1ns/1ps" "`celldefine" \
+        "module $name (PGATE, NGATE, D, OE, GATE, RESET_B);" \
+        "  output \[$top:0\] PGATE;" "  output \[$top:0\] NGATE;" "  input \[$top:0\] D;" \
+        "  input \[$top:0\] OE;" "  input \[$top:0\] GATE;" "  input \[$top:0\] RESET_B;" \
+        "  reg \[$top:0\] enable;" "  wire \[$top:0\] enable_n;" "  integer k;" "" \
+        "  always @(OE or GATE or RESET_B)" \
+        "    for (k = 0; k < $count; k = k + 1)" \
+        "      if (!RESET_B\[k\])" "        enable\[k\] = 1'b0;" "      else if (GATE\[k\])" \
+        "        enable\[k\] = OE\[k\];" "" \
+        "  not enable_not\[$top:0\] (enable_n, enable);" \
+        "  nand pgate_gate\[$top:0\] (PGATE, D, enable);" \
+        "  nor ngate_gate\[$top:0\] (NGATE, D, enable_n);" "" \
+        "  specify" {*}$specify "  endspecify" "endmodule" "`endcelldefine"]
+    return [join $lines \n]
+}
+
+# With a bank's name and count, the model of that bank of the library's
+# slice; without, a model of every logic cell of the library
 if {[info exists argv0] && [file tail $argv0] eq "verilog.tcl"} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh char/verilog.tcl LIB OUTDIR"
+    if {[llength $argv] != 2 && [llength $argv] != 4} {
+        puts stderr "usage: tclsh char/verilog.tcl LIB OUTDIR ?BANK COUNT?"
         exit 2
     }
-    lassign $argv lib outdir
+    lassign $argv lib outdir bank count
     if {[catch {
         set cells [::verilog::cells [::verilog::read_file $lib]]
         if {[dict size $cells] == 0} {error "verilog: no logic cell in $lib"}
         file mkdir $outdir
+        if {$bank ne ""} {
+            if {![string is integer -strict $count] || $count < 1} {
+                error "verilog: $bank needs a count of at least 1, not '$count'"
+            }
+            set slices [dict filter $cells script {cell info} {expr {[dict get $info footprint] eq "slice"}}]
+            if {[dict size $slices] != 1} {error "verilog: $lib has no one slice for $bank"}
+            set cells [dict create $bank [list bank $count {*}$slices]]
+        }
         dict for {cell info} $cells {
             set fd [open [file join $outdir $cell.v] w]
-            puts $fd [::verilog::module $cell $info $lib]
+            if {[lindex $info 0] eq "bank"} {
+                lassign $info - count slice slice_info
+                puts $fd [::verilog::bank $cell $count $slice $slice_info $lib]
+            } else {
+                puts $fd [::verilog::module $cell $info $lib]
+            }
             close $fd
         }
     } message]} {

@@ -24,7 +24,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
    * - R5
      - The bank keeps NWell, pSD and ThickGateOx inside its outline, with a 2.5 um halo to 1.2 V neighbours.
-     - The slice keeps every shape inside its outline of 80.00 by 8.16 um: the test build-slice-outline reads the merged layers of its GDS with KLayout and finds the bounding box equal to the outline, and build-slice-oxide and build-slice-well-psd find one ThickGateOx box and one NWell box from edge to edge and pSD over the NWell half at both edges. The bank, its halo and ``make shuttle-drc`` are not built yet.
+     - The slice keeps every shape inside its outline of 80.00 by 8.16 um: the test build-slice-outline reads the merged layers of its GDS with KLayout and finds the bounding box equal to the outline, and build-slice-oxide and build-slice-well-psd find one ThickGateOx box and one NWell box from edge to edge and pSD over the NWell half at both edges. The bank ebtaper_bank4 is the slices and two end caps inside an outline of 320.96 by 8.16 um (the test bank-outline reads its GDS with KLayout), and drc:ebtaper_bank4 passes. Its halo and ``make shuttle-drc`` are not built yet.
    * - R6
      - The pending list is locked; the project may only drop or narrow rows and add tool: rows.
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
@@ -33,7 +33,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint). char/slice.tcl characterises the slice on its RC netlist into a Liberty of its own at both corners: the D arcs 7 slews by 3 loads (a third, one and two times the stated loads), the OE, GATE and RESET_B arcs 3 by 3, single-valued constraints, pin capacitance, 20 leakage states and the hidden power of every input. ``signoff run signoff/ebtaper.toml`` passes liberty and logic for the slice at both corners and every arcs item but the GATE pulse width, which is pending as a tool row (its test pulse never reaches 50% below half a full ramp); the plain deck char/checks/pulse_slice.sp stands in (tests/slicechar.test). Every row cell and the slice at both corners took 9 min 53 s on 2 cores (Characterisation, Liberty).
    * - R8
      - A layout fault's build remakes only the patched GDS.
-     - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1. The fault taper_node_cut draws the slice's Metal3 wire of net p2 in two pieces with a gap between the X4 output and the X8 inputs, and its build, ``tclsh tools/layout.tcl ebtaper_slice slice/ebtaper_slice.tcl build``, remakes only the slice's GDS and LEF; it must fail lvs:ebtaper_slice. ``signoff run signoff/ebtaper.toml`` reports both as caught. The bank's fault slice_shifted is not planted yet.
+     - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1. The fault taper_node_cut draws the slice's Metal3 wire of net p2 in two pieces with a gap between the X4 output and the X8 inputs, and its build, ``tclsh tools/layout.tcl ebtaper_slice slice/ebtaper_slice.tcl build``, remakes only the slice's GDS and LEF; it must fail lvs:ebtaper_slice. The fault slice_shifted moves the bank's second slice one grid step off its pitch in macro/tiler.tcl, and its build, ``tclsh tools/layout.tcl ebtaper_bank4 macro/tiler.tcl build 4``, remakes only the bank's GDS and LEF; it must fail drc:ebtaper_bank4. ``signoff run signoff/ebtaper.toml`` reports all three as caught.
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
      - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the extracted slice at both corners: 246.2 ps at tt and 288.2 ps at ss on a falling D edge, and 61.5 and 54.0 ps on a rising one, against 218.2 and 257.5 ps on the schematic (doc/slice.md). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. ebtaper_slice_nov is not built yet.
@@ -42,25 +42,25 @@ Each finding of the design review of the architecture is listed with the test or
      - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.
    * - R11
      - A slice or bank built from the cells' .mag files loses the oxide and pSD hints, which live only in the GDS.
-     - slice/ebtaper_slice.tcl reads every row cell from build/gds after ``gds readonly true`` (hv::begin_block) and saves no .mag of the slice. drc:ebtaper_slice passes in ``signoff run signoff/ebtaper.toml`` on a clean build, and build-slice-oxide finds the slice's ThickGateOx to be one box over the whole row. The tiler is not built yet.
+     - slice/ebtaper_slice.tcl reads every row cell from build/gds after ``gds readonly true`` (hv::begin_block) and saves no .mag of the slice. drc:ebtaper_slice passes in ``signoff run signoff/ebtaper.toml`` on a clean build, and build-slice-oxide finds the slice's ThickGateOx to be one box over the whole row. macro/tiler.tcl reads the slice and the end cap from build/gds the same way, and drc:ebtaper_bank4 passes.
    * - R12
      - The slice's edge strips must carry the pSD hint of the NWell half to the edge, or an end cap next to a slice leaves a pSD gap.
-     - The slice's edge strips are a cell of their own (ebtaper_slice_edge, drawn by the slice script) with the rails, NWell and both hints of a fill cell, because Magic dropped one of two hint boxes drawn in the slice itself. build-slice-well-psd finds pSD over the NWell half reaching both edges. drc:ebtaper_bank4 with end caps at both ends is not built yet.
+     - The slice's edge strips are a cell of their own (ebtaper_slice_edge, drawn by the slice script) with the rails, NWell and both hints of a fill cell, because Magic dropped one of two hint boxes drawn in the slice itself. build-slice-well-psd finds pSD over the NWell half reaching both edges. drc:ebtaper_bank4, with an end cap at each end of the slices, passes in ``signoff run signoff/ebtaper.toml``, for banks of 16 and 64 slices as well (``tclsh macro/scaling.tcl``).
    * - R13
      - The slice's characterisation must fit 10 minutes per corner on one core.
      - Each corner of the slice is 22 jobs, one per related pin, constraint and side, with 275 transients and 20 operating points. Run one after another on one core they took 265 s at typ_3p30V_25C and 262 s at slow_3p00V_25C (Characterisation, The slice). In ``make lib`` they share the cores with the row cells' jobs, and a new job starts as soon as any ends (tests/jobs.test).
    * - R14
      - Re-simulating the bank bit by bit may take far longer than the plan allowed.
-     - Not built yet (the bank).
+     - Sampling every input vector of ebtaper_bank4 took 242 s of the logic check, so the bank has ``vectors`` that walk each bit through the slice's phases while the others stay cleared, and the whole logic check takes 34 s (The bank, Sign-off and views). The bank's Liberty is not built, so arcs has nothing of it to re-simulate yet; a trial Liberty from the slice's took the arcs check 871 s.
    * - R15
      - The bank must be extracted with resistance like the slice whose Liberty it reuses.
-     - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is not built yet.
+     - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is listed with ``parasitics = "rc"`` too; its extraction gives every signal net of every bit exactly the slice's capacitance (the test bank-wiring), but its supply is fed from one port node through the abutted rails, which slows the far bits' falling outputs by up to 12%, so the bank's Liberty is not written from the slice's (The bank, Sign-off and views).
    * - R16
      - The slice's latch enable was named LE, which ngspice's control language reads as its less-or-equal operator, so ``print v(le)`` in a .control block ends in a syntax error and the sign-off's logic deck for the slice never finished.
-     - The latch enable is now GATE, the kit's name (The slice, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are not covered by that test.
+     - The latch enable is now GATE, the kit's name (The slice, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are printed in the quoted form (R17).
    * - R17
      - Bus bits such as ``v(gate[0])`` and ``v(d<1>)`` are read by the control language as an index and a redirection, so a bank with bused ports may stop the logic deck and a user's probes.
-     - Not built yet (the bank). The port-name test refuses a bus bit as not covered rather than judging it.
+     - The sign-off's decks name bus bit k of a port d_k_, and its logic check of ebtaper_bank4 passes at both corners. The port-name test prints every bus bit of every CDL in the quoted form ``v("d[0]")``, which The bank, Probing the bank in ngspice, shows users; a bit in angle brackets is refused.
 
 Second review of the plan
 -------------------------

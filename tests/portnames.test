@@ -3,8 +3,8 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [ebtest::path tools portnames.tcl]
 
-# Plain names only: a bus bit such as D[0] is read by the control language
-# as an index and d<1> as a redirection, so those are refused, not judged.
+# A bus bit such as D[0] is read by the control language as an index, so
+# it is printed quoted; d<1> would be a redirection and is refused.
 proc portnames_cmd {name args} {
     ebtest::run tclsh [ebtest::path tools portnames.tcl] [ebtest::workdir portnames-$name] {*}$args
 }
@@ -34,9 +34,17 @@ test portnames-no-subckt "a CDL with no .subckt line fails" -body {
     portnames_cmd no-subckt [case portnames_no_subckt.cdl]
 } -match glob -result {1 {portnames: *portnames_no_subckt.cdl has no .subckt line for portnames_no_subckt}}
 
-test portnames-bus "a bus bit is refused as not covered" -body {
+test portnames-bus "bus bits read in the quoted form" -body {
     portnames_cmd bus [case portnames_bus.cdl]
-} -match glob -result {1 {portnames: *port D\[0\] of portnames_bus is no plain name*}}
+} -result {0 {portnames: 4 port names of 1 cells read as vectors}}
+
+test portnames-angle "a bit in angle brackets is refused as not covered" -body {
+    portnames_cmd angle [case portnames_angle.cdl]
+} -match glob -result {1 {portnames: *port D<1> of portnames_angle is neither a plain name nor a bus bit*}}
+
+test portnames-deck-quotes "a bus bit is printed quoted, a plain name not" -body {
+    lsearch -all -inline [split [::portnames::deck {d[0] gate}] \n] print*
+} -result {{print v("d[0]")} {print v(gate)}}
 
 test portnames-none "no CDL at all fails" -body {
     portnames_cmd none

@@ -4,13 +4,16 @@
 # Magic exits 0 even when a script fails, so the script's last act is to
 # print a marker; without the marker and a fresh GDS the cell has failed.
 #
-# usage: tclsh tools/layout.tcl CELL SCRIPT BUILD
+# usage: tclsh tools/layout.tcl CELL SCRIPT BUILD ?ARGUMENT...?
+#
+# Further arguments reach the script as EBTAPER_ARGS, and the cell's name as
+# EBTAPER_CELL, because Magic passes a script none of its own.
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tools/layout.tcl CELL SCRIPT BUILD"
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh tools/layout.tcl CELL SCRIPT BUILD ?ARGUMENT...?"
     exit 2
 }
-lassign $argv cell script build
+set arguments [lassign $argv cell script build]
 
 set rc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set build [file normalize $build]
@@ -22,6 +25,8 @@ file delete -force $gds $lef
 
 set env(PDK) ihp-sg13g2
 set env(EBTAPER_BUILD) $build
+set env(EBTAPER_CELL) $cell
+set env(EBTAPER_ARGS) [join $arguments]
 set status [catch {
     exec magic -dnull -noconsole -rcfile $rc [file normalize $script] \
         < /dev/null >& $log

@@ -2,7 +2,9 @@
 # Every port of our cells must read as a plain vector in ngspice's control
 # language, where le, gt, and and the like are operators.  One deck holds a
 # source and a resistor on a node for each port, prints each as v(NAME) and
-# checks the value that comes back.  Bus bits such as D[0] are not covered.
+# checks the value that comes back.  A bus bit such as D[0] is read there as
+# an index of a vector D, so it is printed in the quoted form v("D[0]") that
+# users must write too; other names with brackets are refused.
 #
 # usage: tclsh tools/portnames.tcl RUNDIR CDL...
 
@@ -21,8 +23,8 @@ proc ::portnames::cdl_ports {file} {
     set ports [::jobs::ports $text $cell]
     if {[llength $ports] == 0} {error "$file: $cell has no ports"}
     foreach port $ports {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $port]} {
-            error "$file: port $port of $cell is no plain name, which this check does not cover"
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?$} $port]} {
+            error "$file: port $port of $cell is neither a plain name nor a bus bit, which this check does not cover"
         }
     }
     return $ports
@@ -37,7 +39,9 @@ proc ::portnames::deck {nodes} {
         lappend lines "v$k $node 0 [expr {$k / 1000.0}]" "r$k $node 0 1k"
     }
     lappend lines ".control" "op"
-    foreach node $nodes {lappend lines "print v($node)"}
+    foreach node $nodes {
+        lappend lines [expr {[string match {*\[*} $node] ? "print v(\"$node\")" : "print v($node)"}]
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }

@@ -1,3 +1,3 @@
-* Port-name test case: a bused port, which the check does not cover
+* Port-name test case: bused ports, which the check prints in the quoted form
 .subckt portnames_bus D[0] D[1] VDD VSS
 .ends

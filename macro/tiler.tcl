@@ -1,0 +1,90 @@
+# Bank of N slices at the pad pitch between two end caps, run in Magic by
+# tools/layout.tcl, which passes the cell name and N.
+#
+# Slice k sits at k pitches from the left end cap, so that it lines up with
+# pad k of the ring, and its pins become bit k of the bank's buses.  The
+# slice and the end cap are read from their GDS, whose mask hints a .mag
+# would lose.  Every pin shape is drawn again in the bank over the slice's,
+# so that the bank's LEF shows it under the bus name.
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. cells hv_draw.tcl]
+
+namespace eval ::tiler {
+    variable slice ebtaper_slice
+    variable endcap ebtaper_endcap
+
+    # the slice's signal pins on Metal2 and its straps on Metal4
+    variable signals {D OE GATE RESET_B PGATE NGATE}
+    variable supplies {VDD VSS}
+}
+
+proc ::tiler::v {args} {return [::hv::v {*}$args]}
+
+proc ::tiler::main {} {
+    variable slice
+    variable endcap
+    variable signals
+    variable supplies
+    if {![info exists ::env(EBTAPER_ARGS)] || ![string is integer -strict $::env(EBTAPER_ARGS)]
+            || $::env(EBTAPER_ARGS) < 1} {
+        error "tiler: give the number of slices, a whole number of at least 1"
+    }
+    set count $::env(EBTAPER_ARGS)
+    set name $::env(EBTAPER_CELL)
+
+    ::hv::begin_block $name [list $slice $endcap]
+    set lef [file join [::hv::build_dir] lef]
+    set slice_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal2]
+    set strap_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal4]
+    set cap_size [dict get [::hv::lef_pins [file join $lef $endcap.lef] $endcap] size]
+
+    # geometry: the pitch from the io LEF, the slice's size from its LEF
+    set pitch [v slice width]
+    lassign [dict get $slice_pins size] slice_width height
+    if {abs($slice_width - $pitch) > 1e-6} {
+        error "tiler: the slice is $slice_width um wide, the pad pitch $pitch um"
+    }
+    set cap [lindex $cap_size 0]
+    set y0 [expr {[v rail width] / 2.0}]
+    set width [expr {2 * $cap + $count * $pitch}]
+
+    # ports in bus order, bit 0 first, then the supplies
+    set ::hv::ports {}
+    foreach pin $signals {
+        for {set k 0} {$k < $count} {incr k} {lappend ::hv::ports "$pin\[$k\]"}
+    }
+    lappend ::hv::ports {*}$supplies
+
+    ::hv::place $endcap xcap_left 0 $y0 $cap
+    for {set k 0} {$k < $count} {incr k} {
+        ::hv::place $slice xslice$k [expr {$cap + $k * $pitch}] 0 $pitch
+    }
+    ::hv::place $endcap xcap_right [expr {$cap + $count * $pitch}] $y0 $cap 1
+
+    # bit k's pins over slice k's, the straps of every slice as VDD and VSS
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$cap + $k * $pitch}]
+        foreach pin $signals {
+            set rects [dict get [dict get $slice_pins pins] $pin]
+            set class [expr {$pin in {PGATE NGATE} ? "output" : "input"}]
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                ::hv::rect metal2 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+                ::hv::port_label "$pin\[$k\]" metal2 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 \
+                    $class signal
+            }
+        }
+        foreach pin $supplies {
+            set use [expr {$pin eq "VDD" ? "power" : "ground"}]
+            foreach rect [dict get [dict get $strap_pins pins] $pin] {
+                lassign $rect x1 y1 x2 y2
+                ::hv::rect metal4 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+                ::hv::port_label $pin metal4 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 inout $use
+            }
+        }
+    }
+
+    ::hv::finish_block $width $height
+}
+
+::tiler::main

@@ -1,0 +1,61 @@
+// ebtaper_bank4, 4 slices of ebtaper_slice, written by char/verilog.tcl from ebtaper_slice_typ_3p30V_25C.lib; do not edit
+// Specify delays are cell_rise and cell_fall at the stated loads (0.42 pF on PGATE,
+// 0.15 pF on NGATE) and an input slew of 0.15 ns from D and
+// 0.06 ns from the other inputs;
+// timing checks are the single values of the constraint tables.
+`timescale 1ns/1ps
+`celldefine
+module ebtaper_bank4 (PGATE, NGATE, D, OE, GATE, RESET_B);
+  output [3:0] PGATE;
+  output [3:0] NGATE;
+  input [3:0] D;
+  input [3:0] OE;
+  input [3:0] GATE;
+  input [3:0] RESET_B;
+  reg [3:0] enable;
+  wire [3:0] enable_n;
+  integer k;
+
+  always @(OE or GATE or RESET_B)
+    for (k = 0; k < 4; k = k + 1)
+      if (!RESET_B[k])
+        enable[k] = 1'b0;
+      else if (GATE[k])
+        enable[k] = OE[k];
+
+  not enable_not[3:0] (enable_n, enable);
+  nand pgate_gate[3:0] (PGATE, D, enable);
+  nor ngate_gate[3:0] (NGATE, D, enable_n);
+
+  specify
+    (D => PGATE) = (0.474248, 0.486894);
+    (OE => PGATE) = (0.756967, 0.722775);
+    (posedge GATE => (PGATE : OE)) = (0.801394, 0.827205);
+    (RESET_B => PGATE) = (0.770584, 0.731712);
+    (D => NGATE) = (0.391232, 0.384918);
+    (OE => NGATE) = (0.698972, 0.753185);
+    (posedge GATE => (NGATE : OE)) = (0.804135, 0.797619);
+    (RESET_B => NGATE) = (0.708016, 0.766245);
+    $setuphold (negedge GATE[0], posedge OE[0], 0.00317382, -0.00264485);
+    $setuphold (negedge GATE[0], negedge OE[0], 0.129598, -0.129069);
+    $recrem (posedge RESET_B[0], negedge GATE[0], -0.00793455, 0.00846352);
+    $width (posedge GATE[0], 0.221374);
+    $width (negedge RESET_B[0], 0.402017);
+    $setuphold (negedge GATE[1], posedge OE[1], 0.00317382, -0.00264485);
+    $setuphold (negedge GATE[1], negedge OE[1], 0.129598, -0.129069);
+    $recrem (posedge RESET_B[1], negedge GATE[1], -0.00793455, 0.00846352);
+    $width (posedge GATE[1], 0.221374);
+    $width (negedge RESET_B[1], 0.402017);
+    $setuphold (negedge GATE[2], posedge OE[2], 0.00317382, -0.00264485);
+    $setuphold (negedge GATE[2], negedge OE[2], 0.129598, -0.129069);
+    $recrem (posedge RESET_B[2], negedge GATE[2], -0.00793455, 0.00846352);
+    $width (posedge GATE[2], 0.221374);
+    $width (negedge RESET_B[2], 0.402017);
+    $setuphold (negedge GATE[3], posedge OE[3], 0.00317382, -0.00264485);
+    $setuphold (negedge GATE[3], negedge OE[3], 0.129598, -0.129069);
+    $recrem (posedge RESET_B[3], negedge GATE[3], -0.00793455, 0.00846352);
+    $width (posedge GATE[3], 0.221374);
+    $width (negedge RESET_B[3], 0.402017);
+  endspecify
+endmodule
+`endcelldefine

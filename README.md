@@ -16,6 +16,7 @@ The cells drawn so far:
 | ebtaper_fill_1, ebtaper_fill_2 | one and two sites of rails, NWell and oxide |
 | ebtaper_endcap | closes a row |
 | ebtaper_slice | the pad control: enable latch with clear, NAND2 and NOR2 gating and two taper chains to PGATE and NGATE, a block of 80.00 x 8.16 um at the pad pitch (doc/slice.md) |
+| ebtaper_bank4 | four slices abutted at the pad pitch between two end caps, with bused pins, a block of 320.96 x 8.16 um; macro/tiler.tcl tiles any number (doc/macro.md) |
 
 Sizes, areas and how the devices were sized are in doc/cells.md. What is not built or not met yet is listed, one row each, in signoff/pending.
 
@@ -26,7 +27,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -55,6 +56,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | tools/ | the CDL, layout and site LEF steps, and the port-name check (tools/portnames.tcl) |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
 | slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script and symbol |
+| macro/ | the bank's tiler (Magic), its schematic writer and the bench of its scaling with N |
 | char/ | characteriser, benches and studies; char/results holds the committed study figures |
 | flow/ | the test block: structural Verilog, OpenROAD script, row check and its timing report |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
