@@ -47,7 +47,7 @@ The bank's subcircuit keeps the bus names of its ports, D[0] to NGATE[3]. In a .
 
 The sign-off lists ebtaper_bank4 as a block with `parasitics = "rc"`, like the slice. Its DRC, LVS, LEF and logic pass at both corners. The logic check walks each bit in turn through the slice's clear, transparent, held and disabled phases (`vectors` in signoff/ebtaper.toml) while the other bits stay cleared, because sampling every input vector of the 16-input bank took 242 s of the run, against 34 s for the whole logic check with the vectors. The planted fault slice_shifted moves the second slice one grid step (5 nm) off its pitch and must fail drc:ebtaper_bank4.
 
-The bank has no Liberty yet. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), but the supply does not: the abutted slices share their Metal1 rails, and the extracted bank is fed from one VDD and one VSS port node, so the slices farther from it see the rails' resistance. A trial bank Liberty written from the slice's, bit by bit (not kept), failed the sign-off's arcs check: PGATE's falling transition came out up to 12% slower in the bank than in the table (102 ps against 92 ps at 0.06 ns and 0.14 pF for bit 0 at tt), and the same ngspice run with every supply node of the extracted bank joined gave 85.6 ps on every bit, as for the slice with its own supply nodes joined. So the bank's output arcs depend on where it is fed, and its Liberty needs either a supply spine that ties the slices' straps together or arcs characterised on the bank's own netlist.
+The bank has no Liberty yet. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), but the supply does not: the abutted slices share their Metal1 rails, and the extracted bank is fed from one VDD and one VSS port node, so the slices farther from it see the rails' resistance. A trial bank Liberty written from the slice's, bit by bit (not kept), failed the sign-off's arcs check: PGATE's falling transition came out up to 12% slower in the bank than in the table (102 ps against 92 ps at 0.06 ns and 0.14 pF for bit 0 at tt), and the same ngspice run with every supply node of the extracted bank joined gave 85.6 ps on every bit, as for the slice with its own supply nodes joined. So the bank's output arcs depend on where it is fed, and its Liberty needs either a supply spine that ties the slices' straps together or arcs characterised on the bank's own netlist. A prototype of the first (not kept) gave the slice two 3.0 um Metal5 spines, VSS along the bottom and VDD along the top, joined to every strap of their net through Via4 and abutting into one pair of bars in the bank. PGATE's falling transition then came out 88.1 ps in the slice and 88.2 to 88.6 ps in the four bits, and the trial Liberty passed every delay and slew item of the arcs check at both corners. It still failed on the hidden energy of D and OE in bits 1 to 3, where the sign-off's run found 73 fJ for a rise and fall of D against the table's 3.2 fJ while bit 0 agreed; that difference is not understood yet.
 
 ## Scaling
 
