@@ -44,6 +44,15 @@ proc ::jobs::measures {text names who} {
     return $result
 }
 
+# Errors if an operating point of a log did not converge, in which case
+# ngspice falls back to a transient and prints its result all the same.
+# who names the caller in an error.
+proc ::jobs::converged {text who} {
+    if {[regexp -line {^.*(Transient op started|DC solution failed).*$} $text line]} {
+        error "$who: an operating point did not converge ('[string trim $line]')"
+    }
+}
+
 # Port names of a subcircuit in a netlist text, parameters left out, or ""
 proc ::jobs::ports {text cell} {
     foreach line [split $text \n] {

@@ -537,18 +537,10 @@ proc ::latch::numbers {line count cell} {
     return $values
 }
 
-# Errors if an operating point of the log did not converge, in which case
-# ngspice falls back to a transient and prints its result all the same
-proc ::latch::converged {text cell} {
-    if {[regexp -line {^.*(Transient op started|DC solution failed).*$} $text line]} {
-        error "liberty: $cell: an operating point did not converge ('[string trim $line]')"
-    }
-}
-
 # Leakage in W per state index; the level of Q must be the state's
 proc ::latch::parse_leak {text cell vdd} {
     variable level_tolerance
-    converged $text $cell
+    ::jobs::converged $text "liberty: $cell"
     set states [leak_states]
     set result {}
     foreach line [split $text \n] {

@@ -32,14 +32,18 @@ proc ::libcheck::check_value {group attribute where positive} {
     return {}
 }
 
+# Latch and flip-flop groups of a cell, each storing one bit
+proc ::libcheck::state_bits {cell} {
+    return [expr {[llength [::libreader::groups $cell latch]] + [llength [::libreader::groups $cell ff]]}]
+}
+
 # Leakage of every input state.  In a latch or flip-flop a state in which the
 # cell holds its outputs may be split by the outputs' levels instead, so that
 # such an input state needs a group for each value that the cell can store:
 # two for each latch or flip-flop group.
 proc ::libcheck::check_leakage {cell where inputs outputs} {
     set findings [check_value $cell cell_leakage_power $where 1]
-    set bits [expr {[llength [::libreader::groups $cell latch]]
-                    + [llength [::libreader::groups $cell ff]]}]
+    set bits [state_bits $cell]
     set stored [expr {$bits > 0}]
     set seen {}
     foreach group [::libreader::groups $cell leakage_power] {
@@ -116,7 +120,7 @@ proc ::libcheck::check_power {library cell} {
     }
     set inputs [::libreader::inputs $cell]
     set findings [check_leakage $cell $where $inputs $outputs]
-    if {[llength [::libreader::groups $cell latch]] + [llength [::libreader::groups $cell ff]]} {
+    if {[state_bits $cell]} {
         foreach input $inputs {
             set pin [lindex [::libreader::pin_groups $cell $input] 0]
             set powers [::libreader::groups $pin internal_power]

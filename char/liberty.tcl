@@ -248,7 +248,7 @@ proc ::liberty::tie_figures {text cell corner} {
     variable tie_abstol
     variable ties
     set vdd [dict get $::liberty::corners $corner vdd]
-    ::latch::converged $text $cell
+    ::jobs::converged $text "liberty: $cell"
     if {![regexp -line {^tie (\S+) (\S+)$} $text -> power level]
             || ![::jobs::finite $power] || ![::jobs::finite $level]} {
         error "liberty: $cell: no leakage and level line"
@@ -270,7 +270,7 @@ proc ::liberty::parse {text cell} {
     variable slews
     set loads [cell_loads $cell]
     set inputs [dict keys [dict get $cells $cell inputs]]
-    ::latch::converged $text $cell
+    ::jobs::converged $text "liberty: $cell"
     set result {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]

@@ -248,7 +248,7 @@ proc ::slice::leak_deck {corner} {
 proc ::slice::parse_leak {text vdd} {
     variable cell
     variable store_current
-    ::latch::converged $text $cell
+    ::jobs::converged $text "liberty: $cell"
     set states [leak_states]
     set result {}
     foreach line [split $text \n] {

@@ -52,4 +52,10 @@ test jobs-one-core "one core runs the jobs one at a time, in order" -body {
     list [run_jobs $dirs 1] [lmap dir $dirs {log_of $dir}]
 } -result {{0 {}} {done released done}}
 
+test jobs-converged "a log whose operating point fell back to a transient, or failed, fails" -body {
+    list [catch {::jobs::converged "leak 1 1e-12" who}] \
+        [catch {::jobs::converged "Note: Transient op started\nleak 1 1e-12" who} message] $message \
+        [catch {::jobs::converged "DC solution failed -" who}]
+} -result {0 1 {who: an operating point did not converge ('Note: Transient op started')} 1}
+
 cleanupTests
