@@ -78,12 +78,17 @@ CORNERS := typ_3p30V_25C slow_3p00V_25C
 LOGIC := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
 	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
 LIBS := $(CORNERS:%=build/lib/ebtaper_%.lib) $(CORNERS:%=build/lib/$(SLICE)_%.lib)
-lib: $(LIBS)
+BANK_LIBS := $(CORNERS:%=build/lib/$(BANK)_%.lib)
+lib: $(LIBS) $(BANK_LIBS)
 verilog: $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v
 
 $(LIBS) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/slice.tcl char/events.tcl \
 		char/jobs.tcl slice/sizes.tcl
 	$(TCLSH) char/liberty.tcl build/char/lib build/lib
+
+# the bank's Liberty is the slice's, a bus bit a slice
+$(BANK_LIBS): build/lib/$(BANK)_%.lib: build/lib/$(SLICE)_%.lib char/bank.tcl build/lef/$(BANK).lef
+	$(TCLSH) char/bank.tcl $< $(BANK) $(BANK_SLICES) build/lef/$(BANK).lef $@
 
 $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog
@@ -155,6 +160,6 @@ views: all
 	cp $(CELLS:%=build/cdl/%.cdl) build/cdl/$(SLICE).cdl build/cdl/$(BANK).cdl cdl/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(BANK).lef build/lef/$(SITE).lef lef/
 	mkdir -p lib verilog
-	cp $(LIBS) lib/
+	cp $(LIBS) $(BANK_LIBS) lib/
 	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v verilog/
 	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt

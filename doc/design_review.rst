@@ -18,7 +18,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Not built yet (ebtaper_lsup_1).
    * - R3
      - The enable latch needs a clear, held low while VDD ramps.
-     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The power-up bench char/powerup.sp runs under ``signoff run signoff/ebtaper.toml`` for row power_up_off on the extracted slice at both corners: 2.9e-05 V at tt and 3.5e-05 V at ss against at most 0.3 V (doc/slice.md). The test powerup-enabled runs the same deck with the latch enabled and sees the full drive, so the deck does see a driver left on.
+     - ebtaper_dlhrq_1 is built with a dominant clear (doc/cells.md): signoff's logic check drives it through every input vector and state, its arcs check re-simulates the RESET_B delay, recovery, removal and low pulse width, and the routed test block clears its four latches from one RESET_B pin. The power-up bench char/powerup.sp runs under ``signoff run signoff/ebtaper.toml`` for row power_up_off on the extracted slice at both corners: 2.6e-05 V at tt and 3.2e-05 V at ss against at most 0.3 V (The slice, Figures). The test powerup-enabled runs the same deck with the latch enabled and sees the full drive, so the deck does see a driver left on.
    * - R4
      - The predriver loads are the gates of the kit's 30 mA pad devices, 0.42 pF and 0.15 pF.
      - The fan-out study measures both loads on the device lines it reads from the kit's io CDL (``make sizes``; 0.4224 pF and 0.1475 pF at tt), and the test effort-load-hand holds each within 0.5 to 1.2 times W·L·Cox of the same device, worked by hand in doc/characterisation.md.
@@ -30,13 +30,13 @@ Each finding of the design review of the architecture is listed with the test or
      - The lock check of every ``signoff run signoff/ebtaper.toml``, which ``make check`` and ``.ci/run`` run.
    * - R7
      - The slice is characterised at 7 slews by 3 loads within its own budget.
-     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint). char/slice.tcl characterises the slice on its RC netlist into a Liberty of its own at both corners: the D arcs 7 slews by 3 loads (a third, one and two times the stated loads), the OE, GATE and RESET_B arcs 3 by 3, single-valued constraints, pin capacitance, 20 leakage states and the hidden power of every input. ``signoff run signoff/ebtaper.toml`` passes liberty and logic for the slice at both corners and every arcs item but the GATE pulse width, which is pending as a tool row (its test pulse never reaches 50% below half a full ramp); the plain deck char/checks/pulse_slice.sp stands in (tests/slicechar.test). Every row cell and the slice at both corners took 9 min 53 s on 2 cores (Characterisation, Liberty).
+     - The row cells' characteriser is built (char/liberty.tcl and, for the latch, char/latch.tcl: 7 slews by 7 loads, one ngspice run per cell and corner and per latch arc or constraint). char/slice.tcl characterises the slice on its RC netlist into a Liberty of its own at both corners: the D arcs 7 slews by 3 loads (a third, one and two times the stated loads), the OE, GATE and RESET_B arcs 3 by 3, single-valued constraints, pin capacitance, 20 leakage states and the hidden power of every input. ``signoff run signoff/ebtaper.toml`` passes liberty and logic for the slice at both corners and every arcs item but the GATE pulse width, which is pending as a tool row (its test pulse never reaches 50% below half a full ramp); the plain deck char/checks/pulse_slice.sp stands in (tests/slicechar.test). Every row cell and the slice at both corners, with the bank's Liberty written from the slice's, took 9 min 18 s on 2 cores (``time taskset -c 0,1 make lib`` with build/lib and build/char removed; Characterisation, Liberty).
    * - R8
      - A layout fault's build remakes only the patched GDS.
      - The fault latch_pins_swapped swaps the D and GATE labels in the latch's layout script, and its build, ``make build/gds/ebtaper_dlhrq_1.gds``, remakes only that cell's GDS; it must fail lvs:ebtaper_dlhrq_1. The fault taper_node_cut draws the slice's Metal3 wire of net p2 in two pieces with a gap between the X4 output and the X8 inputs, and its build, ``tclsh tools/layout.tcl ebtaper_slice slice/ebtaper_slice.tcl build``, remakes only the slice's GDS and LEF; it must fail lvs:ebtaper_slice. The fault slice_shifted moves the bank's second slice one grid step off its pitch in macro/tiler.tcl, and its build, ``tclsh tools/layout.tcl ebtaper_bank4 macro/tiler.tcl build 4``, remakes only the bank's GDS and LEF; it must fail drc:ebtaper_bank4. ``signoff run signoff/ebtaper.toml`` reports all three as caught.
    * - R9
      - PGATE and NGATE overlap on a falling D edge; the overlap is reported in a stretch row.
-     - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the extracted slice at both corners: 246.2 ps at tt and 288.2 ps at ss on a falling D edge, and 61.5 and 54.0 ps on a rising one, against 218.2 and 257.5 ps on the schematic (doc/slice.md). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. ebtaper_slice_nov is not built yet.
+     - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the extracted slice at both corners: 231.8 ps at tt and 274.0 ps at ss on a falling D edge, and 57.8 and 54.0 ps on a rising one, against 218.2 and 257.5 ps on the schematic (The slice, Figures). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. ebtaper_slice_nov is not built yet.
    * - R10
      - The fan-out study drove each gate from a copy of itself that drove nothing else, so its τ and FO4 came out about 20% short of a real chain.
      - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.
@@ -48,13 +48,13 @@ Each finding of the design review of the architecture is listed with the test or
      - The slice's edge strips are a cell of their own (ebtaper_slice_edge, drawn by the slice script) with the rails, NWell and both hints of a fill cell, because Magic dropped one of two hint boxes drawn in the slice itself. build-slice-well-psd finds pSD over the NWell half reaching both edges. drc:ebtaper_bank4, with an end cap at each end of the slices, passes in ``signoff run signoff/ebtaper.toml``, for banks of 16 and 64 slices as well (``tclsh macro/scaling.tcl``).
    * - R13
      - The slice's characterisation must fit 10 minutes per corner on one core.
-     - Each corner of the slice is 22 jobs, one per related pin, constraint and side, with 275 transients and 20 operating points. Run one after another on one core they took 265 s at typ_3p30V_25C and 262 s at slow_3p00V_25C (Characterisation, The slice). In ``make lib`` they share the cores with the row cells' jobs, and a new job starts as soon as any ends (tests/jobs.test).
+     - Each corner of the slice is 22 jobs, one per related pin, constraint and side, with 275 transients and 20 operating points. Run one after another on one core they took 251 s at typ_3p30V_25C and 249 s at slow_3p00V_25C (Characterisation, The slice). In ``make lib`` they share the cores with the row cells' jobs, and a new job starts as soon as any ends (tests/jobs.test).
    * - R14
      - Re-simulating the bank bit by bit may take far longer than the plan allowed.
-     - Sampling every input vector of ebtaper_bank4 took 242 s of the logic check, so the bank has ``vectors`` that walk each bit through the slice's phases while the others stay cleared, and the whole logic check takes 34 s (The bank, Sign-off and views). The bank's Liberty is not built, so arcs has nothing of it to re-simulate yet; a trial Liberty from the slice's took the arcs check 871 s.
+     - Sampling every input vector of ebtaper_bank4 took 242 s of the logic check, so the bank has ``vectors`` that walk each bit through the slice's phases while the others stay cleared, and the whole logic check takes 40 s with its 32 items of the bank. The bank's Liberty gives the arcs check 164 items of the bank; in ``signoff run signoff/ebtaper.toml`` on 8 cores the whole arcs check took 1450 s, against about 40 s without the bank, over the 5 minutes the plan allowed, and it stays in this configuration and in CI (The bank, Sign-off and views). Its constraints are not re-simulated on the bank, because of the vectors; they are the slice's, re-simulated on the slice.
    * - R15
      - The bank must be extracted with resistance like the slice whose Liberty it reuses.
-     - The slice is listed with ``parasitics = "rc"`` and extracted with 332 resistors; its five binding rows run on that netlist. The bank is listed with ``parasitics = "rc"`` too; its extraction gives every signal net of every bit exactly the slice's capacitance (the test bank-wiring), but its supply is fed from one port node through the abutted rails, which slows the far bits' falling outputs by up to 12%, so the bank's Liberty is not written from the slice's (The bank, Sign-off and views).
+     - The slice is listed with ``parasitics = "rc"`` and extracted with 366 resistors; its five binding rows run on that netlist. The bank is listed with ``parasitics = "rc"`` too, and its extraction gives every signal net of every bit exactly the slice's capacitance (the test bank-wiring). Fed through the abutted Metal1 rails alone, the far bits' falling outputs were up to 12% slower than the slice's tables; the slice now has Metal5 supply spines that abut into one pair of bars over the bank, and arcs:ebtaper_bank4 passes every delay, slew, capacitance and leakage item of its Liberty, written from the slice's, at both corners. Its D and OE energy items on bits 1 to 3 are 'tool:' rows, with the plain deck char/checks/hidden_bank.sp standing in (test hidden-bank-second).
    * - R16
      - The slice's latch enable was named LE, which ngspice's control language reads as its less-or-equal operator, so ``print v(le)`` in a .control block ends in a syntax error and the sign-off's logic deck for the slice never finished.
      - The latch enable is now GATE, the kit's name (The slice, port table). logic:ebtaper_slice runs and passes at both corners in ``signoff run signoff/ebtaper.toml`` (192 steps each, about 35 s per corner, the two corners side by side). The test portnames-cells (tests/portnames.test, tool tools/portnames.tcl) prints every port of every cell's CDL in build/cdl as ``v(NAME)`` in one ngspice run and fails on a syntax error or a missing or wrong value; its cases show a port named le, a missing CDL and a CDL with no .subckt line failing. Bus bits are printed in the quoted form (R17).
@@ -77,7 +77,7 @@ Second review of the plan
      - ``make review`` runs ``char/review/lsup_vddl_off.sp``, the plan's level-up structure at tt and 25 C with placeholder sizes and VDD ramped in 10 us: with equal 2 fF loads the output ends at 3.3 V, with 10 fF on it at 0.36 V. The cell is not built; row miss:review_lsup_vddl_absent keeps the rule (a defined low without VDDL, and a power-up run with VDDL rising after VDD).
    * - S2
      - Only the latch cell gets setup, hold and pulse-width checks, so STA cannot see a wrongly stored enable in the slice or the bank, and RESET_B has no recovery or removal check.
-     - Read from the plan's characterisation section. The latch's Liberty carries setup and hold of D, recovery and removal of RESET_B, and both pulse widths (char/latch.tcl, doc/characterisation.md), and signoff's arcs check re-simulates each. The slice's Liberty carries setup and hold of OE to GATE falling, recovery and removal of RESET_B and both pulse widths, each the larger over D high and D low, and signoff's arcs check re-simulates each; all pass but the GATE pulse width, a tool row with the plain deck char/checks/pulse_slice.sp standing in. The bank is not built yet; row miss:review_slice_constraints lists what its Liberty must carry per bit.
+     - Read from the plan's characterisation section. The latch's Liberty carries setup and hold of D, recovery and removal of RESET_B, and both pulse widths (char/latch.tcl, doc/characterisation.md), and signoff's arcs check re-simulates each. The slice's Liberty carries setup and hold of OE to GATE falling, recovery and removal of RESET_B and both pulse widths, each the larger over D high and D low, and signoff's arcs check re-simulates each; all pass but the GATE pulse width, a tool row with the plain deck char/checks/pulse_slice.sp standing in. The bank's Liberty carries the slice's constraint groups on every bit of its buses (char/bank.tcl, test bank-liberty-built); the sign-off does not re-simulate them on the bank, whose logic runs on ``vectors``, but on the slice.
    * - S3
      - The corners give VDD only, so the level-up can be signed off without its worst supply case (VDDL 1.08 V at slow).
      - Read from the locked limits, whose corners set no VDDL. ``char/review/lsup_drive_ratio.sp`` (``make review``) compares, at ss and 25 C, the current of an hv nmos with VDDL on its gate against an hv pmos with VDD on its gate, both drains at mid-rail: the ratio falls from 0.284 (VDDL 1.2 V, VDD 3.0 V) to 0.138 (VDDL 1.08 V, VDD 3.6 V), 2.05 times worse. The cell is not built; row miss:review_vddl_corners asks for a VDDL per corner and a switching bench at ss, VDDL 1.08 V and the highest allowed VDD.

@@ -69,85 +69,85 @@ library (ebtaper_slice_slow_3p00V_25C) {
   cell (ebtaper_slice) {
     area : 652.8000;
     cell_footprint : "slice";
-    cell_leakage_power : 2.40292;
+    cell_leakage_power : 2.38259;
     leakage_power () {
-      value : 2.28791;
+      value : 2.30957;
       when : "!D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.25293;
+      value : 2.26269;
       when : "!D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.2349;
+      value : 2.27343;
       when : "D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.22797;
+      value : 2.22647;
       when : "D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.233;
+      value : 2.17293;
       when : "!D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.24819;
+      value : 2.19466;
       when : "!D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.19913;
+      value : 2.13654;
       when : "D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.20094;
+      value : 2.15827;
       when : "D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.3017;
+      value : 2.25328;
       when : "!D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.26037;
+      value : 2.25953;
       when : "!D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.28408;
+      value : 2.25311;
       when : "D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 3.18824;
+      value : 3.11218;
       when : "D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.34413;
+      value : 2.32905;
       when : "!D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.2846;
+      value : 2.32347;
       when : "!D&!OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 2.29737;
+      value : 2.2975;
       when : "!D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.24096;
+      value : 2.25953;
       when : "!D&OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 2.31007;
+      value : 2.2865;
       when : "D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 3.21733;
+      value : 3.17613;
       when : "D&!OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.27974;
+      value : 2.23338;
       when : "D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 3.16492;
+      value : 3.13349;
       when : "D&OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     latch (IQ, IQN) {
@@ -157,26 +157,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0128661;
-      rise_capacitance : 0.0128261;
-      fall_capacitance : 0.0129061;
+      capacitance : 0.0132148;
+      rise_capacitance : 0.0131744;
+      fall_capacitance : 0.0132552;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0501702, -0.0501189, -0.0501375");
+          values ("-0.0522048, -0.0521244, -0.0521943");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0525354, 0.0524088, 0.0524595");
+          values ("0.0546126, 0.0544674, 0.0545409");
         }
       }
     }
     pin (OE) {
       direction : input;
-      capacitance : 0.00558277;
-      rise_capacitance : 0.00563517;
-      fall_capacitance : 0.00553037;
+      capacitance : 0.0056564;
+      rise_capacitance : 0.00570867;
+      fall_capacitance : 0.00560413;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -184,14 +184,14 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00423176" \
+            "0.00476073" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.15922" \
+            "0.160807" \
           );
         }
       }
@@ -202,14 +202,14 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00370279" \
+            "-0.00423176" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.158691" \
+            "-0.160278" \
           );
         }
       }
@@ -217,27 +217,27 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0232529, -0.0232368, -0.0232803");
+          values ("-0.0237797, -0.023752, -0.0238283");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0236019, 0.0232893, 0.0233565");
+          values ("0.0241664, 0.0238575, 0.0239144");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.0057385;
-      rise_capacitance : 0.00573973;
-      fall_capacitance : 0.00573727;
+      capacitance : 0.00580892;
+      rise_capacitance : 0.0058102;
+      fall_capacitance : 0.00580763;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.258402" \
+            "0.259989" \
           );
         }
       }
@@ -245,19 +245,19 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0653715, 0.0763491, 0.142065");
+          values ("0.0657339, 0.0767595, 0.142599");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.104578, 0.11422, 0.177357");
+          values ("0.105742, 0.115557, 0.178621");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00485542;
-      rise_capacitance : 0.00484857;
-      fall_capacitance : 0.00486227;
+      capacitance : 0.00491093;
+      rise_capacitance : 0.004904;
+      fall_capacitance : 0.00491787;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -265,7 +265,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00105794" \
+            "0" \
           );
         }
       }
@@ -276,7 +276,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00158691" \
+            "0.00052897" \
           );
         }
       }
@@ -286,7 +286,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.467874" \
+            "0.470254" \
           );
         }
       }
@@ -294,11 +294,11 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0162291, -0.0161896, -0.0161635");
+          values ("-0.0165814, -0.0165664, -0.0165395");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0162967, 0.0162215, 0.0162036");
+          values ("0.0166982, 0.0166179, 0.0165938");
         }
       }
     }
@@ -314,52 +314,52 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.433941, 0.547167, 0.709096", \
-            "0.444668, 0.557886, 0.719804", \
-            "0.473333, 0.586515, 0.748372", \
-            "0.540113, 0.653271, 0.815106", \
-            "0.648896, 0.762136, 0.923861", \
-            "0.802036, 0.915233, 1.07681", \
-            "1.10604, 1.22011, 1.38148" \
+            "0.431811, 0.539603, 0.692858", \
+            "0.442567, 0.550353, 0.703599", \
+            "0.47123, 0.57899, 0.732165", \
+            "0.538038, 0.645781, 0.798931", \
+            "0.647056, 0.754859, 0.907939", \
+            "0.800736, 0.908514, 1.06146", \
+            "1.10542, 1.21394, 1.36663" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.112466, 0.256672, 0.484453", \
-            "0.112528, 0.25668, 0.484437", \
-            "0.113229, 0.2568, 0.48443", \
-            "0.113281, 0.256767, 0.484332", \
-            "0.113922, 0.256971, 0.484248", \
-            "0.115245, 0.257312, 0.484211", \
-            "0.119712, 0.259006, 0.484278" \
+            "0.108212, 0.243888, 0.458712", \
+            "0.108296, 0.2439, 0.458718", \
+            "0.109013, 0.244106, 0.458762", \
+            "0.109091, 0.244118, 0.458744", \
+            "0.109954, 0.244471, 0.4588", \
+            "0.111228, 0.245008, 0.458967", \
+            "0.11608, 0.247283, 0.459642" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.439994, 0.555471, 0.715118", \
-            "0.448917, 0.56439, 0.724031", \
-            "0.472431, 0.587923, 0.747512", \
-            "0.525989, 0.641409, 0.800955", \
-            "0.601337, 0.716672, 0.876129", \
-            "0.691254, 0.80652, 0.965802", \
-            "0.82437, 0.940229, 1.09944" \
+            "0.437371, 0.547719, 0.69925", \
+            "0.446318, 0.556668, 0.708192", \
+            "0.469836, 0.580217, 0.731696", \
+            "0.523472, 0.633821, 0.78528", \
+            "0.599226, 0.709569, 0.861009", \
+            "0.689803, 0.800196, 0.951535", \
+            "0.824228, 0.935249, 1.08652" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.11046, 0.237583, 0.438657", \
-            "0.110559, 0.237616, 0.43867", \
-            "0.111116, 0.237872, 0.438767", \
-            "0.111324, 0.23798, 0.438873", \
-            "0.112338, 0.238759, 0.439411", \
-            "0.114141, 0.239951, 0.440163", \
-            "0.119334, 0.243509, 0.442515" \
+            "0.107064, 0.226623, 0.415629", \
+            "0.107173, 0.226659, 0.415644", \
+            "0.107798, 0.226885, 0.415731", \
+            "0.107834, 0.226987, 0.415738", \
+            "0.108713, 0.22748, 0.416044", \
+            "0.110047, 0.228308, 0.416366", \
+            "0.114645, 0.231052, 0.417753" \
           );
         }
       }
@@ -371,36 +371,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.847368, 0.95874, 1.11773", \
-            "0.896513, 1.00788, 1.16681", \
-            "1.1012, 1.21256, 1.37152" \
+            "0.852246, 0.959703, 1.11245", \
+            "0.901351, 1.0088, 1.16148", \
+            "1.10661, 1.21406, 1.36674" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.111602, 0.25366, 0.47816", \
-            "0.112333, 0.253864, 0.478183", \
-            "0.112409, 0.253787, 0.478186" \
+            "0.108251, 0.243425, 0.457633", \
+            "0.108974, 0.243627, 0.457683", \
+            "0.108893, 0.24366, 0.457687" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.77314, 0.886642, 1.04342", \
-            "0.820105, 0.933628, 1.09036", \
-            "0.931227, 1.04475, 1.20148" \
+            "0.776746, 0.886752, 1.03779", \
+            "0.823807, 0.933845, 1.08484", \
+            "0.935794, 1.04581, 1.19681" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.110189, 0.235602, 0.433786", \
-            "0.110908, 0.235791, 0.433869", \
-            "0.110719, 0.235858, 0.433852" \
+            "0.10712, 0.226313, 0.414787", \
+            "0.107705, 0.226581, 0.414845", \
+            "0.10786, 0.226548, 0.414871" \
           );
         }
       }
@@ -412,36 +412,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.896104, 1.00748, 1.16647", \
-            "0.968081, 1.07944, 1.23835", \
-            "1.09771, 1.20905, 1.36795" \
+            "0.901527, 1.00899, 1.16174", \
+            "0.973662, 1.08111, 1.2338", \
+            "1.10385, 1.21129, 1.36398" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.111595, 0.253661, 0.47816", \
-            "0.112213, 0.253842, 0.478217", \
-            "0.112247, 0.253865, 0.478221" \
+            "0.108263, 0.243429, 0.457631", \
+            "0.109103, 0.243648, 0.457695", \
+            "0.109098, 0.243642, 0.457656" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.903672, 1.01717, 1.17391", \
-            "0.976619, 1.09012, 1.24681", \
-            "1.09615, 1.20967, 1.36636" \
+            "0.90833, 1.01833, 1.16937", \
+            "0.981435, 1.09148, 1.24247", \
+            "1.10159, 1.21163, 1.36262" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.110198, 0.235594, 0.43379", \
-            "0.110908, 0.235825, 0.433864", \
-            "0.110942, 0.235811, 0.433869" \
+            "0.107115, 0.226313, 0.414788", \
+            "0.107792, 0.226576, 0.414869", \
+            "0.107708, 0.22657, 0.414853" \
           );
         }
       }
@@ -453,36 +453,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.858483, 0.969864, 1.12886", \
-            "0.960758, 1.07211, 1.23104", \
-            "1.31551, 1.42691, 1.58585" \
+            "0.863236, 0.970698, 1.12345", \
+            "0.965464, 1.07291, 1.22561", \
+            "1.32108, 1.42855, 1.58125" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.111595, 0.253658, 0.478165", \
-            "0.112294, 0.253839, 0.478222", \
-            "0.112239, 0.253858, 0.478223" \
+            "0.108235, 0.24342, 0.457631", \
+            "0.109101, 0.243652, 0.457693", \
+            "0.109065, 0.243589, 0.457681" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.783387, 0.896861, 1.05359", \
-            "0.808695, 0.922194, 1.07889", \
-            "0.832949, 0.946467, 1.10318" \
+            "0.787089, 0.897088, 1.04812", \
+            "0.812473, 0.922511, 1.0735", \
+            "0.837412, 0.947442, 1.09844" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.110198, 0.235596, 0.433788", \
-            "0.110942, 0.235813, 0.43387", \
-            "0.110793, 0.235853, 0.43386" \
+            "0.107119, 0.226318, 0.41479", \
+            "0.107711, 0.226585, 0.414861", \
+            "0.107886, 0.226525, 0.414868" \
           );
         }
       }
@@ -492,26 +492,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.567691, 0.56292, 0.562545", \
-            "0.566056, 0.56124, 0.56088", \
-            "0.566461, 0.56142, 0.56109", \
-            "0.574983, 0.569715, 0.56901", \
-            "0.60535, 0.597705, 0.596175", \
-            "0.666915, 0.655935, 0.65235", \
-            "0.837165, 0.818325, 0.8103" \
+            "0.583825, 0.582945, 0.586515", \
+            "0.582214, 0.581295, 0.584835", \
+            "0.582681, 0.58164, 0.585195", \
+            "0.591205, 0.589845, 0.59307", \
+            "0.621835, 0.617655, 0.62013", \
+            "0.6843, 0.67668, 0.67752", \
+            "0.85737, 0.841755, 0.838275" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.487581, 0.484071, 0.48462", \
-            "0.486214, 0.482661, 0.483195", \
-            "0.486712, 0.482818, 0.483142", \
-            "0.495996, 0.491607, 0.491695", \
-            "0.526911, 0.520366, 0.519466", \
-            "0.58885, 0.578892, 0.57633", \
-            "0.757956, 0.740397, 0.733908" \
+            "0.502003, 0.50076, 0.503334", \
+            "0.500668, 0.499378, 0.501927", \
+            "0.501258, 0.499617, 0.501957", \
+            "0.51048, 0.508287, 0.510535", \
+            "0.541533, 0.537127, 0.538657", \
+            "0.604371, 0.596442, 0.596598", \
+            "0.776619, 0.7608, 0.757198" \
           );
         }
       }
@@ -521,18 +521,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.888384, 0.88044, 0.87744", \
-            "0.894441, 0.88653, 0.88416", \
-            "0.960009, 0.95163, 0.94959" \
+            "0.90774, 0.90369, 0.90666", \
+            "0.913929, 0.90993, 0.9132", \
+            "0.979509, 0.97509, 0.97875" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.88008, 0.870423, 0.867375", \
-            "0.887247, 0.877263, 0.873954", \
-            "0.949668, 0.939594, 0.936159" \
+            "0.902814, 0.895908, 0.896832", \
+            "0.910038, 0.902736, 0.903441", \
+            "0.972621, 0.965289, 0.965943" \
           );
         }
       }
@@ -542,18 +542,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.913323, 0.90537, 0.90186", \
-            "0.924333, 0.91647, 0.91356", \
-            "0.99369, 0.98532, 0.98307" \
+            "0.932616, 0.92859, 0.93132", \
+            "0.943533, 0.93978, 0.94281", \
+            "1.01329, 1.00893, 1.01235" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.954711, 0.945006, 0.94161", \
-            "0.966498, 0.956406, 0.952704", \
-            "1.03316, 1.02311, 1.01941" \
+            "0.978423, 0.971505, 0.972366", \
+            "0.990213, 0.98277, 0.983334", \
+            "1.05725, 1.04993, 1.05052" \
           );
         }
       }
@@ -563,18 +563,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.9108, 0.90279, 0.89964", \
-            "0.916509, 0.90855, 0.90576", \
-            "0.97386, 0.96624, 0.96447" \
+            "0.930207, 0.92616, 0.92904", \
+            "0.935904, 0.93201, 0.93507", \
+            "0.993399, 0.99003, 0.99363" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.885378, 0.875709, 0.873756", \
-            "0.889779, 0.879798, 0.877143", \
-            "0.939798, 0.929736, 0.926286" \
+            "0.908325, 0.901407, 0.902979", \
+            "0.912825, 0.905532, 0.906543", \
+            "0.962919, 0.95562, 0.956265" \
           );
         }
       }
@@ -591,52 +591,52 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.377867, 0.456107, 0.569404", \
-            "0.38753, 0.465751, 0.579034", \
-            "0.413603, 0.491727, 0.604941", \
-            "0.475856, 0.553941, 0.66714", \
-            "0.575449, 0.653512, 0.76667", \
-            "0.712391, 0.790435, 0.903409", \
-            "0.972536, 1.05101, 1.16357" \
+            "0.378089, 0.453752, 0.562765", \
+            "0.387791, 0.463438, 0.572443", \
+            "0.413866, 0.489482, 0.598402", \
+            "0.476261, 0.551811, 0.66071", \
+            "0.57636, 0.651956, 0.760815", \
+            "0.714137, 0.789901, 0.898616", \
+            "0.975796, 1.05249, 1.16101" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.080384, 0.183325, 0.345026", \
-            "0.0805278, 0.183357, 0.345046", \
-            "0.0814855, 0.183618, 0.345116", \
-            "0.0816423, 0.183669, 0.34519", \
-            "0.082583, 0.184068, 0.345446", \
-            "0.0838641, 0.184599, 0.345763", \
-            "0.0880178, 0.186243, 0.3466" \
+            "0.0777018, 0.174941, 0.328478", \
+            "0.0778401, 0.174973, 0.328491", \
+            "0.0786395, 0.17527, 0.328582", \
+            "0.0790145, 0.175239, 0.328543", \
+            "0.0800238, 0.175708, 0.328756", \
+            "0.0813409, 0.176459, 0.329031", \
+            "0.086401, 0.178851, 0.329972" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.34929, 0.427796, 0.539178", \
-            "0.358408, 0.436905, 0.548275", \
-            "0.383153, 0.461633, 0.572929", \
-            "0.442966, 0.521479, 0.63277", \
-            "0.534339, 0.61305, 0.724356", \
-            "0.647655, 0.72679, 0.838175", \
-            "0.83334, 0.913686, 1.02531" \
+            "0.349984, 0.426449, 0.533974", \
+            "0.359143, 0.435599, 0.543114", \
+            "0.383855, 0.460299, 0.567746", \
+            "0.44363, 0.520074, 0.627504", \
+            "0.535207, 0.611778, 0.71922", \
+            "0.648785, 0.725694, 0.833213", \
+            "0.834608, 0.912489, 1.02015" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0740862, 0.165486, 0.309068", \
-            "0.074215, 0.165526, 0.309079", \
-            "0.0751283, 0.16578, 0.309143", \
-            "0.0754218, 0.165992, 0.309246", \
-            "0.0770113, 0.166803, 0.309581", \
-            "0.0793437, 0.168226, 0.310244", \
-            "0.0846094, 0.171384, 0.312006" \
+            "0.0722827, 0.159052, 0.295301", \
+            "0.0724247, 0.159084, 0.295317", \
+            "0.0732248, 0.159439, 0.29542", \
+            "0.0734117, 0.159464, 0.295411", \
+            "0.07491, 0.160223, 0.295755", \
+            "0.0771777, 0.161572, 0.29643", \
+            "0.0823845, 0.16448, 0.298101" \
           );
         }
       }
@@ -648,36 +648,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.7999, 0.875859, 0.985249", \
-            "0.847739, 0.923641, 1.03295", \
-            "0.960041, 1.03596, 1.14527" \
+            "0.807007, 0.882246, 0.990542", \
+            "0.854973, 0.930136, 1.03835", \
+            "0.968096, 1.0433, 1.15152" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0778225, 0.175378, 0.329522", \
-            "0.0788225, 0.175668, 0.329581", \
-            "0.0787598, 0.175658, 0.329577" \
+            "0.0773282, 0.173511, 0.325648", \
+            "0.0784444, 0.173765, 0.325726", \
+            "0.0781764, 0.173792, 0.325722" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.864085, 0.940853, 1.04875", \
-            "0.913398, 0.990171, 1.09799", \
-            "1.11775, 1.1945, 1.30232" \
+            "0.871731, 0.94787, 1.05477", \
+            "0.921006, 0.997141, 1.10397", \
+            "1.12594, 1.20207, 1.3089" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0726569, 0.159731, 0.296512", \
-            "0.0735713, 0.160025, 0.296582", \
-            "0.0735864, 0.16002, 0.29662" \
+            "0.072257, 0.158147, 0.293167", \
+            "0.0731197, 0.158493, 0.293279", \
+            "0.0732983, 0.158336, 0.293247" \
           );
         }
       }
@@ -689,36 +689,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.931722, 1.00768, 1.11708", \
-            "1.00495, 1.08082, 1.19014", \
-            "1.12449, 1.20038, 1.3097" \
+            "0.939873, 1.01511, 1.12341", \
+            "1.01332, 1.08846, 1.19669", \
+            "1.13346, 1.20863, 1.31685" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0778224, 0.175378, 0.329523", \
-            "0.0789539, 0.17561, 0.32956", \
-            "0.0789314, 0.175697, 0.329597" \
+            "0.0773291, 0.173506, 0.325648", \
+            "0.0784741, 0.173797, 0.325731", \
+            "0.078379, 0.173779, 0.325711" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.912823, 0.989593, 1.09749", \
-            "0.984974, 1.06175, 1.16957", \
-            "1.11461, 1.19138, 1.29922" \
+            "0.921004, 0.997145, 1.10404", \
+            "0.993311, 1.06946, 1.17628", \
+            "1.1235, 1.19965, 1.30646" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0726704, 0.159733, 0.296515", \
-            "0.0736448, 0.159956, 0.296612", \
-            "0.0736873, 0.159901, 0.296625" \
+            "0.0722856, 0.158146, 0.293171", \
+            "0.0731619, 0.158482, 0.293279", \
+            "0.0732676, 0.15838, 0.293258" \
           );
         }
       }
@@ -730,36 +730,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.810853, 0.886811, 0.996198", \
-            "0.836489, 0.912371, 1.02168", \
-            "0.861447, 0.937323, 1.04664" \
+            "0.818049, 0.893289, 1.00158", \
+            "0.843799, 0.918949, 1.02718", \
+            "0.869396, 0.944596, 1.05281" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0778223, 0.175382, 0.329522", \
-            "0.0789359, 0.175636, 0.329559", \
-            "0.0789292, 0.175632, 0.329575" \
+            "0.0773274, 0.173497, 0.325643", \
+            "0.0784652, 0.173802, 0.325732", \
+            "0.0783214, 0.17379, 0.325701" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.874252, 0.951017, 1.0589", \
-            "0.97671, 1.05346, 1.16127", \
-            "1.33077, 1.40748, 1.51528" \
+            "0.881777, 0.957918, 1.06481", \
+            "0.984189, 1.06034, 1.16715", \
+            "1.33906, 1.41518, 1.52201" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0727013, 0.159725, 0.296521", \
-            "0.0736896, 0.159967, 0.296628", \
-            "0.0735419, 0.160048, 0.296588" \
+            "0.0723044, 0.158152, 0.293173", \
+            "0.0732041, 0.15846, 0.293272", \
+            "0.0730724, 0.158485, 0.293277" \
           );
         }
       }
@@ -769,26 +769,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.567691, 0.56292, 0.562545", \
-            "0.566056, 0.56124, 0.56088", \
-            "0.566461, 0.56142, 0.56109", \
-            "0.574983, 0.569715, 0.56901", \
-            "0.60535, 0.597705, 0.596175", \
-            "0.666915, 0.655935, 0.65235", \
-            "0.837165, 0.818325, 0.8103" \
+            "0.583825, 0.582945, 0.586515", \
+            "0.582214, 0.581295, 0.584835", \
+            "0.582681, 0.58164, 0.585195", \
+            "0.591205, 0.589845, 0.59307", \
+            "0.621835, 0.617655, 0.62013", \
+            "0.6843, 0.67668, 0.67752", \
+            "0.85737, 0.841755, 0.838275" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.487581, 0.484071, 0.48462", \
-            "0.486214, 0.482661, 0.483195", \
-            "0.486712, 0.482818, 0.483142", \
-            "0.495996, 0.491607, 0.491695", \
-            "0.526911, 0.520366, 0.519466", \
-            "0.58885, 0.578892, 0.57633", \
-            "0.757956, 0.740397, 0.733908" \
+            "0.502003, 0.50076, 0.503334", \
+            "0.500668, 0.499378, 0.501927", \
+            "0.501258, 0.499617, 0.501957", \
+            "0.51048, 0.508287, 0.510535", \
+            "0.541533, 0.537127, 0.538657", \
+            "0.604371, 0.596442, 0.596598", \
+            "0.776619, 0.7608, 0.757198" \
           );
         }
       }
@@ -798,18 +798,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.6288, 0.630255, 0.63291", \
-            "0.636417, 0.637767, 0.6402", \
-            "0.698988, 0.700218, 0.70278" \
+            "0.63951, 0.641724, 0.64554", \
+            "0.6471, 0.649254, 0.65286", \
+            "0.709707, 0.711669, 0.71559" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.625665, 0.629049, 0.632073", \
-            "0.631668, 0.634671, 0.637536", \
-            "0.696525, 0.699483, 0.702207" \
+            "0.634215, 0.638289, 0.642228", \
+            "0.640164, 0.643923, 0.647688", \
+            "0.705231, 0.708738, 0.7125" \
           );
         }
       }
@@ -819,18 +819,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.703974, 0.705426, 0.70803", \
-            "0.715989, 0.71718, 0.71973", \
-            "0.782955, 0.783972, 0.78645" \
+            "0.715584, 0.717822, 0.72159", \
+            "0.727506, 0.729561, 0.73317", \
+            "0.794799, 0.796581, 0.80034" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.650805, 0.654189, 0.657141", \
-            "0.661764, 0.664689, 0.667455", \
-            "0.730845, 0.73389, 0.736632" \
+            "0.659295, 0.663372, 0.667299", \
+            "0.670155, 0.673785, 0.67758", \
+            "0.739638, 0.743166, 0.746904" \
           );
         }
       }
@@ -840,18 +840,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.633909, 0.635364, 0.63801", \
-            "0.638646, 0.639978, 0.64245", \
-            "0.688281, 0.689553, 0.69207" \
+            "0.644754, 0.646989, 0.65076", \
+            "0.649458, 0.651474, 0.65514", \
+            "0.698871, 0.700899, 0.70491" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.647655, 0.651027, 0.654213", \
-            "0.653262, 0.656325, 0.659286", \
-            "0.71058, 0.713697, 0.716694" \
+            "0.656208, 0.660282, 0.664308", \
+            "0.661914, 0.665505, 0.669327", \
+            "0.719289, 0.722964, 0.726753" \
           );
         }
       }

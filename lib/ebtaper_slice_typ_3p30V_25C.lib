@@ -69,85 +69,85 @@ library (ebtaper_slice_typ_3p30V_25C) {
   cell (ebtaper_slice) {
     area : 652.8000;
     cell_footprint : "slice";
-    cell_leakage_power : 19.0758;
+    cell_leakage_power : 19.1168;
     leakage_power () {
-      value : 17.8076;
+      value : 17.7127;
       when : "!D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.8164;
+      value : 17.9507;
       when : "!D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0431;
+      value : 17.9946;
       when : "D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0716;
+      value : 18.2322;
       when : "D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.7729;
+      value : 17.7186;
       when : "!D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.7027;
+      value : 17.7003;
       when : "!D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0511;
+      value : 17.9773;
       when : "D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.9866;
+      value : 17.9823;
       when : "D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.9285;
+      value : 17.986;
       when : "!D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 16.9034;
+      value : 16.9528;
       when : "!D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 18.1182;
+      value : 18.2675;
       when : "D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 26.3832;
+      value : 26.3555;
       when : "D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 17.6429;
+      value : 17.7855;
       when : "!D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 17.2626;
+      value : 17.3046;
       when : "!D&!OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 17.7847;
+      value : 17.9542;
       when : "!D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 16.9948;
+      value : 17.0232;
       when : "!D&OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 17.9507;
+      value : 18.0669;
       when : "D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 26.7561;
+      value : 26.7775;
       when : "D&!OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     leakage_power () {
-      value : 18.0918;
+      value : 18.167;
       when : "D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 26.4472;
+      value : 26.4258;
       when : "D&OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     latch (IQ, IQN) {
@@ -157,26 +157,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0130605;
-      rise_capacitance : 0.0130137;
-      fall_capacitance : 0.0131073;
+      capacitance : 0.0134092;
+      rise_capacitance : 0.0133622;
+      fall_capacitance : 0.0134562;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.061714, -0.0617157, -0.0616791");
+          values ("-0.0641834, -0.0641029, -0.0641716");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0648548, 0.0646997, 0.0647396");
+          values ("0.0673566, 0.0671893, 0.0672582");
         }
       }
     }
     pin (OE) {
       direction : input;
-      capacitance : 0.00583777;
-      rise_capacitance : 0.00588748;
-      fall_capacitance : 0.00578806;
+      capacitance : 0.00591145;
+      rise_capacitance : 0.00596103;
+      fall_capacitance : 0.00586188;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -184,14 +184,14 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00317382" \
+            "0.00476073" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.129598" \
+            "0.130656" \
           );
         }
       }
@@ -202,14 +202,14 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00264485" \
+            "-0.00423176" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.129069" \
+            "-0.130127" \
           );
         }
       }
@@ -217,27 +217,27 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0294912, -0.0294609, -0.0295101");
+          values ("-0.0301298, -0.0300832, -0.0301729");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0300468, 0.0295569, 0.0295911");
+          values ("0.0307318, 0.0302481, 0.0302672");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.00595476;
-      rise_capacitance : 0.00595885;
-      fall_capacitance : 0.00595067;
+      capacitance : 0.00602523;
+      rise_capacitance : 0.00602939;
+      fall_capacitance : 0.00602106;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.221374" \
+            "0.222696" \
           );
         }
       }
@@ -245,19 +245,19 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0819838, 0.110549, 0.253509");
+          values ("0.0824518, 0.111172, 0.254444");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.131018, 0.157996, 0.298556");
+          values ("0.132442, 0.159478, 0.30036");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00505973;
-      rise_capacitance : 0.00505297;
-      fall_capacitance : 0.00506648;
+      capacitance : 0.00511523;
+      rise_capacitance : 0.00510845;
+      fall_capacitance : 0.005122;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -265,7 +265,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00793455" \
+            "-0.00740558" \
           );
         }
       }
@@ -276,7 +276,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00846352" \
+            "0.00793455" \
           );
         }
       }
@@ -286,7 +286,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.402017" \
+            "0.403868" \
           );
         }
       }
@@ -294,11 +294,11 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.020452, -0.0204016, -0.0203692");
+          values ("-0.0208807, -0.0208667, -0.020823");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0205344, 0.020447, 0.0204188");
+          values ("0.0210186, 0.0209325, 0.0208918");
         }
       }
     }
@@ -314,52 +314,52 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.346082, 0.434142, 0.558512", \
-            "0.357021, 0.445076, 0.569433", \
-            "0.386225, 0.474248, 0.598545", \
-            "0.450538, 0.538556, 0.662771", \
-            "0.549171, 0.637163, 0.761235", \
-            "0.688646, 0.776839, 0.900694", \
-            "0.956896, 1.04659, 1.1705" \
+            "0.343271, 0.425933, 0.541504", \
+            "0.354237, 0.436898, 0.552456", \
+            "0.383437, 0.466096, 0.58158", \
+            "0.447792, 0.530406, 0.645854", \
+            "0.54671, 0.629319, 0.744673", \
+            "0.686608, 0.769436, 0.884595", \
+            "0.954893, 1.03891, 1.15392" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.090614, 0.199537, 0.372172", \
-            "0.0907295, 0.199541, 0.372145", \
-            "0.0915831, 0.199641, 0.372123", \
-            "0.0917216, 0.199678, 0.371994", \
-            "0.0926429, 0.199908, 0.371847", \
-            "0.0945112, 0.200643, 0.371815", \
-            "0.0999933, 0.203444, 0.372367" \
+            "0.0862132, 0.186541, 0.345806", \
+            "0.0863405, 0.186582, 0.34581", \
+            "0.0872614, 0.186848, 0.345839", \
+            "0.087339, 0.186965, 0.34587", \
+            "0.0885144, 0.187433, 0.345978", \
+            "0.0903771, 0.188544, 0.346332", \
+            "0.0962179, 0.191927, 0.347695" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.362636, 0.456664, 0.588365", \
-            "0.370546, 0.464571, 0.596263", \
-            "0.392808, 0.486894, 0.618509", \
-            "0.441355, 0.535327, 0.666861", \
-            "0.506735, 0.600577, 0.73194", \
-            "0.586773, 0.680669, 0.811786", \
-            "0.700651, 0.795412, 0.926388" \
+            "0.359426, 0.448652, 0.57277", \
+            "0.367362, 0.456588, 0.580697", \
+            "0.389594, 0.478924, 0.602976", \
+            "0.438274, 0.527523, 0.651534", \
+            "0.504056, 0.593298, 0.717205", \
+            "0.584805, 0.674141, 0.797885", \
+            "0.700043, 0.790277, 0.913806" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0918184, 0.198575, 0.368454", \
-            "0.0919356, 0.198626, 0.368465", \
-            "0.0927828, 0.198973, 0.368571", \
-            "0.0929971, 0.199261, 0.36876", \
-            "0.0941926, 0.200179, 0.369406", \
-            "0.0966842, 0.201808, 0.370459", \
-            "0.102686, 0.206603, 0.373654" \
+            "0.0881727, 0.187639, 0.345931", \
+            "0.088318, 0.187681, 0.345942", \
+            "0.0890218, 0.187969, 0.346026", \
+            "0.089246, 0.188096, 0.346113", \
+            "0.0902075, 0.188792, 0.346447", \
+            "0.0922181, 0.190074, 0.346976", \
+            "0.0978045, 0.19376, 0.348886" \
           );
         }
       }
@@ -371,36 +371,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.670787, 0.756967, 0.878327", \
-            "0.725188, 0.811373, 0.932656", \
-            "0.926039, 1.01224, 1.13354" \
+            "0.673614, 0.755934, 0.870975", \
+            "0.727959, 0.810302, 0.925274", \
+            "0.929587, 1.01189, 1.12687" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0898228, 0.196645, 0.365936", \
-            "0.0906536, 0.196958, 0.365999", \
-            "0.0909161, 0.19692, 0.366028" \
+            "0.0862928, 0.186111, 0.344727", \
+            "0.0873721, 0.186402, 0.344772", \
+            "0.0873176, 0.186456, 0.344805" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.63057, 0.722775, 0.851781", \
-            "0.67252, 0.764768, 0.893712", \
-            "0.767215, 0.859456, 0.988376" \
+            "0.632488, 0.721401, 0.845059", \
+            "0.674545, 0.763509, 0.887099", \
+            "0.76998, 0.858949, 0.982537" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0914856, 0.196619, 0.363764", \
-            "0.0922647, 0.196942, 0.363863", \
-            "0.0924722, 0.196915, 0.363864" \
+            "0.0882447, 0.187332, 0.345117", \
+            "0.0890298, 0.187701, 0.345223", \
+            "0.0890594, 0.187697, 0.345234" \
           );
         }
       }
@@ -412,36 +412,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.71521, 0.801394, 0.922738", \
-            "0.778817, 0.864981, 0.986263", \
-            "0.889166, 0.975311, 1.09657" \
+            "0.718464, 0.800786, 0.915825", \
+            "0.782245, 0.864547, 0.979527", \
+            "0.893065, 0.975404, 1.09037" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0898263, 0.196643, 0.365936", \
-            "0.0908237, 0.196896, 0.366011", \
-            "0.0907934, 0.19689, 0.365971" \
+            "0.0862972, 0.186113, 0.344723", \
+            "0.0871812, 0.18646, 0.344813", \
+            "0.0873615, 0.186392, 0.344796" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.735007, 0.827205, 0.956184", \
-            "0.799434, 0.891674, 1.02059", \
-            "0.900781, 0.993029, 1.12194" \
+            "0.737703, 0.826616, 0.950271", \
+            "0.802298, 0.891269, 1.01486", \
+            "0.904178, 0.993127, 1.11672" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0914701, 0.196611, 0.363765", \
-            "0.0924267, 0.196885, 0.363848", \
-            "0.092264, 0.196947, 0.363867" \
+            "0.0882335, 0.187348, 0.345118", \
+            "0.0889647, 0.1877, 0.345226", \
+            "0.0891583, 0.18767, 0.345211" \
           );
         }
       }
@@ -453,36 +453,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.684399, 0.770584, 0.891945", \
-            "0.788799, 0.874981, 0.996288", \
-            "1.13979, 1.22597, 1.34727" \
+            "0.687156, 0.769478, 0.884519", \
+            "0.791536, 0.873839, 0.988821", \
+            "1.14339, 1.22572, 1.34069" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.08984, 0.196636, 0.365936", \
-            "0.0909083, 0.196898, 0.366011", \
-            "0.0908885, 0.196889, 0.36598" \
+            "0.0862971, 0.186117, 0.344723", \
+            "0.0872843, 0.186455, 0.344813", \
+            "0.0872115, 0.186426, 0.344788" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.639527, 0.731712, 0.860689", \
-            "0.654308, 0.746536, 0.875464", \
-            "0.641705, 0.733946, 0.862867" \
+            "0.641525, 0.730435, 0.854087", \
+            "0.656383, 0.745323, 0.868919", \
+            "0.644309, 0.733255, 0.856846" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.091508, 0.196607, 0.363759", \
-            "0.0923037, 0.196958, 0.363863", \
-            "0.0923033, 0.196984, 0.363891" \
+            "0.0882455, 0.187349, 0.345119", \
+            "0.0891928, 0.187651, 0.345209", \
+            "0.0891833, 0.187678, 0.345221" \
           );
         }
       }
@@ -492,26 +492,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.741873, 0.723904, 0.717667", \
-            "0.740256, 0.722188, 0.715918", \
-            "0.745024, 0.726693, 0.720373", \
-            "0.772992, 0.753637, 0.746212", \
-            "0.845542, 0.820446, 0.810034", \
-            "0.986271, 0.953914, 0.9388", \
-            "1.36133, 1.31236, 1.28672" \
+            "0.767514, 0.754677, 0.753621", \
+            "0.765897, 0.752977, 0.751872", \
+            "0.77088, 0.757878, 0.756739", \
+            "0.798996, 0.784872, 0.782859", \
+            "0.87247, 0.852654, 0.848281", \
+            "1.01724, 0.989505, 0.980859", \
+            "1.39899, 1.3548, 1.33624" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.642248, 0.625027, 0.619242", \
-            "0.640933, 0.623634, 0.617803", \
-            "0.645731, 0.627695, 0.621415", \
-            "0.673898, 0.654108, 0.646795", \
-            "0.745686, 0.721677, 0.711721", \
-            "0.884902, 0.853791, 0.839507", \
-            "1.25364, 1.2078, 1.18431" \
+            "0.66515, 0.651387, 0.648853", \
+            "0.663901, 0.650057, 0.647465", \
+            "0.668912, 0.654248, 0.651265", \
+            "0.697178, 0.680727, 0.677064", \
+            "0.770396, 0.749691, 0.743962", \
+            "0.913882, 0.885603, 0.875926", \
+            "1.29163, 1.24823, 1.22947" \
           );
         }
       }
@@ -521,18 +521,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.16833, 1.13975, 1.12777", \
-            "1.19019, 1.16137, 1.14926", \
-            "1.3424, 1.31366, 1.30086" \
+            "1.19899, 1.17546, 1.17114", \
+            "1.22125, 1.19727, 1.19282", \
+            "1.37418, 1.35056, 1.34561" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.15447, 1.12331, 1.10914", \
-            "1.17708, 1.14524, 1.13054", \
-            "1.32196, 1.2898, 1.27458" \
+            "1.18845, 1.16118, 1.15323", \
+            "1.21116, 1.18316, 1.17467", \
+            "1.35718, 1.329, 1.32041" \
           );
         }
       }
@@ -542,18 +542,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.19862, 1.16998, 1.15754", \
-            "1.23015, 1.20127, 1.18856", \
-            "1.38328, 1.35442, 1.34122" \
+            "1.22929, 1.20575, 1.20136", \
+            "1.26111, 1.23737, 1.23275", \
+            "1.41528, 1.39148, 1.38676" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.24824, 1.21701, 1.20238", \
-            "1.27922, 1.24735, 1.23217", \
-            "1.42341, 1.39149, 1.37602" \
+            "1.28348, 1.2562, 1.24818", \
+            "1.31468, 1.28664, 1.27813", \
+            "1.45981, 1.43171, 1.42318" \
           );
         }
       }
@@ -563,18 +563,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.19984, 1.1712, 1.15903", \
-            "1.21975, 1.19087, 1.17846", \
-            "1.35583, 1.32561, 1.3134" \
+            "1.23061, 1.20704, 1.20268", \
+            "1.25069, 1.22687, 1.22229", \
+            "1.38766, 1.36201, 1.35769" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.16157, 1.13039, 1.1162", \
-            "1.17744, 1.14557, 1.13088", \
-            "1.29981, 1.26762, 1.25234" \
+            "1.1958, 1.16853, 1.16058", \
+            "1.21184, 1.18373, 1.17535", \
+            "1.33531, 1.30705, 1.29853" \
           );
         }
       }
@@ -591,52 +591,52 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.295787, 0.35574, 0.441917", \
-            "0.305359, 0.365288, 0.451442", \
-            "0.331344, 0.391232, 0.477284", \
-            "0.389537, 0.449348, 0.535341", \
-            "0.475445, 0.535137, 0.62099", \
-            "0.594617, 0.654396, 0.739937", \
-            "0.809645, 0.870343, 0.955058" \
+            "0.295324, 0.352824, 0.434704", \
+            "0.304943, 0.362431, 0.444296", \
+            "0.330924, 0.388459, 0.470205", \
+            "0.389301, 0.446799, 0.528504", \
+            "0.475801, 0.533305, 0.614912", \
+            "0.59574, 0.653553, 0.735018", \
+            "0.811697, 0.870994, 0.952392" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0638024, 0.141276, 0.26367", \
-            "0.0639208, 0.141326, 0.263684", \
-            "0.0650957, 0.14174, 0.263809", \
-            "0.0651618, 0.141806, 0.263878", \
-            "0.0662092, 0.142137, 0.26418", \
-            "0.0682058, 0.142972, 0.264605", \
-            "0.0728059, 0.14478, 0.265367" \
+            "0.0610444, 0.13276, 0.246654", \
+            "0.0612524, 0.132821, 0.246673", \
+            "0.0623568, 0.133165, 0.246785", \
+            "0.0625024, 0.13332, 0.246842", \
+            "0.0637735, 0.133956, 0.24711", \
+            "0.0659623, 0.135042, 0.247621", \
+            "0.0715724, 0.138507, 0.249288" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.288825, 0.352891, 0.444817", \
-            "0.296937, 0.360995, 0.452905", \
-            "0.32085, 0.384918, 0.476719", \
-            "0.376857, 0.44094, 0.532711", \
-            "0.457812, 0.522079, 0.613757", \
-            "0.56107, 0.625797, 0.717465", \
-            "0.731153, 0.797999, 0.889929" \
+            "0.288971, 0.351076, 0.43938", \
+            "0.297108, 0.359206, 0.447496", \
+            "0.320962, 0.38308, 0.471266", \
+            "0.376936, 0.439022, 0.527179", \
+            "0.458057, 0.520271, 0.608358", \
+            "0.561586, 0.624191, 0.712247", \
+            "0.731528, 0.79581, 0.883941" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0619577, 0.138736, 0.259925", \
-            "0.0621325, 0.13878, 0.259938", \
-            "0.0632806, 0.139131, 0.260016", \
-            "0.0637589, 0.139337, 0.260121", \
-            "0.0655792, 0.140464, 0.260534", \
-            "0.0680922, 0.142149, 0.261305", \
-            "0.0740657, 0.146129, 0.263323" \
+            "0.0599557, 0.132117, 0.24615", \
+            "0.0601294, 0.132181, 0.246171", \
+            "0.0611978, 0.132612, 0.246311", \
+            "0.0614845, 0.132713, 0.246363", \
+            "0.0631711, 0.133588, 0.24671", \
+            "0.0657053, 0.135161, 0.247477", \
+            "0.0719309, 0.139325, 0.249621" \
           );
         }
       }
@@ -648,36 +648,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.641161, 0.698972, 0.781215", \
-            "0.684031, 0.741809, 0.823954", \
-            "0.779976, 0.837758, 0.919902" \
+            "0.646287, 0.703388, 0.784539", \
+            "0.689255, 0.746333, 0.827404", \
+            "0.785949, 0.843021, 0.924059" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0613405, 0.133371, 0.247854", \
-            "0.0627082, 0.133731, 0.247906", \
-            "0.062701, 0.133722, 0.247907" \
+            "0.060771, 0.131352, 0.243764", \
+            "0.0619745, 0.131752, 0.243837", \
+            "0.06197, 0.131677, 0.243859" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.690811, 0.753185, 0.841801", \
-            "0.745395, 0.807793, 0.896312", \
-            "0.945567, 1.00795, 1.09645" \
+            "0.696348, 0.758125, 0.845815", \
+            "0.750893, 0.81271, 0.900307", \
+            "0.951795, 1.01361, 1.10121" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0605312, 0.132837, 0.247344", \
-            "0.0615786, 0.133234, 0.247492", \
-            "0.0615368, 0.133259, 0.247496" \
+            "0.0600389, 0.131216, 0.244036", \
+            "0.0612612, 0.131685, 0.244174", \
+            "0.0611491, 0.131619, 0.24415" \
           );
         }
       }
@@ -689,36 +689,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.746323, 0.804135, 0.88638", \
-            "0.811011, 0.868789, 0.95093", \
-            "0.912339, 0.970121, 1.05227" \
+            "0.752222, 0.809328, 0.890476", \
+            "0.817072, 0.874144, 0.955186", \
+            "0.91897, 0.976043, 1.05709" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0613754, 0.13337, 0.247844", \
-            "0.0626145, 0.133739, 0.247945", \
-            "0.0627063, 0.133728, 0.247906" \
+            "0.0607114, 0.13134, 0.243769", \
+            "0.0619333, 0.131668, 0.243851", \
+            "0.0620922, 0.131755, 0.243885" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.735245, 0.797619, 0.886232", \
-            "0.799073, 0.861483, 0.950005", \
-            "0.909397, 0.971819, 1.06036" \
+            "0.741191, 0.802968, 0.890659", \
+            "0.805174, 0.866979, 0.954585", \
+            "0.915973, 0.977791, 1.06539" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0605355, 0.132837, 0.247346", \
-            "0.0617644, 0.133294, 0.24746", \
-            "0.0617421, 0.133254, 0.247437" \
+            "0.0600142, 0.131225, 0.244033", \
+            "0.0610473, 0.131537, 0.244114", \
+            "0.0612461, 0.131673, 0.24417" \
           );
         }
       }
@@ -730,36 +730,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.650204, 0.708016, 0.790257", \
-            "0.66547, 0.723245, 0.805385", \
-            "0.653849, 0.711627, 0.793765" \
+            "0.655409, 0.712515, 0.793663", \
+            "0.670789, 0.727864, 0.808921", \
+            "0.659688, 0.716754, 0.79782" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0613696, 0.133364, 0.247845", \
-            "0.0626954, 0.133715, 0.247899", \
-            "0.0627081, 0.133731, 0.247912" \
+            "0.060711, 0.131347, 0.243767", \
+            "0.062085, 0.131805, 0.243887", \
+            "0.0621313, 0.13183, 0.243883" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.703875, 0.766245, 0.854851", \
-            "0.8085, 0.870893, 0.959402", \
-            "1.15863, 1.22102, 1.30952" \
+            "0.709344, 0.77112, 0.858808", \
+            "0.813913, 0.875721, 0.963326", \
+            "1.16497, 1.22677, 1.31435" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.06054, 0.13284, 0.247348", \
-            "0.0616047, 0.133291, 0.247472", \
-            "0.0618149, 0.133246, 0.247453" \
+            "0.0600284, 0.131222, 0.244035", \
+            "0.0610734, 0.13158, 0.244134", \
+            "0.0610387, 0.131518, 0.244145" \
           );
         }
       }
@@ -769,26 +769,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.741873, 0.723904, 0.717667", \
-            "0.740256, 0.722188, 0.715918", \
-            "0.745024, 0.726693, 0.720373", \
-            "0.772992, 0.753637, 0.746212", \
-            "0.845542, 0.820446, 0.810034", \
-            "0.986271, 0.953914, 0.9388", \
-            "1.36133, 1.31236, 1.28672" \
+            "0.767514, 0.754677, 0.753621", \
+            "0.765897, 0.752977, 0.751872", \
+            "0.77088, 0.757878, 0.756739", \
+            "0.798996, 0.784872, 0.782859", \
+            "0.87247, 0.852654, 0.848281", \
+            "1.01724, 0.989505, 0.980859", \
+            "1.39899, 1.3548, 1.33624" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.642248, 0.625027, 0.619242", \
-            "0.640933, 0.623634, 0.617803", \
-            "0.645731, 0.627695, 0.621415", \
-            "0.673898, 0.654108, 0.646795", \
-            "0.745686, 0.721677, 0.711721", \
-            "0.884902, 0.853791, 0.839507", \
-            "1.25364, 1.2078, 1.18431" \
+            "0.66515, 0.651387, 0.648853", \
+            "0.663901, 0.650057, 0.647465", \
+            "0.668912, 0.654248, 0.651265", \
+            "0.697178, 0.680727, 0.677064", \
+            "0.770396, 0.749691, 0.743962", \
+            "0.913882, 0.885603, 0.875926", \
+            "1.29163, 1.24823, 1.22947" \
           );
         }
       }
@@ -798,18 +798,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.817991, 0.814183, 0.814506", \
-            "0.841427, 0.836982, 0.837177", \
-            "0.985476, 0.980945, 0.981057" \
+            "0.832385, 0.829801, 0.831864", \
+            "0.855865, 0.852835, 0.854766", \
+            "1.00057, 0.997395, 0.99924" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.816113, 0.814209, 0.815034", \
-            "0.837114, 0.834306, 0.834758", \
-            "0.987446, 0.984981, 0.985344" \
+            "0.828006, 0.827165, 0.829465", \
+            "0.848856, 0.847473, 0.849255", \
+            "1.00006, 0.998527, 1.00052" \
           );
         }
       }
@@ -819,18 +819,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.912064, 0.908262, 0.908589", \
-            "0.943869, 0.939414, 0.939477", \
-            "1.08797, 1.08355, 1.08375" \
+            "0.927732, 0.925138, 0.927168", \
+            "0.959465, 0.956337, 0.958056", \
+            "1.10457, 1.10148, 1.10355" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.846671, 0.844767, 0.845549", \
-            "0.877173, 0.874507, 0.875002", \
-            "1.03042, 1.02784, 1.02829" \
+            "0.858561, 0.857716, 0.860023", \
+            "0.889007, 0.887545, 0.889561", \
+            "1.04316, 1.04156, 1.04358" \
           );
         }
       }
@@ -840,18 +840,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.824363, 0.820561, 0.820908", \
-            "0.840695, 0.836345, 0.836583", \
-            "0.961963, 0.957313, 0.95733" \
+            "0.839081, 0.836481, 0.83853", \
+            "0.855667, 0.85238, 0.854403", \
+            "0.977318, 0.973982, 0.976041" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.847024, 0.845104, 0.845872", \
-            "0.865963, 0.863254, 0.863725", \
-            "0.999402, 0.996699, 0.997141" \
+            "0.858954, 0.858112, 0.860396", \
+            "0.877731, 0.876232, 0.878252", \
+            "1.01182, 1.01027, 1.01208" \
           );
         }
       }

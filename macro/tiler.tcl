@@ -13,7 +13,8 @@ namespace eval ::tiler {
     variable slice ebtaper_slice
     variable endcap ebtaper_endcap
 
-    # the slice's signal pins on Metal2 and its straps on Metal4
+    # the slice's signal pins on Metal2, its straps on Metal4 and its spines
+    # on Metal5
     variable signals {D OE GATE RESET_B PGATE NGATE}
     variable supplies {VDD VSS}
 }
@@ -36,6 +37,7 @@ proc ::tiler::main {} {
     set lef [file join [::hv::build_dir] lef]
     set slice_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal2]
     set strap_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal4]
+    set spine_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal5]
     set cap_size [dict get [::hv::lef_pins [file join $lef $endcap.lef] $endcap] size]
 
     # geometry: the pitch from the io LEF, the slice's size from its LEF
@@ -82,6 +84,18 @@ proc ::tiler::main {} {
                 ::hv::port_label $pin metal4 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 inout $use
             }
         }
+    }
+
+    # the slices' spines, which abut into one bar of each supply
+    foreach pin $supplies {
+        set use [expr {$pin eq "VDD" ? "power" : "ground"}]
+        set rects [dict get [dict get $spine_pins pins] $pin]
+        if {[llength $rects] != 1} {error "tiler: the slice has no one $pin spine"}
+        lassign [lindex $rects 0] x1 y1 x2 y2
+        set x1 [expr {$cap + $x1}]
+        set x2 [expr {$cap + ($count - 1) * $pitch + $x2}]
+        ::hv::rect metal5 $x1 $y1 $x2 $y2
+        ::hv::port_label $pin metal5 $x1 $y1 $x2 $y2 inout $use
     }
 
     ::hv::finish_block $width $height

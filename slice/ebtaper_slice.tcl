@@ -246,7 +246,35 @@ proc ::slice::edge_cell {cell width} {
     property MASKHINTS_PSD "0 [v nwell bottom] $width $height"
 }
 
-# VDD and VSS straps over a tap, each joined to its rail by a via stack
+# Supply spines on Metal5 from edge to edge, VSS along the bottom and VDD
+# along the top, so that the straps of a slice, and of abutted slices, are
+# joined by more than the Metal1 rails
+proc ::slice::spine_y {net} {
+    variable height
+    set width [v slice spine_width]
+    set margin [v slice spine_margin]
+    if {$net eq [v rail ground]} {return [list $margin [expr {$margin + $width}]]}
+    return [list [expr {$height - $margin - $width}] [expr {$height - $margin}]]
+}
+
+proc ::slice::spines {slice_width} {
+    foreach net [list [v rail ground] [v rail power]] use {ground power} {
+        lassign [spine_y $net] y1 y2
+        ::hv::rect [v slice spine_layer] 0 $y1 $slice_width $y2
+        shape $net [v slice spine_layer] 0 $y1 $slice_width $y2 inout $use
+    }
+}
+
+# Via4 where a strap crosses its net's spine, as one contact that Magic
+# fills with cuts, its end enclosure inside the spine
+proc ::slice::spine_cuts {net x1 x2} {
+    set end [v via4 metal5_end]
+    lassign [spine_y $net] y1 y2
+    ::hv::via 4 $x1 [expr {$y1 + $end}] $x2 [expr {$y2 - $end}] y x
+}
+
+# VDD and VSS straps over a tap, each joined to its rail by a via stack and
+# to its spine by Via4
 proc ::slice::straps {x width} {
     variable height
     variable y0
@@ -263,6 +291,7 @@ proc ::slice::straps {x width} {
         ::hv::via 3 $x1 $ya $x2 $yb x y
         ::hv::rect [v slice strap_layer] $x1 0 $x2 $height
         shape $net [v slice strap_layer] $x1 0 $x2 $height inout [expr {$k ? "power" : "ground"}]
+        spine_cuts $net $x1 $x2
         incr k
     }
 }
@@ -365,11 +394,12 @@ proc ::slice::main {} {
     ::hv::place $edge_cell xedge_left 0 $y0 $edge
     ::hv::place $edge_cell xedge_right [expr {$width - $edge}] $y0 $edge
 
-    # supply straps over every tap
+    # supply straps over every tap, joined by the spines
     dict for {instance info} $placed {
         lassign $info cell x mirror w
         if {$cell eq $tap} {straps $x $w}
     }
+    spines $width
 
     # Metal3 tracks whose drops stay a wide-metal space from the pins at both
     # edges, nearest the input row first

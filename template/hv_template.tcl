@@ -36,11 +36,16 @@ namespace eval ::ebtaper::template {
             cut 0.19 metal3_enclosure 0.005 metal3_end 0.05
             metal4_enclosure 0.005 metal4_end 0.05
         }
+        via4 {
+            cut 0.19 space 0.22 metal4_enclosure 0.005 metal4_end 0.05
+            metal5_enclosure 0.005 metal5_end 0.05
+        }
         tap {substrate_tie {0.40 0.70} nwell_tie_below_top {0.58 0.28} reach 20.0}
         slice {
             lef libs.ref/sg13g2_io/lef/sg13g2_io.lef macro sg13g2_IOPad*
             edge 0.16 pin_layer metal2 pin_width 0.68
             strap_layer metal4 strap_width 0.72
+            spine_layer metal5 spine_width 3.0 spine_margin 0.3
         }
     }
 }

@@ -48,6 +48,19 @@ test bank-straps "VDD and VSS on every slice's straps" -body {
         [llength [dict get $straps VSS]] [expr {4 * [llength [dict get $slice VSS]]}]
 } -result {16 16 16 16}
 
+# the slices' Metal5 spines abut into one bar of each supply over every slice
+test bank-spines "one VDD bar along the top and one VSS bar along the bottom, end cap to end cap" -body {
+    set bars [dict get [::hv::lef_pins [ebtest::path build lef $bank.lef] $bank Metal5] pins]
+    set spines [dict get [::hv::lef_pins [ebtest::path build lef ebtaper_slice.lef] ebtaper_slice Metal5] pins]
+    lmap pin {VDD VSS} {
+        lassign [lindex [dict get $spines $pin] 0] - sy1 - sy2
+        set rects [dict get $bars $pin]
+        lassign [lindex $rects 0] x1 y1 x2 y2
+        list [llength $rects] [near $x1 0.48] [near $x2 [expr {0.48 + 4 * $pitch}]] [near $y1 $sy1] [near $y2 $sy2] \
+            [expr {$pin eq "VDD" ? $sy1 > $slice_height / 2 : $sy2 < $slice_height / 2}]
+    }
+} -result {{1 1 1 1 1 1} {1 1 1 1 1 1}}
+
 # the bank adds no wire to a slice's signal nets: each bit's extracted
 # capacitance is the slice's, net by net
 source [ebtest::path char wiring.tcl]
@@ -127,5 +140,139 @@ test bank-model "every bit goes through the slice's phases, and the others stay 
     }
     dict map {bit oks} $result {expr {$oks eq {1 1 1 1 1 1 1}}}
 } -result {0 1 1 1 2 1 3 1}
+
+# the bank's Liberty, from a cut-down slice library and as make writes it
+source [ebtest::path char bank.tcl]
+proc bank_lib {file count {corner typ_3p30V_25C}} {
+    ::bank::library [ebtest::slurp [ebtest::path tests cases $file]] ebtaper_bank$count $count {2.0 8.16} $corner
+}
+
+test bank-liberty-buses "each pin a bus of the count, the latch a bank, N times the leakage" -body {
+    set text [bank_lib bank_slice.lib 3]
+    list [regexp -line {^library \(ebtaper_bank3_typ_3p30V_25C\) \{$} $text] \
+        [regexp -line {^/\* ebtaper_bank3_typ_3p30V_25C: written by char/bank.tcl} $text] \
+        [regexp {type \(bus3\) \{\n    base_type : array;\n    data_type : bit;\n    bit_width : 3;\n    bit_from : 2;\n    bit_to : 0;} $text] \
+        [regexp -all -line {^    bus \((\w+)\) \{\n      bus_type : bus3;$} $text] \
+        [regexp -all -line {^    pin \(} $text] \
+        [regexp -line {^    latch_bank \(IQ, IQN, 3\) \{$} $text] \
+        [regexp -inline -line {cell_leakage_power : \S+} $text] \
+        [regexp -inline -line {area : \S+} $text] \
+        [regexp -all {leakage_power \(\)} $text]
+} -result {1 1 1 2 0 1 {{cell_leakage_power : 58.5;}} {{area : 16.3200;}} 0}
+
+test bank-liberty-body "each bus holds the slice's pin group line for line" -body {
+    set slice [ebtest::slurp [ebtest::path tests cases bank_slice.lib]]
+    set text [bank_lib bank_slice.lib 2]
+    lmap pin {D PGATE} {
+        lassign [::bank::group $slice "^    pin \\($pin\\) \\\{\$"] from to
+        set body [lrange [split [string range $slice $from $to] \n] 1 end]
+        lassign [::bank::group $text "^    bus \\($pin\\) \\\{\$"] from to
+        expr {[lrange [split [string range $text $from $to] \n] 2 end] eq $body}
+    }
+} -result {1 1}
+
+test bank-liberty-bad "a count of 0, -1 or a word, and a broken or foreign slice library fail" -body {
+    list {*}[lmap count {0 -1 x} {catch {bank_lib bank_slice.lib $count}}] \
+        [catch {bank_lib bank_slice_no_leakage.lib 4} message] $message \
+        [catch {bank_lib bank_slice_unclosed.lib 4} message] $message \
+        [catch {bank_lib bank_slice_no_pin.lib 4} message] $message \
+        [catch {bank_lib bank_slice.lib 4 slow_3p00V_25C} message] $message
+} -result {1 1 1 1 {bank: the slice has no cell_leakage_power} 1 {bank: the group matching '^  cell \(ebtaper_slice\) \{$' is not closed} 1 {bank: the slice has no pin} 1 {bank: the slice's library is not of corner slow_3p00V_25C}}
+
+test bank-liberty-built "at both corners every bus of the bank is the slice's pin, and the size is the LEF's" -body {
+    set lef [::hv::lef_pins [ebtest::path build lef $bank.lef] $bank Metal2]
+    lassign [dict get $lef size] width height
+    lmap corner {typ_3p30V_25C slow_3p00V_25C} {
+        set slice [ebtest::slurp [ebtest::path build lib ebtaper_slice_$corner.lib]]
+        set text [ebtest::slurp [ebtest::path build lib ${bank}_$corner.lib]]
+        set same [lmap pin {D OE GATE RESET_B PGATE NGATE} {
+            lassign [::bank::group $slice "^    pin \\($pin\\) \\\{\$"] from to
+            set body [lrange [split [string range $slice $from $to] \n] 1 end]
+            lassign [::bank::group $text "^    bus \\($pin\\) \\\{\$"] from to
+            expr {[lrange [split [string range $text $from $to] \n] 2 end] eq $body}
+        }]
+        regexp -line {area : (\S+);} $text -> area
+        list {*}$same [near $area [expr {$width * $height}]] \
+            [near [::bank::attribute $text cell_leakage_power] [expr {4 * [::bank::attribute $slice cell_leakage_power]}]]
+    }
+} -result {{1 1 1 1 1 1 1 1} {1 1 1 1 1 1 1 1}}
+
+# the stand-in for the sign-off's energy items of D and OE on bits 1 to 3:
+# a plain deck on the bank's netlist, every bit in turn
+source [ebtest::path char checks hidden_bank.tcl]
+set bank_lib [ebtest::path build lib ${bank}_typ_3p30V_25C.lib]
+set hidden_table [::hiddenbank::liberty_energies $bank_lib]
+
+test hidden-bank-second "at both corners every bit's D and OE edges draw the tabled energy, outputs still" -body {
+    lmap {corner vdd} {typ_3p30V_25C 3.3 slow_3p00V_25C 3.0} {
+        set table [::hiddenbank::liberty_energies [ebtest::path build lib ${bank}_$corner.lib]]
+        set runs [::hiddenbank::simulate {0 1 2 3} [dict get $table slew] $corner [ebtest::workdir hidden-bank-$corner]]
+        list [dict get $table corner] [dict map {bit values} $runs {::hiddenbank::judge $values $table $vdd $bit}]
+    }
+} -result {{typ_3p30V_25C {0 {} 1 {} 2 {} 3 {}}} {slow_3p00V_25C {0 {} 1 {} 2 {} 3 {}}}}
+
+# measures of a run that passes: 1 nA static, 20 fJ for every edge
+set hidden_good [dict create static_current -1e-9 d_rise_charge [expr {-0.02e-12 / 3.3}] \
+    d_fall_charge [expr {-0.02e-12 / 3.3}] oe_rise_charge [expr {-0.02e-12 / 3.3 - 4e-18}] \
+    oe_fall_charge [expr {-0.02e-12 / 3.3 - 4e-18}] input_slew 0.06e-9 pgate_low 3.3 ngate_high 0]
+
+test hidden-bank-judge-limits "an edge just past 10% either way, moved outputs and a wrong slew fail" -body {
+    set flat {slew 0.06 D {rise 0.02 fall 0.02} OE {rise 0.02 fall 0.02}}
+    proc with {table input edge value} {
+        dict replace $table $input [dict replace [dict get $table $input] $edge $value]
+    }
+    list [::hiddenbank::judge $hidden_good $flat 3.3 1] \
+        [llength [::hiddenbank::judge $hidden_good [with $flat D rise 0.0181] 3.3 1]] \
+        [llength [::hiddenbank::judge $hidden_good [with $flat D rise 0.0223] 3.3 1]] \
+        [llength [::hiddenbank::judge $hidden_good [with $flat OE fall -0.02] 3.3 1]] \
+        [llength [::hiddenbank::judge [dict replace $hidden_good pgate_low 2.96] $flat 3.3 1]] \
+        [llength [::hiddenbank::judge [dict replace $hidden_good ngate_high 0.34] $flat 3.3 1]] \
+        [llength [::hiddenbank::judge [dict replace $hidden_good input_slew 0.0607e-9] $flat 3.3 1]]
+} -result {{} 1 1 1 1 1 1}
+
+test hidden-bank-energies "each edge its own window, leakage taken off" -body {
+    set energies [::hiddenbank::energies $hidden_good 3.3]
+    lmap {input edge} {D rise D fall OE rise OE fall} {format %.6f [dict get $energies $input $edge]}
+} -result {0.019987 0.019987 0.020000 0.020000}
+
+test hidden-bank-leakage "leakage just under 1% of an edge's energy passes, just over fails" -body {
+    list [catch {::hiddenbank::energies [dict replace $hidden_good static_current -1.4e-8] 3.3}] \
+        [catch {::hiddenbank::energies [dict replace $hidden_good static_current -1.6e-8] 3.3} message] $message
+} -result {0 1 {hiddenbank: leakage is 1.07% of the D rise energy}}
+
+test hidden-bank-garbled "a log without a measure, or with a failed one, fails" -body {
+    set text "static_current = -1e-9\nd_rise_charge = -6e-15\n"
+    list [catch {::hiddenbank::measures $text} message] $message \
+        [catch {::hiddenbank::measures "$text[join [lmap n {d_fall_charge oe_rise_charge oe_fall_charge input_slew pgate_low} {set n "$n = 1"}] \n]\nngate_high = failed\n"} message] $message
+} -result {1 {hiddenbank: no measure d_fall_charge} 1 {hiddenbank: measure ngate_high is 'failed'}}
+
+test hidden-bank-instance "bit k on the deck's nodes, the others cleared; no such bit fails" -body {
+    set ports {D[0] D[1] GATE[0] GATE[1] PGATE[0] PGATE[1] VDD VSS}
+    list [::hiddenbank::instance $ports 1] [catch {::hiddenbank::instance $ports 2} message] $message \
+        [catch {::hiddenbank::instance {D[0] A VDD} 0} message] $message
+} -result {{xdut 0 d 0 gate pgate_0 pgate vdd 0 ebtaper_bank4} 1 {hiddenbank: the bank has no bit 2} 1 {hiddenbank: port A is no bus bit or supply}}
+
+# the typical bank Liberty under another name or supply, in a folder of its own
+proc hidden_variant {name from to} {
+    set file [file join [ebtest::workdir hidden-bank-$name] $name.lib]
+    set fd [open $file w]
+    puts $fd [string map [list $from $to] [ebtest::slurp $::bank_lib]]
+    close $fd
+    return $file
+}
+
+test hidden-bank-corner "a library of no known corner, or of another supply, fails" -body {
+    list [catch {::hiddenbank::liberty_energies [hidden_variant nokit "library (ebtaper_bank4_typ_3p30V_25C)" "library (ebtaper_bank4_nokit)"]} message] \
+        [string match {*is of no corner of the decks*} $message] \
+        [catch {::hiddenbank::liberty_energies [hidden_variant supply "nom_voltage : 3.3;" "nom_voltage : 3.0;"]} message] \
+        [string match {*has nom_voltage '3.0' at typ_3p30V_25C} $message]
+} -result {1 1 1 1}
+
+test hidden-bank-liberty "the table's corner and first entries; a library without the bus fails" -body {
+    list [dict get $hidden_table corner] [dict get $hidden_table slew] [expr {[dict get $hidden_table D rise] < 0}] \
+        [catch {::hiddenbank::liberty_energies [ebtest::path build lib ebtaper_slice_typ_3p30V_25C.lib]} message] \
+        [string match {*ebtaper_slice_typ_3p30V_25C.lib has no cell ebtaper_bank4} $message] \
+        [catch {::hiddenbank::liberty_energies [ebtest::path tests cases bank_slice_unclosed.lib]}]
+} -result {typ_3p30V_25C 0.06 1 1 1 1}
 
 cleanupTests

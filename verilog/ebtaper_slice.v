@@ -25,19 +25,19 @@ module ebtaper_slice (PGATE, NGATE, D, OE, GATE, RESET_B);
   nor (NGATE, D, enable_n);
 
   specify
-    (D => PGATE) = (0.474248, 0.486894);
-    (OE => PGATE) = (0.756967, 0.722775);
-    (posedge GATE => (PGATE : OE)) = (0.801394, 0.827205);
-    (RESET_B => PGATE) = (0.770584, 0.731712);
-    (D => NGATE) = (0.391232, 0.384918);
-    (OE => NGATE) = (0.698972, 0.753185);
-    (posedge GATE => (NGATE : OE)) = (0.804135, 0.797619);
-    (RESET_B => NGATE) = (0.708016, 0.766245);
-    $setuphold (negedge GATE, posedge OE, 0.00317382, -0.00264485);
-    $setuphold (negedge GATE, negedge OE, 0.129598, -0.129069);
-    $recrem (posedge RESET_B, negedge GATE, -0.00793455, 0.00846352);
-    $width (posedge GATE, 0.221374);
-    $width (negedge RESET_B, 0.402017);
+    (D => PGATE) = (0.466096, 0.478924);
+    (OE => PGATE) = (0.755934, 0.721401);
+    (posedge GATE => (PGATE : OE)) = (0.800786, 0.826616);
+    (RESET_B => PGATE) = (0.769478, 0.730435);
+    (D => NGATE) = (0.388459, 0.38308);
+    (OE => NGATE) = (0.703388, 0.758125);
+    (posedge GATE => (NGATE : OE)) = (0.809328, 0.802968);
+    (RESET_B => NGATE) = (0.712515, 0.77112);
+    $setuphold (negedge GATE, posedge OE, 0.00476073, -0.00423176);
+    $setuphold (negedge GATE, negedge OE, 0.130656, -0.130127);
+    $recrem (posedge RESET_B, negedge GATE, -0.00740558, 0.00793455);
+    $width (posedge GATE, 0.222696);
+    $width (negedge RESET_B, 0.403868);
   endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), writes the bank's Liberty from the slice's, and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -61,7 +61,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | flow/ | the test block: structural Verilog, OpenROAD script, row check and its timing report |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
-| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl |
+| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl, and the bank's (ebtaper_bank4_CORNER.lib), written from the slice's by char/bank.tcl |
 | verilog/ | Verilog models of the logic cells and the slice with specify delays and timing checks, written by char/verilog.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | cell table, characterisation, logical-effort notes, the slice and the design review table |

@@ -96,9 +96,10 @@ The PGATE chain is mirrored, so that it runs from the NAND2 at the middle toward
 | Metal1 | the cells' own wiring and pins, and the rails |
 | Metal2 | a drop from each pin to its net's Metal3 track; the input pins at the top edge; PGATE and NGATE from the output stages to the bottom edge |
 | Metal3 | one horizontal track per net over the cells (D, EN, EN_N, p1, p2, n1, n2), and a bar that joins the two PGATE stages |
-| Metal4 | the VDD and VSS straps, the slice's supply pins |
+| Metal4 | the VDD and VSS straps, supply pins |
+| Metal5 | a VSS and a VDD spine from edge to edge that join the straps, supply pins |
 
-The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 3.0 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of ebtaper_bank4 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
 
 Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
 
@@ -155,20 +156,20 @@ The figures after extraction come from `signoff sim signoff/ebtaper.toml taper` 
 
 | Figure | Limit | typ_3p30V_25C schematic | typ_3p30V_25C extracted | slow_3p00V_25C schematic | slow_3p00V_25C extracted |
 |---|---|---|---|---|---|
-| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4730 / 0.4906 | 0.5467 / 0.5657 | 0.5924 / 0.6061 |
+| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4656 / 0.4832 | 0.5467 / 0.5657 | 0.5858 / 0.5992 |
 | PGATE predicted (ns) | | 0.4497 | 0.4497 | 0.5651 | 0.5651 |
-| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4906 | 0.5657 | 0.6061 |
-| taper.pgate_error_pct | at most 15 | 0.27 | 7.13 | 1.58 | 6.04 |
-| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3895 / 0.3906 | 0.4671 / 0.4495 | 0.4973 / 0.4839 |
+| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4832 | 0.5657 | 0.5992 |
+| taper.pgate_error_pct | at most 15 | 0.27 | 5.48 | 1.58 | 4.85 |
+| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3874 / 0.3894 | 0.4671 / 0.4495 | 0.4959 / 0.4835 |
 | NGATE predicted (ns) | | 0.3593 | 0.3593 | 0.4557 | 0.4557 |
-| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3906 | 0.4671 | 0.4973 |
-| taper.ngate_error_pct | at most 15 | 2.17 | 8.57 | 0.58 | 7.66 |
-| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 4.790 / 4.553 | 3.739 / 3.735 | 3.423 / 3.417 |
-| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.485 / 2.356 | 1.884 / 1.896 | 1.753 / 1.767 |
-| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 246.2 / 61.5 | 257.5 / 45.8 | 288.2 / 54.0 |
-| taper.overlap_ps | 0, stretch | 218.2 | 246.2 | 257.5 | 288.2 |
-| powerup.driver_on_v (V) | at most 0.3 | 2.44e-05 | 2.86e-05 | 3.13e-05 | 3.51e-05 |
+| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3894 | 0.4671 | 0.4959 |
+| taper.ngate_error_pct | at most 15 | 2.17 | 8.11 | 0.58 | 7.46 |
+| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 5.104 / 4.797 | 3.739 / 3.735 | 3.596 / 3.571 |
+| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.595 / 2.442 | 1.884 / 1.896 | 1.814 / 1.821 |
+| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 231.8 / 57.8 | 257.5 / 45.8 | 274.0 / 54.0 |
+| taper.overlap_ps | 0, stretch | 218.2 | 231.8 | 257.5 | 274.0 |
+| powerup.driver_on_v (V) | at most 0.3 | 2.44e-05 | 2.57e-05 | 3.13e-05 | 3.25e-05 |
 
-The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 6 to 9% slower than their prediction, against 0.3 to 2% on the schematic. Most of the difference is the resistance: the same layout extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.16% (PGATE) and 5.94% (NGATE) at tt and 2.80% and 5.53% at ss, while τ, g and p were fitted on the cells extracted with capacitance only. The rest is the slice's own wiring of the table above. The overlap grows by about 30 ps, because the PGATE chain slows more than the NGATE chain.
+The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 4.9 to 8.1% slower than their prediction, against 0.3 to 2% on the schematic. The same layout extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.93% (PGATE) and 6.80% (NGATE) at tt and 3.60% and 6.42% at ss, while τ, g and p were fitted on the cells extracted with capacitance only, so the resistance adds about 1.5 points and the rest is the slice's own wiring of the table above. Before the slice had its Metal5 spines (Layout), its drivers reached the supply strap nearest them through the Metal1 rails alone, and the extracted errors were 7.13% and 8.57% at tt. The overlap grows by 14 ps at tt and 17 ps at ss, because the PGATE chain slows more than the NGATE chain.
 
-For context, the kit's own predrive (sg13g2_GateLevelUpInv, schematic, tt, 3.3 V, with its level shift) takes about 1.42 ns for PGATE falling and 1.45 ns rising into the same loads, and 0.96 and 0.88 ns for NGATE, so the extracted slice is about 2.9 times faster on PGATE and 2.4 times on NGATE. That figure was not run here.
+For context, the kit's own predrive (sg13g2_GateLevelUpInv, schematic, tt, 3.3 V, with its level shift) takes about 1.42 ns for PGATE falling and 1.45 ns rising into the same loads, and 0.96 and 0.88 ns for NGATE, so the extracted slice is about 2.9 times faster on PGATE and 2.5 times on NGATE. That figure was not run here.
