@@ -21,7 +21,7 @@ TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef extract lib verilog flow test signoff check balance sizes review views clean
+.PHONY: all cdl layout lef extract lib verilog flow test signoff check balance sizes review views clean shuttle-drc
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -105,25 +105,27 @@ PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 flow: build/flow/$(DESIGN).gds
 
 build/flow/$(DESIGN).odb: flow/padctl.tcl flow/$(DESIGN).v template/hv_template.tcl \
-		$(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef $(CORNERS:%=build/lib/ebtaper_%.lib)
+		$(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef build/lef/$(BANK).lef \
+		$(CORNERS:%=build/lib/ebtaper_%.lib) $(BANK_LIBS)
 	@mkdir -p build/flow
 	openroad -exit -no_init flow/padctl.tcl > build/flow/padctl.log 2>&1 \
 		|| { tail -n 20 build/flow/padctl.log; exit 1; }
 	grep -q "^EBTAPER FLOW DONE $(DESIGN)" build/flow/padctl.log
 
-build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=build/gds/%.gds)
+build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=build/gds/%.gds) build/gds/$(BANK).gds
 	python3 $(FLOW_HOME)/util/generate_klayout_tech.py --template $(PLATFORM)/sg13g2.lyt \
 		--output build/flow/klayout.lyt --reference-dir build/flow --map-files $(PLATFORM)/sg13g2.map \
-		--lef-files $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=build/lef/%.lef)
+		--lef-files $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=build/lef/%.lef) \
+		build/lef/$(BANK).lef
 	klayout -zz -rd design_name=$(DESIGN) -rd in_def=build/flow/$(DESIGN).def \
-		-rd in_files="$(CELLS:%=build/gds/%.gds)" -rd seal_file= -rd layer_map= \
+		-rd in_files="$(CELLS:%=build/gds/%.gds) build/gds/$(BANK).gds" -rd seal_file= -rd layer_map= \
 		-rd out_file=$@ -rd tech_file=build/flow/klayout.lyt -r $(FLOW_HOME)/util/def2stream.py
 
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
 	@mkdir -p $(dir $@)
 	$(TCLSH) tools/site_lef.tcl $@
 
-test: all
+test: all shuttle-drc
 	$(TCLSH) tests/all.tcl
 
 signoff: all
@@ -152,6 +154,11 @@ build/review/%.log: char/review/%.sp
 	cd build/review/$* && ngspice -b $*.sp > ../$*.log 2>&1
 	grep -E '^[-a-z_0-9()]+ += ' $@
 
+# the kit's full DRC, density and antenna rules on, on the bank and on the
+# bank beside the kit's 1.2 V cells and pads (doc/shuttle.md)
+shuttle-drc: build/gds/$(BANK).gds macro/compose.py tools/shuttle_drc.tcl
+	$(TCLSH) tools/shuttle_drc.tcl build/shuttle
+
 clean:
 	rm -rf $(BUILD)
 
@@ -163,3 +170,4 @@ views: all
 	cp $(LIBS) $(BANK_LIBS) lib/
 	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v verilog/
 	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt
+	cp build/flow/bank_timing.rpt flow/$(DESIGN)_bank_timing.rpt

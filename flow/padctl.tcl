@@ -1,8 +1,12 @@
-# Place and route of the test block ebtaper_padctl on the Ebtaper rows
+# Place and route of the test block ebtaper_padctl on the Ebtaper rows, with
+# the bank ebtaper_bank4 as a hard block
 #
 # Run from the project root as `openroad -exit -no_init flow/padctl.tcl`.
 # Every row is filled from end cap to end cap, because the kit's deck fails
-# ThickGateOx, NWell and buried-layer rules wherever rows have gaps.
+# ThickGateOx, NWell and buried-layer rules wherever rows have gaps.  The bank
+# sits below the rows with the halo of the template around it, its inputs
+# facing the rows and its outputs the bottom edge, where the block's pgate
+# and ngate ports are.
 
 source template/hv_template.tcl
 set template [::ebtaper::template::load]
@@ -10,6 +14,7 @@ set site [dict get $template site name]
 set height [dict get $template site height]
 set site_width [dict get $template site width]
 set rail [dict get $template rail width]
+set halo [dict get $template bank halo]
 
 set design ebtaper_padctl
 set out build/flow
@@ -17,22 +22,31 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2
 set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1
            ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
+set bank ebtaper_bank4
 file mkdir $out
 
 # libraries and netlist
 read_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef build/lef/$site.lef
-foreach cell $cells {read_lef build/lef/$cell.lef}
+foreach cell [list {*}$cells $bank] {read_lef build/lef/$cell.lef}
 define_corners typ slow
-read_liberty -corner typ build/lib/ebtaper_typ_3p30V_25C.lib
-read_liberty -corner slow build/lib/ebtaper_slow_3p00V_25C.lib
+foreach {corner name} {typ typ_3p30V_25C slow slow_3p00V_25C} {
+    read_liberty -corner $corner build/lib/ebtaper_$name.lib
+    read_liberty -corner $corner build/lib/${bank}_$name.lib
+}
 read_verilog flow/$design.v
 link_design $design
 
-# floorplan: four rows of 75 sites; the floorplan puts rows on multiples of
-# the row height from the die's edge, so the core starts on one
-set rows 4
-set sites 75
+# floorplan: rows as wide as the bank and its halo on both sides; the
+# lowest rows, which the bank and its halo overlap, are cut away, and four
+# rows remain above it.  The floorplan puts rows on multiples of the row
+# height from the die's edge, so the core starts on one.
+set master [[ord::get_db] findMaster $bank]
+set bank_width [ord::dbu_to_microns [$master getWidth]]
+set bank_height [ord::dbu_to_microns [$master getHeight]]
+set sites [expr {int(ceil(($bank_width + 2 * $halo) / $site_width))}]
+set cut [expr {int(ceil(($bank_height + 2 * $halo) / $height))}]
+set rows [expr {$cut + 4}]
 set x0 [expr {10 * $site_width}]
 set y0 $height
 set x1 [expr {$x0 + $sites * $site_width}]
@@ -42,11 +56,21 @@ initialize_floorplan -site $site \
     -core_area [list $x0 $y0 $x1 $y1]
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
-# end caps and taps; a tap every 20 um keeps every pmos within the 20 um of
-# LU.a of an NWell tie in its own row
-tapcell -distance 20 -tapcell_master ebtaper_tap -endcap_master ebtaper_endcap
+# the bank, centred across the core, its halo reaching the first row kept
+set grid [dict get $template grid]
+proc snap {value grid} {expr {round($value / $grid) * $grid}}
+set bank_x [snap [expr {$x0 + ($sites * $site_width - $bank_width) / 2}] $grid]
+set bank_y [snap [expr {$y0 + $cut * $height - $halo - $bank_height}] $grid]
+place_inst -name u_bank -origin [list $bank_x $bank_y] -orientation R0 -status FIRM
 
-# supply grid: Metal1 rails under the rows, Metal4 straps that are the pins
+# end caps and taps; a tap every 20 um keeps every pmos within the 20 um of
+# LU.a of an NWell tie in its own row.  Rows under the bank and its halo go.
+tapcell -distance 20 -tapcell_master ebtaper_tap -endcap_master ebtaper_endcap \
+    -halo_width_x $halo -halo_width_y $halo
+
+# supply grid: Metal1 rails under the rows and Metal4 straps that are the
+# block's pins, Metal5 across them and TopMetal1 over rows and bank alike,
+# which meets the bank's Metal5 bars
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -54,8 +78,18 @@ set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width $rail -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 1.2 -pitch 12.0 -offset 3.0
+add_pdn_stripe -grid core -layer Metal5 -width 1.2 -pitch [expr {2 * $height}] -offset [expr {$cut * $height + 3.0}]
+add_pdn_stripe -grid core -layer TopMetal1 -width 2.2 -pitch 24.0 -offset 6.0
 add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal4 Metal5}
+add_pdn_connect -grid core -layers {Metal5 TopMetal1}
+define_pdn_grid -name bank -macro -instances u_bank -grid_over_boundary
+add_pdn_connect -grid bank -layers {Metal5 TopMetal1}
 pdngen
+
+# the outputs on the bottom edge below the bank, the inputs on the others
+set_io_pin_constraint -pin_names {pgate[*] ngate[*]} -region bottom:*
+set_io_pin_constraint -pin_names {a[*] en gate reset_b d[*] oe[*] drive oe_n[*]} -region top:*
 
 # placement, then every empty site filled
 place_pins -hor_layers Metal3 -ver_layers Metal2
@@ -77,11 +111,18 @@ write_db $out/$design.odb
 write_def $out/$design.def
 write_verilog $out/$design.v
 
-# worst path at both corners: le is the latches' enable, and the other
-# inputs and the outputs are timed against it
-create_clock -name le -period 10 [get_ports le]
-set_input_delay 0 -clock le [delete_from_list [all_inputs] [get_ports le]]
-set_output_delay 0 -clock le [all_outputs]
+# worst path at both corners: gate is the latches' enable, propagated
+# through the bank's enable buffers, and the other inputs and the outputs
+# are timed against it
+create_clock -name gate -period 10 [get_ports gate]
+set_propagated_clock [get_clocks gate]
+set_input_delay 0 -clock gate [delete_from_list [all_inputs] [get_ports gate]]
+set_output_delay 0 -clock gate [all_outputs]
+# the bank's outputs carry the pad driver's gates, the slice's stated loads
+source slice/sizing.tcl
+set sizes [::sizing::read_sizes slice/sizes.tcl]
+set_load [dict get $sizes pgate load_pf] [get_ports {pgate[*]}]
+set_load [dict get $sizes ngate load_pf] [get_ports {ngate[*]}]
 estimate_parasitics -global_routing
 set report $out/timing.rpt
 set fd [open $report w]
@@ -89,5 +130,23 @@ puts $fd "# Worst path of $design at each corner, written by flow/padctl.tcl"
 close $fd
 foreach corner {typ slow} {
     report_checks -corner $corner -path_delay max -digits 3 -fields {slew cap} >> $report
+}
+
+# through the bank: its worst path from an input port and from any start
+# to a pgate or ngate port, and the setup and hold of its stored enables
+# to GATE falling
+set report $out/bank_timing.rpt
+set fd [open $report w]
+puts $fd "# Paths through the bank of $design at each corner, written by flow/padctl.tcl"
+close $fd
+foreach corner {typ slow} {
+    report_checks -corner $corner -path_delay max -digits 3 -fields {slew cap} \
+        -from [all_inputs] -to [get_ports {pgate[*] ngate[*]}] >> $report
+    report_checks -corner $corner -path_delay max -digits 3 -fields {slew cap} \
+        -to [get_ports {pgate[*] ngate[*]}] >> $report
+    foreach delay {max min} {
+        report_checks -corner $corner -path_delay $delay -digits 3 -fields {slew cap} \
+            -to [get_pins {u_bank/OE[*]}] >> $report
+    }
 }
 puts "EBTAPER FLOW DONE $design"

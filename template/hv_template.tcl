@@ -45,8 +45,9 @@ namespace eval ::ebtaper::template {
             lef libs.ref/sg13g2_io/lef/sg13g2_io.lef macro sg13g2_IOPad*
             edge 0.16 pin_layer metal2 pin_width 0.68
             strap_layer metal4 strap_width 0.72
-            spine_layer metal5 spine_width 3.0 spine_margin 0.3
+            spine_layer metal5 spine_width 2.2 spine_margin 0.3
         }
+        bank {halo 2.5}
     }
 }
 

@@ -6,19 +6,22 @@ namespace import ::tcltest::*
 set dir [file dirname [file normalize [info script]]]
 configure -testdir $dir -singleproc 1 -verbose e {*}$argv
 
-# cleanupTests at the end of each file adds its counts here
-set total 0
-set failed 0
-set skipped 0
+# cleanupTests at the end of each file adds its counts here, in a namespace
+# of their own, because test bodies run at the global level
+namespace eval ::alltests {
+    variable total 0
+    variable failed 0
+    variable skipped 0
+    # a file that stops with an error counts as one failed test
+    variable broken 0
+}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::total $numTests(Total)
-    incr ::failed $numTests(Failed)
-    incr ::skipped $numTests(Skipped)
+    incr ::alltests::total $numTests(Total)
+    incr ::alltests::failed $numTests(Failed)
+    incr ::alltests::skipped $numTests(Skipped)
 }
 
-# A file that stops with an error counts as one failed test
-set broken 0
 proc excluded {patterns name} {
     foreach pattern $patterns {
         if {[string match $pattern $name]} {return 1}
@@ -40,12 +43,14 @@ foreach file [lsort -unique $files] {
     puts [file tail $file]
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "test file [file tail $file] stopped: $message"
-        incr broken
+        incr ::alltests::broken
         cleanupTests
     }
 }
 
 # a skipped test counts as failed: nothing here may be skipped
-set bad [expr {$failed + $skipped + $broken}]
-puts "tests: [expr {$total - $failed - $skipped}] passed, $bad failed"
-exit [expr {$bad > 0}]
+namespace eval ::alltests {
+    variable bad [expr {$failed + $skipped + $broken}]
+    puts "tests: [expr {$total - $failed - $skipped}] passed, $bad failed"
+}
+exit [expr {$::alltests::bad > 0}]

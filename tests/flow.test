@@ -60,12 +60,12 @@ test flow-no-database "a missing database fails" -body {
     list $status [string match "*ROWS FAIL: no database to read*" $output]
 } -result {1 1}
 
-# The committed report, quoted in the test block's notes, must be the one the
-# flow writes now.  The report holds no date, path or run time, so every line
+# The committed reports, quoted in the test block's notes, must be the ones
+# the flow writes now.  They hold no date, path or run time, so every line
 # is compared.
-test flow-timing-report "the committed timing report equals the one the flow writes" -body {
-    set committed [split [ebtest::slurp [ebtest::path flow ebtaper_padctl_timing.rpt]] \n]
-    set written [split [ebtest::slurp [ebtest::path build flow timing.rpt]] \n]
+proc report_differences {committed written} {
+    set committed [split [ebtest::slurp [ebtest::path flow $committed]] \n]
+    set written [split [ebtest::slurp [ebtest::path build flow $written]] \n]
     set differences {}
     for {set i 0} {$i < max([llength $committed], [llength $written])} {incr i} {
         if {[lindex $committed $i] ne [lindex $written $i]} {
@@ -73,6 +73,61 @@ test flow-timing-report "the committed timing report equals the one the flow wri
         }
     }
     list [expr {[llength $written] > 20}] [lrange $differences 0 2]
+}
+
+test flow-timing-report "the committed timing report equals the one the flow writes" -body {
+    report_differences ebtaper_padctl_timing.rpt timing.rpt
 } -result {1 {}}
+
+test flow-bank-timing-report "the committed report of the paths through the bank equals the one the flow writes" -body {
+    report_differences ebtaper_padctl_bank_timing.rpt bank_timing.rpt
+} -result {1 {}}
+
+# the bank's halo
+proc check_halo {db} {
+    set ::env(ODB) $db
+    set result [ebtest::run openroad -exit -no_init [ebtest::path flow check_halo.tcl]]
+    unset ::env(ODB)
+    return $result
+}
+
+# A copy of the block with the bank moved by dy dbu, or with another status
+proc bank_moved {name dy {status FIRM}} {
+    set dir [ebtest::workdir $name]
+    set script [file join $dir move.tcl]
+    set fd [open $script w]
+    puts $fd [list read_db $::odb]
+    puts $fd [string map [list @DY@ $dy @STATUS@ $status @OUT@ [file join $dir moved.odb]] {
+        set bank [[ord::get_db_block] findInst u_bank]
+        lassign [$bank getOrigin] x y
+        $bank setPlacementStatus PLACED
+        $bank setOrigin $x [expr {$y + @DY@}]
+        $bank setPlacementStatus @STATUS@
+        puts "MOVED"
+        write_db @OUT@
+    }]
+    close $fd
+    lassign [ebtest::run openroad -exit -no_init $script] status output
+    if {$status || ![string match "*MOVED*" $output]} {error "move failed: $output"}
+    return [file join $dir moved.odb]
+}
+
+test flow-halo "the fixed bank is the halo from the first row above it, and no nearer" -body {
+    lassign [check_halo $odb] status output
+    list $status [regexp -line {^HALO PASS: no row or cell within 2.5 um of 1 hard block$} $output]
+} -result {0 1}
+
+test flow-halo-near "one grid step up into the halo fails, one step down passes; placed but not fixed fails" -body {
+    lmap {dy status} {5 FIRM -5 FIRM 0 PLACED} {
+        lassign [check_halo [bank_moved flow-halo-near $dy $status]] code output
+        list $code [regexp -line {^HALO NEAR row ROW_\d+ within 2.5 um of u_bank$} $output] \
+            [regexp -line {^HALO NEAR u_bank is not fixed$} $output]
+    }
+} -result {{1 1 0} {0 0 0} {1 0 1}}
+
+test flow-halo-no-database "a missing database fails" -body {
+    lassign [check_halo [ebtest::path build tests flow-none.odb]] status output
+    list $status [string match "*HALO FAIL: no database to read*" $output]
+} -result {1 1}
 
 cleanupTests

@@ -27,7 +27,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), writes the bank's Liberty from the slice's, and places and routes the test block ebtaper_padctl (build/flow, doc/test_block.md). `make check` runs the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), writes the bank's Liberty from the slice's, and places and routes the test block ebtaper_padctl with the bank as a hard block (build/flow, doc/test_block.md). `make check` runs `make shuttle-drc`, the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. `make shuttle-drc` runs the kit's run_drc.py, density and antenna rules on, on the bank and on the bank beside the kit's 1.2 V cells and pads, and writes build/shuttle/report.md (doc/shuttle.md). The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -53,17 +53,17 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 |---|---|
 | cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.tcl (Magic layout script) |
 | template/ | hv_template.tcl, the layout template that every script reads |
-| tools/ | the CDL, layout and site LEF steps, and the port-name check (tools/portnames.tcl) |
+| tools/ | the CDL, layout and site LEF steps, the port-name check (tools/portnames.tcl) and the shuttle DRC driver (tools/shuttle_drc.tcl) |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
 | slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script and symbol |
-| macro/ | the bank's tiler (Magic), its schematic writer and the bench of its scaling with N |
+| macro/ | the bank's tiler (Magic), its schematic writer, the bench of its scaling with N and the composition of the bank with the kit's cells and pads for the shuttle DRC (KLayout Python) |
 | char/ | characteriser, benches and studies; char/results holds the committed study figures |
-| flow/ | the test block: structural Verilog, OpenROAD script, row check and its timing report |
+| flow/ | the test block: structural Verilog, OpenROAD script, row and halo checks and its timing reports |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
 | lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl, and the bank's (ebtaper_bank4_CORNER.lib), written from the slice's by char/bank.tcl |
 | verilog/ | Verilog models of the logic cells and the slice with specify delays and timing checks, written by char/verilog.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | cell table, characterisation, logical-effort notes, the slice and the design review table |
+| doc/ | cell table, characterisation, logical-effort notes, the slice, the bank, the test block, the shuttle DRC and the design review table |
 
 The committed views must equal the ones a build writes; the sign-off's rebuilt check compares them. After a change to a cell, `make views` copies the new views in. GDS, extraction output and waveforms stay in build/.

@@ -15,7 +15,7 @@ The load index of each inverter scales with its drive: ebtaper_inv_2, _4 and _8 
 
 The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. The tie cells' models are a constant assignment.
 
-The jobs run on all cores, and a new job starts as soon as any running one ends (char/jobs.tcl); the slice's and the latch's constraint jobs, the longest, are queued first. `time taskset -c 0,1 make lib`, after removing build/lib and build/char/lib, characterises every row cell and the slice at both corners, 86 jobs. With the runner that waited for the oldest job before starting the next, it took 10 min 6 s (17.8 min of processor time); with the present runner, 9 min 53 s (17.6 min), both measured in the same hour on separate pairs of cores of this 8-core machine. The gain is small because the longest jobs already go first, so few short jobs wait behind a long one. On the slice with its Metal5 spines, and with the bank's Liberty written from the slice's at the end, the same command took 9 min 18 s (16.2 min of processor time). The plan's budget is 15 minutes on 2 cores.
+The jobs run on all cores, and a new job starts as soon as any running one ends (char/jobs.tcl); the slice's and the latch's constraint jobs, the longest, are queued first. `time taskset -c 0,1 make lib`, after removing build/lib and build/char/lib, characterises every row cell and the slice at both corners, 86 jobs. With the runner that waited for the oldest job before starting the next, it took 10 min 6 s (17.8 min of processor time); with the present runner, 9 min 53 s (17.6 min), both measured in the same hour on separate pairs of cores of this 8-core machine. The gain is small because the longest jobs already go first, so few short jobs wait behind a long one. On the slice with its 2.2 um Metal5 spines, and with the bank's Liberty written from the slice's at the end, the same command took 9 min 2 s (15.7 min of processor time). The plan's budget is 15 minutes on 2 cores.
 
 ### The latch
 
@@ -61,21 +61,21 @@ The constraints use the latch's bisection decks with OE as the stored pin, taken
 
 Pin capacitance and hidden power come from one job that toggles every input in turn while no output moves, at the three short slews: D with the latch holding EN low, OE and RESET_B with GATE low, and GATE with OE equal to the stored value. The capacitance is taken at 0.06 ns.
 
-Each corner of the slice is 22 jobs: 275 transients (21 for the D arcs, 27 for the other arcs, 3 for hidden power, and 8 constraints on 2 sides of 14 transients each, the two ends of the range and 12 bisection steps) and 20 operating points. One transient of the D arc at 0.06 ns and 0.42 pF takes 1.5 s on one core at tt. All 22 jobs of a corner, run one after another on one core (`taskset -c 4` and `taskset -c 5`, the two corners side by side), took 251 s at typ_3p30V_25C and 249 s at slow_3p00V_25C on the slice with its Metal5 spines, against the plan's budget of 10 minutes a corner on one core.
+Each corner of the slice is 22 jobs: 275 transients (21 for the D arcs, 27 for the other arcs, 3 for hidden power, and 8 constraints on 2 sides of 14 transients each, the two ends of the range and 12 bisection steps) and 20 operating points. One transient of the D arc at 0.06 ns and 0.42 pF takes 1.5 s on one core at tt. All 22 jobs of a corner, run one after another on one core (`taskset -c 4` and `taskset -c 5`, the two corners side by side), took 244 s at typ_3p30V_25C and 244 s at slow_3p00V_25C on the slice with its 2.2 um Metal5 spines, against the plan's budget of 10 minutes a corner on one core.
 
 The slice's figures at 0.06 ns, the grid point nearest 0.1 ns, and the stated load, from lib/:
 
 | Figure | typ_3p30V_25C | slow_3p00V_25C |
 |---|---|---|
-| D to PGATE rise, fall | 436.9, 456.6 ps | 550.4, 556.7 ps |
-| D to NGATE rise, fall | 362.4, 359.2 ps | 463.4, 435.6 ps |
-| GATE to PGATE rise, fall | 800.8, 826.6 ps | 1009.0, 1018.3 ps |
-| OE setup to GATE falling, OE rising, falling (0.35 ns) | 4.8, 130.7 ps | 4.8, 160.8 ps |
-| OE hold, rising, falling (0.35 ns) | −4.2, −130.1 ps | −4.2, −160.3 ps |
+| D to PGATE rise, fall | 436.4, 456.0 ps | 549.6, 555.9 ps |
+| D to NGATE rise, fall | 361.9, 358.6 ps | 462.7, 434.9 ps |
+| GATE to PGATE rise, fall | 799.0, 824.9 ps | 1006.6, 1016.1 ps |
+| OE setup to GATE falling, OE rising, falling (0.35 ns) | 4.2, 130.7 ps | 4.8, 160.3 ps |
+| OE hold, rising, falling (0.35 ns) | −3.7, −130.1 ps | −4.2, −159.7 ps |
 | RESET_B recovery, removal (0.35 ns) | −7.4, 7.9 ps | 0.0, 0.5 ps |
-| GATE high, RESET_B low pulse width (0.35 ns) | 222.7, 403.9 ps | 260.0, 470.3 ps |
-| hidden energy of GATE, rise and fall | 0.0825, 0.1324 pJ | 0.0657, 0.1057 pJ |
-| hidden energy of D, rise and fall | −0.0642, 0.0674 pJ | −0.0522, 0.0546 pJ |
+| GATE high, RESET_B low pulse width (0.35 ns) | 222.4, 403.6 ps | 259.7, 470.0 ps |
+| hidden energy of GATE, rise and fall | 0.0824, 0.1322 pJ | 0.0657, 0.1055 pJ |
+| hidden energy of D, rise and fall | −0.0634, 0.0665 pJ | −0.0515, 0.0539 pJ |
 
 The Verilog model build/verilog/ebtaper_slice.v has a path delay from every input to both outputs, cell_rise and cell_fall at the stated loads and at 0.15 ns of slew from D (0.06 ns from the other inputs, the nearest in their tables), and $setuphold, $recrem and $width from the single constraint values. tests/slice.test runs it through the function phases and checks its path delays against the time of every output edge.
 

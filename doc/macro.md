@@ -16,7 +16,7 @@ Bit 0 is the leftmost slice, next to the left end cap, and bit k lies k pitches 
 
 ## Layout
 
-The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 320.96 by 8.16 um for ebtaper_bank4. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 3.0 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
+The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 320.96 by 8.16 um for ebtaper_bank4. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 2.2 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
 
 ## Building a bank of N slices
 
@@ -47,11 +47,11 @@ The bank's subcircuit keeps the bus names of its ports, D[0] to NGATE[3]. In a .
 
 The sign-off lists ebtaper_bank4 as a block with `parasitics = "rc"`, like the slice. Its DRC, LVS, LEF and logic pass at both corners. The logic check walks each bit in turn through the slice's clear, transparent, held and disabled phases (`vectors` in signoff/ebtaper.toml) while the other bits stay cleared, because sampling every input vector of the 16-input bank took 242 s of the run, against 34 s for the whole logic check with the vectors. The planted fault slice_shifted moves the second slice one grid step (5 nm) off its pitch and must fail drc:ebtaper_bank4.
 
-The bank's Liberty at both corners (lib/ebtaper_bank4_typ_3p30V_25C.lib and lib/ebtaper_bank4_slow_3p00V_25C.lib) is written by char/bank.tcl from the slice's Liberty of the same corner: every pin becomes a bus of N bits whose body is the slice's pin group, so each bit has the slice's arcs, OE setup and hold to GATE falling, RESET_B recovery and removal, both pulse widths, capacitance and energies, and the latch becomes a latch_bank of N bits. The cell's leakage is N times the slice's; the slice's leakage per state is left out, because a state of the bank is a state of each of its slices. The area is the LEF's outline. Nothing is characterised again on the bank, because nothing of the abutment changes a figure. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), and the slices' Metal5 supply spines abut into one pair of bars, so each bit's drivers see the supply as the slice's own do. Before the slice had its spines, the abutted slices were joined only by their Metal1 rails, the extracted bank was fed at one node of each supply, and a trial Liberty written this way failed the sign-off's arcs check: PGATE's falling transition came out up to 12% slower in the far bits than in the table (102 ps against 92 ps at 0.06 ns and 0.14 pF for bit 0 at tt), while the same run with every supply node of the bank joined gave 85.6 ps on every bit. With the spines, `signoff run signoff/ebtaper.toml` passes liberty for the bank and every delay, slew, capacitance and leakage item of its arcs check at both corners, read bit by bit; for example PGATE[0] falling from D[0] at 0.06 ns and 0.14 pF is 88.32 ps in the table and 89.19 ps in ngspice on the extracted bank at typ_3p30V_25C. The constraints are not simulated again on the bank, because it has `vectors`; they are the slice's, which the sign-off simulates on the slice.
+The bank's Liberty at both corners (lib/ebtaper_bank4_typ_3p30V_25C.lib and lib/ebtaper_bank4_slow_3p00V_25C.lib) is written by char/bank.tcl from the slice's Liberty of the same corner: every pin becomes a bus of N bits whose body is the slice's pin group, so each bit has the slice's arcs, OE setup and hold to GATE falling, RESET_B recovery and removal, both pulse widths, capacitance and energies, and the latch becomes a latch_bank of N bits. The cell's leakage is N times the slice's; the slice's leakage per state is left out, because a state of the bank is a state of each of its slices. The area is the LEF's outline. Nothing is characterised again on the bank, because nothing of the abutment changes a figure. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), and the slices' Metal5 supply spines abut into one pair of bars, so each bit's drivers see the supply as the slice's own do. Before the slice had its spines, the abutted slices were joined only by their Metal1 rails, the extracted bank was fed at one node of each supply, and a trial Liberty written this way failed the sign-off's arcs check: PGATE's falling transition came out up to 12% slower in the far bits than in the table (102 ps against 92 ps at 0.06 ns and 0.14 pF for bit 0 at tt), while the same run with every supply node of the bank joined gave 85.6 ps on every bit. With the spines, `signoff run signoff/ebtaper.toml` passes liberty for the bank and every delay, slew, capacitance and leakage item of its arcs check at both corners, read bit by bit; for example PGATE[0]'s falling transition from D[0] at 0.06 ns and 0.14 pF is 88.22 ps in the table and 89.3 ps in ngspice on the extracted bank at typ_3p30V_25C. The constraints are not simulated again on the bank, because it has `vectors`; they are the slice's, which the sign-off simulates on the slice.
 
-The sign-off's energy items of D[k] and OE[k] fail for bits 1 to 3 (73.37 fJ of rise plus fall for D[1] against the table's 3.173 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit k's sequence, in which D[k], OE[k] and GATE[k] rise together, so the window holds the energy of three inputs: a plain deck gives −0.5 fJ for the three edges together against −64.1 fJ for D[1] alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and every bit agrees with the table: at typ_3p30V_25C D −0.0641 to −0.0642 pJ rising and 0.0676 pJ falling against −0.0642 and 0.0674 pJ, OE −0.0303 and 0.0310 pJ against −0.0301 and 0.0307 pJ (`tclsh char/checks/hidden_bank.tcl lib/ebtaper_bank4_typ_3p30V_25C.lib build/hb`).
+The sign-off's energy items of D[k] and OE[k] fail for bits 1 to 3 (73.44 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit k's sequence, in which D[k], OE[k] and GATE[k] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gives +0.4 fJ, against −63.3 fJ for D[1] alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and every bit agrees with the table: at typ_3p30V_25C D −0.0633 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0302 and 0.0309 pJ against −0.0300 and 0.0306 pJ, on every bit (`tclsh char/checks/hidden_bank.tcl lib/ebtaper_bank4_typ_3p30V_25C.lib build/hb`), and at slow_3p00V_25C within 0.6% likewise.
 
-Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on this 8-core machine: logic, 32 items of the bank on its vectors, within a logic check of 40 s; liberty, 11 items; arcs, 164 items. The bank's arcs decks, ten of them, ran from 06:06:41 to 06:24:24 of that run, and the whole arcs check took 1450 s against about 40 s without the bank. That is over the 5 minutes that the plan allowed for the bank, and it stays in this configuration (design review R14): the sign-off runs every bit's arcs on the netlist of the whole bank, each of its transients from time zero.
+Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on this 8-core machine: logic, 32 items of the bank on its vectors, within a logic check of 42 s; liberty, 11 items; arcs, 164 items. The whole arcs check took 1359 s in the last run (1316 to 1450 s over the three runs of this configuration), against about 40 s without the bank. That is over the 5 minutes that the plan allowed for the bank, and it stays in this configuration (design review R14): the sign-off runs every bit's arcs on the netlist of the whole bank, each of its transients from time zero. A CI run on a clean clone took 31 min 12 s in all (.ci/run, which ends in `make check`).
 
 ## Scaling
 
@@ -59,8 +59,8 @@ Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on th
 
 | Slices | Size (um) | Tiler (s) | DRC (s) | LVS (s) |
 |---|---|---|---|---|
-| 4 | 320.96 × 8.16 | 0.2 | 3.8 | 0.8 |
-| 16 | 1280.96 × 8.16 | 0.6 | 4.6 | 1.8 |
-| 64 | 5120.96 × 8.16 | 1.9 | 10.1 | 16.2 |
+| 4 | 320.96 × 8.16 | 0.2 | 2.9 | 0.6 |
+| 16 | 1280.96 × 8.16 | 0.4 | 3.6 | 1.6 |
+| 64 | 5120.96 × 8.16 | 1.7 | 8.4 | 13.8 |
 
-The times include the start of Magic and of the sign-off. The tiler and DRC grow about linearly with N over this range; LVS, which extracts the flattened bank with Magic and matches it with netgen, grows faster, 9.0 times from 16 to 64 slices.
+The times include the start of Magic and of the sign-off. The tiler and DRC grow about linearly with N over this range; LVS, which extracts the flattened bank with Magic and matches it with netgen, grows faster, 8.6 times from 16 to 64 slices.
