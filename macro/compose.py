@@ -79,7 +79,7 @@ def row_cells(layout, length):
     widths = {}
     for name in PATTERN + [FILL]:
         # the kit cells' boxes overhang their sites by their NWell, so
-        # their width in sites is that of their rails
+        # their width in sites is the SIZE of the kit's LEF
         widths[name] = int(round(abutment_width(layout, name) / SITE))
     while True:
         for name in PATTERN:
