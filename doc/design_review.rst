@@ -51,7 +51,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Each corner of the slice is 22 jobs, one per related pin, constraint and side, with 275 transients and 20 operating points. Run one after another on one core they took 244 s at each of typ_3p30V_25C and slow_3p00V_25C (Characterisation, The slice). In ``make lib`` they share the cores with the row cells' jobs, and a new job starts as soon as any ends (tests/jobs.test).
    * - R14
      - Re-simulating the bank bit by bit may take far longer than the plan allowed.
-     - Sampling every input vector of ebtaper_bank4 took 242 s of the logic check, so the bank has ``vectors`` that walk each bit through the slice's phases while the others stay cleared, and the whole logic check takes 42 s with its 32 items of the bank. The bank's Liberty gives the arcs check 164 items of the bank; in ``signoff run signoff/ebtaper.toml`` on 8 cores the whole arcs check took 1316 to 1450 s over three runs, against about 40 s without the bank, over the 5 minutes the plan allowed, and it stays in this configuration and in CI (The bank, Sign-off and views). Its constraints are not re-simulated on the bank, because of the vectors; they are the slice's, re-simulated on the slice.
+     - Sampling every input vector of ebtaper_bank4 took 242 s of the logic check, so the bank has ``vectors`` that walk each bit through the slice's phases while the others stay cleared, and the whole logic check takes 42 s with its 32 items of the bank. The bank's Liberty gives the arcs check 164 items of the bank; in ``signoff run signoff/ebtaper.toml`` on 8 cores the whole arcs check took 1242 to 1891 s over six runs, against about 40 s without the bank, over the 5 minutes the plan allowed, and it stays in this configuration and in CI (The bank, Sign-off and views). Its constraints are not re-simulated on the bank, because of the vectors; they are the slice's, re-simulated on the slice.
    * - R15
      - The bank must be extracted with resistance like the slice whose Liberty it reuses.
      - The slice is listed with ``parasitics = "rc"`` and extracted with 366 resistors; its five binding rows run on that netlist. The bank is listed with ``parasitics = "rc"`` too, and its extraction gives every signal net of every bit exactly the slice's capacitance (the test bank-wiring). Fed through the abutted Metal1 rails alone, the far bits' falling outputs were up to 12% slower than the slice's tables; the slice now has Metal5 supply spines that abut into one pair of bars over the bank, and arcs:ebtaper_bank4 passes every delay, slew, capacitance and leakage item of its Liberty, written from the slice's, at both corners. Its D and OE energy items on bits 1 to 3 are 'tool:' rows, with the plain deck char/checks/hidden_bank.sp standing in (test hidden-bank-second).

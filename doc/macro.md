@@ -51,7 +51,7 @@ The bank's Liberty at both corners (lib/ebtaper_bank4_typ_3p30V_25C.lib and lib/
 
 The sign-off's energy items of D[k] and OE[k] fail for bits 1 to 3 (73.44 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit k's sequence, in which D[k], OE[k] and GATE[k] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gives +0.4 fJ, against −63.3 fJ for D[1] alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and every bit agrees with the table: at typ_3p30V_25C D −0.0633 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0302 and 0.0309 pJ against −0.0300 and 0.0306 pJ, on every bit (`tclsh char/checks/hidden_bank.tcl lib/ebtaper_bank4_typ_3p30V_25C.lib build/hb`), and at slow_3p00V_25C within 0.6% likewise.
 
-Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on this 8-core machine: logic, 32 items of the bank on its vectors, within a logic check of 42 s; liberty, 11 items; arcs, 164 items. The whole arcs check took 1359 s in the last run (1316 to 1450 s over the three runs of this configuration), against about 40 s without the bank. That is over the 5 minutes that the plan allowed for the bank, and it stays in this configuration (design review R14): the sign-off runs every bit's arcs on the netlist of the whole bank, each of its transients from time zero. A CI run on a clean clone with an empty HOME took 27 min 4 s in all (.ci/run on this machine, at the commit that added the test block with the bank), 1624 s of it `make check` and 1242 s of that the arcs check.
+Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on this 8-core machine: logic, 32 items of the bank on its vectors, within a logic check of 42 s; liberty, 11 items; arcs, 164 items. The whole arcs check took 1242 to 1891 s over the six full runs with the bank's Liberty (three by hand, three in CI), against about 40 s without the bank. That is over the 5 minutes that the plan allowed for the bank, and it stays in this configuration (design review R14): the sign-off runs every bit's arcs on the netlist of the whole bank, each of its transients from time zero. The last two CI runs on a clean clone with an empty HOME took 27 min 4 s and 38 min 58 s in all (.ci/run on this machine, at the commits that added the test block with the bank and after it), of which `make check` 1624 s and 2338 s and the arcs check 1242 s and 1891 s; the spread is the arcs check's alone, on the same sources.
 
 ## Scaling
 
