@@ -72,15 +72,13 @@ def cell(layout, name):
     return found
 
 
-def row_cells(layout, length):
+def row_cells(length):
     """Cell names of one row of at most length um, whole sites only."""
     sites = int(round(length / SITE, 6))
     names, used = [], 0
-    widths = {}
-    for name in PATTERN + [FILL]:
-        # the kit cells' boxes overhang their sites by their NWell, so
-        # their width in sites is the SIZE of the kit's LEF
-        widths[name] = int(round(abutment_width(layout, name) / SITE))
+    # the kit cells' boxes overhang their sites by their NWell, so their
+    # width in sites is the SIZE of the kit's LEF
+    widths = {name: int(round(abutment_width(name) / SITE)) for name in PATTERN + [FILL]}
     while True:
         for name in PATTERN:
             if used + widths[name] > sites:
@@ -111,7 +109,7 @@ def lef_sizes(path):
 SIZES = {}
 
 
-def abutment_width(layout, name):
+def abutment_width(name):
     """Width in um of a kit cell's site box, from the kit's LEF."""
     if name not in SIZES:
         fail("the kit's LEF has no %s" % name)
@@ -127,7 +125,7 @@ def place_row(layout, top, names, x, y, flipped):
         else:
             trans = db.Trans(db.Trans.R0, int(round(x / dbu)), int(round(y / dbu)))
         top.insert(db.CellInstArray(cell(layout, name).cell_index(), trans))
-        x += abutment_width(layout, name)
+        x += abutment_width(name)
     return x
 
 
@@ -168,12 +166,12 @@ def main():
                                     db.Trans(int(round(x / layout.dbu)), int(round(y / layout.dbu)))))
 
     # two rows above the bank, the lower flipped, as long as the bank
-    names = row_cells(layout, width)
+    names = row_cells(width)
     place_row(layout, top, names, 0.0, height + halo, True)
     place_row(layout, top, names, 0.0, height + halo + ROW, False)
 
     # a short row at each side, its top level with the bank's top
-    side = row_cells(layout, SIDE_ROW)
+    side = row_cells(SIDE_ROW)
     place_row(layout, top, side, -halo - SIDE_ROW, height - ROW, False)
     place_row(layout, top, side, width + halo, height - ROW, False)
 
