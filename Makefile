@@ -28,8 +28,8 @@ DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 all: cdl layout lef extract lib verilog flow
 
 SLICE := ebtaper_slice
-BANK := ebtaper_bank4
-BANK_SLICES := 4
+BANK := ebtaper_bank2
+BANK_SLICES := 2
 
 cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl) $(BUILD)/cdl/$(SLICE).cdl $(BUILD)/cdl/$(BANK).cdl
 layout: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(SLICE).gds $(BUILD)/gds/$(BANK).gds
@@ -65,13 +65,18 @@ $(BUILD)/gds/$(SLICE).gds: slice/$(SLICE).tcl slice/sizes.tcl slice/sizing.tcl $
 $(BUILD)/gds/$(BANK).gds: macro/tiler.tcl $(DRAW) $(BUILD)/gds/$(SLICE).gds $(BUILD)/gds/ebtaper_endcap.gds
 	$(TCLSH) tools/layout.tcl $(BANK) $< $(BUILD) $(BANK_SLICES)
 
-# the netlists with parasitics that the studies and the sign-off simulate
-extract: build/extracted/.stamp
+# the netlists with parasitics that the studies and the sign-off simulate;
+# the bank has a target of its own, so that tiling it again does not
+# characterise every cell again
+extract: build/extracted/.stamp build/extracted/$(BANK).spice
 
 build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/cdl/%.cdl) build/lef/$(SITE).lef \
-		build/gds/$(SLICE).gds build/cdl/$(SLICE).cdl build/gds/$(BANK).gds build/cdl/$(BANK).cdl
-	signoff extract signoff/ebtaper.toml
+		build/gds/$(SLICE).gds build/cdl/$(SLICE).cdl
+	signoff extract --out build/signoff/extract-cells signoff/ebtaper.toml $(CELLS) $(SLICE)
 	touch $@
+
+build/extracted/$(BANK).spice: build/gds/$(BANK).gds build/cdl/$(BANK).cdl
+	signoff extract --out build/signoff/extract-bank signoff/ebtaper.toml $(BANK)
 
 # Liberty at both corners and Verilog with the typical delays
 CORNERS := typ_3p30V_25C slow_3p00V_25C
@@ -86,9 +91,11 @@ $(LIBS) &: build/extracted/.stamp char/liberty.tcl char/latch.tcl char/slice.tcl
 		char/jobs.tcl slice/sizes.tcl
 	$(TCLSH) char/liberty.tcl build/char/lib build/lib
 
-# the bank's Liberty is the slice's, a bus bit a slice
-$(BANK_LIBS): build/lib/$(BANK)_%.lib: build/lib/$(SLICE)_%.lib char/bank.tcl build/lef/$(BANK).lef
-	$(TCLSH) char/bank.tcl $< $(BANK) $(BANK_SLICES) build/lef/$(BANK).lef $@
+# the bank's Liberty is the slice's, a bus bit a slice, with the leakage of
+# each state that the sign-off's vectors of the bank reach
+$(BANK_LIBS): build/lib/$(BANK)_%.lib: build/lib/$(SLICE)_%.lib char/bank.tcl build/lef/$(BANK).lef \
+		signoff/ebtaper.toml
+	$(TCLSH) char/bank.tcl $< $(BANK) $(BANK_SLICES) build/lef/$(BANK).lef $@ signoff/ebtaper.toml
 
 $(LOGIC:%=build/verilog/%.v) &: build/lib/ebtaper_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog

@@ -1,5 +1,5 @@
 # Place and route of the test block ebtaper_padctl on the Ebtaper rows, with
-# the bank ebtaper_bank4 as a hard block
+# the bank ebtaper_bank2 as a hard block
 #
 # Run from the project root as `openroad -exit -no_init flow/padctl.tcl`.
 # Every row is filled from end cap to end cap, because the kit's deck fails
@@ -22,7 +22,7 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2
 set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1
            ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
-set bank ebtaper_bank4
+set bank ebtaper_bank2
 file mkdir $out
 
 # libraries and netlist
@@ -89,7 +89,7 @@ pdngen
 
 # the outputs on the bottom edge below the bank, the inputs on the others
 set_io_pin_constraint -pin_names {pgate[*] ngate[*]} -region bottom:*
-set_io_pin_constraint -pin_names {a[*] en gate reset_b d[*] oe[*] drive oe_n[*]} -region top:*
+set_io_pin_constraint -pin_names {a en gate reset_b d[*] oe[*] drive oe_n[*]} -region top:*
 
 # placement, then every empty site filled
 place_pins -hor_layers Metal3 -ver_layers Metal2

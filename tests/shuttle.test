@@ -81,13 +81,13 @@ test shuttle-relative "the root and the kit's folder are written as such" -body 
         [::shuttle::relative $::env(PDK_ROOT)/ihp-sg13g2/x.py] [::shuttle::relative --antenna]
 } -result {--path=build/gds/a.gds {$PDK_ROOT/ihp-sg13g2/x.py} --antenna}
 
-# the composition: the bank, four pads a halo below it, kit rows a halo above
+# the composition: the bank, two pads a halo below it, kit rows a halo above
 # and beside it, so its box is set by the halo, the pads' 180 um and the
 # kit cells' NWell overhang (0.24 um at the sides, 0.39 um at the top)
 proc compose {name args} {
     set out [file join [ebtest::workdir shuttle-$name] compose.gds]
     set result [ebtest::run klayout -b -r [ebtest::path macro compose.py] \
-        -rd bank=[ebtest::path build gds ebtaper_bank4.gds] -rd top=ebtaper_bank4 -rd out=$out {*}$args]
+        -rd bank=[ebtest::path build gds ebtaper_bank2.gds] -rd top=ebtaper_bank2 -rd out=$out {*}$args]
     return [list {*}$result $out]
 }
 
@@ -95,8 +95,8 @@ test shuttle-compose "the composition's box follows from the halo" -body {
     lassign [compose box -rd halo=2.5] status output out
     lassign [ebtest::run klayout -b -rd gds=$out -r [ebtest::path tests cases slice_layers.py]] - layers
     regexp -line {^bbox = (\S+) (\S+) (\S+) (\S+)$} $layers -> x1 y1 x2 y2
-    list $status [regexp {4 pads, halo 2.50 um} $output] $x1 $y1 $x2 $y2
-} -result {0 1 -33.460 -182.500 354.420 18.610}
+    list $status [regexp {2 pads, halo 2.50 um} $output] $x1 $y1 $x2 $y2
+} -result {0 1 -33.460 -182.500 194.420 18.610}
 
 test shuttle-compose-bad "no halo, a halo of zero or a word, and a missing bank fail" -body {
     list [lindex [compose none] 0] [lindex [compose zero -rd halo=0] 0] [lindex [compose word -rd halo=wide] 0] \
@@ -111,7 +111,7 @@ proc report_rules {text} {
     set part ""
     foreach line [split $text \n] {
         if {[regexp {^## (\S+)} $line -> name]} {
-            set part [expr {$name eq "ebtaper_bank4" ? "bank" : "compose"}]
+            set part [expr {$name eq "ebtaper_bank2" ? "bank" : "compose"}]
         } elseif {[regexp {^\| ([^ |]+) \| (\d+) \| } $line -> rule count] && $part ne ""} {
             lappend result $part $rule $count
         }
@@ -133,7 +133,7 @@ test shuttle-report-pending "every rule that gave markers has its miss row" -bod
 } -result {1 {}}
 
 test shuttle-report-rules "the report's rule rows are read per part" -body {
-    report_rules "## ebtaper_bank4 alone\n| M1.j | 1 | x |\n| Layer | Density | x |\n## ebtaper_compose, x\n| NW.b1 | 2 | y |"
+    report_rules "## ebtaper_bank2 alone\n| M1.j | 1 | x |\n| Layer | Density | x |\n## ebtaper_compose, x\n| NW.b1 | 2 | y |"
 } -result {bank M1.j 1 compose NW.b1 2}
 
 cleanupTests

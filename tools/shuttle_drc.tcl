@@ -6,7 +6,7 @@
 # usage: tclsh tools/shuttle_drc.tcl OUTDIR
 #
 # Runs the kit's run_drc.py (libs.tech/klayout/tech/drc) once on
-# build/gds/ebtaper_bank4.gds and once on the composition that
+# build/gds/ebtaper_bank2.gds and once on the composition that
 # macro/compose.py writes into OUTDIR, and writes OUTDIR/report.md: for each
 # run its command line, the decks that ran, its time, the largest memory
 # that the deck's KLayout runs logged, and the markers of every rule.
@@ -18,7 +18,7 @@ source [file join [file dirname [file normalize [info script]]] .. char jobs.tcl
 
 namespace eval ::shuttle {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable bank ebtaper_bank4
+    variable bank ebtaper_bank2
     variable compose ebtaper_compose
 }
 
@@ -210,8 +210,8 @@ proc ::shuttle::main {outdir} {
 
     set lines [list "# Shuttle DRC of $bank, written by tools/shuttle_drc.tcl (make shuttle-drc)" "" \
         "The kit's run_drc.py with its density rules and --antenna, on the bank alone and on\
-        $compose (macro/compose.py): the bank with a row of sg13g2_IOPadTriOut30mA under\
-        its slices, two rows of sg13g2_stdcell cells above it and one at each side, each\
+        $compose (macro/compose.py): the bank with one sg13g2_IOPadTriOut30mA under\
+        each slice, two rows of sg13g2_stdcell cells above it and one at each side, each\
         [format %.2f $halo] um from the bank's outline." ""]
     lappend lines {*}[section "$bank alone" [dict get $runs $bank]]
     lappend lines {*}[section "$compose, the bank with its neighbours" [dict get $runs $compose]]

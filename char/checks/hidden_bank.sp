@@ -1,4 +1,4 @@
-* ebtaper_bank4: energy of the D and OE edges of one bit that move no output.
+* ebtaper_bank2: energy of the D and OE edges of one bit that move no output.
 * point.sp places the bank with the bit under test on the nodes d, oe, gate,
 * reset_b, pgate and ngate and every other bit held cleared.  RESET_B rises
 * while GATE stays low, so the latch holds OE low, PGATE high and NGATE low;

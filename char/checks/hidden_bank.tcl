@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Second simulation of the energy that the D and OE edges of one bit of
-# ebtaper_bank4 draw without moving an output, on the bank's extracted
+# ebtaper_bank2 draw without moving an output, on the bank's extracted
 # netlist: each edge's energy from VDD, less the leakage over its window,
 # against the rise_power and fall_power of that bit's bus in the typical
 # Liberty of its corner, at its first slew.
@@ -13,7 +13,7 @@ source [file join [file dirname [file normalize [info script]]] .. liberty_reade
 namespace eval ::hiddenbank {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable deck [file normalize [file join [file dirname [info script]] hidden_bank.sp]]
-    variable cell ebtaper_bank4
+    variable cell ebtaper_bank2
     # corner: model section, supply, temperature
     variable corners {typ_3p30V_25C {mos_tt 3.3 25} slow_3p00V_25C {mos_ss 3.0 25}}
 

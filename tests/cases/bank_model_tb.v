@@ -1,21 +1,21 @@
-// Bank model test case: every bit of ebtaper_bank4 through the phases of
+// Bank model test case: every bit of ebtaper_bank2 through the phases of
 // slice_model_tb.v in turn, while the other bits stay cleared with D high;
 // prints the bit under test and then all of PGATE and NGATE
 `timescale 1ns/1ps
 module bank_model_tb;
-  reg [3:0] D, OE, GATE, RESET_B;
-  wire [3:0] PGATE, NGATE;
+  reg [1:0] D, OE, GATE, RESET_B;
+  wire [1:0] PGATE, NGATE;
   integer bit;
 
-  ebtaper_bank4 dut (.PGATE(PGATE), .NGATE(NGATE), .D(D), .OE(OE), .GATE(GATE), .RESET_B(RESET_B));
+  ebtaper_bank2 dut (.PGATE(PGATE), .NGATE(NGATE), .D(D), .OE(OE), .GATE(GATE), .RESET_B(RESET_B));
 
   task show(input [8*9-1:0] phase);
     $display("%0d %0s %b%b %b %b", bit, phase, PGATE[bit], NGATE[bit], PGATE, NGATE);
   endtask
 
   initial begin
-    for (bit = 0; bit < 4; bit = bit + 1) begin
-      RESET_B = 4'b0000; GATE = 4'b1111; OE = 4'b1111; D = 4'b1111;
+    for (bit = 0; bit < 2; bit = bit + 1) begin
+      RESET_B = 2'b00; GATE = 2'b11; OE = 2'b11; D = 2'b11;
       #19 show("clear");
       #1 RESET_B[bit] = 1;
       #19 show("high");

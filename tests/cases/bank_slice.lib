@@ -11,7 +11,15 @@ library (ebtaper_slice_typ_3p30V_25C) {
     cell_leakage_power : 19.5;
     leakage_power () {
       value : 12.0;
-      when : "!D&!OE";
+      when : "!D";
+    }
+    leakage_power () {
+      value : 14.0;
+      when : "D&PGATE";
+    }
+    leakage_power () {
+      value : 20.0;
+      when : "D&!PGATE";
     }
     latch (IQ, IQN) {
       enable : "GATE";
@@ -31,6 +39,14 @@ library (ebtaper_slice_typ_3p30V_25C) {
           values ("0.064, 0.065");
         }
       }
+    }
+    pin (OE) {
+      direction : input;
+      capacitance : 0.01;
+    }
+    pin (GATE) {
+      direction : input;
+      capacitance : 0.01;
     }
     pin (PGATE) {
       direction : output;

@@ -1,31 +1,31 @@
-// ebtaper_bank4, 4 slices of ebtaper_slice, written by char/verilog.tcl from ebtaper_slice_typ_3p30V_25C.lib; do not edit
+// ebtaper_bank2, 2 slices of ebtaper_slice, written by char/verilog.tcl from ebtaper_slice_typ_3p30V_25C.lib; do not edit
 // Specify delays are cell_rise and cell_fall at the stated loads (0.42 pF on PGATE,
 // 0.15 pF on NGATE) and an input slew of 0.15 ns from D and
 // 0.06 ns from the other inputs;
 // timing checks are the single values of the constraint tables.
 `timescale 1ns/1ps
 `celldefine
-module ebtaper_bank4 (PGATE, NGATE, D, OE, GATE, RESET_B);
-  output [3:0] PGATE;
-  output [3:0] NGATE;
-  input [3:0] D;
-  input [3:0] OE;
-  input [3:0] GATE;
-  input [3:0] RESET_B;
-  reg [3:0] enable;
-  wire [3:0] enable_n;
+module ebtaper_bank2 (PGATE, NGATE, D, OE, GATE, RESET_B);
+  output [1:0] PGATE;
+  output [1:0] NGATE;
+  input [1:0] D;
+  input [1:0] OE;
+  input [1:0] GATE;
+  input [1:0] RESET_B;
+  reg [1:0] enable;
+  wire [1:0] enable_n;
   integer k;
 
   always @(OE or GATE or RESET_B)
-    for (k = 0; k < 4; k = k + 1)
+    for (k = 0; k < 2; k = k + 1)
       if (!RESET_B[k])
         enable[k] = 1'b0;
       else if (GATE[k])
         enable[k] = OE[k];
 
-  not enable_not[3:0] (enable_n, enable);
-  nand pgate_gate[3:0] (PGATE, D, enable);
-  nor ngate_gate[3:0] (NGATE, D, enable_n);
+  not enable_not[1:0] (enable_n, enable);
+  nand pgate_gate[1:0] (PGATE, D, enable);
+  nor ngate_gate[1:0] (NGATE, D, enable_n);
 
   specify
     (D => PGATE) = (0.465562, 0.478355);
@@ -46,16 +46,6 @@ module ebtaper_bank4 (PGATE, NGATE, D, OE, GATE, RESET_B);
     $recrem (posedge RESET_B[1], negedge GATE[1], -0.00740558, 0.00793455);
     $width (posedge GATE[1], 0.222432);
     $width (negedge RESET_B[1], 0.403604);
-    $setuphold (negedge GATE[2], posedge OE[2], 0.00423176, -0.00370279);
-    $setuphold (negedge GATE[2], negedge OE[2], 0.130656, -0.130127);
-    $recrem (posedge RESET_B[2], negedge GATE[2], -0.00740558, 0.00793455);
-    $width (posedge GATE[2], 0.222432);
-    $width (negedge RESET_B[2], 0.403604);
-    $setuphold (negedge GATE[3], posedge OE[3], 0.00423176, -0.00370279);
-    $setuphold (negedge GATE[3], negedge OE[3], 0.130656, -0.130127);
-    $recrem (posedge RESET_B[3], negedge GATE[3], -0.00740558, 0.00793455);
-    $width (posedge GATE[3], 0.222432);
-    $width (negedge RESET_B[3], 0.403604);
   endspecify
 endmodule
 `endcelldefine

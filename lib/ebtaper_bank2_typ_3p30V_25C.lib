@@ -1,5 +1,5 @@
-/* ebtaper_bank4_slow_3p00V_25C: written by char/bank.tcl from the slice's library for 4 slices; do not edit */
-library (ebtaper_bank4_slow_3p00V_25C) {
+/* ebtaper_bank2_typ_3p30V_25C: written by char/bank.tcl from the slice's library for 2 slices; do not edit */
+library (ebtaper_bank2_typ_3p30V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -20,13 +20,13 @@ library (ebtaper_bank4_slow_3p00V_25C) {
   slew_upper_threshold_pct_rise : 80;
   nom_process : 1;
   nom_temperature : 25;
-  nom_voltage : 3.0;
-  operating_conditions (slow_3p00V_25C) {
+  nom_voltage : 3.3;
+  operating_conditions (typ_3p30V_25C) {
     process : 1;
     temperature : 25;
-    voltage : 3.0;
+    voltage : 3.3;
   }
-  default_operating_conditions : slow_3p00V_25C;
+  default_operating_conditions : typ_3p30V_25C;
   lu_table_template (constraint_1x1) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -65,46 +65,122 @@ library (ebtaper_bank4_slow_3p00V_25C) {
     index_1 ("0.06, 0.35, 1.5");
     index_2 ("0.14, 0.42, 0.84");
   }
-  type (bus4) {
+  type (bus2) {
     base_type : array;
     data_type : bit;
-    bit_width : 4;
-    bit_from : 3;
+    bit_width : 2;
+    bit_from : 1;
     bit_to : 0;
     downto : true;
   }
-  cell (ebtaper_bank4) {
-    area : 2619.0336;
-    cell_leakage_power : 9.58604;
-    latch_bank (IQ, IQN, 4) {
+  cell (ebtaper_bank2) {
+    area : 1313.4336;
+    cell_leakage_power : 38.213;
+    leakage_power () {
+      value : 35.2982;
+      when : "!D[0]&!OE[0]&!GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.929;
+      when : "D[0]&OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 44.028;
+      when : "D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 34.6254;
+      when : "!D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 34.6254;
+      when : "!D[0]&OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 34.9302;
+      when : "!D[0]&!OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 44.3563;
+      when : "D[0]&!OE[0]&!GATE[0]&RESET_B[0]&!PGATE[0]&!NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.964;
+      when : "D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.5415;
+      when : "!D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.3394;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.9702;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&!RESET_B[1]";
+    }
+    leakage_power () {
+      value : 44.0692;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&RESET_B[1]";
+    }
+    leakage_power () {
+      value : 34.6666;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&GATE[1]&RESET_B[1]";
+    }
+    leakage_power () {
+      value : 34.6666;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
+    }
+    leakage_power () {
+      value : 34.9714;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
+    }
+    leakage_power () {
+      value : 44.3975;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&!GATE[1]&RESET_B[1]&!PGATE[1]&!NGATE[1]";
+    }
+    leakage_power () {
+      value : 36.0052;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&GATE[1]&RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.5827;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&RESET_B[1]";
+    }
+    leakage_power () {
+      value : 35.3806;
+      when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&!RESET_B[1]";
+    }
+    latch_bank (IQ, IQN, 2) {
       enable : "GATE";
       data_in : "OE";
       clear : "!RESET_B";
     }
     bus (D) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : input;
-      capacitance : 0.0131075;
-      rise_capacitance : 0.0130671;
-      fall_capacitance : 0.0131478;
+      capacitance : 0.0133018;
+      rise_capacitance : 0.0132549;
+      fall_capacitance : 0.0133488;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0515307, -0.0514665, -0.0515214");
+          values ("-0.063368, -0.0633056, -0.0633561");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0539379, 0.0537939, 0.0538671");
+          values ("0.0665398, 0.0663712, 0.0664428");
         }
       }
     }
     bus (OE) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : input;
-      capacitance : 0.00564178;
-      rise_capacitance : 0.00569407;
-      fall_capacitance : 0.0055895;
+      capacitance : 0.00589683;
+      rise_capacitance : 0.00594642;
+      fall_capacitance : 0.00584724;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -112,14 +188,14 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00476073" \
+            "0.00423176" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.160278" \
+            "0.130656" \
           );
         }
       }
@@ -130,14 +206,14 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00423176" \
+            "-0.00370279" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.159749" \
+            "-0.130127" \
           );
         }
       }
@@ -145,28 +221,28 @@ library (ebtaper_bank4_slow_3p00V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0236636, -0.0236361, -0.023712");
+          values ("-0.0299892, -0.0299428, -0.0300319");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0240501, 0.0237412, 0.0237981");
+          values ("0.0305911, 0.0301075, 0.0301266");
         }
       }
     }
     bus (GATE) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : input;
       clock : true;
-      capacitance : 0.00579503;
-      rise_capacitance : 0.0057963;
-      fall_capacitance : 0.00579377;
+      capacitance : 0.00601132;
+      rise_capacitance : 0.00601548;
+      fall_capacitance : 0.00600715;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.259724" \
+            "0.222432" \
           );
         }
       }
@@ -174,20 +250,20 @@ library (ebtaper_bank4_slow_3p00V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0656964, 0.0767385, 0.142557");
+          values ("0.0824062, 0.111138, 0.254429");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.105522, 0.115197, 0.17842");
+          values ("0.132177, 0.159258, 0.300124");
         }
       }
     }
     bus (RESET_B) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : input;
-      capacitance : 0.00490057;
-      rise_capacitance : 0.00489363;
-      fall_capacitance : 0.0049075;
+      capacitance : 0.00510485;
+      rise_capacitance : 0.00509809;
+      fall_capacitance : 0.00511161;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -195,7 +271,7 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0" \
+            "-0.00740558" \
           );
         }
       }
@@ -206,7 +282,7 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00052897" \
+            "0.00793455" \
           );
         }
       }
@@ -216,7 +292,7 @@ library (ebtaper_bank4_slow_3p00V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.46999" \
+            "0.403604" \
           );
         }
       }
@@ -224,16 +300,16 @@ library (ebtaper_bank4_slow_3p00V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0165042, -0.0164891, -0.0164623");
+          values ("-0.0207873, -0.0207731, -0.0207296");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0166208, 0.0165405, 0.0165164");
+          values ("0.0209249, 0.0208389, 0.0207981");
         }
       }
     }
     bus (PGATE) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : output;
       function : "!(D&IQ)";
       max_capacitance : 0.84;
@@ -245,52 +321,52 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.431063, 0.538882, 0.692202", \
-            "0.441816, 0.549629, 0.702937", \
-            "0.470477, 0.578269, 0.731503", \
-            "0.537276, 0.645044, 0.79826", \
-            "0.646196, 0.754023, 0.907168", \
-            "0.799752, 0.907552, 1.06056", \
-            "1.10419, 1.21273, 1.36549" \
+            "0.342709, 0.425399, 0.541033", \
+            "0.353673, 0.436361, 0.551982", \
+            "0.382875, 0.465562, 0.581108", \
+            "0.447209, 0.529845, 0.64536", \
+            "0.546041, 0.628675, 0.744093", \
+            "0.685829, 0.768674, 0.883898", \
+            "0.953891, 1.03794, 1.15302" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108093, 0.243855, 0.458795", \
-            "0.108204, 0.243876, 0.458799", \
-            "0.108992, 0.244074, 0.458839", \
-            "0.108914, 0.244074, 0.458819", \
-            "0.109812, 0.244419, 0.458887", \
-            "0.111051, 0.24494, 0.459053", \
-            "0.11597, 0.247213, 0.45973" \
+            "0.0861177, 0.186532, 0.345916", \
+            "0.0862624, 0.18657, 0.34592", \
+            "0.08722, 0.186847, 0.345954", \
+            "0.0872309, 0.186952, 0.345979", \
+            "0.0883606, 0.187402, 0.346091", \
+            "0.0903476, 0.188529, 0.346438", \
+            "0.0961045, 0.191881, 0.347771" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.436608, 0.546972, 0.698552", \
-            "0.445557, 0.555921, 0.707494", \
-            "0.469075, 0.579474, 0.731", \
-            "0.522692, 0.633055, 0.784563", \
-            "0.598325, 0.70869, 0.860175", \
-            "0.688778, 0.799179, 0.950566", \
-            "0.822941, 0.933972, 1.08529" \
+            "0.358831, 0.448076, 0.572244", \
+            "0.366765, 0.456013, 0.580171", \
+            "0.389004, 0.478355, 0.602454", \
+            "0.437656, 0.526918, 0.650981", \
+            "0.503345, 0.592608, 0.716564", \
+            "0.583971, 0.673336, 0.797124", \
+            "0.699006, 0.789243, 0.91282" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.106938, 0.226562, 0.415677", \
-            "0.107046, 0.226599, 0.415691", \
-            "0.107687, 0.226822, 0.415775", \
-            "0.107677, 0.226929, 0.415782", \
-            "0.108558, 0.227444, 0.416089", \
-            "0.109978, 0.228231, 0.416424", \
-            "0.114585, 0.23099, 0.417809" \
+            "0.0880689, 0.187605, 0.345995", \
+            "0.0882222, 0.187653, 0.34601", \
+            "0.0889327, 0.187952, 0.346086", \
+            "0.089175, 0.188068, 0.346173", \
+            "0.090134, 0.188731, 0.346515", \
+            "0.0920843, 0.190071, 0.347057", \
+            "0.0978281, 0.193718, 0.348952" \
           );
         }
       }
@@ -302,36 +378,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.849969, 0.957442, 1.11023", \
-            "0.899089, 1.00655, 1.15928", \
-            "1.10422, 1.21169, 1.36442" \
+            "0.671865, 0.7542, 0.869285", \
+            "0.726222, 0.808581, 0.923594", \
+            "0.927694, 1.01004, 1.12505" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108132, 0.24337, 0.457664", \
-            "0.108743, 0.243542, 0.457694", \
-            "0.108964, 0.243594, 0.4577" \
+            "0.0862118, 0.186085, 0.344796", \
+            "0.0872778, 0.186383, 0.34486", \
+            "0.0872279, 0.186367, 0.344892" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.774725, 0.884733, 1.03581", \
-            "0.82177, 0.931813, 1.08284", \
-            "0.933552, 1.04358, 1.1946" \
+            "0.630928, 0.719847, 0.843538", \
+            "0.672962, 0.76194, 0.885563", \
+            "0.76823, 0.857197, 0.980822" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107012, 0.22624, 0.414802", \
-            "0.107638, 0.226502, 0.414879", \
-            "0.107583, 0.226482, 0.414869" \
+            "0.088162, 0.187297, 0.345154", \
+            "0.088836, 0.187656, 0.345256", \
+            "0.0891095, 0.187585, 0.34526" \
           );
         }
       }
@@ -343,36 +419,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.899126, 1.0066, 1.15939", \
-            "0.971242, 1.07871, 1.23143", \
-            "1.10133, 1.20879, 1.36152" \
+            "0.716616, 0.798951, 0.914036", \
+            "0.780368, 0.862701, 0.977721", \
+            "0.891108, 0.973458, 1.08846" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108107, 0.243361, 0.457668", \
-            "0.108841, 0.243569, 0.457721", \
-            "0.108957, 0.243513, 0.45772" \
+            "0.0862162, 0.186088, 0.344797", \
+            "0.0872538, 0.186403, 0.344876", \
+            "0.0871893, 0.186389, 0.344856" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.906077, 1.01608, 1.16715", \
-            "0.979158, 1.08919, 1.24021", \
-            "1.09919, 1.20923, 1.36025" \
+            "0.735969, 0.824887, 0.948572", \
+            "0.800533, 0.889506, 1.01313", \
+            "0.902296, 0.991271, 1.11488" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107016, 0.226243, 0.414801", \
-            "0.107746, 0.22644, 0.414882", \
-            "0.107696, 0.226472, 0.414883" \
+            "0.0881532, 0.187282, 0.345151", \
+            "0.0890523, 0.187603, 0.345258", \
+            "0.0888549, 0.187656, 0.345253" \
           );
         }
       }
@@ -384,36 +460,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.861017, 0.968491, 1.12129", \
-            "0.963263, 1.07072, 1.22346", \
-            "1.31871, 1.42618, 1.57893" \
+            "0.685446, 0.76778, 0.882868", \
+            "0.789835, 0.872173, 0.987194", \
+            "1.14156, 1.22389, 1.33891" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108133, 0.243371, 0.457671", \
-            "0.108968, 0.24359, 0.457733", \
-            "0.108749, 0.243583, 0.457732" \
+            "0.0862151, 0.186089, 0.344797", \
+            "0.0872754, 0.186385, 0.34487", \
+            "0.0871019, 0.186376, 0.344836" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.785061, 0.895064, 1.04613", \
-            "0.81044, 0.920476, 1.0715", \
-            "0.835196, 0.94521, 1.09623" \
+            "0.639961, 0.728878, 0.852562", \
+            "0.654792, 0.743759, 0.867379", \
+            "0.642535, 0.731506, 0.85512" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107015, 0.226243, 0.414799", \
-            "0.107715, 0.226478, 0.414884", \
-            "0.107706, 0.226476, 0.414881" \
+            "0.0881367, 0.18728, 0.345148", \
+            "0.08896, 0.187645, 0.345255", \
+            "0.0889048, 0.187665, 0.345264" \
           );
         }
       }
@@ -423,26 +499,26 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.582222, 0.581355, 0.58491", \
-            "0.580614, 0.579705, 0.58323", \
-            "0.581092, 0.58005, 0.58359", \
-            "0.589639, 0.588285, 0.591495", \
-            "0.620166, 0.616095, 0.61857", \
-            "0.682725, 0.675225, 0.675945", \
-            "0.855885, 0.84018, 0.836685" \
+            "0.765435, 0.752631, 0.751575", \
+            "0.763818, 0.750931, 0.749826", \
+            "0.768801, 0.755832, 0.754627", \
+            "0.796933, 0.782875, 0.780846", \
+            "0.870441, 0.850657, 0.846252", \
+            "1.01521, 0.987475, 0.978813", \
+            "1.39684, 1.35269, 1.33412" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.500479, 0.49926, 0.501835", \
-            "0.499141, 0.497875, 0.500425", \
-            "0.499729, 0.498111, 0.500455", \
-            "0.508978, 0.506818, 0.509061", \
-            "0.540034, 0.53565, 0.537181", \
-            "0.60288, 0.594963, 0.595122", \
-            "0.775083, 0.759297, 0.755697" \
+            "0.663173, 0.649443, 0.646914", \
+            "0.661922, 0.648112, 0.645526", \
+            "0.666946, 0.652304, 0.649334", \
+            "0.695264, 0.678835, 0.675165", \
+            "0.768481, 0.747777, 0.742051", \
+            "0.911932, 0.883669, 0.873985", \
+            "1.28958, 1.24619, 1.22744" \
           );
         }
       }
@@ -452,18 +528,18 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.905994, 0.90201, 0.90495", \
-            "0.91209, 0.90822, 0.91152", \
-            "0.977787, 0.97347, 0.97692" \
+            "1.19669, 1.17322, 1.16889", \
+            "1.219, 1.19503, 1.19064", \
+            "1.37202, 1.34841, 1.34353" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.898908, 0.892047, 0.892974", \
-            "0.90615, 0.898911, 0.899604", \
-            "0.968748, 0.961455, 0.962127" \
+            "1.18354, 1.15634, 1.1484", \
+            "1.2063, 1.17835, 1.16989", \
+            "1.35238, 1.32424, 1.31569" \
           );
         }
       }
@@ -473,18 +549,18 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.930948, 0.92694, 0.9297", \
-            "0.941922, 0.9381, 0.94125", \
-            "1.01171, 1.00737, 1.01079" \
+            "1.22708, 1.20361, 1.19922", \
+            "1.25894, 1.23522, 1.2306", \
+            "1.41316, 1.38943, 1.38465" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.974367, 0.967494, 0.968355", \
-            "0.986169, 0.978807, 0.979365", \
-            "1.05318, 1.0459, 1.0465" \
+            "1.27838, 1.25117, 1.24316", \
+            "1.3096, 1.28164, 1.27311", \
+            "1.45464, 1.42671, 1.41809" \
           );
         }
       }
@@ -494,24 +570,24 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.928503, 0.92451, 0.92739", \
-            "0.934281, 0.93039, 0.93342", \
-            "0.991698, 0.98826, 0.99189" \
+            "1.22836, 1.20486, 1.20051", \
+            "1.24854, 1.2247, 1.22014", \
+            "1.38545, 1.3599, 1.35557" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.904374, 0.897501, 0.89907", \
-            "0.908856, 0.901614, 0.902634", \
-            "0.959052, 0.951768, 0.952407" \
+            "1.19084, 1.16363, 1.1557", \
+            "1.20687, 1.17885, 1.17046", \
+            "1.33039, 1.30223, 1.29369" \
           );
         }
       }
     }
     bus (NGATE) {
-      bus_type : bus4;
+      bus_type : bus2;
       direction : output;
       function : "!D&IQ";
       max_capacitance : 0.3;
@@ -523,52 +599,52 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.377307, 0.452994, 0.562057", \
-            "0.387007, 0.462681, 0.571731", \
-            "0.413085, 0.488732, 0.597697", \
-            "0.47547, 0.55104, 0.659991", \
-            "0.575436, 0.651044, 0.759957", \
-            "0.713062, 0.788838, 0.897596", \
-            "0.974405, 1.0511, 1.15966" \
+            "0.294746, 0.35227, 0.434199", \
+            "0.304366, 0.361879, 0.443789", \
+            "0.330353, 0.387912, 0.469701", \
+            "0.388698, 0.44622, 0.527967", \
+            "0.475095, 0.532606, 0.61426", \
+            "0.594888, 0.652713, 0.734219", \
+            "0.810554, 0.869867, 0.951307" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0776171, 0.174941, 0.328572", \
-            "0.0777726, 0.174978, 0.32858", \
-            "0.0785711, 0.175265, 0.328675", \
-            "0.0789353, 0.17524, 0.328645", \
-            "0.0799774, 0.175678, 0.328862", \
-            "0.0814637, 0.176464, 0.32911", \
-            "0.0863064, 0.178805, 0.330046" \
+            "0.060986, 0.132775, 0.246769", \
+            "0.0611795, 0.132833, 0.246789", \
+            "0.0622715, 0.133163, 0.246897", \
+            "0.062474, 0.13332, 0.246954", \
+            "0.0637639, 0.133965, 0.247222", \
+            "0.0658933, 0.135055, 0.247733", \
+            "0.0711835, 0.138573, 0.249391" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.349262, 0.425741, 0.533303", \
-            "0.358415, 0.434887, 0.542438", \
-            "0.383137, 0.459592, 0.567077", \
-            "0.442894, 0.519351, 0.626817", \
-            "0.534324, 0.610903, 0.718388", \
-            "0.647721, 0.724638, 0.832197", \
-            "0.833202, 0.911098, 1.0188" \
+            "0.288393, 0.350516, 0.438856", \
+            "0.296531, 0.358646, 0.446972", \
+            "0.320394, 0.382527, 0.470748", \
+            "0.376333, 0.438437, 0.52663", \
+            "0.457338, 0.519573, 0.607697", \
+            "0.560716, 0.623341, 0.711431", \
+            "0.730392, 0.794685, 0.88285" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722018, 0.159026, 0.295358", \
-            "0.0723594, 0.159065, 0.295373", \
-            "0.0732156, 0.159405, 0.295478", \
-            "0.0733543, 0.159459, 0.295479", \
-            "0.0747829, 0.160203, 0.295819", \
-            "0.0769884, 0.161534, 0.296496", \
-            "0.0822443, 0.164484, 0.298148" \
+            "0.0599048, 0.132109, 0.246223", \
+            "0.060094, 0.13217, 0.246239", \
+            "0.0610899, 0.132589, 0.246385", \
+            "0.0614499, 0.132696, 0.246432", \
+            "0.0630716, 0.133555, 0.246768", \
+            "0.0656686, 0.135174, 0.247524", \
+            "0.0719024, 0.139402, 0.249727" \
           );
         }
       }
@@ -580,36 +656,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.804745, 0.879987, 0.988302", \
-            "0.85268, 0.927861, 1.03611", \
-            "0.965628, 1.04083, 1.14906" \
+            "0.644554, 0.701664, 0.782829", \
+            "0.687505, 0.744593, 0.825666", \
+            "0.784033, 0.84111, 0.922168" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772591, 0.173449, 0.325624", \
-            "0.0783079, 0.173754, 0.325709", \
-            "0.0781017, 0.173714, 0.325657" \
+            "0.0606389, 0.131299, 0.243763", \
+            "0.0616664, 0.131647, 0.243821", \
+            "0.0618689, 0.131627, 0.243851" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.869299, 0.945443, 1.05235", \
-            "0.918598, 0.994731, 1.10157", \
-            "1.1234, 1.19955, 1.30638" \
+            "0.694469, 0.756251, 0.843954", \
+            "0.749044, 0.810857, 0.89846", \
+            "0.949786, 1.01161, 1.09922" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722135, 0.158086, 0.293145", \
-            "0.0731708, 0.158363, 0.293232", \
-            "0.0731737, 0.158319, 0.293231" \
+            "0.0599498, 0.131174, 0.244015", \
+            "0.0610659, 0.131628, 0.244153", \
+            "0.0611821, 0.131629, 0.244156" \
           );
         }
       }
@@ -621,36 +697,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.93738, 1.01262, 1.12094", \
-            "1.01074, 1.08595, 1.19418", \
-            "1.13082, 1.20598, 1.31422" \
+            "0.75031, 0.807416, 0.888587", \
+            "0.815127, 0.872206, 0.953265", \
+            "0.916907, 0.973969, 1.05507" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772591, 0.173448, 0.325622", \
-            "0.0781557, 0.173727, 0.325684", \
-            "0.0783578, 0.173688, 0.325707" \
+            "0.0607025, 0.131314, 0.243758", \
+            "0.0619637, 0.13167, 0.243865", \
+            "0.0620028, 0.131763, 0.243864" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.918451, 0.994595, 1.10151", \
-            "0.990738, 1.06687, 1.17372", \
-            "1.12082, 1.19697, 1.3038" \
+            "0.739215, 0.800997, 0.8887", \
+            "0.803164, 0.864981, 0.952597", \
+            "0.913908, 0.975718, 1.06332" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722191, 0.158086, 0.293144", \
-            "0.0730006, 0.158424, 0.293249", \
-            "0.0730775, 0.158385, 0.293252" \
+            "0.0599679, 0.131166, 0.244018", \
+            "0.0610632, 0.131562, 0.24413", \
+            "0.0610147, 0.131607, 0.244153" \
           );
         }
       }
@@ -662,36 +738,36 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.815776, 0.89102, 0.999334", \
-            "0.841476, 0.916687, 1.02492", \
-            "0.866928, 0.942123, 1.05035" \
+            "0.65367, 0.710777, 0.791945", \
+            "0.669017, 0.72608, 0.807182", \
+            "0.65773, 0.71481, 0.795897" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772391, 0.173447, 0.325625", \
-            "0.0781106, 0.173737, 0.325697", \
-            "0.0781551, 0.173699, 0.325682" \
+            "0.0607022, 0.131312, 0.24376", \
+            "0.0620073, 0.131765, 0.243865", \
+            "0.0617741, 0.131683, 0.243855" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.879406, 0.955546, 1.06245", \
-            "0.981831, 1.05797, 1.16481", \
-            "1.33655, 1.41267, 1.51951" \
+            "0.707505, 0.769286, 0.856986", \
+            "0.81209, 0.87391, 0.961522", \
+            "1.16299, 1.2248, 1.31241" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.072205, 0.158086, 0.293141", \
-            "0.0730654, 0.158432, 0.293254", \
-            "0.0731593, 0.158339, 0.293227" \
+            "0.0599635, 0.131169, 0.244018", \
+            "0.0611405, 0.131603, 0.244146", \
+            "0.0609679, 0.131466, 0.244109" \
           );
         }
       }
@@ -701,26 +777,26 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.582222, 0.581355, 0.58491", \
-            "0.580614, 0.579705, 0.58323", \
-            "0.581092, 0.58005, 0.58359", \
-            "0.589639, 0.588285, 0.591495", \
-            "0.620166, 0.616095, 0.61857", \
-            "0.682725, 0.675225, 0.675945", \
-            "0.855885, 0.84018, 0.836685" \
+            "0.765435, 0.752631, 0.751575", \
+            "0.763818, 0.750931, 0.749826", \
+            "0.768801, 0.755832, 0.754627", \
+            "0.796933, 0.782875, 0.780846", \
+            "0.870441, 0.850657, 0.846252", \
+            "1.01521, 0.987475, 0.978813", \
+            "1.39684, 1.35269, 1.33412" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.500479, 0.49926, 0.501835", \
-            "0.499141, 0.497875, 0.500425", \
-            "0.499729, 0.498111, 0.500455", \
-            "0.508978, 0.506818, 0.509061", \
-            "0.540034, 0.53565, 0.537181", \
-            "0.60288, 0.594963, 0.595122", \
-            "0.775083, 0.759297, 0.755697" \
+            "0.663173, 0.649443, 0.646914", \
+            "0.661922, 0.648112, 0.645526", \
+            "0.666946, 0.652304, 0.649334", \
+            "0.695264, 0.678835, 0.675165", \
+            "0.768481, 0.747777, 0.742051", \
+            "0.911932, 0.883669, 0.873985", \
+            "1.28958, 1.24619, 1.22744" \
           );
         }
       }
@@ -730,18 +806,18 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.63714, 0.63939, 0.64317", \
-            "0.644826, 0.646803, 0.65052", \
-            "0.707424, 0.709506, 0.71331" \
+            "0.829514, 0.826944, 0.828993", \
+            "0.853047, 0.849958, 0.851961", \
+            "0.99788, 0.994719, 0.996534" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.632829, 0.636924, 0.640854", \
-            "0.638799, 0.642543, 0.646329", \
-            "0.703917, 0.707454, 0.711183" \
+            "0.826221, 0.825399, 0.827706", \
+            "0.847196, 0.845698, 0.847641", \
+            "0.998438, 0.996841, 0.998837" \
           );
         }
       }
@@ -751,18 +827,18 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.713076, 0.715329, 0.7191", \
-            "0.724752, 0.7269, 0.73083", \
-            "0.792306, 0.794085, 0.79782" \
+            "0.924647, 0.922056, 0.924099", \
+            "0.956475, 0.953347, 0.955185", \
+            "1.10144, 1.09821, 1.10045" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.65799, 0.662085, 0.666003", \
-            "0.668904, 0.672507, 0.67629", \
-            "0.738345, 0.741933, 0.745641" \
+            "0.856868, 0.85606, 0.858366", \
+            "0.887406, 0.885905, 0.887931", \
+            "1.04147, 1.04011, 1.04205" \
           );
         }
       }
@@ -772,18 +848,18 @@ library (ebtaper_bank4_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.642366, 0.644616, 0.64839", \
-            "0.646884, 0.648876, 0.6528", \
-            "0.696681, 0.698688, 0.7026" \
+            "0.836121, 0.83353, 0.835593", \
+            "0.852581, 0.849311, 0.851466", \
+            "0.974378, 0.971348, 0.973302" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.654864, 0.658953, 0.662976", \
-            "0.660564, 0.664212, 0.66801", \
-            "0.717954, 0.721707, 0.725493" \
+            "0.857228, 0.856403, 0.858696", \
+            "0.876091, 0.87454, 0.876566", \
+            "1.01013, 1.00868, 1.0105" \
           );
         }
       }

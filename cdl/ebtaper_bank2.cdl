@@ -1,12 +1,9 @@
-* ebtaper_bank4, written by tools/cdl.tcl from build/sch/ebtaper_bank4.sch with xschem; do not edit
-.subckt ebtaper_bank4 D[0] D[1] D[2] D[3] OE[0] OE[1] OE[2] OE[3] GATE[0] GATE[1] GATE[2] GATE[3] RESET_B[0] RESET_B[1] RESET_B[2]
-+ RESET_B[3] PGATE[0] PGATE[1] PGATE[2] PGATE[3] NGATE[0] NGATE[1] NGATE[2] NGATE[3] VDD VSS
-*.PININFO D[0]:I D[1]:I D[2]:I D[3]:I OE[0]:I OE[1]:I OE[2]:I OE[3]:I GATE[0]:I GATE[1]:I GATE[2]:I GATE[3]:I RESET_B[0]:I
-*+ RESET_B[1]:I RESET_B[2]:I RESET_B[3]:I PGATE[0]:O PGATE[1]:O PGATE[2]:O PGATE[3]:O NGATE[0]:O NGATE[1]:O NGATE[2]:O NGATE[3]:O VDD:B VSS:B
+* ebtaper_bank2, written by tools/cdl.tcl from build/sch/ebtaper_bank2.sch with xschem; do not edit
+.subckt ebtaper_bank2 D[0] D[1] OE[0] OE[1] GATE[0] GATE[1] RESET_B[0] RESET_B[1] PGATE[0] PGATE[1] NGATE[0] NGATE[1] VDD VSS
+*.PININFO D[0]:I D[1]:I OE[0]:I OE[1]:I GATE[0]:I GATE[1]:I RESET_B[0]:I RESET_B[1]:I PGATE[0]:O PGATE[1]:O NGATE[0]:O NGATE[1]:O
+*+ VDD:B VSS:B
 xslice0 D[0] OE[0] GATE[0] RESET_B[0] PGATE[0] NGATE[0] VDD VSS ebtaper_slice
 xslice1 D[1] OE[1] GATE[1] RESET_B[1] PGATE[1] NGATE[1] VDD VSS ebtaper_slice
-xslice2 D[2] OE[2] GATE[2] RESET_B[2] PGATE[2] NGATE[2] VDD VSS ebtaper_slice
-xslice3 D[3] OE[3] GATE[3] RESET_B[3] PGATE[3] NGATE[3] VDD VSS ebtaper_slice
 .ends
 * expanding   symbol:  slice/ebtaper_slice.sym # of pins=8
 .subckt ebtaper_slice D OE GATE RESET_B PGATE NGATE VDD VSS

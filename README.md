@@ -16,7 +16,7 @@ The cells drawn so far:
 | ebtaper_fill_1, ebtaper_fill_2 | one and two sites of rails, NWell and oxide |
 | ebtaper_endcap | closes a row |
 | ebtaper_slice | the pad control: enable latch with clear, NAND2 and NOR2 gating and two taper chains to PGATE and NGATE, a block of 80.00 x 8.16 um at the pad pitch (doc/slice.md) |
-| ebtaper_bank4 | four slices abutted at the pad pitch between two end caps, with bused pins, a block of 320.96 x 8.16 um; macro/tiler.tcl tiles any number (doc/macro.md) |
+| ebtaper_bank2 | two slices abutted at the pad pitch between two end caps, with bused pins, a block of 160.96 x 8.16 um; macro/tiler.tcl tiles the number of a pad side the same way (doc/macro.md) |
 
 Sizes, areas and how the devices were sized are in doc/cells.md. What is not built or not met yet is listed, one row each, in signoff/pending.
 
@@ -27,7 +27,7 @@ After cloning:
     make          # builds the library into build/
     make check    # runs the tests and the sign-off
 
-`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles four slices into the bank ebtaper_bank4 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), writes the bank's Liberty from the slice's, and places and routes the test block ebtaper_padctl with the bank as a hard block (build/flow, doc/test_block.md). `make check` runs `make shuttle-drc`, the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. `make shuttle-drc` runs the kit's run_drc.py, density and antenna rules on, on the bank and on the bank beside the kit's 1.2 V cells and pads, and writes build/shuttle/report.md (doc/shuttle.md). The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
+`make` writes CDL from the xschem schematics (build/cdl), runs each Magic layout script (build/gds, build/mag, build/lef), draws the slice from the row cells' GDS (slice/ebtaper_slice.tcl), tiles two slices into the bank ebtaper_bank2 (macro/tiler.tcl), writes the site LEF, extracts the cells with `signoff extract`, characterises them into Liberty (build/lib) and Verilog (build/verilog), writes the bank's Liberty from the slice's, and places and routes the test block ebtaper_padctl with the bank as a hard block (build/flow, doc/test_block.md). `make check` runs `make shuttle-drc`, the tcltest suite (tests/all.tcl) and then `signoff run signoff/ebtaper.toml`. `make shuttle-drc` runs the kit's run_drc.py, density and antenna rules on, on the bank and on the bank beside the kit's 1.2 V cells and pads, and writes build/shuttle/report.md (doc/shuttle.md). The logical-effort calculator, `tclsh le/size.tcl` (doc/logical_effort.md), sizes a path of gates for a load. `make sizes` runs the fan-out study (doc/characterisation.md) and renews the committed figures in char/results, and then `tclsh slice/sizing.tcl` sizes the slice's taper chains from them and writes slice/sizes.tcl and the slice schematic slice/ebtaper_slice.sch (doc/slice.md). Two more targets run studies: `make balance` measures the rise and fall delay of each X1 cell after extraction, and `make review` runs the schematic-level decks behind the design review cases.
 
 ## Tools
 
@@ -61,7 +61,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | flow/ | the test block: structural Verilog, OpenROAD script, row and halo checks and its timing reports |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
 | lef/ | committed cell LEFs (Magic's `lef write`) and the site LEF (tools/site_lef.tcl) |
-| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl, and the bank's (ebtaper_bank4_CORNER.lib), written from the slice's by char/bank.tcl |
+| lib/ | Liberty at typ_3p30V_25C and slow_3p00V_25C, the row cells' (ebtaper_CORNER.lib) and the slice's (ebtaper_slice_CORNER.lib), written by char/liberty.tcl, and the bank's (ebtaper_bank2_CORNER.lib), written from the slice's by char/bank.tcl |
 | verilog/ | Verilog models of the logic cells and the slice with specify delays and timing checks, written by char/verilog.tcl |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | doc/ | cell table, characterisation, logical-effort notes, the slice, the bank, the test block, the shuttle DRC and the design review table |

@@ -1,6 +1,6 @@
 # The bank
 
-ebtaper_bank4 is the block that a shuttle team places beside its pad ring: four slices side by side at the pad pitch of the kit's sg13g2_io ring, between two end caps, so that slice k lies under pad k and drives that pad's output driver. Every input and output of slice k is bit k of a bus of the bank, and the slices share VDD and VSS.
+ebtaper_bank2 is the block that a shuttle team places beside its pad ring: two slices side by side at the pad pitch of the kit's sg13g2_io ring, between two end caps, so that slice k lies under pad k and drives that pad's output driver. Every input and output of slice k is bit k of a bus of the bank, and the slices share VDD and VSS.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,7 +16,7 @@ Bit 0 is the leftmost slice, next to the left end cap, and bit k lies k pitches 
 
 ## Layout
 
-The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 320.96 by 8.16 um for ebtaper_bank4. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 2.2 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
+The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 160.96 by 8.16 um for ebtaper_bank2. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 2.2 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
 
 ## Building a bank of N slices
 
@@ -33,7 +33,15 @@ and char/verilog.tcl the Verilog model from the slice's typical Liberty:
 
     tclsh char/verilog.tcl build/lib/ebtaper_slice_typ_3p30V_25C.lib build/verilog ebtaper_bank16 16
 
-`make` builds ebtaper_bank4 this way.
+and char/bank.tcl its Liberty at each corner from the slice's (Sign-off and views):
+
+    tclsh char/bank.tcl build/lib/ebtaper_slice_typ_3p30V_25C.lib ebtaper_bank16 16 build/lef/ebtaper_bank16.lef build/lib/ebtaper_bank16_typ_3p30V_25C.lib
+
+A team tiles the N of its pad side this way, one bank per side, and feeds the bank's Metal5 bars from its grid as the far-bit bench below requires. `make` builds ebtaper_bank2 the same way.
+
+## Why the sign-off judges two slices
+
+Two slices are the smallest bank that has every junction of a larger one: end cap to slice, slice to slice and slice to end cap. The sign-off's cost grows with the cube of N, because it simulates every bit's arcs on the netlist of the whole extracted bank and starts each bit's transients at time zero behind the sequences of the bits before it. The four-slice bank that came first cost 2,872 s of arcs check on 8 cores in a clean-clone CI run, whose longest ngspice run took 1,478 s (bit 3 at the slow corner), and its leakage run, 16 states of the whole bank in one operating point, did not finish within the sign-off's 10-minute time-out at either corner, so CI failed and ran past its hour. What a larger bank adds is checked by our own runs instead, each cheap: the scaling bench (drc and lvs of 4, 16 and 64 slices), the wiring test (every signal net of every bit carries the slice's capacitance) and the far-bit bench (the middle bit of 16 slices fed only at the ends of the bars).
 
 ## Verilog
 
@@ -41,17 +49,35 @@ The model has one latch and one pair of output gates per bit, the slice's path d
 
 ## Probing the bank in ngspice
 
-The bank's subcircuit keeps the bus names of its ports, D[0] to NGATE[3]. In a .control block ngspice reads `v(d[0])` as element 0 of a vector d and stops with "vector d is not available", so a bus bit must be quoted: `print v("d[0]")` and `plot v("pgate[3]")` work. The sign-off's own decks name the nodes of bit k d_k_, pgate_k_ and so on, and its logic check of the bank passes at both corners. The port-name test (tests/portnames.test) prints every bus bit of every CDL in the quoted form, so a bank of any size is covered.
+The bank's subcircuit keeps the bus names of its ports, D[0] to NGATE[1]. In a .control block ngspice reads `v(d[0])` as element 0 of a vector d and stops with "vector d is not available", so a bus bit must be quoted: `print v("d[0]")` and `plot v("pgate[1]")` work. The sign-off's own decks name the nodes of bit k d_k_, pgate_k_ and so on, and its logic check of the bank passes at both corners. The port-name test (tests/portnames.test) prints every bus bit of every CDL in the quoted form, so a bank of any size is covered.
 
 ## Sign-off and views
 
-The sign-off lists ebtaper_bank4 as a block with `parasitics = "rc"`, like the slice. Its DRC, LVS, LEF and logic pass at both corners. The logic check walks each bit in turn through the slice's clear, transparent, held and disabled phases (`vectors` in signoff/ebtaper.toml) while the other bits stay cleared, because sampling every input vector of the 16-input bank took 242 s of the run, against 34 s for the whole logic check with the vectors. The planted fault slice_shifted moves the second slice one grid step (5 nm) off its pitch and must fail drc:ebtaper_bank4.
+The sign-off lists ebtaper_bank2 as a block with `parasitics = "rc"`, like the slice. Its DRC, LVS, LEF, original, logic and liberty checks pass at both corners. The logic check walks each bit in turn through the slice's clear, transparent, held and disabled phases (`vectors` in signoff/ebtaper.toml) while the other bit stays cleared, because sampling every input vector of a bank is slow (242 s of the run on the four-slice bank). The planted fault slice_shifted moves the second slice one grid step (5 nm) off its pitch and must fail drc:ebtaper_bank2.
 
-The bank's Liberty at both corners (lib/ebtaper_bank4_typ_3p30V_25C.lib and lib/ebtaper_bank4_slow_3p00V_25C.lib) is written by char/bank.tcl from the slice's Liberty of the same corner: every pin becomes a bus of N bits whose body is the slice's pin group, so each bit has the slice's arcs, OE setup and hold to GATE falling, RESET_B recovery and removal, both pulse widths, capacitance and energies, and the latch becomes a latch_bank of N bits. The cell's leakage is N times the slice's; the slice's leakage per state is left out, because a state of the bank is a state of each of its slices. The area is the LEF's outline. Nothing is characterised again on the bank, because nothing of the abutment changes a figure. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), and the slices' Metal5 supply spines abut into one pair of bars, so each bit's drivers see the supply as the slice's own do. Before the slice had its spines, the abutted slices were joined only by their Metal1 rails, the extracted bank was fed at one node of each supply, and a trial Liberty written this way failed the sign-off's arcs check: PGATE's falling transition came out up to 12% slower in the far bits than in the table (102 ps against 92 ps at 0.06 ns and 0.14 pF for bit 0 at tt), while the same run with every supply node of the bank joined gave 85.6 ps on every bit. With the spines, `signoff run signoff/ebtaper.toml` passes liberty for the bank and every delay, slew, capacitance and leakage item of its arcs check at both corners, read bit by bit; for example PGATE[0]'s falling transition from D[0] at 0.06 ns and 0.14 pF is 88.22 ps in the table and 89.3 ps in ngspice on the extracted bank at typ_3p30V_25C. The constraints are not simulated again on the bank, because it has `vectors`; they are the slice's, which the sign-off simulates on the slice.
+The bank's Liberty at both corners (lib/ebtaper_bank2_typ_3p30V_25C.lib and lib/ebtaper_bank2_slow_3p00V_25C.lib) is written by char/bank.tcl from the slice's Liberty of the same corner: every pin becomes a bus of N bits whose body is the slice's pin group, so each bit has the slice's arcs, OE setup and hold to GATE falling, RESET_B recovery and removal, both pulse widths, capacitance and energies, and the latch becomes a latch_bank of N bits. The area is the LEF's outline. Nothing is characterised again on the bank. Every signal net of every bit carries exactly the slice's extracted capacitance (the test bank-wiring), and the slices' Metal5 supply spines abut into one pair of bars, so each bit's drivers see the supply as the slice's own do. Before the slice had its spines, the abutted slices were joined only by their Metal1 rails, and a trial Liberty of the four-slice bank failed the arcs check with far bits up to 12% slower than the table.
 
-The sign-off's energy items of D[k] and OE[k] fail for bits 1 to 3 (73.44 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit k's sequence, in which D[k], OE[k] and GATE[k] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gives +0.4 fJ, against −63.3 fJ for D[1] alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and every bit agrees with the table: at typ_3p30V_25C D −0.0633 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0302 and 0.0309 pJ against −0.0300 and 0.0306 pJ, on every bit (`tclsh char/checks/hidden_bank.tcl lib/ebtaper_bank4_typ_3p30V_25C.lib build/hb`), and at slow_3p00V_25C within 0.6% likewise.
+The leakage is given for each state that the bank's sign-off vectors reach, 19 states for two bits, each with a `when` that names every input of both bits and, where a bit holds its latch, that bit's PGATE and NGATE, as the slice's own states do. char/bank.tcl walks the vectors through the slice's latch and output functions (read from its Liberty) and gives each state the sum of its bits' slice leakage. The sign-off's leakage check then draws three of these states and simulates one bank for each, where a single cell leakage made it put every rest state of the bank into one operating point (16 copies of the whole four-slice bank). Run alone on two cores (`taskset -c 0,1 ngspice -b leakage.sp`, on a copy of the deck from the models folder of a sign-off run), the bank's leakage deck took 2.95 s at typ_3p30V_25C and 2.88 s at slow_3p00V_25C, against the first try's time-out of 3 minutes. Without a configuration, char/bank.tcl takes the same walk for any N, which the test bank-walk ties to the configured vectors.
 
-Counts and times of the bank's items in `signoff run signoff/ebtaper.toml` on this 8-core machine: logic, 32 items of the bank on its vectors, within a logic check of 42 s; liberty, 11 items; arcs, 164 items. The whole arcs check took 1242 to 1891 s over the six full runs with the bank's Liberty (three by hand, three in CI), against about 40 s without the bank. That is over the 5 minutes that the plan allowed for the bank, and it stays in this configuration (design review R14): the sign-off runs every bit's arcs on the netlist of the whole bank, each of its transients from time zero. The last two CI runs on a clean clone with an empty HOME took 27 min 4 s and 38 min 58 s in all (.ci/run on this machine, at the commits that added the test block with the bank and after it), of which `make check` 1624 s and 2338 s and the arcs check 1242 s and 1891 s; the spread is the arcs check's alone, on the same sources.
+The sign-off's energy items of D[1] and OE[1] fail (73.45 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit 1's sequence, in which D[1], OE[1] and GATE[1] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gave +0.4 fJ on the four-slice bank, against −63.3 fJ for D[1] alone. The report has no energy item of bit 0, whose first edges it does not show alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and both bits agree with the table: at typ_3p30V_25C D −0.0632 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0301 and 0.0309 pJ against −0.0300 and 0.0306 pJ, and at slow_3p00V_25C D −0.0514 and 0.0542 pJ against −0.0515 and 0.0539 pJ, OE −0.0237 and 0.0241 pJ against −0.0237 and 0.0241 pJ (the test's runs in build/tests).
+
+In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 logic items, 11 liberty items and 86 arcs items (the arcs items cover both bits' delays, slews and capacitances, the energy items above and three leakage states a corner). That run took 5 min 53 s in all, with an arcs check of 337 s; the times of CI runs are in the next section.
+
+## Far bit of a long bank
+
+The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the ends of the two Metal5 bars, 1,280 um long. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. It also prints, unjudged, the same with the bars fed at their left ends only.
+
+The extracted netlist keeps only some nodes of each supply network, so the bench takes the outermost nodes that it keeps on each bar's centre line, whose places it reads from Magic's resistance file of the extraction. These lie inside the bar ends: VDD at 38.08 and 1,251.04 um and VSS at 50.08 and 1,212.64 um along bars that run from 0.48 to 1,280.48 um. @@FEEDSTUDY@@
+
+| Corner | Fed at both ends | Fed at the left ends only | Largest deviation in |
+|---|---|---|---|
+| typ_3p30V_25C | 2.91% | 6.33% | NGATE fall transition |
+| slow_3p00V_25C | 2.38% | 5.23% | NGATE fall transition |
+
+The figures are from `tclsh char/farbit.tcl` with the sign-off's environment of each corner (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_DIR), on this 8-core machine, 42 s a corner with both corners side by side. The delays move by at most 0.9% (PGATE falling, typ), the transitions more, because the output stage's current drops the supply along the bar. Fed from one end, the middle bit is 600 um of bar from its feed and misses the 3% that the specification allows.
+
+The rule for a chip's grid follows from this. Connect each of the bank's bars to the chip's supply at both ends at least, and keep every slice within eight pitches (640 um) of bar of a connection of each supply, so a bank of more than 16 slices needs connections between its ends too. The test block's TopMetal1 straps meet the bars every 24 um, far inside this rule. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty (0.01% at typ), so the bench measures what the tables hold.
+
 
 ## Scaling
 

@@ -1,30 +1,42 @@
 # Shuttle DRC
 
-`make shuttle-drc` runs the kit's own DRC runner, run_drc.py from libs.tech/klayout/tech/drc, with its density rules (on by default) and `--antenna`, twice: on ebtaper_bank4 alone, and on ebtaper_compose, a small composition of the bank with the kind of neighbours it has on a chip. tools/shuttle_drc.tcl drives both runs and writes build/shuttle/report.md: for each run the command line, the decks that ran (main, antenna, density and sg13g2_maximal), the time, the largest memory that the deck's KLayout runs logged, each layer's density, and the markers of every rule with its text from the deck. A run that does not finish, a report database that cannot be read, or a set of rules with markers that differs from the one run_drc.py names fails the target; markers do not. The test shuttle-report-pending (tests/shuttle.test) fails unless every rule with markers in the report is a row of signoff/pending with its marker count.
+`make shuttle-drc` runs the kit's own DRC runner, run_drc.py from libs.tech/klayout/tech/drc, with its density rules (on by default) and `--antenna`, twice: on ebtaper_bank2 alone, and on ebtaper_compose, a small composition of the bank with the kind of neighbours it has on a chip. tools/shuttle_drc.tcl drives both runs and writes build/shuttle/report.md. For each run the report gives the command line, the decks that ran (main, antenna, density and sg13g2_maximal), the time, the largest memory that the deck's KLayout runs logged, each layer's density, and the markers of every rule with its text from the deck. A run that does not finish, a report database that cannot be read, or a set of rules with markers that differs from the one run_drc.py names fails the target, but markers do not. The test shuttle-report-pending (tests/shuttle.test) fails unless every rule with markers in the report is a row of signoff/pending with its marker count.
 
-macro/compose.py, a KLayout Python script, writes the composition. The bank sits at the origin; one sg13g2_IOPadTriOut30mA of the kit sits under each slice, its core edge one halo (2.5 um, from the template) below the bank; two rows of the kit's 1.2 V sg13g2_stdcell cells (flip-flops, inverters, NAND2, buffers, decaps and fill) lie one halo above the bank, the lower row flipped so that its NWell faces the bank's; and a 30.72 um row of the same cells lies one halo to the left and one to the right of the bank, level with its NWell half. Nothing connects the bank to its neighbours, so each keeps its own supply nets, as the 1.2 V core and the pad ring do on a chip. The kit's cells are placed from the kit's GDS as they are; only the bank is ours. The test block (Test block) has neither 1.2 V rows nor pads, which is why the composition exists (design review R5).
+macro/compose.py, a KLayout Python script, writes the composition. The bank sits at the origin, and one sg13g2_IOPadTriOut30mA of the kit sits under each slice (two for ebtaper_bank2), its core edge one halo (2.5 um, from the template) below the bank. Two rows of the kit's 1.2 V sg13g2_stdcell cells (flip-flops, inverters, NAND2, buffers, decaps and fill) lie one halo above the bank, the lower row flipped so that its NWell faces the bank's. A 30.72 um row of the same cells lies one halo to the left and one to the right of the bank, level with its NWell half. Nothing connects the bank to its neighbours, so each keeps its own supply nets, as the 1.2 V core and the pad ring do on a chip. The kit's cells are placed from the kit's GDS as they are, and only the bank is ours. The test block (Test block) has neither 1.2 V rows nor pads, which is why the composition exists (design review R5).
 
 ## Results
 
-From `make shuttle-drc` on this 8-core machine, while a sign-off run shared the cores; `/usr/bin/time -v make shuttle-drc` gave 85 s of wall time and 0.60 GB of largest resident memory, the bank's run 23.0 s and the composition's 60.2 s of it.
+The figures below come from one run of `time make shuttle-drc` on this 8-core machine, with build/shuttle/report.md as it wrote it. The run took 73 s of wall time, 19.6 s for the bank and 50.5 s for the composition, and the largest memory that the deck's KLayout runs logged was 537 MB.
 
-| Run | Rules with markers | Markers |
-|---|---|---|
-| ebtaper_bank4 | AFil.g, M1.j, M2.j, M3.j, M4.j, TM1.c, TM2.c | 7 |
-| ebtaper_compose | GFil.g, M1.j, M2.j, M3.k, M4.k, M5.k, metal1_pin_Offgrid | 18 |
+| Run | Rule | Markers | Found | Bound of the deck |
+|---|---|---|---|---|
+| ebtaper_bank2 | AFil.g | 1 | Activ 15.04% | at least 35% |
+| ebtaper_bank2 | M1.j | 1 | Metal1 24.13% | at least 35% |
+| ebtaper_bank2 | M2.j | 1 | Metal2 2.77% | at least 35% |
+| ebtaper_bank2 | M3.j | 1 | Metal3 2.70% | at least 35% |
+| ebtaper_bank2 | M4.j | 1 | Metal4 7.16% | at least 35% |
+| ebtaper_bank2 | TM1.c | 1 | TopMetal1 0% | at least 25% |
+| ebtaper_bank2 | TM2.c | 1 | TopMetal2 0% | at least 25% |
+| ebtaper_compose | AFil.g | 1 | Activ 30.13% | at least 35% |
+| ebtaper_compose | GFil.g | 1 | GatPoly 2.14% | at least 15% |
+| ebtaper_compose | M1.j | 1 | Metal1 29.36% | at least 35% |
+| ebtaper_compose | M2.j | 1 | Metal2 4.44% | at least 35% |
+| ebtaper_compose | metal1_pin_Offgrid | 12 | pins off the grid in the pad's clamps | 5 nm grid |
 
-No spacing, width, enclosure, well, antenna or latch-up rule gives a marker, on the bank or in the composition: in particular none of NW.b1 (1.8 um between NWells of different nets), pSD, ThickGateOx or the antenna rules between the bank and the kit's rows and pads at the 2.5 um halo.
+No spacing, width, enclosure, well, antenna or latch-up rule gives a marker, on the bank or in the composition. In particular, NW.b1 (1.8 um between NWells of different nets), pSD, ThickGateOx and the antenna rules find nothing between the bank and the kit's rows and pads at the 2.5 um halo.
 
-Every marker is a global density rule or lies inside the kit's pad:
+Every marker is a minimum global density or lies inside the kit's pad. The global densities are rules over the whole chip, and a bank alone never meets them. A shuttle team runs the kit's filler (the sg13g2_filler_ActGatP, sg13g2_filler_Metal and sg13g2_filler_TopMetal macros, or libs.tech/klayout/tech/scripts/filler.py) on the whole chip and then the kit's deck with density on. The bank draws no nofill shapes, so that filler may also put fill inside the bank's outline, and the bank's characterisation did not include such fill.
 
-- Minimum global densities of the bank (AFil.g Activ 15.08% against 35%, M1.j to M4.j Metal1 to Metal4 at 24.16%, 2.78%, 2.71% and 7.18% against 35%, TM1.c and TM2.c no TopMetal against 25%), and of the composition (GFil.g GatPoly 2.45% against 15%, M1.j, M2.j). These rules are over the whole chip, and a bank alone never meets them. A shuttle team runs the kit's filler (the sg13g2_filler_ActGatP, sg13g2_filler_Metal and sg13g2_filler_TopMetal macros, or libs.tech/klayout/tech/scripts/filler.py) on the whole chip and then the kit's deck with density on. The bank draws no nofill shapes, so that filler may also put fill inside the bank's outline; the bank's characterisation did not include such fill.
-- Maximum global densities in the composition (M3.k, M4.k, M5.k: 61.08%, 61.12% and 62.77% against 60%). They come from the kit's pads, which cover 82.5 to 82.6% of their own 80 by 180 um with each of Metal3, Metal4 and Metal5 and make up 74% of the composition's box. On a chip the core brings the global figure down; the team checks it on the whole chip.
-- metal1_pin_Offgrid (12 markers) lies inside the kit's sg13g2_Clamp_P15N15D and sg13g2_Clamp_N15N15D, subcells of the pad, as the kit's GDS draws them. The composition places the pads on the 5 nm grid, and none of these markers is in the bank.
+In the composition, the two pads make up 63% of the box. They cover 45.12% of their own 80 by 180 um with Activ and 1.38% with GatPoly, while the kit's rows have 31.76% Activ and the bank 15.04%. The box also holds the empty corners beside the pads, so Activ falls short of 35% over it, and GatPoly far short of 15%.
 
-Each of these is a miss row of signoff/pending, miss:shuttle_bank_RULE or miss:shuttle_compose_RULE, with its count and reason.
+Metal3, Metal4 and Metal5 stay under the 60% maximum of M3.k, M4.k and M5.k in the composition (51.98%, 52.02% and 53.42%), although the pads cover 82.4 to 82.6% of their own box with each of these layers. The figure rises with the pads' share of the box. An earlier composition with four pads under a bank of four slices, in which the pads made up 74% of the box, went over 60% on all three, so these maxima, too, are for the whole chip to meet.
 
-One rule was the bank's to fix, and was fixed. With 3.0 um Metal5 supply spines the bank's Metal5 covered 73.31% of its outline, over the 60% of M5.k, a maximum that chip-level fill cannot bring down. The spines are now 2.2 um wide (The slice, Layout), and the bank's Metal5 is at 53.76%; every arcs item of the bank still passes in `signoff run signoff/ebtaper.toml` (The bank, Sign-off and views).
+The 12 markers of metal1_pin_Offgrid lie inside the kit's sg13g2_Clamp_P15N15D and sg13g2_Clamp_N15N15D, subcells of the pad, as the kit's GDS draws them. The deck reports them once per cell, so their count does not grow with the number of pads. The composition places the pads on the 5 nm grid, and none of these markers is in the bank.
+
+Each rule with markers is a miss row of signoff/pending, miss:shuttle_bank_RULE or miss:shuttle_compose_RULE, with its count and reason.
+
+One rule was the bank's to fix, and was fixed. With 3.0 um Metal5 supply spines, Metal5 covered 73.31% of the four-slice bank that came first, over the 60% of M5.k, a maximum that chip-level fill cannot bring down. The spines were narrowed to 2.2 um (The slice, Layout), and every arcs item of that bank still passed in `signoff run signoff/ebtaper.toml` (The bank, Sign-off and views). Metal5 now covers 53.60% of ebtaper_bank2.
 
 ## Budget
 
-`make shuttle-drc` took 85 s and 0.60 GB on this machine, far inside the 60 minutes of a CI run, so `make check`, which .ci/run calls, runs it before the tests.
+`make shuttle-drc` took 73 s on this machine, and its deck runs logged at most 537 MB, far inside the 60 minutes of a CI run. `make check`, which .ci/run calls, therefore runs it before the tests.

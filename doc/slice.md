@@ -99,7 +99,7 @@ The PGATE chain is mirrored, so that it runs from the NAND2 at the middle toward
 | Metal4 | the VDD and VSS straps, supply pins |
 | Metal5 | a VSS and a VDD spine from edge to edge that join the straps, supply pins |
 
-The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 2.2 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Their width keeps the slice's Metal5 at 54% of its area, under the 60% maximum of the kit's global density rule M5.k; spines of 3.0 um gave 73% (Shuttle DRC). Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of ebtaper_bank4 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 2.2 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Their width keeps the slice's Metal5 at 54% of its area, under the 60% maximum of the kit's global density rule M5.k; spines of 3.0 um gave 73% (Shuttle DRC). Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of the bank ebtaper_bank2 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
 
 Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
 
