@@ -1,15 +1,19 @@
 #!/usr/bin/env tclsh
 # Far-bit bench, run by signoff once per corner.  It tiles a bank of 16
 # slices, extracts it with `signoff extract` like every other cell, feeds
-# VDD and VSS only where the Metal5 bars end, clears every bit but bit 7
+# VDD and VSS only at the outermost nodes of its Metal5 bars that the
+# extracted netlist keeps, clears every bit but bit 7
 # and drives that bit's D alone from a straight ramp of the Liberty's slew.
 # Bit 7's D to PGATE and D to NGATE delays and transitions are compared
 # with the slice's Liberty at the same slew and the stated loads; the
 # largest deviation is farbit.deviation_pct, and the same with the bars fed
 # at their left ends only is printed beside it, unjudged.
 #
+# The bench checks that the tile is made of the signed-off bank's slices,
+# from the bank's netlist that signoff names.
+#
 # usage: tclsh char/farbit.tcl   (signoff sets SIGNOFF_CORNER, SIGNOFF_VDD,
-#        SIGNOFF_HEADER and SIGNOFF_DIR)
+#        SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here jobs.tcl]
@@ -129,6 +133,44 @@ proc ::farbit::with_ports {text cell extra} {
     if {$at < 0} {error "farbit: the netlist has no subcircuit $cell"}
     while {[string match "+*" [lindex $lines $at+1]]} {incr at}
     return [join [linsert $lines $at+1 "+ [join $extra]"] \n]
+}
+
+# Devices of a subcircuit by model, width and length: dict of count
+proc ::farbit::tally {text cell} {
+    set inside 0
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp {\s(sg13_\w+)\s.*\mw=(\S+).*\ml=(\S+)} $line -> model w l]} {
+            dict incr result "$model w=$w l=$l"
+        }
+    }
+    if {![dict size $result]} {error "farbit: the netlist has no device of $cell"}
+    return $result
+}
+
+# Errors unless the tile is made of the signed-off bank's slices: every
+# kind of device of the bank, counted per slice, as often in the tile
+proc ::farbit::same_slices {bank_text tile_text tile_count} {
+    variable cell
+    if {![regexp -line -nocase {^\.subckt\s+(ebtaper_bank\d+)\s(.*)$} $bank_text -> bank ports]} {
+        error "farbit: the signed-off netlist has no bank"
+    }
+    set slices [llength [lsearch -all [regexp -all -inline {\S+} $ports] {D\[*\]}]]
+    if {$slices < 1} {error "farbit: $bank has no bus D"}
+    set signed [tally $bank_text $bank]
+    set tiled [tally $tile_text $cell]
+    foreach kind [lsort -unique [concat [dict keys $signed] [dict keys $tiled]]] {
+        set have [expr {[dict exists $tiled $kind] ? [dict get $tiled $kind] : 0}]
+        set want [expr {[dict exists $signed $kind] ? [dict get $signed $kind] : 0}]
+        if {$have * $slices != $want * $tile_count} {
+            error "farbit: the tile has $have of $kind, $bank has $want in $slices slices"
+        }
+    }
+    return $slices
 }
 
 # Table value (ns) of an arc of the slice at one grid point
@@ -290,13 +332,14 @@ proc ::farbit::report {runs table} {
 
 proc ::farbit::main {} {
     variable root
-    variable cell
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_DIR} {
+    variable count
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "farbit: $name is not set"
         }
     }
     set corner $::env(SIGNOFF_CORNER)
+    set signed [::jobs::read_file $::env(SIGNOFF_NETLIST)]
     set work [file join $::env(SIGNOFF_DIR) farbit]
     file delete -force $work
     file mkdir $work
@@ -305,11 +348,13 @@ proc ::farbit::main {} {
     set loads [dict create pgate [dict get $sizes pgate load_pf] ngate [dict get $sizes ngate load_pf]]
     set table [liberty [file join $root build lib ebtaper_slice_$corner.lib] $loads]
 
-    measure $corner $work [build $work] $loads $table
+    set built [build $work]
+    same_slices $signed [::jobs::read_file [lindex $built 0]] $count
+    measure $corner $work $built $loads $table
 }
 
-# Feeds the built bank at the ends of its bars and at their left ends, runs
-# both decks and prints the figures
+# Feeds the built bank at both ends of its bars and at their left ends
+# only, runs both decks and prints the figures
 proc ::farbit::measure {corner work built loads table} {
     variable cell
     lassign $built netlist resistance

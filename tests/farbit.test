@@ -110,6 +110,25 @@ test farbit-config "the configuration names the tiled bank with resistance" -bod
         [regexp -line {^layout = "/w/gds/ebtaper_bank16.gds"$} $text] [regexp -line {^parasitics = "rc"$} $text]
 } -result {1 1 1}
 
+# the tile against the signed-off bank: two slices of one pmos and two nmos
+set bank_text ".subckt ebtaper_bank2 D\[0\] D\[1\] VDD VSS\n[string repeat "X1 a b c d sg13_hv_pmos w=1u l=0.4u\nX2 a b c d sg13_hv_nmos w=0.7u l=0.45u\nX3 a b c d sg13_hv_nmos w=0.7u l=0.45u\n" 2].ends\n"
+proc tile_text {pmos nmos} {
+    return ".subckt ebtaper_bank16 D\[0\] VDD\n[string repeat "X a b c d sg13_hv_pmos ad=1p w=1u l=0.4u\n" $pmos][string repeat "X a b c d sg13_hv_nmos w=0.7u l=0.45u pre_layout=0\n" $nmos].ends\n"
+}
+
+test farbit-same-slices "a tile of eight times the two-slice bank's devices passes; one device more or less, or another size, fails" -body {
+    list [::farbit::same_slices $bank_text [tile_text 16 32] 16] \
+        [catch {::farbit::same_slices $bank_text [tile_text 16 31] 16} message] $message \
+        [catch {::farbit::same_slices $bank_text [tile_text 17 32] 16} message] $message \
+        [catch {::farbit::same_slices $bank_text [string map {w=1u w=2u} [tile_text 16 32]] 16} message] $message
+} -result {2 1 {farbit: the tile has 31 of sg13_hv_nmos w=0.7u l=0.45u, ebtaper_bank2 has 4 in 2 slices} 1 {farbit: the tile has 17 of sg13_hv_pmos w=1u l=0.4u, ebtaper_bank2 has 2 in 2 slices} 1 {farbit: the tile has 0 of sg13_hv_pmos w=1u l=0.4u, ebtaper_bank2 has 2 in 2 slices}}
+
+test farbit-same-slices-bad "no bank, a bank with no bus D, or no device fails" -body {
+    list [catch {::farbit::same_slices "* nothing\n" [tile_text 16 32] 16} message] $message \
+        [catch {::farbit::same_slices [string map {D\[ A\[} $bank_text] [tile_text 16 32] 16} message] $message \
+        [catch {::farbit::same_slices $bank_text [tile_text 0 0] 16} message] $message
+} -result {1 {farbit: the signed-off netlist has no bank} 1 {farbit: ebtaper_bank2 has no bus D} 1 {farbit: the netlist has no device of ebtaper_bank16}}
+
 # the slice's Liberty at the compared point
 set loads [dict create pgate 0.42 ngate 0.15]
 test farbit-liberty "the table of every figure at 0.06 ns and the stated loads; off the grid fails" -body {

@@ -67,7 +67,7 @@ In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 lo
 
 The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the ends of the two Metal5 bars, 1,280 um long. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. It also prints, unjudged, the same with the bars fed at their left ends only.
 
-The extracted netlist keeps only some nodes of each supply network, so the bench takes the outermost nodes that it keeps on each bar's centre line, whose places it reads from Magic's resistance file of the extraction. These lie inside the bar ends: VDD at 38.08 and 1,251.04 um and VSS at 50.08 and 1,212.64 um along bars that run from 0.48 to 1,280.48 um. @@FEEDSTUDY@@
+The extracted netlist keeps only some nodes of each supply network, so the bench takes the outermost nodes that it keeps on each bar's centre line, whose places it reads from Magic's resistance file of the extraction. These lie inside the bar ends: VDD at 38.08 and 1,251.04 um and VSS at 50.08 and 1,212.64 um along bars that run from 0.48 to 1,280.48 um. A study outside the bench measured what this costs at typ_3p30V_25C. It extracted 16-slice tiles whose only supply labels sat at one end of the bars, so that the port node lies at the bar end, and joined Magic's unreduced supply networks of two such extractions into one netlist fed at the exact ends of both bars. Fed there, the largest deviation was 3.39%, against 2.94% for the same netlist fed at the bench's nodes, so the bench's figure is about half a point low, and the middle bit of a bank fed only at the very ends of its bars misses the 3% that the specification allows. This is a miss row of signoff/pending. Fed at one end only, the exact end gave 0.6 to 0.9 points more than the bench's node.
 
 | Corner | Fed at both ends | Fed at the left ends only | Largest deviation in |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The extracted netlist keeps only some nodes of each supply network, so the bench
 
 The figures are from `tclsh char/farbit.tcl` with the sign-off's environment of each corner (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_DIR), on this 8-core machine, 42 s a corner with both corners side by side. The delays move by at most 0.9% (PGATE falling, typ), the transitions more, because the output stage's current drops the supply along the bar. Fed from one end, the middle bit is 600 um of bar from its feed and misses the 3% that the specification allows.
 
-The rule for a chip's grid follows from this. Connect each of the bank's bars to the chip's supply at both ends at least, and keep every slice within eight pitches (640 um) of bar of a connection of each supply, so a bank of more than 16 slices needs connections between its ends too. The test block's TopMetal1 straps meet the bars every 24 um, far inside this rule. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty (0.01% at typ), so the bench measures what the tables hold.
+The rule for a chip's grid follows from this. The deviation grows about linearly with the bar's resistance between a bit and its feeds: 6.9% for the middle bit 600 um from a single exact end, and 3.39% with both ends, where the two 600 and 680 um paths act as one of about 320 um. Scaled linearly from these runs, not simulated, 3% allows about 260 um of such path. So connect each bar to the chip's supply at both ends and at least every 12 pitches (960 um) between, and keep a slice beyond the last connection within 3 pitches (240 um) of it. A bank of 16 slices fed at its two ends only does not meet this rule. The test block's TopMetal1 straps meet the bars every 24 um, far inside it. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty (0.01% at typ), so the bench measures what the tables hold.
 
 
 ## Scaling
