@@ -78,7 +78,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Not built yet (datasheets).
    * - R23
      - The hot corners double the characterisation and model checks, which CI on 2 cores may not hold.
-     - Not built yet (hot corners). The projection of four corners from this release's CI runs is in The bank, Budget.
+     - Not built yet (hot corners). Projected from this release's two CI runs (The bank, Budget), four corners would take about 75 minutes on 2 cores and 33 minutes on 8, over both budgets, so the hot corners wait for a cheaper characterisation or bank arcs check.
 
 Second review of the plan
 -------------------------

@@ -61,7 +61,7 @@ The leakage is given for each state that the bank's sign-off vectors reach, 19 s
 
 The sign-off's energy items of D[1] and OE[1] fail (73.45 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit 1's sequence, in which D[1], OE[1] and GATE[1] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gave +0.4 fJ on the four-slice bank, against −63.3 fJ for D[1] alone. The report has no energy item of bit 0, whose first edges it does not show alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and both bits agree with the table: at typ_3p30V_25C D −0.0632 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0301 and 0.0309 pJ against −0.0300 and 0.0306 pJ, and at slow_3p00V_25C D −0.0514 and 0.0542 pJ against −0.0515 and 0.0539 pJ, OE −0.0237 and 0.0241 pJ against −0.0237 and 0.0241 pJ (the test's runs in build/tests).
 
-In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 logic items, 11 liberty items and 86 arcs items (the arcs items cover both bits' delays, slews and capacitances, the energy items above and three leakage states a corner). That run took 5 min 53 s in all, with an arcs check of 337 s; the times of CI runs are in the next section.
+In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 logic items, 11 liberty items and 86 arcs items (the arcs items cover both bits' delays, slews and capacitances, the energy items above and three leakage states a corner). That run took 5 min 53 s in all, with an arcs check of 337 s; the times of CI runs are under Budget below.
 
 ## Far bit of a long bank
 
@@ -78,6 +78,26 @@ The figures are from `tclsh char/farbit.tcl` with the sign-off's environment of 
 
 The rule for a chip's grid follows from this. The deviation grows about linearly with the bar's resistance between a bit and its feeds: 6.9% for the middle bit 600 um from a single exact end, and 3.39% with both ends, where the two 600 and 680 um paths act as one of about 320 um. Scaled linearly from these runs, not simulated, 3% allows about 260 um of such path. So connect each bar to the chip's supply at both ends and at least every 12 pitches (960 um) between, and keep a slice beyond the last connection within 3 pitches (240 um) of it. A bank of 16 slices fed at its two ends only does not meet this rule. The test block's TopMetal1 straps meet the bars every 24 um, far inside it. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty (0.01% at typ), so the bench measures what the tables hold.
 
+
+## Budget
+
+Two runs of `.ci/run` on a fresh clone of commit 3d656dd with an empty HOME, on this 8-core machine, one on every core and one under `taskset -c 0,1`, both ended "462 passed, 0 failed" with SIGNOFF OPEN. Each phase's time is read from the modification times of the last file that the phase writes in the clone, and each sign-off check's from its own report line.
+
+| Phase | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| `make` (of which characterisation, `make lib`) | 459 (446) | 975 (961) |
+| `make shuttle-drc` | 78 | 81 |
+| tcltest suite | 268 | 635 |
+| `signoff run signoff/ebtaper.toml`, whole | 335 | 798 |
+| arcs check | 320 | 775 |
+| logic check | 36 | 170 |
+| spec check (taper, power-up and far-bit benches) | 58 | 129 |
+| abutment, pex, lvs, routed, drc, faults | 27, 2, 2, 8, 7, 15 | 47, 41, 34, 30, 24, 23 |
+| `.ci/run`, whole | 1140 (19 min 0 s) | 2489 (41 min 29 s) |
+
+Both are inside the plan's budgets of 25 minutes on 8 cores and 60 minutes on 2. The sign-off's checks run side by side, so their times add up to more than the whole run. The longest single tool runs of the 2-core run were the bank's arcs decks at slow_3p00V_25C, 444 s and 362 s (bit 0 and bit 1), and at typ_3p30V_25C, 223 s and 181 s; then the far-bit bench, 87 s (typ) and 75 s (slow). The bank's leakage run waited 144 s for a free core behind those two slow decks and then ran for about 4 s (the deck alone on two cores takes 3 s). The sign-off does not print its time-outs; a 1,478 s arcs deck of the four-slice bank finished without one, and the leakage run's is 10 minutes, so every run was inside half of its time-out.
+
+Projected to four corners, with the characterisation and the sign-off's model checks (logic, arcs) and the spec benches doubled and the fan-out study in the tests unchanged, the 2-core run would take about 2,489 + 961 + 170 + 775 + 129 ≈ 4,520 s (75 minutes) and the 8-core run about 1,140 + 446 + 36 + 320 + 58 ≈ 2,000 s (33 minutes). This is an upper estimate, since the checks overlap, but neither fits its budget, so the hot corners need the characterisation or the bank's arcs to become cheaper before they join.
 
 ## Scaling
 

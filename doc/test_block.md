@@ -14,7 +14,7 @@ ebtaper_padctl is a small 3.3 V pad-enable register built from our row cells, wi
 | drive | output | oe[0] inverted through an X2, X4 and X8 taper |
 | oe_n[1:0] | output | oe[0] and oe[1] inverted, by a NAND2 with one input tied high and a NOR2 with one input tied low |
 
-flow/ebtaper_padctl.v instantiates four ebtaper_inv_1 (the address and enable inverters and the first inverter of each bank buffer), two ebtaper_inv_2 that drive the bank's GATE and RESET_B buses, two ebtaper_nor2_1 (hit[0] = !(a | !en) and hit[1] = !(!a | !en)) and two ebtaper_dlhrq_1 (oe[k] stores hit[k] while gate is high, cleared by reset_b), and the bank u_bank. ebtaper_inv_2, ebtaper_inv_4 and ebtaper_inv_8 taper oe[0] out to drive, and an ebtaper_tiehi and an ebtaper_tielo hold the spare inputs of a NAND2 and a third NOR2, so the block uses all twelve row cells. The port that was named le is gate, because ngspice's control language reads a bare le as its less-or-equal operator (The slice, port table).
+flow/ebtaper_padctl.v instantiates four ebtaper_inv_1 (the address and enable inverters and the first inverter of each bank buffer), two ebtaper_inv_2 that drive the bank's GATE and RESET_B buses, two ebtaper_nor2_1 (hit[0] = !(a | !en) and hit[1] = !(!a | !en)) and two ebtaper_dlhrq_1 (oe[k] stores hit[k] while gate is high, cleared by reset_b), and the bank u_bank. ebtaper_inv_2, ebtaper_inv_4 and ebtaper_inv_8 taper oe[0] out to drive, and an ebtaper_tiehi and an ebtaper_tielo hold the spare inputs of a NAND2 and a third NOR2, so with the taps, fill cells and end caps that the flow adds the block uses all thirteen row cells. The port that was named le is gate, because ngspice's control language reads a bare le as its less-or-equal operator (The slice, port table).
 
 ## Flow
 
