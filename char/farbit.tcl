@@ -333,11 +333,7 @@ proc ::farbit::report {runs table} {
 proc ::farbit::main {} {
     variable root
     variable count
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "farbit: $name is not set"
-        }
-    }
+    ::jobs::bench_env farbit
     set corner $::env(SIGNOFF_CORNER)
     set signed [::jobs::read_file $::env(SIGNOFF_NETLIST)]
     set work [file join $::env(SIGNOFF_DIR) farbit]

@@ -63,6 +63,16 @@ proc ::jobs::ports {text cell} {
     return ""
 }
 
+# Errors unless each of signoff's variables of a command bench is set and
+# not empty; who names the caller in an error
+proc ::jobs::bench_env {who} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$who: $name is not set"
+        }
+    }
+}
+
 # Cores to use; nproc follows OMP_NUM_THREADS, which each ngspice gets as 1
 proc ::jobs::cores {} {
     if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {

@@ -148,11 +148,7 @@ proc ::taper::main {} {
     variable root
     variable study
     variable sizes
-    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "taper: $name is not set"
-        }
-    }
+    ::jobs::bench_env taper
     set corner $::env(SIGNOFF_CORNER)
     set netlist $::env(SIGNOFF_NETLIST)
     set chains [::sizing::read_sizes $sizes]

@@ -58,4 +58,20 @@ test jobs-converged "a log whose operating point fell back to a transient, or fa
         [catch {::jobs::converged "DC solution failed -" who}]
 } -result {0 1 {who: an operating point did not converge ('Note: Transient op started')} 1}
 
+# a command bench's environment, saved and put back around each case
+test jobs-bench-env "every variable of a command bench set passes; one missing or empty fails" -body {
+    set names {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
+    set saved [array get ::env SIGNOFF_*]
+    foreach name $names {set ::env($name) x}
+    set result [list [catch {::jobs::bench_env bench}]]
+    unset ::env(SIGNOFF_NETLIST)
+    lappend result [catch {::jobs::bench_env bench} message] $message
+    set ::env(SIGNOFF_NETLIST) x
+    set ::env(SIGNOFF_VDD) ""
+    lappend result [catch {::jobs::bench_env taper} message] $message
+    foreach name $names {unset -nocomplain ::env($name)}
+    array set ::env $saved
+    set result
+} -result {0 1 {bench: SIGNOFF_NETLIST is not set} 1 {taper: SIGNOFF_VDD is not set}}
+
 cleanupTests
