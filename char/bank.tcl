@@ -82,6 +82,9 @@ proc ::bank::config_vectors {text name} {
 # through the slice's clear, transparent, held and disabled phases while the
 # others stay cleared
 proc ::bank::walk_vectors {count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "bank: a walk needs a count of at least 1, not '$count'"
+    }
     set vectors {}
     for {set k 0} {$k < $count} {incr k} {
         lappend vectors "RESET_B\[$k\]=0 GATE\[$k\]=1 OE\[$k\]=1 D\[$k\]=1" "RESET_B\[$k\]=1" "D\[$k\]=0" \
@@ -303,9 +306,6 @@ if {[info exists argv0] && [file tail $argv0] eq "bank.tcl"} {
             error "bank: no SIZE in $lef"
         }
         if {$config eq ""} {
-            if {![string is integer -strict $count] || $count < 1} {
-                error "bank: $name needs a count of at least 1, not '$count'"
-            }
             set vectors [::bank::walk_vectors $count]
         } else {
             set vectors [::bank::config_vectors [::jobs::read_file $config] $name]

@@ -20,6 +20,7 @@ source [file join $here jobs.tcl]
 source [file join $here liberty_reader.tcl]
 source [file join $here .. slice sizing.tcl]
 source [file join $here .. cells hv_draw.tcl]
+source [file join $here .. macro tile.tcl]
 
 namespace eval ::farbit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -60,17 +61,11 @@ proc ::farbit::build {work} {
     variable root
     variable cell
     variable count
-    file mkdir [file join $work gds] [file join $work lef]
-    foreach part {ebtaper_slice ebtaper_endcap} {
-        file copy -force [file join $root build gds $part.gds] [file join $work gds]
-        file copy -force [file join $root build lef $part.lef] [file join $work lef]
-    }
-    exec tclsh [file join $root tools layout.tcl] $cell [file join $root macro tiler.tcl] $work $count \
-        >& [file join $work tiler.log]
-    set schematic [file join $work sch $cell.sch]
-    exec tclsh [file join $root macro schematic.tcl] $cell $count $schematic >& [file join $work schematic.log]
-    exec tclsh [file join $root tools cdl.tcl] $cell $schematic [file join $work cdl $cell.cdl] \
-        >& [file join $work cdl.log]
+    ::tile::parts $root $work
+    set fd [open [file join $work tiler.log] w]
+    puts $fd [::tile::layout $root $work $cell $count]
+    close $fd
+    ::tile::netlist $root $work $cell $count
     set fd [open [file join $work farbit.toml] w]
     puts -nonewline $fd [config $work]
     close $fd

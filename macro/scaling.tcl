@@ -8,18 +8,12 @@
 # usage: tclsh macro/scaling.tcl ?N...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root macro tile.tcl]
 cd $root
 set counts [expr {[llength $argv] ? $argv : {4 16 64}}]
 set out [file join $root build scaling]
 file delete -force $out
-foreach folder {gds lef cdl sch} {file mkdir [file join $out $folder]}
-foreach cell {ebtaper_slice ebtaper_endcap} {
-    foreach {folder ext} {gds gds lef lef} {
-        set file [file join $root build $folder $cell.$ext]
-        if {![file readable $file]} {error "scaling: $file is missing; run make first"}
-        file copy $file [file join $out $folder]
-    }
-}
+::tile::parts $root $out
 
 # wall-clock seconds of a command run from the project root
 proc timed {args} {
@@ -32,8 +26,7 @@ set rows {}
 foreach count $counts {
     set name ebtaper_bank$count
     lassign [timed tclsh tools/layout.tcl $name macro/tiler.tcl $out $count] tile
-    exec tclsh macro/schematic.tcl $name $count [file join $out sch $name.sch]
-    exec tclsh tools/cdl.tcl $name [file join $out sch $name.sch] [file join $out cdl $name.cdl]
+    ::tile::netlist $root $out $name $count
 
     set config [file join $out $name.toml]
     set fd [open $config w]

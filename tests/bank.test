@@ -85,13 +85,10 @@ test bank-wiring "every signal net of every bit carries the slice's capacitance"
 } -result {26 {}}
 
 # the tiler for other counts, in a folder of its own with the cells' GDS
+source [ebtest::path macro tile.tcl]
 proc tile {name args} {
     set work [ebtest::workdir bank-$name]
-    file mkdir [file join $work gds] [file join $work lef]
-    foreach cell {ebtaper_slice ebtaper_endcap} {
-        file copy [ebtest::path build gds $cell.gds] [file join $work gds]
-        file copy [ebtest::path build lef $cell.lef] [file join $work lef]
-    }
+    ::tile::parts [ebtest::path] $work
     set result [ebtest::run tclsh [ebtest::path tools layout.tcl] $name [ebtest::path macro tiler.tcl] $work {*}$args]
     return [list {*}$result [file join $work lef $name.lef]]
 }
@@ -215,9 +212,10 @@ test bank-config-vectors "the vectors of the named cell, comments passed over; n
         [catch {::bank::config_vectors [string map {{"D[1]=1"} {D[1]=1}} $config] ebtaper_bank2} message] $message
 } -result {{{RESET_B[0]=0 D[0]=1} {D[0]=0} {D[1]=1}} D=1 1 {bank: the configuration has no cell ebtaper_bank4} 1 {bank: the configuration gives ebtaper_bank2 no vectors} 1 {bank: the vectors of ebtaper_bank2 are not an array of strings}}
 
-test bank-walk "the configured vectors of the bank are the tiler's default walk for its bits" -body {
-    expr {[::bank::config_vectors [ebtest::slurp [ebtest::path signoff ebtaper.toml]] $bank] eq [::bank::walk_vectors $slices]}
-} -result 1
+test bank-walk "the configured vectors of the bank are the default walk for its bits; a walk of no, zero or a garbled count fails" -body {
+    list [expr {[::bank::config_vectors [ebtest::slurp [ebtest::path signoff ebtaper.toml]] $bank] eq [::bank::walk_vectors $slices]}] \
+        {*}[lmap count {{} 0 x 2.5} {catch {::bank::walk_vectors $count}}]
+} -result {1 1 1 1 1}
 
 test bank-leakage-built "the built Liberty has a state for each when its configured vectors reach, the first twice the slice's cleared state" -body {
     set vectors [::bank::config_vectors [ebtest::slurp [ebtest::path signoff ebtaper.toml]] $bank]

@@ -56,7 +56,7 @@ Only a last line of SIGNOFF PASS from `signoff run signoff/ebtaper.toml` means t
 | tools/ | the CDL, layout and site LEF steps, the port-name check (tools/portnames.tcl) and the shuttle DRC driver (tools/shuttle_drc.tcl) |
 | le/ | the logical-effort package ebtaper::le and its command size.tcl |
 | slice/ | the slice sizing script, the sizes and schematic it writes, the slice's layout script and symbol |
-| macro/ | the bank's tiler (Magic), its schematic writer, the bench of its scaling with N and the composition of the bank with the kit's cells and pads for the shuttle DRC (KLayout Python) |
+| macro/ | the bank's tiler (Magic), its schematic writer, the steps of a tiled bank that the scaling and far-bit benches share (tile.tcl), the bench of its scaling with N and the composition of the bank with the kit's cells and pads for the shuttle DRC (KLayout Python) |
 | char/ | characteriser, benches and studies; char/results holds the committed study figures |
 | flow/ | the test block: structural Verilog, OpenROAD script, row and halo checks and its timing reports |
 | cdl/ | committed CDL netlists, written by tools/cdl.tcl |
