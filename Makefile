@@ -15,17 +15,19 @@ endif
 BUILD ?= build
 CELLS_DIR ?= cells
 CELLS := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
-	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
+	ebtaper_nand3_1 ebtaper_a21oi_1 ebtaper_buf_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap \
+	ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap
 SITE := ebtaper_hvsite
 TCLSH ?= tclsh
 
 DRAW := cells/hv_draw.tcl template/hv_template.tcl tools/layout.tcl
 
-.PHONY: all cdl layout lef extract lib verilog flow test signoff check balance sizes review views clean shuttle-drc
+.PHONY: all cdl layout lef extract lib verilog flow datasheets pictures test signoff results check balance drive \
+	sizes spec review views clean shuttle-drc
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: cdl layout lef extract lib verilog flow
+all: cdl layout lef extract lib verilog flow datasheets
 
 SLICE := ebtaper_slice
 BANK := ebtaper_bank2
@@ -81,7 +83,7 @@ build/extracted/$(BANK).spice: build/gds/$(BANK).gds build/cdl/$(BANK).cdl
 # Liberty at both corners and Verilog with the typical delays
 CORNERS := typ_3p30V_25C slow_3p00V_25C
 LOGIC := ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 \
-	ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
+	ebtaper_nand3_1 ebtaper_a21oi_1 ebtaper_buf_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo
 LIBS := $(CORNERS:%=build/lib/ebtaper_%.lib) $(CORNERS:%=build/lib/$(SLICE)_%.lib)
 BANK_LIBS := $(CORNERS:%=build/lib/$(BANK)_%.lib)
 lib: $(LIBS) $(BANK_LIBS)
@@ -106,6 +108,16 @@ build/verilog/$(SLICE).v: build/lib/$(SLICE)_typ_3p30V_25C.lib char/verilog.tcl
 build/verilog/$(BANK).v: build/lib/$(SLICE)_typ_3p30V_25C.lib char/verilog.tcl
 	$(TCLSH) char/verilog.tcl $< build/verilog $(BANK) $(BANK_SLICES)
 
+# one datasheet page per cell, the slice and the bank, from the views above,
+# the study and the specification's figures of make spec
+PAGES := $(CELLS:%=build/datasheets/%.md) build/datasheets/$(SLICE).md build/datasheets/$(BANK).md
+datasheets: $(PAGES) pictures
+
+$(PAGES) &: char/datasheet.tcl char/liberty_reader.tcl tools/tracks.tcl template/hv_template.tcl \
+		$(LIBS) $(BANK_LIBS) $(CELLS:%=build/lef/%.lef) build/lef/$(SLICE).lef build/lef/$(BANK).lef \
+		char/results/effort.tcl char/results/spec.csv signoff/ebtaper.limits.toml
+	$(TCLSH) char/datasheet.tcl build/datasheets $(CELLS) $(SLICE) $(BANK)
+
 # the routed test block and its GDS with our cells merged in
 DESIGN := ebtaper_padctl
 PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
@@ -128,21 +140,38 @@ build/flow/$(DESIGN).gds: build/flow/$(DESIGN).odb $(CELLS:%=build/gds/%.gds) bu
 		-rd in_files="$(CELLS:%=build/gds/%.gds) build/gds/$(BANK).gds" -rd seal_file= -rd layer_map= \
 		-rd out_file=$@ -rd tech_file=build/flow/klayout.lyt -r $(FLOW_HOME)/util/def2stream.py
 
+# the layout pictures of the datasheets, drawn with the kit's layer properties
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PICTURES := $(CELLS:%=build/datasheets/%.png) build/datasheets/$(SLICE).png build/datasheets/$(BANK).png
+pictures: $(PICTURES)
+
+build/datasheets/%.png: build/gds/%.gds char/datasheet_png.py $(LYP)
+	klayout -b -r char/datasheet_png.py -rd gds=$< -rd lyp=$(LYP) -rd out=$@
+
 $(BUILD)/lef/$(SITE).lef: template/hv_template.tcl tools/site_lef.tcl
 	@mkdir -p $(dir $@)
 	$(TCLSH) tools/site_lef.tcl $@
 
 test: all shuttle-drc
-	$(TCLSH) tests/all.tcl
+	$(TCLSH) tests/all.tcl -notfile results.test
 
 signoff: all
 	signoff run signoff/ebtaper.toml
 
-check: test signoff
+# tests/results.test reads the report that the sign-off has just written
+results: signoff
+	$(TCLSH) tests/all.tcl -file results.test
+
+check: test signoff results
 
 # X1 rise and fall at FO4, on the netlists that signoff extracts
 balance: all
 	$(TCLSH) char/balance.tcl build/balance
+
+# worst drive of each input of the NAND3 and the AOI21 against the
+# inverter's, into four inverter inputs; fails beyond 15%
+drive: all
+	$(TCLSH) char/drive.tcl build/drive
 
 # fan-out study: tau, p_inv, FO4, g and p, and the predriver loads; then
 # the slice's taper sizes and schematic from it
@@ -150,6 +179,21 @@ sizes: all
 	$(TCLSH) char/effort.tcl run build/char char/results/effort.tcl
 	$(TCLSH) char/effort.tcl plot build/char char/results
 	$(TCLSH) slice/sizing.tcl char/results/effort.tcl slice
+
+# The specification's figures of the slice and the bank for the datasheets
+# are committed, because `make` comes before any sign-off and each `signoff
+# run` empties its folder first.  A row that misses its limit still has its
+# figures, which the sign-off judges, so the exit status of signoff sim is
+# only printed; a run that fails leaves no values.csv or no value, which
+# spec_results.tcl refuses.
+SPEC_BENCHES := taper powerup farbit
+spec: all
+	for bench in $(SPEC_BENCHES); do \
+		rm -f build/signoff/ebtaper.sim.$$bench/spec/values.csv; \
+		signoff sim signoff/ebtaper.toml $$bench || echo "signoff sim $$bench exited $$?"; \
+	done
+	$(TCLSH) char/spec_results.tcl signoff/ebtaper.limits.toml char/results/spec.csv \
+		$(foreach bench,$(SPEC_BENCHES),$(bench) build/signoff/ebtaper.sim.$(bench)/spec/values.csv)
 
 # schematic-level runs behind the review cases, one folder each
 REVIEW := $(basename $(notdir $(wildcard char/review/*.sp)))
@@ -176,5 +220,7 @@ views: all
 	mkdir -p lib verilog
 	cp $(LIBS) $(BANK_LIBS) lib/
 	cp $(LOGIC:%=build/verilog/%.v) build/verilog/$(SLICE).v build/verilog/$(BANK).v verilog/
+	mkdir -p doc/datasheets
+	cp $(PAGES) $(PICTURES) doc/datasheets/
 	cp build/flow/timing.rpt flow/$(DESIGN)_timing.rpt
 	cp build/flow/bank_timing.rpt flow/$(DESIGN)_bank_timing.rpt

@@ -135,18 +135,25 @@ proc ::hv::strip_edges {wn wp} {
 
 # y of the input pins: the Metal1 track one below the NWell edge
 proc ::hv::input_y {} {
-    set track [v tracks metal1]
+    set track [v tracks metal1 pitch]
     return [expr {floor([v nwell bottom] / $track - 1) * $track}]
 }
 
+# x of the Metal2 track nearest x
+proc ::hv::track_x {x} {
+    set pitch [v tracks metal2 pitch]
+    set offset [v tracks metal2 offset]
+    return [g [expr {$offset + round(($x - $offset) / $pitch) * $pitch}]]
+}
+
 # Input pin: a poly contact at x, y on a gate column, under a Metal1 pin two
-# Metal1 tracks tall
-proc ::hv::input {name x y} {
+# Metal1 tracks tall, centred on the contact or with its left edge at left
+proc ::hv::input {name x y {left ""}} {
     poly_contact $x $y
-    set half [expr {[v pin width] / 2.0}]
-    set tall [v tracks metal1]
-    pin $name input [expr {$x - $half}] [expr {$y - $tall}] \
-        [expr {$x + $half}] [expr {$y + $tall}]
+    set width [v pin width]
+    if {$left eq ""} {set left [expr {$x - $width / 2.0}]}
+    set tall [v tracks metal1 pitch]
+    pin $name input $left [expr {$y - $tall}] [expr {$left + $width}] [expr {$y + $tall}]
 }
 
 # Gate pitch between two columns: what separates them on the nmos and on the
@@ -464,7 +471,7 @@ proc ::hv::folded_inverter {name sites count wn wp} {
     # and from the pmos source contacts above.
     set space [v rules metal1_wide_space]
     set enc [v rules active_enclosure]
-    set bottom [expr {$ya + [v tracks metal1] + $space}]
+    set bottom [expr {$ya + [v tracks metal1 pitch] + $space}]
     set top [expr {$pb + $enc - [v rules metal1_end] - $space}]
     set first [lindex $drains 0]
     input A [expr {$first - [v rules metal1_space] - $pinw / 2.0}] $ya

@@ -106,25 +106,12 @@ proc ::balance::run {outdir} {
         lappend netlists $file
     }
 
-    set dirs {}
-    foreach corner [dict keys $corners] {
-        set dir [file join $outdir $corner]
-        file mkdir $dir
-        set fd [open [file join $dir balance.sp] w]
-        puts $fd [deck $corner $netlists]
-        close $fd
-        lappend dirs $dir
-    }
-    if {[catch {::jobs::run $dirs balance.sp balance.log} message]} {
-        error "balance: $message"
-    }
+    return [::jobs::per_corner $outdir [dict keys $corners] balance [list ::balance::deck_at $netlists] \
+        ::balance::parse balance]
+}
 
-    set report {}
-    foreach corner [dict keys $corners] {
-        set log [file join $outdir $corner balance.log]
-        dict set report $corner [parse [::jobs::read_file $log]]
-    }
-    return $report
+proc ::balance::deck_at {netlists corner} {
+    return [deck $corner $netlists]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {

@@ -34,21 +34,25 @@ namespace eval ::effort {
         ebtaper {
             models cornerMOShv.lib
             netlist {build extracted {$cell.spice}}
-            cells {inv ebtaper_inv_1 nand2 ebtaper_nand2_1 nor2 ebtaper_nor2_1}
+            cells {inv ebtaper_inv_1 nand2 ebtaper_nand2_1 nor2 ebtaper_nor2_1 nand3 ebtaper_nand3_1
+                a21oi ebtaper_a21oi_1}
             drives {inv_2 ebtaper_inv_2 inv_4 ebtaper_inv_4 inv_8 ebtaper_inv_8}
         }
         kit {
             models cornerMOSlv.lib
             netlist {$kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice}
-            cells {inv sg13g2_inv_1 nand2 sg13g2_nand2_1 nor2 sg13g2_nor2_1}
+            cells {inv sg13g2_inv_1 nand2 sg13g2_nand2_1 nor2 sg13g2_nor2_1 nand3 sg13g2_nand3_1
+                a21oi sg13g2_a21oi_1}
         }
     }
 
-    # gate: inputs, and the level of the other input that lets one through
+    # gate: inputs, and the levels of the other inputs that let one through
     variable gates {
         inv {A {}}
         nand2 {A {B vdd} B {A vdd}}
         nor2 {A {B 0} B {A 0}}
+        nand3 {A {B vdd C vdd} B {A vdd C vdd} C {A vdd B vdd}}
+        a21oi {A1 {A2 vdd B1 0} A2 {A1 vdd B1 0} B1 {A1 0 A2 0}}
     }
 
     # predriver loads: the kit's clamp cell and its device line
@@ -184,9 +188,11 @@ proc ::effort::gate_deck {set gate corner h} {
     set order [ports $file $cell]
     set half [expr {$vdd / 2.0}]
 
+    # KLU: the AOI21's chain at h = 8 took 3 min against 5 without it, with
+    # the same delays to seven digits
     set lines [list "* Fan-out study: $cell at $corner ($process, $vdd V, $temp C), h = $h" \
         ".lib [dict get $sets $set models] mos_$process" ".include $file" \
-        ".temp $temp" ".options method=gear num_threads=1" \
+        ".temp $temp" ".options method=gear num_threads=1 klu" \
         "vdd vdd 0 $vdd"]
     set k 0
     dict for {input others} [inputs_of $gate] {
@@ -246,7 +252,7 @@ proc ::effort::cin_deck {corner} {
     foreach cell [cin_cell_names] {
         lappend lines ".include [netlist_file ebtaper $cell]"
     }
-    lappend lines ".temp $temp" ".options method=gear num_threads=1" "vdd vdd 0 $vdd"
+    lappend lines ".temp $temp" ".options method=gear num_threads=1 klu" "vdd vdd 0 $vdd"
 
     dict for {name entry} [cin_cells] {
         lassign $entry cell input others
@@ -786,7 +792,7 @@ proc ::effort::plot {outdir pngdir} {
             lassign [dict get $corners $corner $set] process vdd
             set data [file join $outdir plot-$set-$corner.dat]
             set png [file join $pngdir fit_${set}_$corner.png]
-            draw $data {*}[plot_script $values $data $png "$set INV, NAND2, NOR2 at $process, $vdd V"]
+            draw $data {*}[plot_script $values $data $png "$set INV, NAND2, NOR2, NAND3, AOI21 at $process, $vdd V"]
             if {![dict exists $sets $set drives]} continue
 
             set data [file join $outdir plot-drives-$corner.dat]

@@ -1,13 +1,17 @@
 #!/usr/bin/env tclsh
 # Far-bit bench, run by signoff once per corner.  It tiles a bank of 16
-# slices, extracts it with `signoff extract` like every other cell, feeds
-# VDD and VSS only at the outermost nodes of its Metal5 bars that the
-# extracted netlist keeps, clears every bit but bit 7
-# and drives that bit's D alone from a straight ramp of the Liberty's slew.
-# Bit 7's D to PGATE and D to NGATE delays and transitions are compared
-# with the slice's Liberty at the same slew and the stated loads; the
-# largest deviation is farbit.deviation_pct, and the same with the bars fed
-# at their left ends only is printed beside it, unjudged.
+# slices twice, with the bars' port labels at their left and at their right
+# ends, and extracts both with `signoff extract` like every other cell.  The
+# extracted netlist keeps one node per port, so the decks take the left
+# tile's netlist with Magic's own supply networks of the same extraction, in
+# which every junction on the bars is a node, and join each bar's right end
+# to it as Magic joined the port in the right tile.  Every bit but bit 7 is
+# cleared, and that bit's D alone is driven from a straight ramp of the
+# Liberty's slew.  Bit 7's D to PGATE and D to NGATE delays and transitions
+# are compared with the slice's Liberty at the same slew and the stated
+# loads.  The largest deviation with the bars fed at both very ends is
+# farbit.deviation_pct; beside it, unjudged, the same fed at the left ends
+# only and every 75.6 um.
 #
 # The bench checks that the tile is made of the signed-off bank's slices,
 # from the bank's netlist that signoff names.
@@ -37,6 +41,10 @@ namespace eval ::farbit {
     variable stop_ns 4.3
     variable step_ps 5
 
+    # spacing (um) of a feed grid's stripes, the TopMetal1 stripe pitch of
+    # the kit's grid in OpenROAD-flow-scripts
+    variable spacing 75.6
+
     # the figures, each output's delay and transition (slew) on both D
     # edges; D rising turns both outputs down
     variable figures {
@@ -55,70 +63,287 @@ proc ::farbit::config {work} {
         "schematic = \"[file join $work cdl $cell.cdl]\"" "parasitics = \"rc\""] \n]\n
 }
 
-# Tiles, draws the schematic and extracts the bank in work; returns the
-# extracted netlist and Magic's resistance file of the extraction
+# Tiles, draws the schematic and extracts the bank in work/END for each end
+# of the bars that carries their labels; returns a dict of END to the
+# extracted netlist, Magic's own netlist, resistance file and extraction of
+# it, and the tiler's log
 proc ::farbit::build {work} {
     variable root
     variable cell
     variable count
-    ::tile::parts $root $work
-    set fd [open [file join $work tiler.log] w]
-    puts $fd [::tile::layout $root $work $cell $count]
-    close $fd
-    ::tile::netlist $root $work $cell $count
-    set fd [open [file join $work farbit.toml] w]
-    puts -nonewline $fd [config $work]
-    close $fd
-    exec signoff extract --out [file join $work extract] --to [file join $work extracted] \
-        [file join $work farbit.toml] $cell >& [file join $work extract.log]
-    return [list [file join $work extracted $cell.spice] \
-        [file join $work extract cells $cell rc flat.res.ext]]
+    set result {}
+    foreach end {left right} {
+        set dir [file join $work $end]
+        ::tile::parts $root $dir
+        ::tile::layout $root $dir $cell [list $count $end]
+        ::tile::netlist $root $dir $cell $count
+        set fd [open [file join $dir farbit.toml] w]
+        puts -nonewline $fd [config $dir]
+        close $fd
+        exec signoff extract --out [file join $dir extract] --to [file join $dir extracted] \
+            [file join $dir farbit.toml] $cell >& [file join $dir extract.log]
+        set magic [file join $dir extract cells $cell rc flat]
+        dict set result $end [dict create netlist [file join $dir extracted $cell.spice] \
+            magic $magic.spice resistance $magic.res.ext extraction $magic.ext \
+            log [file join $dir log $cell.magic.log]]
+    }
+    return $result
+}
+
+# Length of a unit of a Magic file, in um
+proc ::farbit::scale {text what} {
+    if {![regexp -line {^scale\s+\S+\s+\S+\s+(\S+)\s*$} $text -> scale]
+            || ![string is double -strict $scale] || $scale <= 0} {
+        error "farbit: the $what has no length scale"
+    }
+    return [expr {$scale / 100.0}]
 }
 
 # Nodes of Magic's resistance file: dict of node name to {x y} in um
 proc ::farbit::res_nodes {text} {
-    if {![regexp -line {^scale\s+\S+\s+\S+\s+(\S+)\s*$} $text -> scale]
-            || ![string is double -strict $scale] || $scale <= 0} {
-        error "farbit: the resistance file has no length scale"
-    }
+    set scale [scale $text "resistance file"]
     set nodes {}
     foreach line [split $text \n] {
         if {![string match "rnode *" $line]} continue
         if {![regexp {^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s*$} $line -> name x y]} {
             error "farbit: garbled line of the resistance file: $line"
         }
-        dict set nodes $name [list [expr {$x * $scale / 100.0}] [expr {$y * $scale / 100.0}]]
+        dict set nodes $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
     }
     if {![dict size $nodes]} {error "farbit: the resistance file has no node"}
     return $nodes
 }
 
-# The outermost nodes of a supply on its bar's centre line that the
-# netlist keeps: dict of left and right node and their places left_x and
-# right_x along the bar (um).  The netlist keeps only some nodes of each
-# network, so these may lie a strap or two inside the bar's last junction.
-# supply names the port, bar is its Metal5 rectangle from the LEF.
-proc ::farbit::feeds {nodes netlist supply bar} {
-    if {![regexp "\\m${supply}__(\[A-Za-z0-9_\]+x)\[nt\]\\d+\\M" $netlist -> net]} {
+# Place of a port's node in Magic's extraction, {x y} in um
+proc ::farbit::port_at {text label} {
+    set scale [scale $text extraction]
+    set quoted [string map {. \\.} $label]
+    if {![regexp -line "^port\\s+\"$quoted\"\\s+\\d+\\s+(-?\\d+)\\s+(-?\\d+)\\s+(-?\\d+)\\s+(-?\\d+)\\s+\\S+\\s*\$" \
+            $text -> x1 y1 x2 y2]} {
+        error "farbit: the extraction has no port $label"
+    }
+    return [list [expr {($x1 + $x2) / 2.0 * $scale}] [expr {($y1 + $y2) / 2.0 * $scale}]]
+}
+
+# The bars that the tiler drew, from its log: dict of supply to {x1 y1 x2 y2}
+proc ::farbit::bars {text} {
+    set result {}
+    foreach {- supply rect} [regexp -all -inline -line {^EBTAPER BAR (\w+) (.*)$} $text] {
+        if {[llength $rect] != 4} {error "farbit: garbled bar of $supply: $rect"}
+        foreach value $rect {
+            if {![string is double -strict $value]} {error "farbit: garbled bar of $supply: $rect"}
+        }
+        dict set result $supply $rect
+    }
+    foreach supply {VDD VSS} {
+        if {![dict exists $result $supply]} {error "farbit: the tiler drew no $supply bar"}
+    }
+    return $result
+}
+
+# Distance (um) of a feed at {x y} from the end of bar {x1 y1 x2 y2} that it
+# stands for; a feed off the bar or more than 1 um from that end fails
+proc ::farbit::end_feed {supply at bar side} {
+    lassign $at x y
+    lassign $bar x1 y1 x2 y2
+    if {$y < $y1 || $y > $y2 || $x < $x1 || $x > $x2} {
+        error "farbit: the $supply feed at $x $y lies off its bar"
+    }
+    set distance [expr {$side eq "left" ? $x - $x1 : $x2 - $x}]
+    if {$distance > 1.0} {
+        error [format "farbit: the %s feed lies %.3f um from the bar's %s end" $supply $distance $side]
+    }
+    return $distance
+}
+
+# Magic's name of a supply's network in the extracted netlist
+proc ::farbit::label {netlist supply} {
+    if {![regexp "\\m${supply}__(\[A-Za-z0-9_\]+x)\[nt\]\\d+\\M" $netlist -> label]} {
         error "farbit: the netlist has no resistor network of $supply"
     }
-    lassign $bar x1 y1 x2 y2
-    set centre [expr {($y1 + $y2) / 2.0}]
-    set found {}
+    return $label
+}
+
+# The node of a supply's network in the extracted netlist that Magic calls
+# name, or "" for a node of another net
+proc ::farbit::renamed {name label supply} {
+    if {$name eq $label} {return $supply}
+    if {[string match $label.* $name] && [regexp {^[nt]\d+$} [string range $name [string length $label.] end]]} {
+        return ${supply}__$label[string range $name [string length $label.] end]
+    }
+    return ""
+}
+
+# Resistors of a supply's network in Magic's own netlist, named as the
+# extracted netlist names them: list of {a b ohms}; the port is the supply
+proc ::farbit::network {text label supply} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^R\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b ohms]} continue
+        set names [lsearch -all -inline -not [list [renamed $a $label $supply] [renamed $b $label $supply]] ""]
+        if {[llength $names] == 1} {error "farbit: resistor '$line' joins $supply to another net"}
+        if {[llength $names] == 2} {lappend result [list {*}$names $ohms]}
+    }
+    if {![llength $result]} {error "farbit: Magic's netlist has no resistor of $label"}
+    return $result
+}
+
+# The extracted netlist with a supply's reduced network replaced by Magic's
+# own, in which every junction of the bars is a node; every node of the
+# supply that the netlist keeps must be one of Magic's
+proc ::farbit::unreduced {text cell supply network} {
+    set nodes [dict create $supply 1]
+    foreach resistor $network {
+        dict set nodes [lindex $resistor 0] 1
+        dict set nodes [lindex $resistor 1] 1
+    }
+    set lines {}
+    set inside 0
+    set dropped 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {set inside 1}
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set k 0
+            foreach resistor $network {
+                lappend lines "Rfarbit_${supply}_[incr k] [join $resistor]"
+            }
+            set inside 0
+        }
+        if {$inside && [regexp {^R\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]
+                && [dict exists $nodes $a] && [dict exists $nodes $b]} {
+            incr dropped
+            continue
+        }
+        foreach node [regexp -all -inline "\\m${supply}__\\w+" $line] {
+            if {![dict exists $nodes $node]} {error "farbit: node $node is not in Magic's network of $supply"}
+        }
+        lappend lines $line
+    }
+    if {!$dropped} {error "farbit: the netlist has no resistor of $supply's network"}
+    return [join $lines \n]
+}
+
+# A node's place and kind, a device's terminal (t) or a junction (n), by
+# by which nodes of two extractions correspond
+proc ::farbit::place {name at} {
+    if {![regexp {\.([nt])\d+$} $name -> kind]} {error "farbit: node $name is no terminal or junction"}
+    return [format "%.3f %.3f %s" {*}$at $kind]
+}
+
+# This extraction's network (label, nodes, network as {a b ohms}) with the
+# other extraction's port (text, other_label, other_nodes) joined to it.
+# Magic puts a port's node on the bar and splits the resistor of the bar
+# segment beside it there, so the resistors from the port through nodes
+# that this extraction lacks, up to the first nodes at places that it has,
+# are added, and the segment that they split is taken out.  The port
+# becomes SUPPLY_RIGHT and the nodes between SUPPLY_RIGHT_K.
+proc ::farbit::attachment {text other_label other_nodes label nodes supply network} {
+    set places {}
     dict for {name at} $nodes {
-        lassign $at x y
-        if {![regexp "^[string map {. \\.} $net]\\.(\[nt\]\\d+)\$" $name -> suffix]} continue
-        if {abs($y - $centre) > 0.003 || $x < $x1 - 0.003 || $x > $x2 + 0.003} continue
-        set node ${supply}__$net$suffix
-        if {[regexp "\\m[string map {\[ \\\[ \] \\\]} $node]\\M" $netlist]} {
-            lappend found [list $x $node]
+        set node [renamed $name $label $supply]
+        if {$node eq "" || $node eq $supply} continue
+        dict lappend places [place $name $at] $node
+    }
+    set resistors {}
+    foreach line [split $text \n] {
+        if {![regexp {^R\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b ohms]} continue
+        if {[renamed $a $other_label $supply] ne "" && [renamed $b $other_label $supply] ne ""} {
+            lappend resistors [list $a $b $ohms]
         }
     }
-    if {[llength $found] < 2} {error "farbit: $supply has fewer than two nodes on its bar"}
-    set found [lsort -real -index 0 $found]
-    lassign [lindex $found 0] left_x left
-    lassign [lindex $found end] right_x right
-    return [dict create left $left right $right left_x $left_x right_x $right_x]
+
+    # from the port through the nodes that this extraction lacks
+    set names [dict create $other_label ${supply}_RIGHT]
+    set queue [list $other_label]
+    set used {}
+    set added {}
+    while {[llength $queue]} {
+        set queue [lassign $queue from]
+        set k -1
+        foreach resistor $resistors {
+            incr k
+            lassign $resistor a b ohms
+            if {$a eq $from} {
+                set to $b
+            } elseif {$b eq $from} {
+                set to $a
+            } else {
+                continue
+            }
+            if {[dict exists $used $k]} continue
+            dict set used $k 1
+            if {![dict exists $names $to]} {
+                if {![dict exists $other_nodes $to]} {error "farbit: node $to has no place"}
+                set place [place $to [dict get $other_nodes $to]]
+                if {[dict exists $places $place]} {
+                    if {[llength [dict get $places $place]] != 1} {
+                        error "farbit: more than one node of $supply at $place"
+                    }
+                    dict set names $to [lindex [dict get $places $place] 0]
+                } else {
+                    dict set names $to ${supply}_RIGHT_[dict size $names]
+                    lappend queue $to
+                }
+            }
+            lappend added [list [dict get $names $from] [dict get $names $to] $ohms]
+        }
+    }
+
+    # each node between splits one segment of this network in two
+    set result $network
+    foreach new [lsearch -all -inline -glob [dict values $names] ${supply}_RIGHT_*] {
+        set ends {}
+        foreach resistor $added {
+            lassign $resistor a b ohms
+            if {$b eq $new} {lassign [list $b $a] a b}
+            if {$a ne $new || [string match ${supply}_RIGHT* $b]} continue
+            lappend ends $b $ohms
+        }
+        if {[llength $ends] != 4} {error "farbit: the port $other_label joins $supply other than on one segment"}
+        lassign $ends a ra b rb
+        set whole [expr {$ra + $rb}]
+        set matches {}
+        set k -1
+        foreach resistor $result {
+            incr k
+            lassign $resistor x y ohms
+            if {(($x eq $a && $y eq $b) || ($x eq $b && $y eq $a)) && abs($ohms - $whole) <= 1e-3 * $whole} {
+                lappend matches $k
+            }
+        }
+        if {[llength $matches] != 1} {error "farbit: $supply has no one segment from $a to $b of $whole ohms"}
+        set index [lindex $matches 0]
+        set result [lreplace $result $index $index]
+    }
+    if {![llength $added]} {error "farbit: the port $other_label joins no node"}
+    return [concat $result $added]
+}
+
+# The nodes on a bar's centre line nearest the points every spacing um from
+# its left end, the end itself left out: list of {node offset_um}
+proc ::farbit::stripes {nodes label supply bar spacing} {
+    lassign $bar x1 y1 x2 y2
+    set centre [expr {($y1 + $y2) / 2.0}]
+    set line {}
+    dict for {name at} $nodes {
+        lassign $at x y
+        set node [renamed $name $label $supply]
+        if {$node eq "" || $node eq $supply} continue
+        if {abs($y - $centre) > 0.003 || $x < $x1 || $x > $x2} continue
+        lappend line [list $x $node]
+    }
+    if {![llength $line]} {error "farbit: $supply has no node on its bar"}
+    set result {}
+    for {set k 1} {$x1 + $k * $spacing <= $x2} {incr k} {
+        set want [expr {$x1 + $k * $spacing}]
+        set best ""
+        foreach point $line {
+            set offset [expr {abs([lindex $point 0] - $want)}]
+            if {$best eq "" || $offset < [lindex $best 1]} {set best [list [lindex $point 1] $offset]}
+        }
+        lappend result $best
+    }
+    return $result
 }
 
 # The netlist with extra ports on inner nodes, after the existing ones
@@ -252,9 +477,12 @@ proc ::farbit::deck {corner vdd header netlist cell ports feeds sources loads} {
             ".meas tran ${output}_fall_slew trig v($output) val=$high fall=1 targ v($output) val=$low fall=1" \
             ".meas tran ${output}_rise_slew trig v($output) val=$low rise=1 targ v($output) val=$high rise=1"
     }
-    # KLU solves the bank's matrix in half the time of ngspice's default
+    # KLU solves the bank's matrix in half the time of ngspice's default,
+    # but its operating point of the bank fed at both ends failed at the
+    # slow corner without a path to ground from every node; the shunt gives
+    # one and left every figure the same to seven digits as without KLU
     lappend lines ".meas tran input_slew trig v(d) val=$low rise=1 targ v(d) val=$high rise=1" \
-        ".options method=gear num_threads=1 klu" ".tran 1p ${stop_ns}n 0 ${step_ps}p" ".end"
+        ".options method=gear num_threads=1 klu rshunt=1e12" ".tran 1p ${stop_ns}n 0 ${step_ps}p" ".end"
     return [join $lines \n]\n
 }
 
@@ -318,9 +546,11 @@ proc ::farbit::report {runs table} {
             lappend lines [format "%s_%s_ns = %.4f" $feed $figure [dict get $measured $figure]] \
                 [format "%s_%s_pct = %.2f" $feed $figure [dict get $deviations $figure]]
         }
+        # two decimals: the tile's extraction numbers its nodes anew each
+        # run, which moved the third decimal by one between runs
         lassign [largest $deviations] - size
         set name [expr {$feed eq "ends" ? "deviation_pct" : "deviation_${feed}_pct"}]
-        lappend lines [format "%s = %.3f" $name $size]
+        lappend lines [format "%s = %.2f" $name $size]
     }
     return [join $lines \n]
 }
@@ -340,64 +570,100 @@ proc ::farbit::main {} {
     set table [liberty [file join $root build lib ebtaper_slice_$corner.lib] $loads]
 
     set built [build $work]
-    same_slices $signed [::jobs::read_file [lindex $built 0]] $count
+    same_slices $signed [::jobs::read_file [dict get $built left netlist]] $count
     measure $corner $work $built $loads $table
 }
 
-# Feeds the built bank at both ends of its bars and at their left ends
-# only, runs both decks and prints the figures
+# The bank of the left-labelled extraction with Magic's own supply networks,
+# each bar's right end joined as in the right-labelled one, and the nodes
+# that the decks feed as extra ports; returns {text ports feeds sources
+# places}, where feeds maps each port to a deck node, sources each way of
+# feeding to its nodes and levels, and places are the printed lines of the
+# feeds' distances from the ends and from the stripes
+proc ::farbit::fed_bank {built} {
+    variable cell
+    variable spacing
+    set files {}
+    foreach end {left right} {
+        foreach kind {netlist magic resistance extraction log} {
+            dict set files $end $kind [::jobs::read_file [dict get $built $end $kind]]
+        }
+    }
+    set text [dict get $files left netlist]
+    set nodes [res_nodes [dict get $files left resistance]]
+    set other_nodes [res_nodes [dict get $files right resistance]]
+    set bars [bars [dict get $files left log]]
+    if {$bars ne [bars [dict get $files right log]]} {error "farbit: the two tiles' bars differ"}
+
+    set ports [::jobs::ports $text $cell]
+    set extra {}
+    set feeds {}
+    set sources [dict create ends {} left {} grid {}]
+    set places {}
+    foreach supply {VDD VSS} {
+        set level [expr {$supply eq "VDD" ? "vdd" : 0}]
+        set name [string tolower $supply]
+        set bar [dict get $bars $supply]
+        set label [label $text $supply]
+        set other_label [label [dict get $files right netlist] $supply]
+        set left_end [end_feed $supply [port_at [dict get $files left extraction] $label] $bar left]
+        set right_end [end_feed $supply [port_at [dict get $files right extraction] $other_label] $bar right]
+
+        # the right end joined to this network as Magic joined it there
+        set network [attachment [dict get $files right magic] $other_label $other_nodes \
+            $label $nodes $supply [network [dict get $files left magic] $label $supply]]
+        set text [unreduced $text $cell $supply $network]
+
+        dict set feeds $supply ${name}_left
+        dict set feeds ${supply}_RIGHT ${name}_right
+        lappend extra ${supply}_RIGHT
+        foreach feed {ends left grid} {dict set sources $feed ${name}_left $level}
+        dict set sources ends ${name}_right $level
+
+        set worst 0
+        set k 0
+        foreach stripe [stripes $nodes $label $supply $bar $spacing] {
+            lassign $stripe node offset
+            lappend extra $node
+            dict set feeds $node ${name}_grid[incr k]
+            dict set sources grid ${name}_grid$k $level
+            set worst [expr {max($worst, $offset)}]
+        }
+        lappend places [format "%s_end_feeds_um = %.3f %.3f" $name $left_end $right_end] \
+            [format "%s_grid_offset_um = %.3f" $name $worst]
+    }
+    return [list [with_ports $text $cell $extra] [list {*}$ports {*}$extra] $feeds $sources $places]
+}
+
+# Feeds the built bank at both ends of its bars, at their left ends only
+# and every stripe pitch, runs the three decks and prints the figures
 proc ::farbit::measure {corner work built loads table} {
     variable cell
-    lassign $built netlist resistance
-    set text [::jobs::read_file $netlist]
-    set nodes [res_nodes [::jobs::read_file $resistance]]
-    set bars [dict get [::hv::lef_pins [file join $work lef $cell.lef] $cell Metal5] pins]
-    set feeds {}
-    foreach supply {VDD VSS} {
-        set rects [dict get $bars $supply]
-        if {[llength $rects] != 1} {error "farbit: the bank has no one $supply bar"}
-        dict set feeds $supply [feeds $nodes $text $supply [lindex $rects 0]]
-    }
-
-    # the bank with the bars' end nodes as ports, left then right
-    set extra {}
-    foreach supply {VDD VSS} {
-        foreach side {left right} {lappend extra [dict get $feeds $supply $side]}
-    }
-    if {[llength [lsort -unique $extra]] != 4} {error "farbit: the bars' end nodes are not four"}
+    lassign [fed_bank $built] text ports feeds sources places
     set fed [file join $work fed.spice]
     set fd [open $fed w]
-    puts -nonewline $fd [with_ports $text $cell $extra]
+    puts -nonewline $fd $text
     close $fd
-    set ports [list {*}[::jobs::ports $text $cell] VDD_LEFT VDD_RIGHT VSS_LEFT VSS_RIGHT]
 
     set vdd $::env(SIGNOFF_VDD)
     set dirs {}
-    set ends [dict create VDD_LEFT vdd_left VDD_RIGHT vdd_right VSS_LEFT vss_left VSS_RIGHT vss_right]
-    foreach feed {ends left} {
-        set sources [dict create vdd_left vdd vss_left 0]
-        if {$feed eq "ends"} {
-            dict set sources vdd_right vdd
-            dict set sources vss_right 0
-        }
+    foreach feed {ends left grid} {
         set dir [file join $work $feed]
         file mkdir $dir
         set fd [open [file join $dir farbit.sp] w]
-        puts -nonewline $fd [deck $corner $vdd $::env(SIGNOFF_HEADER) $fed $cell $ports $ends $sources $loads]
+        puts -nonewline $fd [deck $corner $vdd $::env(SIGNOFF_HEADER) $fed $cell $ports $feeds \
+            [dict get $sources $feed] $loads]
         close $fd
         lappend dirs $dir
     }
-    ::jobs::run $dirs farbit.sp farbit.log 2
+    ::jobs::run $dirs farbit.sp farbit.log 3
 
     set runs {}
-    foreach feed {ends left} dir $dirs {
+    foreach feed {ends left grid} dir $dirs {
         lappend runs $feed [measures [::jobs::read_file [file join $dir farbit.log]]]
     }
     puts [report $runs $table]
-    foreach supply {VDD VSS} {
-        puts [format "%s_feeds_um = %.2f %.2f" [string tolower $supply] \
-            [dict get $feeds $supply left_x] [dict get $feeds $supply right_x]]
-    }
+    puts [join $places \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

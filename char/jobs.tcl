@@ -131,3 +131,27 @@ proc ::jobs::drain {pipe} {
         lappend ended $pipe
     }
 }
+
+# One deck of a bench per corner in OUTDIR/CORNER, run side by side: deck and
+# parse are command prefixes called with the corner and with the log's
+# text; returns a dict corner -> parsed figures.  who names the bench in
+# errors.
+proc ::jobs::per_corner {outdir corners name deck parse who} {
+    set dirs {}
+    foreach corner $corners {
+        set dir [file join $outdir $corner]
+        file mkdir $dir
+        set fd [open [file join $dir $name.sp] w]
+        puts $fd [{*}$deck $corner]
+        close $fd
+        lappend dirs $dir
+    }
+    if {[catch {run $dirs $name.sp $name.log} message]} {
+        error "$who: $message"
+    }
+    set report {}
+    foreach corner $corners {
+        dict set report $corner [{*}$parse [read_file [file join $outdir $corner $name.log]]]
+    }
+    return $report
+}

@@ -35,7 +35,8 @@ namespace eval ::liberty {
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
 
     # logic cells: function, footprint, the level of the other inputs that
-    # lets each input through, and the drive, by which the loads scale
+    # lets each input through, the slowest where several do, and the drive,
+    # by which the loads scale; the output is Y and inverts unless given
     variable cells {
         ebtaper_inv_1 {function "!A" footprint inv inputs {A {}}}
         ebtaper_inv_2 {function "!A" footprint inv inputs {A {}} drive 2}
@@ -43,6 +44,11 @@ namespace eval ::liberty {
         ebtaper_inv_8 {function "!A" footprint inv inputs {A {}} drive 8}
         ebtaper_nand2_1 {function "!(A&B)" footprint nand2 inputs {A {B 1} B {A 1}}}
         ebtaper_nor2_1 {function "!(A|B)" footprint nor2 inputs {A {B 0} B {A 0}}}
+        ebtaper_nand3_1 {function "!(A&B&C)" footprint nand3
+            inputs {A {B 1 C 1} B {A 1 C 1} C {A 1 B 1}}}
+        ebtaper_a21oi_1 {function "!((A1&A2)|B1)" footprint a21oi
+            inputs {A1 {A2 1 B1 0} A2 {A1 1 B1 0} B1 {A1 1 A2 0}}}
+        ebtaper_buf_1 {function "A" footprint buf inputs {A {}} output X sense positive_unate}
     }
     variable latches {ebtaper_dlhrq_1}
     variable ties {
@@ -119,6 +125,18 @@ proc ::liberty::drive {cell} {
     return 1
 }
 
+proc ::liberty::output {cell} {
+    variable cells
+    if {[dict exists $cells $cell output]} {return [dict get $cells $cell output]}
+    return Y
+}
+
+proc ::liberty::sense {cell} {
+    variable cells
+    if {[dict exists $cells $cell sense]} {return [dict get $cells $cell sense]}
+    return negative_unate
+}
+
 proc ::liberty::cell_loads {cell} {
     variable loads
     set drive [drive $cell]
@@ -168,8 +186,7 @@ proc ::liberty::deck {cell corner} {
         switch -- $port {
             VDD {lappend nodes vdd}
             VSS {lappend nodes 0}
-            Y {lappend nodes y}
-            default {lappend nodes [string tolower $port]}
+            default {lappend nodes [expr {$port eq [output $cell] ? "y" : [string tolower $port]}]}
         }
     }
     lappend lines "xdut $nodes $cell" "cload y 0 \{cl\}" ".control"
@@ -188,8 +205,13 @@ proc ::liberty::deck {cell corner} {
             "echo \"leak $k \$&leak_$k\"" "destroy all"
     }
 
-    # table points of every arc
+    # Table points of every arc.  The input rises in the first window and
+    # falls in the second, so an inverting output falls first, and a
+    # positive-unate one rises first.
     lappend lines "option abstol=1e-12"
+    set inverting [expr {[sense $cell] eq "negative_unate"}]
+    set fall_edge [expr {$inverting ? "rise" : "fall"}]
+    set rise_edge [expr {$inverting ? "fall" : "rise"}]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
@@ -205,15 +227,17 @@ proc ::liberty::deck {cell corner} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 lassign [timing [lindex $slews $i] [lindex $loads $j] $drive] ramp width t0 t1 t2 step
                 set id ${pin}_${i}_$j
+                lassign [expr {$inverting ? [list $t0 $t1 $t1 $t2] : [list $t1 $t2 $t0 $t1]}] \
+                    fall_from fall_to rise_from rise_to
                 lappend lines "alterparam ramp=[fmt $ramp]" "alterparam width=[fmt $width]" \
                     "alterparam cl=[fmt [expr {[lindex $loads $j] * 1e-12}]]" "reset" \
                     "tran [fmt [expr {$step / 10.0}]] [fmt $t2] 0 [fmt $step]" \
-                    "meas tran df_$id trig v($in) val=$half rise=1 targ v(y) val=$half fall=1" \
-                    "meas tran dr_$id trig v($in) val=$half fall=1 targ v(y) val=$half rise=1" \
+                    "meas tran df_$id trig v($in) val=$half $fall_edge=1 targ v(y) val=$half fall=1" \
+                    "meas tran dr_$id trig v($in) val=$half $rise_edge=1 targ v(y) val=$half rise=1" \
                     "meas tran sf_$id trig v(y) val=$high fall=1 targ v(y) val=$low fall=1" \
                     "meas tran sr_$id trig v(y) val=$low rise=1 targ v(y) val=$high rise=1" \
-                    "meas tran ef_$id integ i(vdd) from=[fmt $t0] to=[fmt $t1]" \
-                    "meas tran er_$id integ i(vdd) from=[fmt $t1] to=[fmt $t2]" \
+                    "meas tran ef_$id integ i(vdd) from=[fmt $fall_from] to=[fmt $fall_to]" \
+                    "meas tran er_$id integ i(vdd) from=[fmt $rise_from] to=[fmt $rise_to]" \
                     "meas tran qr_$id integ i($source) from=[fmt $t0] to=[fmt $t1]" \
                     "meas tran qf_$id integ i($source) from=[fmt $t1] to=[fmt $t2]" \
                     "echo \"point $pin $i $j \$&dr_$id \$&df_$id \$&sr_$id \$&sf_$id \$&er_$id \$&ef_$id \$&qr_$id \$&qf_$id\"" \
@@ -335,12 +359,15 @@ proc ::liberty::figures {measures cell corner} {
     }
 
     set pins {}
+    set inverting [expr {[sense $cell] eq "negative_unate"}]
     dict for {pin side} [dict get $cells $cell inputs] {
-        # leakage in the window after each edge, in its final state
+        # leakage in the window after each output edge, in its final state
         set high [dict merge $side [list $pin 1]]
         set low [dict merge $side [list $pin 0]]
         set leak_high [expr {[dict get $leak [when [ordered $high $inputs]]] * 1e-12}]
         set leak_low [expr {[dict get $leak [when [ordered $low $inputs]]] * 1e-12}]
+        lassign [expr {$inverting ? [list $leak_low $leak_high] : [list $leak_high $leak_low]}] \
+            leak_rise leak_fall
         foreach name $tables {set $name {}}
         for {set i 0} {$i < [llength $slews]} {incr i} {
             foreach name $tables {set row_$name {}}
@@ -350,9 +377,9 @@ proc ::liberty::figures {measures cell corner} {
                 lassign [timing [lindex $slews $i] [lindex $loads $j] $drive] ramp width t0 t1 t2
                 set load [expr {[lindex $loads $j] * 1e-12}]
                 # the supply current integrals are negative while it delivers
-                set rise_energy [expr {-$rise_supply * $vdd - $leak_low * ($t2 - $t1)
+                set rise_energy [expr {-$rise_supply * $vdd - $leak_rise * ($t2 - $t1)
                                        - $load * $vdd * $vdd}]
-                set fall_energy [expr {-$fall_supply * $vdd - $leak_high * ($t1 - $t0)}]
+                set fall_energy [expr {-$fall_supply * $vdd - $leak_fall * ($t1 - $t0)}]
                 lappend row_cell_rise [expr {$rise * 1e9}]
                 lappend row_cell_fall [expr {$fall * 1e9}]
                 lappend row_rise_transition [expr {$rise_slew * 1e9}]
@@ -489,14 +516,14 @@ proc ::liberty::write {corner results} {
                 "      fall_capacitance : [fmt [dict get $p fall_capacitance]];" \
                 "    \}"
         }
-        lappend lines "    pin (Y) \{" \
+        lappend lines "    pin ([output $cell]) \{" \
             "      direction : output;" \
             "      function : \"[dict get $info function]\";" \
             "      max_capacitance : [lindex [cell_loads $cell] end];"
         dict for {pin p} [dict get $figures pins] {
             lappend lines "      timing () \{" \
                 "        related_pin : \"$pin\";" \
-                "        timing_sense : negative_unate;" \
+                "        timing_sense : [sense $cell];" \
                 "        timing_type : combinational;"
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines [table 8 $name delay_7x7 [dict get $p $name] [cell_loads $cell]]

@@ -15,7 +15,10 @@ namespace eval ::verilog {
     variable entry_slew 0.15
     variable entry_loads {7 2 3 1}
     variable check_entry {1 1}
-    variable primitives {inv not nand2 nand nor2 nor}
+    variable primitives {inv not buf buf nand2 nand nand3 nand nor2 nor}
+    # footprints that no one primitive models: their gates, as primitive,
+    # output and inputs, on wires named after the footprint
+    variable networks {a21oi {{and a21oi_and A1 A2} {nor Y a21oi_and B1}}}
     variable checks {setup_falling hold_falling recovery_falling removal_falling min_pulse_width}
 }
 
@@ -158,6 +161,7 @@ proc ::verilog::cells {text} {
 
 proc ::verilog::module {cell info lib} {
     variable primitives
+    variable networks
     set footprint [dict get $info footprint]
     if {$footprint eq "dlhrq"} {
         return [latch $cell $info $lib]
@@ -168,25 +172,48 @@ proc ::verilog::module {cell info lib} {
     if {$footprint in {tiehi tielo}} {
         return [tie $cell $info $lib]
     }
-    if {![dict exists $primitives $footprint]} {
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    if {[llength $outputs] != 1} {error "verilog: $cell: outputs $outputs, not one"}
+    set output [lindex $outputs 0]
+    if {[dict exists $primitives $footprint]} {
+        set gates [list [list [dict get $primitives $footprint] $output {*}$inputs]]
+    } elseif {[dict exists $networks $footprint]} {
+        set gates [dict get $networks $footprint]
+    } else {
         error "verilog: $cell: no primitive for footprint $footprint"
     }
-    set inputs [dict get $info inputs]
-    lassign [dict get $info entries Y [lindex $inputs 0]] slew load
+    lassign [dict get $info entries $output [lindex $inputs 0]] slew load
     set lines [list \
         "// $cell, written by char/verilog.tcl from [file tail $lib]; do not edit" \
         "// Specify delays are cell_rise and cell_fall at input slew $slew ns and load $load pF." \
         "`timescale 1ns/1ps" "`celldefine" \
-        "module $cell (Y, [join $inputs {, }]);" \
-        "  output Y;"]
+        "module $cell ($output, [join $inputs {, }]);" \
+        "  output $output;"]
     foreach pin $inputs {lappend lines "  input $pin;"}
-    lappend lines "" "  [dict get $primitives $footprint] (Y, [join $inputs {, }]);" "" "  specify"
+    set wires {}
+    foreach gate $gates {
+        set net [lindex $gate 1]
+        if {$net ni $inputs && $net ne $output && $net ni $wires} {lappend wires $net}
+    }
+    foreach net $wires {lappend lines "  wire $net;"}
+    lappend lines ""
+    foreach gate $gates {
+        set ports [lrange $gate 1 end]
+        foreach net $ports {
+            if {$net ni $inputs && $net ne $output && $net ni $wires} {
+                error "verilog: $cell: the $footprint model names $net, no pin of the cell"
+            }
+        }
+        lappend lines "  [lindex $gate 0] ([join $ports {, }]);"
+    }
+    lappend lines "" "  specify"
     foreach pin $inputs {
-        lassign [dict get $info delays Y $pin] rise fall
+        lassign [dict get $info delays $output $pin] rise fall
         foreach {edge value} [list rise $rise fall $fall] {
             if {$value eq ""} {error "verilog: $cell: no cell_$edge table for $pin"}
         }
-        lappend lines "    ($pin => Y) = ($rise, $fall);"
+        lappend lines "    ($pin => $output) = ($rise, $fall);"
     }
     lappend lines "  endspecify" "endmodule" "`endcelldefine"
     return [join $lines \n]

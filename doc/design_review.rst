@@ -66,7 +66,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The bank that ``make`` builds and the sign-off judges is ebtaper_bank2 (The bank, Why the sign-off judges two slices). arcs:ebtaper_bank2 runs every delay, slew, capacitance and leakage item and passes them at both corners; its energy items of bit 1 are 'tool:' rows. Larger N is covered by ``tclsh macro/scaling.tcl`` (drc and lvs of 4, 16 and 64 slices), the test bank-wiring and the far-bit bench, a [[bench]] of the sign-off with the spec row bank_far_bit, which passes at both corners (2.91% at typ_3p30V_25C, 2.38% at slow_3p00V_25C, with the feed points that the extracted netlist keeps; The bank, Far bit of a long bank). ``.ci/run`` on a clean clone with an empty HOME, on 8 cores and on 2, with the times of each phase and the longest tool runs, is in The bank, Budget.
    * - R19
      - Datasheets written before any sign-off have no spec figures to show.
-     - Not built yet (datasheets).
+     - The pages print the specification's figures from char/results/spec.csv, which ``make spec`` renews with ``signoff sim`` on the taper, power-up and far-bit benches (char/spec_results.tcl). tests/results.test runs after ``signoff run signoff/ebtaper.toml`` in ``make check`` and compares every figure of the file with the run's report.json and values.csv within its printed precision; tests/spec_results.test holds its cases, among them a figure one unit of its last digit off in either direction. The pages and pictures are committed views that the sign-off's rebuilt check compares with a fresh ``make``.
    * - R20
      - With only a cell leakage, the sign-off puts every rest state of the bank into one operating point.
      - char/bank.tcl gives the bank's Liberty the leakage of each of the 19 states that its vectors reach, each ``when`` naming every input of both bits (tests bank-leakage-states, bank-leakage-bad, bank-config-vectors, bank-walk, bank-leakage-built). The sign-off's leakage check draws three states, one bank each, and passes at both corners; the deck run alone on two cores took 2.95 s (typ_3p30V_25C) and 2.88 s (slow_3p00V_25C).
@@ -75,10 +75,28 @@ Each finding of the design review of the architecture is listed with the test or
      - Not built yet (hot corners).
    * - R22
      - A datasheet page with every arc at every corner does not fit one sheet.
-     - Not built yet (datasheets).
+     - char/datasheet.tcl gives full tables of every delay arc of a row cell, and of D to PGATE and D to NGATE of the slice and the bank, at the typical and the slowest corner, one point of every other arc and check per input, and the Liberty files for the rest; each corner adds a column, not rows. The test datasheet-four-corners writes the slice's and the bank's pages with four corners (the slow corner's files copied as the two hot corners): 69 and 70 lines. datasheet-limit shows that a page over the limit fails with its length instead of dropping a row.
    * - R23
      - The hot corners double the characterisation and model checks, which CI on 2 cores may not hold.
-     - Not built yet (hot corners). Projected from this release's two CI runs (The bank, Budget), four corners would take about 75 minutes on 2 cores and 33 minutes on 8, over both budgets, so the hot corners wait for a cheaper characterisation or bank arcs check.
+     - Not built yet (hot corners). Projected from this release's two CI runs (The bank, Budget), four corners would take about 75 minutes on 2 cores and 33 minutes on 8, over both budgets, so the hot corners wait for a cheaper characterisation or bank arcs check. The NAND3, AOI21 and buffer made it worse before any corner was added: the clean-clone CI run with them took 33 min 20 s on 8 cores with other runs sharing the machine for some minutes of it, and 30 min 18 s on the idle machine after the change below (``make`` 629 s, tests 647 s, sign-off 465 s), over the 25 minutes. The fan-out study that the drift test reruns now measures two more gates on both cell sets, and its longest deck, the AOI21's chain at h = 8, took 5 min alone; its decks now use KLU (3 min, the same delays).
+   * - R24
+     - The far-bit row names a bank fed at the very ends of its bars, but the bench fed the outermost nodes that the reduced netlist keeps, about 38 um inside the ends, and passed where the ends miss.
+     - char/farbit.tcl extracts the 16-slice tile twice, with the bars' port labels at their left and at their right ends, and feeds both ends of each bar (The bank, Far bit of a long bank). The test farbit-end-feed fails a feed just past 1 um from its end, farbit-port-at-bad a missing port node, farbit-res-nodes-bad a garbled resistance file and farbit-attachment-bad a right end that does not join the network. spec:bank_far_bit in ``signoff run signoff/ebtaper.toml``.
+   * - R25
+     - TopMetal bars inside the bank would block or miss the kit's TopMetal grid.
+     - The bars stay on Metal5, widened to 3.0 um in the slice's spines (The slice, Layout), and the test block's TopMetal1 straps cross the bank and join them through TopVia1 (routed). ``make shuttle-drc`` lists M5.k on the bank alone as a global-density miss row, and its report shows no M5Fil.k marker (Shuttle DRC).
+   * - R26
+     - A level-up whose core supply is lost keeps its last output, so a RESET_B brought in through it can stay released.
+     - Not built yet (ebtaper_lsup_1); the locked row lsup_vddl_loss is pending.
+   * - R27
+     - pdngen and the routers cannot reach a VDDL pin inside a row cell.
+     - Not built yet (ebtaper_lsup_1 in the test block).
+   * - R28
+     - The fan-out study holds only the two 25 C corners, so the taper rows cannot be judged at the hot corners.
+     - Not built yet (hot corners).
+   * - R29
+     - The level-up must be sized at ss, 125 C, VDDL 1.08 V and VDD 3.6 V, where the kit's own level-up misses lsup_delay.
+     - Not built yet (ebtaper_lsup_1); the locked row lsup_delay is pending.
 
 Second review of the plan
 -------------------------

@@ -5,7 +5,10 @@
 // drives pgate[k] and ngate[k] from d[k] while its stored enable is high,
 // and turns both drivers off while it is low.  drive is oe[0] through a
 // taper of X2, X4 and X8 stages, and oe_n[0] and oe_n[1] are oe[0] and
-// oe[1] inverted by a NAND2 and a NOR2 whose other input is tied.
+// oe[1] inverted by a NAND2 and a NOR2 whose other input is tied.  Two
+// status outputs decode the stored enables: both_n is low while en is high
+// and both pads are enabled, and idle is high while neither pad 1 nor, with
+// en high, pad 0 is enabled.
 // Structural, on the Ebtaper row cells and the hard block ebtaper_bank2.
 module ebtaper_padctl (
     input        a,
@@ -16,6 +19,8 @@ module ebtaper_padctl (
     output [1:0] oe,
     output       drive,
     output [1:0] oe_n,
+    output       both_n,
+    output       idle,
     output [1:0] pgate,
     output [1:0] ngate
 );
@@ -23,6 +28,7 @@ module ebtaper_padctl (
     wire [1:0] hit;
     wire taper1, taper2, one, zero;
     wire gate_n, bank_gate, reset_n, bank_reset_b;
+    wire en_b;
 
     ebtaper_inv_1 u_a (.A(a), .Y(a_n));
     ebtaper_inv_1 u_en (.A(en), .Y(en_n));
@@ -58,4 +64,9 @@ module ebtaper_padctl (
     ebtaper_tielo u_zero (.Y(zero));
     ebtaper_nand2_1 u_oe0_n (.A(oe[0]), .B(one), .Y(oe_n[0]));
     ebtaper_nor2_1 u_oe1_n (.A(oe[1]), .B(zero), .Y(oe_n[1]));
+
+    // status of the stored enables, en through a buffer
+    ebtaper_buf_1 u_en_b (.A(en), .X(en_b));
+    ebtaper_nand3_1 u_both_n (.A(oe[0]), .B(oe[1]), .C(en_b), .Y(both_n));
+    ebtaper_a21oi_1 u_idle (.A1(oe[0]), .A2(en_b), .B1(oe[1]), .Y(idle));
 endmodule

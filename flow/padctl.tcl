@@ -20,8 +20,8 @@ set design ebtaper_padctl
 set out build/flow
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1
-           ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
-           ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
+           ebtaper_nor2_1 ebtaper_nand3_1 ebtaper_a21oi_1 ebtaper_buf_1 ebtaper_dlhrq_1
+           ebtaper_tiehi ebtaper_tielo ebtaper_tap ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 set bank ebtaper_bank2
 file mkdir $out
 
@@ -54,7 +54,26 @@ set y1 [expr {$y0 + $rows * $height}]
 initialize_floorplan -site $site \
     -die_area [list 0 0 [expr {$x1 + $x0}] [expr {$y1 + $y0}]] \
     -core_area [list $x0 $y0 $x1 $y1]
-source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+
+# routing tracks from the template.  Each layer gets its pitch and offset
+# in both directions, as OpenROAD does with a LEF pitch, counted from the
+# die's origin.
+set tracks [dict get $template tracks]
+foreach layer [[ord::get_db_tech] getLayers] {
+    set name [string tolower [$layer getName]]
+    if {![dict exists $tracks $name]} continue
+    set direction [string tolower [$layer getDirection]]
+    if {$direction ne [dict get $tracks $name direction]} {
+        error "padctl: [$layer getName] runs $direction in the technology LEF, [dict get $tracks $name direction] in the template"
+    }
+    set pitch [dict get $tracks $name pitch]
+    set offset [dict get $tracks $name offset]
+    make_tracks [$layer getName] -x_pitch $pitch -x_offset $offset -y_pitch $pitch -y_offset $offset
+    dict unset tracks $name
+}
+if {[dict size $tracks] > 0} {
+    error "padctl: no layer [dict keys $tracks] in the technology LEF"
+}
 
 # the bank, centred across the core, its halo reaching the first row kept
 set grid [dict get $template grid]
@@ -89,7 +108,7 @@ pdngen
 
 # the outputs on the bottom edge below the bank, the inputs on the others
 set_io_pin_constraint -pin_names {pgate[*] ngate[*]} -region bottom:*
-set_io_pin_constraint -pin_names {a en gate reset_b d[*] oe[*] drive oe_n[*]} -region top:*
+set_io_pin_constraint -pin_names {a en gate reset_b d[*] oe[*] drive oe_n[*] both_n idle} -region top:*
 
 # placement, then every empty site filled
 place_pins -hor_layers Metal3 -ver_layers Metal2

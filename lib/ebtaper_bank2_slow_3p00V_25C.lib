@@ -75,81 +75,81 @@ library (ebtaper_bank2_slow_3p00V_25C) {
   }
   cell (ebtaper_bank2) {
     area : 1313.4336;
-    cell_leakage_power : 4.79302;
+    cell_leakage_power : 4.76518;
     leakage_power () {
-      value : 4.56368;
+      value : 4.34586;
       when : "!D[0]&!OE[0]&!GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.55735;
+      value : 4.3994;
       when : "D[0]&OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 5.47928;
+      value : 5.28511;
       when : "D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.47742;
+      value : 4.43246;
       when : "!D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.46676;
+      value : 4.43246;
       when : "!D[0]&OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.50939;
+      value : 4.4964;
       when : "!D[0]&!OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 5.48994;
+      value : 5.34906;
       when : "D[0]&!OE[0]&!GATE[0]&RESET_B[0]&!PGATE[0]&!NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.54578;
+      value : 4.42604;
       when : "D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.58808;
+      value : 4.42621;
       when : "!D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.48058;
+      value : 4.4825;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 4.47425;
+      value : 4.53604;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 5.39618;
+      value : 5.42175;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 4.39432;
+      value : 4.5691;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 4.38366;
+      value : 4.5691;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
     }
     leakage_power () {
-      value : 4.42629;
+      value : 4.63304;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
     }
     leakage_power () {
-      value : 5.40684;
+      value : 5.4857;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&!GATE[1]&RESET_B[1]&!PGATE[1]&!NGATE[1]";
     }
     leakage_power () {
-      value : 4.46268;
+      value : 4.56268;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 4.50498;
+      value : 4.56285;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 4.39748;
+      value : 4.61914;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&!RESET_B[1]";
     }
     latch_bank (IQ, IQN, 2) {
@@ -160,27 +160,27 @@ library (ebtaper_bank2_slow_3p00V_25C) {
     bus (D) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.0131075;
-      rise_capacitance : 0.0130671;
-      fall_capacitance : 0.0131478;
+      capacitance : 0.0132148;
+      rise_capacitance : 0.0131744;
+      fall_capacitance : 0.0132552;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0515307, -0.0514665, -0.0515214");
+          values ("-0.0522048, -0.0521244, -0.0521943");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0539379, 0.0537939, 0.0538671");
+          values ("0.0546126, 0.0544674, 0.0545409");
         }
       }
     }
     bus (OE) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.00564178;
-      rise_capacitance : 0.00569407;
-      fall_capacitance : 0.0055895;
+      capacitance : 0.0056564;
+      rise_capacitance : 0.00570867;
+      fall_capacitance : 0.00560413;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -195,7 +195,7 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.160278" \
+            "0.160807" \
           );
         }
       }
@@ -213,7 +213,7 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.159749" \
+            "-0.160278" \
           );
         }
       }
@@ -221,11 +221,11 @@ library (ebtaper_bank2_slow_3p00V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0236636, -0.0236361, -0.023712");
+          values ("-0.0237797, -0.023752, -0.0238283");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0240501, 0.0237412, 0.0237981");
+          values ("0.0241664, 0.0238575, 0.0239144");
         }
       }
     }
@@ -233,16 +233,16 @@ library (ebtaper_bank2_slow_3p00V_25C) {
       bus_type : bus2;
       direction : input;
       clock : true;
-      capacitance : 0.00579503;
-      rise_capacitance : 0.0057963;
-      fall_capacitance : 0.00579377;
+      capacitance : 0.00580892;
+      rise_capacitance : 0.0058102;
+      fall_capacitance : 0.00580763;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.259724" \
+            "0.259989" \
           );
         }
       }
@@ -250,20 +250,20 @@ library (ebtaper_bank2_slow_3p00V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0656964, 0.0767385, 0.142557");
+          values ("0.0657339, 0.0767595, 0.142599");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.105522, 0.115197, 0.17842");
+          values ("0.105742, 0.115557, 0.178621");
         }
       }
     }
     bus (RESET_B) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.00490057;
-      rise_capacitance : 0.00489363;
-      fall_capacitance : 0.0049075;
+      capacitance : 0.00491093;
+      rise_capacitance : 0.004904;
+      fall_capacitance : 0.00491787;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -292,7 +292,7 @@ library (ebtaper_bank2_slow_3p00V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.46999" \
+            "0.470254" \
           );
         }
       }
@@ -300,11 +300,11 @@ library (ebtaper_bank2_slow_3p00V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0165042, -0.0164891, -0.0164623");
+          values ("-0.0165814, -0.0165664, -0.0165395");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0166208, 0.0165405, 0.0165164");
+          values ("0.0166982, 0.0166179, 0.0165938");
         }
       }
     }
@@ -321,52 +321,52 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.431063, 0.538882, 0.692202", \
-            "0.441816, 0.549629, 0.702937", \
-            "0.470477, 0.578269, 0.731503", \
-            "0.537276, 0.645044, 0.79826", \
-            "0.646196, 0.754023, 0.907168", \
-            "0.799752, 0.907552, 1.06056", \
-            "1.10419, 1.21273, 1.36549" \
+            "0.431811, 0.539603, 0.692858", \
+            "0.442567, 0.550353, 0.703599", \
+            "0.47123, 0.57899, 0.732165", \
+            "0.538038, 0.645781, 0.798931", \
+            "0.647056, 0.754859, 0.907939", \
+            "0.800736, 0.908514, 1.06146", \
+            "1.10542, 1.21394, 1.36663" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108093, 0.243855, 0.458795", \
-            "0.108204, 0.243876, 0.458799", \
-            "0.108992, 0.244074, 0.458839", \
-            "0.108914, 0.244074, 0.458819", \
-            "0.109812, 0.244419, 0.458887", \
-            "0.111051, 0.24494, 0.459053", \
-            "0.11597, 0.247213, 0.45973" \
+            "0.108212, 0.243888, 0.458712", \
+            "0.108296, 0.2439, 0.458718", \
+            "0.109013, 0.244106, 0.458762", \
+            "0.109091, 0.244118, 0.458744", \
+            "0.109954, 0.244471, 0.4588", \
+            "0.111228, 0.245008, 0.458967", \
+            "0.11608, 0.247283, 0.459642" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.436608, 0.546972, 0.698552", \
-            "0.445557, 0.555921, 0.707494", \
-            "0.469075, 0.579474, 0.731", \
-            "0.522692, 0.633055, 0.784563", \
-            "0.598325, 0.70869, 0.860175", \
-            "0.688778, 0.799179, 0.950566", \
-            "0.822941, 0.933972, 1.08529" \
+            "0.437371, 0.547719, 0.69925", \
+            "0.446318, 0.556668, 0.708192", \
+            "0.469836, 0.580217, 0.731696", \
+            "0.523472, 0.633821, 0.78528", \
+            "0.599226, 0.709569, 0.861009", \
+            "0.689803, 0.800196, 0.951535", \
+            "0.824228, 0.935249, 1.08652" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.106938, 0.226562, 0.415677", \
-            "0.107046, 0.226599, 0.415691", \
-            "0.107687, 0.226822, 0.415775", \
-            "0.107677, 0.226929, 0.415782", \
-            "0.108558, 0.227444, 0.416089", \
-            "0.109978, 0.228231, 0.416424", \
-            "0.114585, 0.23099, 0.417809" \
+            "0.107064, 0.226623, 0.415629", \
+            "0.107173, 0.226659, 0.415644", \
+            "0.107798, 0.226885, 0.415731", \
+            "0.107834, 0.226987, 0.415738", \
+            "0.108713, 0.22748, 0.416044", \
+            "0.110047, 0.228308, 0.416366", \
+            "0.114645, 0.231052, 0.417753" \
           );
         }
       }
@@ -378,36 +378,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.849969, 0.957442, 1.11023", \
-            "0.899089, 1.00655, 1.15928", \
-            "1.10422, 1.21169, 1.36442" \
+            "0.852246, 0.959703, 1.11245", \
+            "0.901351, 1.0088, 1.16148", \
+            "1.10661, 1.21406, 1.36674" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108132, 0.24337, 0.457664", \
-            "0.108743, 0.243542, 0.457694", \
-            "0.108964, 0.243594, 0.4577" \
+            "0.108251, 0.243425, 0.457633", \
+            "0.108974, 0.243627, 0.457683", \
+            "0.108893, 0.24366, 0.457687" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.774725, 0.884733, 1.03581", \
-            "0.82177, 0.931813, 1.08284", \
-            "0.933552, 1.04358, 1.1946" \
+            "0.776746, 0.886752, 1.03779", \
+            "0.823807, 0.933845, 1.08484", \
+            "0.935794, 1.04581, 1.19681" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107012, 0.22624, 0.414802", \
-            "0.107638, 0.226502, 0.414879", \
-            "0.107583, 0.226482, 0.414869" \
+            "0.10712, 0.226313, 0.414787", \
+            "0.107705, 0.226581, 0.414845", \
+            "0.10786, 0.226548, 0.414871" \
           );
         }
       }
@@ -419,36 +419,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.899126, 1.0066, 1.15939", \
-            "0.971242, 1.07871, 1.23143", \
-            "1.10133, 1.20879, 1.36152" \
+            "0.901527, 1.00899, 1.16174", \
+            "0.973662, 1.08111, 1.2338", \
+            "1.10385, 1.21129, 1.36398" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108107, 0.243361, 0.457668", \
-            "0.108841, 0.243569, 0.457721", \
-            "0.108957, 0.243513, 0.45772" \
+            "0.108263, 0.243429, 0.457631", \
+            "0.109103, 0.243648, 0.457695", \
+            "0.109098, 0.243642, 0.457656" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.906077, 1.01608, 1.16715", \
-            "0.979158, 1.08919, 1.24021", \
-            "1.09919, 1.20923, 1.36025" \
+            "0.90833, 1.01833, 1.16937", \
+            "0.981435, 1.09148, 1.24247", \
+            "1.10159, 1.21163, 1.36262" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107016, 0.226243, 0.414801", \
-            "0.107746, 0.22644, 0.414882", \
-            "0.107696, 0.226472, 0.414883" \
+            "0.107115, 0.226313, 0.414788", \
+            "0.107792, 0.226576, 0.414869", \
+            "0.107708, 0.22657, 0.414853" \
           );
         }
       }
@@ -460,36 +460,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.861017, 0.968491, 1.12129", \
-            "0.963263, 1.07072, 1.22346", \
-            "1.31871, 1.42618, 1.57893" \
+            "0.863236, 0.970698, 1.12345", \
+            "0.965464, 1.07291, 1.22561", \
+            "1.32108, 1.42855, 1.58125" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108133, 0.243371, 0.457671", \
-            "0.108968, 0.24359, 0.457733", \
-            "0.108749, 0.243583, 0.457732" \
+            "0.108235, 0.24342, 0.457631", \
+            "0.109101, 0.243652, 0.457693", \
+            "0.109065, 0.243589, 0.457681" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.785061, 0.895064, 1.04613", \
-            "0.81044, 0.920476, 1.0715", \
-            "0.835196, 0.94521, 1.09623" \
+            "0.787089, 0.897088, 1.04812", \
+            "0.812473, 0.922511, 1.0735", \
+            "0.837412, 0.947442, 1.09844" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107015, 0.226243, 0.414799", \
-            "0.107715, 0.226478, 0.414884", \
-            "0.107706, 0.226476, 0.414881" \
+            "0.107119, 0.226318, 0.41479", \
+            "0.107711, 0.226585, 0.414861", \
+            "0.107886, 0.226525, 0.414868" \
           );
         }
       }
@@ -499,26 +499,26 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.582222, 0.581355, 0.58491", \
-            "0.580614, 0.579705, 0.58323", \
-            "0.581092, 0.58005, 0.58359", \
-            "0.589639, 0.588285, 0.591495", \
-            "0.620166, 0.616095, 0.61857", \
-            "0.682725, 0.675225, 0.675945", \
-            "0.855885, 0.84018, 0.836685" \
+            "0.583825, 0.582945, 0.586515", \
+            "0.582214, 0.581295, 0.584835", \
+            "0.582681, 0.58164, 0.585195", \
+            "0.591205, 0.589845, 0.59307", \
+            "0.621835, 0.617655, 0.62013", \
+            "0.6843, 0.67668, 0.67752", \
+            "0.85737, 0.841755, 0.838275" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.500479, 0.49926, 0.501835", \
-            "0.499141, 0.497875, 0.500425", \
-            "0.499729, 0.498111, 0.500455", \
-            "0.508978, 0.506818, 0.509061", \
-            "0.540034, 0.53565, 0.537181", \
-            "0.60288, 0.594963, 0.595122", \
-            "0.775083, 0.759297, 0.755697" \
+            "0.502003, 0.50076, 0.503334", \
+            "0.500668, 0.499378, 0.501927", \
+            "0.501258, 0.499617, 0.501957", \
+            "0.51048, 0.508287, 0.510535", \
+            "0.541533, 0.537127, 0.538657", \
+            "0.604371, 0.596442, 0.596598", \
+            "0.776619, 0.7608, 0.757198" \
           );
         }
       }
@@ -528,18 +528,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.905994, 0.90201, 0.90495", \
-            "0.91209, 0.90822, 0.91152", \
-            "0.977787, 0.97347, 0.97692" \
+            "0.90774, 0.90369, 0.90666", \
+            "0.913929, 0.90993, 0.9132", \
+            "0.979509, 0.97509, 0.97875" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.898908, 0.892047, 0.892974", \
-            "0.90615, 0.898911, 0.899604", \
-            "0.968748, 0.961455, 0.962127" \
+            "0.902814, 0.895908, 0.896832", \
+            "0.910038, 0.902736, 0.903441", \
+            "0.972621, 0.965289, 0.965943" \
           );
         }
       }
@@ -549,18 +549,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.930948, 0.92694, 0.9297", \
-            "0.941922, 0.9381, 0.94125", \
-            "1.01171, 1.00737, 1.01079" \
+            "0.932616, 0.92859, 0.93132", \
+            "0.943533, 0.93978, 0.94281", \
+            "1.01329, 1.00893, 1.01235" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.974367, 0.967494, 0.968355", \
-            "0.986169, 0.978807, 0.979365", \
-            "1.05318, 1.0459, 1.0465" \
+            "0.978423, 0.971505, 0.972366", \
+            "0.990213, 0.98277, 0.983334", \
+            "1.05725, 1.04993, 1.05052" \
           );
         }
       }
@@ -570,18 +570,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.928503, 0.92451, 0.92739", \
-            "0.934281, 0.93039, 0.93342", \
-            "0.991698, 0.98826, 0.99189" \
+            "0.930207, 0.92616, 0.92904", \
+            "0.935904, 0.93201, 0.93507", \
+            "0.993399, 0.99003, 0.99363" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.904374, 0.897501, 0.89907", \
-            "0.908856, 0.901614, 0.902634", \
-            "0.959052, 0.951768, 0.952407" \
+            "0.908325, 0.901407, 0.902979", \
+            "0.912825, 0.905532, 0.906543", \
+            "0.962919, 0.95562, 0.956265" \
           );
         }
       }
@@ -599,52 +599,52 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.377307, 0.452994, 0.562057", \
-            "0.387007, 0.462681, 0.571731", \
-            "0.413085, 0.488732, 0.597697", \
-            "0.47547, 0.55104, 0.659991", \
-            "0.575436, 0.651044, 0.759957", \
-            "0.713062, 0.788838, 0.897596", \
-            "0.974405, 1.0511, 1.15966" \
+            "0.378089, 0.453752, 0.562765", \
+            "0.387791, 0.463438, 0.572443", \
+            "0.413866, 0.489482, 0.598402", \
+            "0.476261, 0.551811, 0.66071", \
+            "0.57636, 0.651956, 0.760815", \
+            "0.714137, 0.789901, 0.898616", \
+            "0.975796, 1.05249, 1.16101" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0776171, 0.174941, 0.328572", \
-            "0.0777726, 0.174978, 0.32858", \
-            "0.0785711, 0.175265, 0.328675", \
-            "0.0789353, 0.17524, 0.328645", \
-            "0.0799774, 0.175678, 0.328862", \
-            "0.0814637, 0.176464, 0.32911", \
-            "0.0863064, 0.178805, 0.330046" \
+            "0.0777018, 0.174941, 0.328478", \
+            "0.0778401, 0.174973, 0.328491", \
+            "0.0786395, 0.17527, 0.328582", \
+            "0.0790145, 0.175239, 0.328543", \
+            "0.0800238, 0.175708, 0.328756", \
+            "0.0813409, 0.176459, 0.329031", \
+            "0.086401, 0.178851, 0.329972" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.349262, 0.425741, 0.533303", \
-            "0.358415, 0.434887, 0.542438", \
-            "0.383137, 0.459592, 0.567077", \
-            "0.442894, 0.519351, 0.626817", \
-            "0.534324, 0.610903, 0.718388", \
-            "0.647721, 0.724638, 0.832197", \
-            "0.833202, 0.911098, 1.0188" \
+            "0.349984, 0.426449, 0.533974", \
+            "0.359143, 0.435599, 0.543114", \
+            "0.383855, 0.460299, 0.567746", \
+            "0.44363, 0.520074, 0.627504", \
+            "0.535207, 0.611778, 0.71922", \
+            "0.648785, 0.725694, 0.833213", \
+            "0.834608, 0.912489, 1.02015" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722018, 0.159026, 0.295358", \
-            "0.0723594, 0.159065, 0.295373", \
-            "0.0732156, 0.159405, 0.295478", \
-            "0.0733543, 0.159459, 0.295479", \
-            "0.0747829, 0.160203, 0.295819", \
-            "0.0769884, 0.161534, 0.296496", \
-            "0.0822443, 0.164484, 0.298148" \
+            "0.0722827, 0.159052, 0.295301", \
+            "0.0724247, 0.159084, 0.295317", \
+            "0.0732248, 0.159439, 0.29542", \
+            "0.0734117, 0.159464, 0.295411", \
+            "0.07491, 0.160223, 0.295755", \
+            "0.0771777, 0.161572, 0.29643", \
+            "0.0823845, 0.16448, 0.298101" \
           );
         }
       }
@@ -656,36 +656,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.804745, 0.879987, 0.988302", \
-            "0.85268, 0.927861, 1.03611", \
-            "0.965628, 1.04083, 1.14906" \
+            "0.807007, 0.882246, 0.990542", \
+            "0.854973, 0.930136, 1.03835", \
+            "0.968096, 1.0433, 1.15152" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772591, 0.173449, 0.325624", \
-            "0.0783079, 0.173754, 0.325709", \
-            "0.0781017, 0.173714, 0.325657" \
+            "0.0773282, 0.173511, 0.325648", \
+            "0.0784444, 0.173765, 0.325726", \
+            "0.0781764, 0.173792, 0.325722" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.869299, 0.945443, 1.05235", \
-            "0.918598, 0.994731, 1.10157", \
-            "1.1234, 1.19955, 1.30638" \
+            "0.871731, 0.94787, 1.05477", \
+            "0.921006, 0.997141, 1.10397", \
+            "1.12594, 1.20207, 1.3089" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722135, 0.158086, 0.293145", \
-            "0.0731708, 0.158363, 0.293232", \
-            "0.0731737, 0.158319, 0.293231" \
+            "0.072257, 0.158147, 0.293167", \
+            "0.0731197, 0.158493, 0.293279", \
+            "0.0732983, 0.158336, 0.293247" \
           );
         }
       }
@@ -697,36 +697,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.93738, 1.01262, 1.12094", \
-            "1.01074, 1.08595, 1.19418", \
-            "1.13082, 1.20598, 1.31422" \
+            "0.939873, 1.01511, 1.12341", \
+            "1.01332, 1.08846, 1.19669", \
+            "1.13346, 1.20863, 1.31685" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772591, 0.173448, 0.325622", \
-            "0.0781557, 0.173727, 0.325684", \
-            "0.0783578, 0.173688, 0.325707" \
+            "0.0773291, 0.173506, 0.325648", \
+            "0.0784741, 0.173797, 0.325731", \
+            "0.078379, 0.173779, 0.325711" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.918451, 0.994595, 1.10151", \
-            "0.990738, 1.06687, 1.17372", \
-            "1.12082, 1.19697, 1.3038" \
+            "0.921004, 0.997145, 1.10404", \
+            "0.993311, 1.06946, 1.17628", \
+            "1.1235, 1.19965, 1.30646" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722191, 0.158086, 0.293144", \
-            "0.0730006, 0.158424, 0.293249", \
-            "0.0730775, 0.158385, 0.293252" \
+            "0.0722856, 0.158146, 0.293171", \
+            "0.0731619, 0.158482, 0.293279", \
+            "0.0732676, 0.15838, 0.293258" \
           );
         }
       }
@@ -738,36 +738,36 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.815776, 0.89102, 0.999334", \
-            "0.841476, 0.916687, 1.02492", \
-            "0.866928, 0.942123, 1.05035" \
+            "0.818049, 0.893289, 1.00158", \
+            "0.843799, 0.918949, 1.02718", \
+            "0.869396, 0.944596, 1.05281" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0772391, 0.173447, 0.325625", \
-            "0.0781106, 0.173737, 0.325697", \
-            "0.0781551, 0.173699, 0.325682" \
+            "0.0773274, 0.173497, 0.325643", \
+            "0.0784652, 0.173802, 0.325732", \
+            "0.0783214, 0.17379, 0.325701" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.879406, 0.955546, 1.06245", \
-            "0.981831, 1.05797, 1.16481", \
-            "1.33655, 1.41267, 1.51951" \
+            "0.881777, 0.957918, 1.06481", \
+            "0.984189, 1.06034, 1.16715", \
+            "1.33906, 1.41518, 1.52201" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.072205, 0.158086, 0.293141", \
-            "0.0730654, 0.158432, 0.293254", \
-            "0.0731593, 0.158339, 0.293227" \
+            "0.0723044, 0.158152, 0.293173", \
+            "0.0732041, 0.15846, 0.293272", \
+            "0.0730724, 0.158485, 0.293277" \
           );
         }
       }
@@ -777,26 +777,26 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.582222, 0.581355, 0.58491", \
-            "0.580614, 0.579705, 0.58323", \
-            "0.581092, 0.58005, 0.58359", \
-            "0.589639, 0.588285, 0.591495", \
-            "0.620166, 0.616095, 0.61857", \
-            "0.682725, 0.675225, 0.675945", \
-            "0.855885, 0.84018, 0.836685" \
+            "0.583825, 0.582945, 0.586515", \
+            "0.582214, 0.581295, 0.584835", \
+            "0.582681, 0.58164, 0.585195", \
+            "0.591205, 0.589845, 0.59307", \
+            "0.621835, 0.617655, 0.62013", \
+            "0.6843, 0.67668, 0.67752", \
+            "0.85737, 0.841755, 0.838275" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.500479, 0.49926, 0.501835", \
-            "0.499141, 0.497875, 0.500425", \
-            "0.499729, 0.498111, 0.500455", \
-            "0.508978, 0.506818, 0.509061", \
-            "0.540034, 0.53565, 0.537181", \
-            "0.60288, 0.594963, 0.595122", \
-            "0.775083, 0.759297, 0.755697" \
+            "0.502003, 0.50076, 0.503334", \
+            "0.500668, 0.499378, 0.501927", \
+            "0.501258, 0.499617, 0.501957", \
+            "0.51048, 0.508287, 0.510535", \
+            "0.541533, 0.537127, 0.538657", \
+            "0.604371, 0.596442, 0.596598", \
+            "0.776619, 0.7608, 0.757198" \
           );
         }
       }
@@ -806,18 +806,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.63714, 0.63939, 0.64317", \
-            "0.644826, 0.646803, 0.65052", \
-            "0.707424, 0.709506, 0.71331" \
+            "0.63951, 0.641724, 0.64554", \
+            "0.6471, 0.649254, 0.65286", \
+            "0.709707, 0.711669, 0.71559" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.632829, 0.636924, 0.640854", \
-            "0.638799, 0.642543, 0.646329", \
-            "0.703917, 0.707454, 0.711183" \
+            "0.634215, 0.638289, 0.642228", \
+            "0.640164, 0.643923, 0.647688", \
+            "0.705231, 0.708738, 0.7125" \
           );
         }
       }
@@ -827,18 +827,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.713076, 0.715329, 0.7191", \
-            "0.724752, 0.7269, 0.73083", \
-            "0.792306, 0.794085, 0.79782" \
+            "0.715584, 0.717822, 0.72159", \
+            "0.727506, 0.729561, 0.73317", \
+            "0.794799, 0.796581, 0.80034" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.65799, 0.662085, 0.666003", \
-            "0.668904, 0.672507, 0.67629", \
-            "0.738345, 0.741933, 0.745641" \
+            "0.659295, 0.663372, 0.667299", \
+            "0.670155, 0.673785, 0.67758", \
+            "0.739638, 0.743166, 0.746904" \
           );
         }
       }
@@ -848,18 +848,18 @@ library (ebtaper_bank2_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.642366, 0.644616, 0.64839", \
-            "0.646884, 0.648876, 0.6528", \
-            "0.696681, 0.698688, 0.7026" \
+            "0.644754, 0.646989, 0.65076", \
+            "0.649458, 0.651474, 0.65514", \
+            "0.698871, 0.700899, 0.70491" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.654864, 0.658953, 0.662976", \
-            "0.660564, 0.664212, 0.66801", \
-            "0.717954, 0.721707, 0.725493" \
+            "0.656208, 0.660282, 0.664308", \
+            "0.661914, 0.665505, 0.669327", \
+            "0.719289, 0.722964, 0.726753" \
           );
         }
       }

@@ -69,85 +69,85 @@ library (ebtaper_slice_typ_3p30V_25C) {
   cell (ebtaper_slice) {
     area : 652.8000;
     cell_footprint : "slice";
-    cell_leakage_power : 19.1065;
+    cell_leakage_power : 19.1168;
     leakage_power () {
-      value : 17.6903;
+      value : 17.7127;
       when : "!D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.951;
+      value : 17.9507;
       when : "!D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0189;
+      value : 17.9946;
       when : "D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.2799;
+      value : 18.2322;
       when : "D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.6491;
+      value : 17.7186;
       when : "!D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.6074;
+      value : 17.7003;
       when : "!D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0478;
+      value : 17.9773;
       when : "D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 18.0064;
+      value : 17.9823;
       when : "D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 17.8924;
+      value : 17.986;
       when : "!D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 16.9763;
+      value : 16.9528;
       when : "!D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 18.3149;
+      value : 18.2675;
       when : "D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 26.3789;
+      value : 26.3555;
       when : "D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 17.7155;
+      value : 17.7855;
       when : "!D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 17.2811;
+      value : 17.3046;
       when : "!D&!OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 17.931;
+      value : 17.9542;
       when : "!D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 16.9763;
+      value : 17.0232;
       when : "!D&OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 18.0907;
+      value : 18.0669;
       when : "D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 26.7072;
+      value : 26.7775;
       when : "D&!OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     leakage_power () {
-      value : 18.2123;
+      value : 18.167;
       when : "D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 26.4023;
+      value : 26.4258;
       when : "D&OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     latch (IQ, IQN) {
@@ -157,26 +157,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0133018;
-      rise_capacitance : 0.0132549;
-      fall_capacitance : 0.0133488;
+      capacitance : 0.0134092;
+      rise_capacitance : 0.0133622;
+      fall_capacitance : 0.0134562;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.063368, -0.0633056, -0.0633561");
+          values ("-0.0641834, -0.0641029, -0.0641716");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0665398, 0.0663712, 0.0664428");
+          values ("0.0673566, 0.0671893, 0.0672582");
         }
       }
     }
     pin (OE) {
       direction : input;
-      capacitance : 0.00589683;
-      rise_capacitance : 0.00594642;
-      fall_capacitance : 0.00584724;
+      capacitance : 0.00591145;
+      rise_capacitance : 0.00596103;
+      fall_capacitance : 0.00586188;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -184,7 +184,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00423176" \
+            "0.00476073" \
           );
         }
         fall_constraint (constraint_1x1) {
@@ -202,7 +202,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00370279" \
+            "-0.00423176" \
           );
         }
         fall_constraint (constraint_1x1) {
@@ -217,27 +217,27 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0299892, -0.0299428, -0.0300319");
+          values ("-0.0301298, -0.0300832, -0.0301729");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0305911, 0.0301075, 0.0301266");
+          values ("0.0307318, 0.0302481, 0.0302672");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.00601132;
-      rise_capacitance : 0.00601548;
-      fall_capacitance : 0.00600715;
+      capacitance : 0.00602523;
+      rise_capacitance : 0.00602939;
+      fall_capacitance : 0.00602106;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.222432" \
+            "0.222696" \
           );
         }
       }
@@ -245,19 +245,19 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0824062, 0.111138, 0.254429");
+          values ("0.0824518, 0.111172, 0.254444");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.132177, 0.159258, 0.300124");
+          values ("0.132442, 0.159478, 0.30036");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00510485;
-      rise_capacitance : 0.00509809;
-      fall_capacitance : 0.00511161;
+      capacitance : 0.00511523;
+      rise_capacitance : 0.00510845;
+      fall_capacitance : 0.005122;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -286,7 +286,7 @@ library (ebtaper_slice_typ_3p30V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.403604" \
+            "0.403868" \
           );
         }
       }
@@ -294,11 +294,11 @@ library (ebtaper_slice_typ_3p30V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0207873, -0.0207731, -0.0207296");
+          values ("-0.0208807, -0.0208667, -0.020823");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0209249, 0.0208389, 0.0207981");
+          values ("0.0210186, 0.0209325, 0.0208918");
         }
       }
     }
@@ -314,52 +314,52 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.342709, 0.425399, 0.541033", \
-            "0.353673, 0.436361, 0.551982", \
-            "0.382875, 0.465562, 0.581108", \
-            "0.447209, 0.529845, 0.64536", \
-            "0.546041, 0.628675, 0.744093", \
-            "0.685829, 0.768674, 0.883898", \
-            "0.953891, 1.03794, 1.15302" \
+            "0.343271, 0.425933, 0.541504", \
+            "0.354237, 0.436898, 0.552456", \
+            "0.383437, 0.466096, 0.58158", \
+            "0.447792, 0.530406, 0.645854", \
+            "0.54671, 0.629319, 0.744673", \
+            "0.686608, 0.769436, 0.884595", \
+            "0.954893, 1.03891, 1.15392" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0861177, 0.186532, 0.345916", \
-            "0.0862624, 0.18657, 0.34592", \
-            "0.08722, 0.186847, 0.345954", \
-            "0.0872309, 0.186952, 0.345979", \
-            "0.0883606, 0.187402, 0.346091", \
-            "0.0903476, 0.188529, 0.346438", \
-            "0.0961045, 0.191881, 0.347771" \
+            "0.0862132, 0.186541, 0.345806", \
+            "0.0863405, 0.186582, 0.34581", \
+            "0.0872614, 0.186848, 0.345839", \
+            "0.087339, 0.186965, 0.34587", \
+            "0.0885144, 0.187433, 0.345978", \
+            "0.0903771, 0.188544, 0.346332", \
+            "0.0962179, 0.191927, 0.347695" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.358831, 0.448076, 0.572244", \
-            "0.366765, 0.456013, 0.580171", \
-            "0.389004, 0.478355, 0.602454", \
-            "0.437656, 0.526918, 0.650981", \
-            "0.503345, 0.592608, 0.716564", \
-            "0.583971, 0.673336, 0.797124", \
-            "0.699006, 0.789243, 0.91282" \
+            "0.359426, 0.448652, 0.57277", \
+            "0.367362, 0.456588, 0.580697", \
+            "0.389594, 0.478924, 0.602976", \
+            "0.438274, 0.527523, 0.651534", \
+            "0.504056, 0.593298, 0.717205", \
+            "0.584805, 0.674141, 0.797885", \
+            "0.700043, 0.790277, 0.913806" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0880689, 0.187605, 0.345995", \
-            "0.0882222, 0.187653, 0.34601", \
-            "0.0889327, 0.187952, 0.346086", \
-            "0.089175, 0.188068, 0.346173", \
-            "0.090134, 0.188731, 0.346515", \
-            "0.0920843, 0.190071, 0.347057", \
-            "0.0978281, 0.193718, 0.348952" \
+            "0.0881727, 0.187639, 0.345931", \
+            "0.088318, 0.187681, 0.345942", \
+            "0.0890218, 0.187969, 0.346026", \
+            "0.089246, 0.188096, 0.346113", \
+            "0.0902075, 0.188792, 0.346447", \
+            "0.0922181, 0.190074, 0.346976", \
+            "0.0978045, 0.19376, 0.348886" \
           );
         }
       }
@@ -371,36 +371,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.671865, 0.7542, 0.869285", \
-            "0.726222, 0.808581, 0.923594", \
-            "0.927694, 1.01004, 1.12505" \
+            "0.673614, 0.755934, 0.870975", \
+            "0.727959, 0.810302, 0.925274", \
+            "0.929587, 1.01189, 1.12687" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862118, 0.186085, 0.344796", \
-            "0.0872778, 0.186383, 0.34486", \
-            "0.0872279, 0.186367, 0.344892" \
+            "0.0862928, 0.186111, 0.344727", \
+            "0.0873721, 0.186402, 0.344772", \
+            "0.0873176, 0.186456, 0.344805" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.630928, 0.719847, 0.843538", \
-            "0.672962, 0.76194, 0.885563", \
-            "0.76823, 0.857197, 0.980822" \
+            "0.632488, 0.721401, 0.845059", \
+            "0.674545, 0.763509, 0.887099", \
+            "0.76998, 0.858949, 0.982537" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.088162, 0.187297, 0.345154", \
-            "0.088836, 0.187656, 0.345256", \
-            "0.0891095, 0.187585, 0.34526" \
+            "0.0882447, 0.187332, 0.345117", \
+            "0.0890298, 0.187701, 0.345223", \
+            "0.0890594, 0.187697, 0.345234" \
           );
         }
       }
@@ -412,36 +412,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.716616, 0.798951, 0.914036", \
-            "0.780368, 0.862701, 0.977721", \
-            "0.891108, 0.973458, 1.08846" \
+            "0.718464, 0.800786, 0.915825", \
+            "0.782245, 0.864547, 0.979527", \
+            "0.893065, 0.975404, 1.09037" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862162, 0.186088, 0.344797", \
-            "0.0872538, 0.186403, 0.344876", \
-            "0.0871893, 0.186389, 0.344856" \
+            "0.0862972, 0.186113, 0.344723", \
+            "0.0871812, 0.18646, 0.344813", \
+            "0.0873615, 0.186392, 0.344796" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.735969, 0.824887, 0.948572", \
-            "0.800533, 0.889506, 1.01313", \
-            "0.902296, 0.991271, 1.11488" \
+            "0.737703, 0.826616, 0.950271", \
+            "0.802298, 0.891269, 1.01486", \
+            "0.904178, 0.993127, 1.11672" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0881532, 0.187282, 0.345151", \
-            "0.0890523, 0.187603, 0.345258", \
-            "0.0888549, 0.187656, 0.345253" \
+            "0.0882335, 0.187348, 0.345118", \
+            "0.0889647, 0.1877, 0.345226", \
+            "0.0891583, 0.18767, 0.345211" \
           );
         }
       }
@@ -453,36 +453,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.685446, 0.76778, 0.882868", \
-            "0.789835, 0.872173, 0.987194", \
-            "1.14156, 1.22389, 1.33891" \
+            "0.687156, 0.769478, 0.884519", \
+            "0.791536, 0.873839, 0.988821", \
+            "1.14339, 1.22572, 1.34069" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862151, 0.186089, 0.344797", \
-            "0.0872754, 0.186385, 0.34487", \
-            "0.0871019, 0.186376, 0.344836" \
+            "0.0862971, 0.186117, 0.344723", \
+            "0.0872843, 0.186455, 0.344813", \
+            "0.0872115, 0.186426, 0.344788" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.639961, 0.728878, 0.852562", \
-            "0.654792, 0.743759, 0.867379", \
-            "0.642535, 0.731506, 0.85512" \
+            "0.641525, 0.730435, 0.854087", \
+            "0.656383, 0.745323, 0.868919", \
+            "0.644309, 0.733255, 0.856846" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0881367, 0.18728, 0.345148", \
-            "0.08896, 0.187645, 0.345255", \
-            "0.0889048, 0.187665, 0.345264" \
+            "0.0882455, 0.187349, 0.345119", \
+            "0.0891928, 0.187651, 0.345209", \
+            "0.0891833, 0.187678, 0.345221" \
           );
         }
       }
@@ -492,26 +492,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.765435, 0.752631, 0.751575", \
-            "0.763818, 0.750931, 0.749826", \
-            "0.768801, 0.755832, 0.754627", \
-            "0.796933, 0.782875, 0.780846", \
-            "0.870441, 0.850657, 0.846252", \
-            "1.01521, 0.987475, 0.978813", \
-            "1.39684, 1.35269, 1.33412" \
+            "0.767514, 0.754677, 0.753621", \
+            "0.765897, 0.752977, 0.751872", \
+            "0.77088, 0.757878, 0.756739", \
+            "0.798996, 0.784872, 0.782859", \
+            "0.87247, 0.852654, 0.848281", \
+            "1.01724, 0.989505, 0.980859", \
+            "1.39899, 1.3548, 1.33624" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.663173, 0.649443, 0.646914", \
-            "0.661922, 0.648112, 0.645526", \
-            "0.666946, 0.652304, 0.649334", \
-            "0.695264, 0.678835, 0.675165", \
-            "0.768481, 0.747777, 0.742051", \
-            "0.911932, 0.883669, 0.873985", \
-            "1.28958, 1.24619, 1.22744" \
+            "0.66515, 0.651387, 0.648853", \
+            "0.663901, 0.650057, 0.647465", \
+            "0.668912, 0.654248, 0.651265", \
+            "0.697178, 0.680727, 0.677064", \
+            "0.770396, 0.749691, 0.743962", \
+            "0.913882, 0.885603, 0.875926", \
+            "1.29163, 1.24823, 1.22947" \
           );
         }
       }
@@ -521,18 +521,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.19669, 1.17322, 1.16889", \
-            "1.219, 1.19503, 1.19064", \
-            "1.37202, 1.34841, 1.34353" \
+            "1.19899, 1.17546, 1.17114", \
+            "1.22125, 1.19727, 1.19282", \
+            "1.37418, 1.35056, 1.34561" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.18354, 1.15634, 1.1484", \
-            "1.2063, 1.17835, 1.16989", \
-            "1.35238, 1.32424, 1.31569" \
+            "1.18845, 1.16118, 1.15323", \
+            "1.21116, 1.18316, 1.17467", \
+            "1.35718, 1.329, 1.32041" \
           );
         }
       }
@@ -542,18 +542,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.22708, 1.20361, 1.19922", \
-            "1.25894, 1.23522, 1.2306", \
-            "1.41316, 1.38943, 1.38465" \
+            "1.22929, 1.20575, 1.20136", \
+            "1.26111, 1.23737, 1.23275", \
+            "1.41528, 1.39148, 1.38676" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.27838, 1.25117, 1.24316", \
-            "1.3096, 1.28164, 1.27311", \
-            "1.45464, 1.42671, 1.41809" \
+            "1.28348, 1.2562, 1.24818", \
+            "1.31468, 1.28664, 1.27813", \
+            "1.45981, 1.43171, 1.42318" \
           );
         }
       }
@@ -563,18 +563,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.22836, 1.20486, 1.20051", \
-            "1.24854, 1.2247, 1.22014", \
-            "1.38545, 1.3599, 1.35557" \
+            "1.23061, 1.20704, 1.20268", \
+            "1.25069, 1.22687, 1.22229", \
+            "1.38766, 1.36201, 1.35769" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.19084, 1.16363, 1.1557", \
-            "1.20687, 1.17885, 1.17046", \
-            "1.33039, 1.30223, 1.29369" \
+            "1.1958, 1.16853, 1.16058", \
+            "1.21184, 1.18373, 1.17535", \
+            "1.33531, 1.30705, 1.29853" \
           );
         }
       }
@@ -591,52 +591,52 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.294746, 0.35227, 0.434199", \
-            "0.304366, 0.361879, 0.443789", \
-            "0.330353, 0.387912, 0.469701", \
-            "0.388698, 0.44622, 0.527967", \
-            "0.475095, 0.532606, 0.61426", \
-            "0.594888, 0.652713, 0.734219", \
-            "0.810554, 0.869867, 0.951307" \
+            "0.295324, 0.352824, 0.434704", \
+            "0.304943, 0.362431, 0.444296", \
+            "0.330924, 0.388459, 0.470205", \
+            "0.389301, 0.446799, 0.528504", \
+            "0.475801, 0.533305, 0.614912", \
+            "0.59574, 0.653553, 0.735018", \
+            "0.811697, 0.870994, 0.952392" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.060986, 0.132775, 0.246769", \
-            "0.0611795, 0.132833, 0.246789", \
-            "0.0622715, 0.133163, 0.246897", \
-            "0.062474, 0.13332, 0.246954", \
-            "0.0637639, 0.133965, 0.247222", \
-            "0.0658933, 0.135055, 0.247733", \
-            "0.0711835, 0.138573, 0.249391" \
+            "0.0610444, 0.13276, 0.246654", \
+            "0.0612524, 0.132821, 0.246673", \
+            "0.0623568, 0.133165, 0.246785", \
+            "0.0625024, 0.13332, 0.246842", \
+            "0.0637735, 0.133956, 0.24711", \
+            "0.0659623, 0.135042, 0.247621", \
+            "0.0715724, 0.138507, 0.249288" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.288393, 0.350516, 0.438856", \
-            "0.296531, 0.358646, 0.446972", \
-            "0.320394, 0.382527, 0.470748", \
-            "0.376333, 0.438437, 0.52663", \
-            "0.457338, 0.519573, 0.607697", \
-            "0.560716, 0.623341, 0.711431", \
-            "0.730392, 0.794685, 0.88285" \
+            "0.288971, 0.351076, 0.43938", \
+            "0.297108, 0.359206, 0.447496", \
+            "0.320962, 0.38308, 0.471266", \
+            "0.376936, 0.439022, 0.527179", \
+            "0.458057, 0.520271, 0.608358", \
+            "0.561586, 0.624191, 0.712247", \
+            "0.731528, 0.79581, 0.883941" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0599048, 0.132109, 0.246223", \
-            "0.060094, 0.13217, 0.246239", \
-            "0.0610899, 0.132589, 0.246385", \
-            "0.0614499, 0.132696, 0.246432", \
-            "0.0630716, 0.133555, 0.246768", \
-            "0.0656686, 0.135174, 0.247524", \
-            "0.0719024, 0.139402, 0.249727" \
+            "0.0599557, 0.132117, 0.24615", \
+            "0.0601294, 0.132181, 0.246171", \
+            "0.0611978, 0.132612, 0.246311", \
+            "0.0614845, 0.132713, 0.246363", \
+            "0.0631711, 0.133588, 0.24671", \
+            "0.0657053, 0.135161, 0.247477", \
+            "0.0719309, 0.139325, 0.249621" \
           );
         }
       }
@@ -648,36 +648,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.644554, 0.701664, 0.782829", \
-            "0.687505, 0.744593, 0.825666", \
-            "0.784033, 0.84111, 0.922168" \
+            "0.646287, 0.703388, 0.784539", \
+            "0.689255, 0.746333, 0.827404", \
+            "0.785949, 0.843021, 0.924059" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0606389, 0.131299, 0.243763", \
-            "0.0616664, 0.131647, 0.243821", \
-            "0.0618689, 0.131627, 0.243851" \
+            "0.060771, 0.131352, 0.243764", \
+            "0.0619745, 0.131752, 0.243837", \
+            "0.06197, 0.131677, 0.243859" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.694469, 0.756251, 0.843954", \
-            "0.749044, 0.810857, 0.89846", \
-            "0.949786, 1.01161, 1.09922" \
+            "0.696348, 0.758125, 0.845815", \
+            "0.750893, 0.81271, 0.900307", \
+            "0.951795, 1.01361, 1.10121" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0599498, 0.131174, 0.244015", \
-            "0.0610659, 0.131628, 0.244153", \
-            "0.0611821, 0.131629, 0.244156" \
+            "0.0600389, 0.131216, 0.244036", \
+            "0.0612612, 0.131685, 0.244174", \
+            "0.0611491, 0.131619, 0.24415" \
           );
         }
       }
@@ -689,36 +689,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.75031, 0.807416, 0.888587", \
-            "0.815127, 0.872206, 0.953265", \
-            "0.916907, 0.973969, 1.05507" \
+            "0.752222, 0.809328, 0.890476", \
+            "0.817072, 0.874144, 0.955186", \
+            "0.91897, 0.976043, 1.05709" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0607025, 0.131314, 0.243758", \
-            "0.0619637, 0.13167, 0.243865", \
-            "0.0620028, 0.131763, 0.243864" \
+            "0.0607114, 0.13134, 0.243769", \
+            "0.0619333, 0.131668, 0.243851", \
+            "0.0620922, 0.131755, 0.243885" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.739215, 0.800997, 0.8887", \
-            "0.803164, 0.864981, 0.952597", \
-            "0.913908, 0.975718, 1.06332" \
+            "0.741191, 0.802968, 0.890659", \
+            "0.805174, 0.866979, 0.954585", \
+            "0.915973, 0.977791, 1.06539" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0599679, 0.131166, 0.244018", \
-            "0.0610632, 0.131562, 0.24413", \
-            "0.0610147, 0.131607, 0.244153" \
+            "0.0600142, 0.131225, 0.244033", \
+            "0.0610473, 0.131537, 0.244114", \
+            "0.0612461, 0.131673, 0.24417" \
           );
         }
       }
@@ -730,36 +730,36 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.65367, 0.710777, 0.791945", \
-            "0.669017, 0.72608, 0.807182", \
-            "0.65773, 0.71481, 0.795897" \
+            "0.655409, 0.712515, 0.793663", \
+            "0.670789, 0.727864, 0.808921", \
+            "0.659688, 0.716754, 0.79782" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0607022, 0.131312, 0.24376", \
-            "0.0620073, 0.131765, 0.243865", \
-            "0.0617741, 0.131683, 0.243855" \
+            "0.060711, 0.131347, 0.243767", \
+            "0.062085, 0.131805, 0.243887", \
+            "0.0621313, 0.13183, 0.243883" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.707505, 0.769286, 0.856986", \
-            "0.81209, 0.87391, 0.961522", \
-            "1.16299, 1.2248, 1.31241" \
+            "0.709344, 0.77112, 0.858808", \
+            "0.813913, 0.875721, 0.963326", \
+            "1.16497, 1.22677, 1.31435" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0599635, 0.131169, 0.244018", \
-            "0.0611405, 0.131603, 0.244146", \
-            "0.0609679, 0.131466, 0.244109" \
+            "0.0600284, 0.131222, 0.244035", \
+            "0.0610734, 0.13158, 0.244134", \
+            "0.0610387, 0.131518, 0.244145" \
           );
         }
       }
@@ -769,26 +769,26 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.765435, 0.752631, 0.751575", \
-            "0.763818, 0.750931, 0.749826", \
-            "0.768801, 0.755832, 0.754627", \
-            "0.796933, 0.782875, 0.780846", \
-            "0.870441, 0.850657, 0.846252", \
-            "1.01521, 0.987475, 0.978813", \
-            "1.39684, 1.35269, 1.33412" \
+            "0.767514, 0.754677, 0.753621", \
+            "0.765897, 0.752977, 0.751872", \
+            "0.77088, 0.757878, 0.756739", \
+            "0.798996, 0.784872, 0.782859", \
+            "0.87247, 0.852654, 0.848281", \
+            "1.01724, 0.989505, 0.980859", \
+            "1.39899, 1.3548, 1.33624" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.663173, 0.649443, 0.646914", \
-            "0.661922, 0.648112, 0.645526", \
-            "0.666946, 0.652304, 0.649334", \
-            "0.695264, 0.678835, 0.675165", \
-            "0.768481, 0.747777, 0.742051", \
-            "0.911932, 0.883669, 0.873985", \
-            "1.28958, 1.24619, 1.22744" \
+            "0.66515, 0.651387, 0.648853", \
+            "0.663901, 0.650057, 0.647465", \
+            "0.668912, 0.654248, 0.651265", \
+            "0.697178, 0.680727, 0.677064", \
+            "0.770396, 0.749691, 0.743962", \
+            "0.913882, 0.885603, 0.875926", \
+            "1.29163, 1.24823, 1.22947" \
           );
         }
       }
@@ -798,18 +798,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.829514, 0.826944, 0.828993", \
-            "0.853047, 0.849958, 0.851961", \
-            "0.99788, 0.994719, 0.996534" \
+            "0.832385, 0.829801, 0.831864", \
+            "0.855865, 0.852835, 0.854766", \
+            "1.00057, 0.997395, 0.99924" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.826221, 0.825399, 0.827706", \
-            "0.847196, 0.845698, 0.847641", \
-            "0.998438, 0.996841, 0.998837" \
+            "0.828006, 0.827165, 0.829465", \
+            "0.848856, 0.847473, 0.849255", \
+            "1.00006, 0.998527, 1.00052" \
           );
         }
       }
@@ -819,18 +819,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.924647, 0.922056, 0.924099", \
-            "0.956475, 0.953347, 0.955185", \
-            "1.10144, 1.09821, 1.10045" \
+            "0.927732, 0.925138, 0.927168", \
+            "0.959465, 0.956337, 0.958056", \
+            "1.10457, 1.10148, 1.10355" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.856868, 0.85606, 0.858366", \
-            "0.887406, 0.885905, 0.887931", \
-            "1.04147, 1.04011, 1.04205" \
+            "0.858561, 0.857716, 0.860023", \
+            "0.889007, 0.887545, 0.889561", \
+            "1.04316, 1.04156, 1.04358" \
           );
         }
       }
@@ -840,18 +840,18 @@ library (ebtaper_slice_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.836121, 0.83353, 0.835593", \
-            "0.852581, 0.849311, 0.851466", \
-            "0.974378, 0.971348, 0.973302" \
+            "0.839081, 0.836481, 0.83853", \
+            "0.855667, 0.85238, 0.854403", \
+            "0.977318, 0.973982, 0.976041" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.857228, 0.856403, 0.858696", \
-            "0.876091, 0.87454, 0.876566", \
-            "1.01013, 1.00868, 1.0105" \
+            "0.858954, 0.858112, 0.860396", \
+            "0.877731, 0.876232, 0.878252", \
+            "1.01182, 1.01027, 1.01208" \
           );
         }
       }

@@ -1,5 +1,6 @@
 # Bank of N slices at the pad pitch between two end caps, run in Magic by
-# tools/layout.tcl, which passes the cell name and N.
+# tools/layout.tcl, which passes the cell name, N and, for a bank that a bench
+# feeds at one end of its bars, that end (left or right).
 #
 # Slice k sits at k pitches from the left end cap, so that it lines up with
 # pad k of the ring, and its pins become bit k of the bank's buses.  The
@@ -26,11 +27,13 @@ proc ::tiler::main {} {
     variable endcap
     variable signals
     variable supplies
-    if {![info exists ::env(EBTAPER_ARGS)] || ![string is integer -strict $::env(EBTAPER_ARGS)]
-            || $::env(EBTAPER_ARGS) < 1} {
-        error "tiler: give the number of slices, a whole number of at least 1"
+    set arguments [expr {[info exists ::env(EBTAPER_ARGS)] ? $::env(EBTAPER_ARGS) : ""}]
+    lassign $arguments count end
+    if {![string is integer -strict $count] || $count < 1 || [llength $arguments] > 2
+            || $end ni {"" left right}} {
+        error "tiler: give the number of slices, a whole number of at least 1, and optionally\
+            the end of the bars that carries their labels, left or right"
     }
-    set count $::env(EBTAPER_ARGS)
     set name $::env(EBTAPER_CELL)
 
     ::hv::begin_block $name [list $slice $endcap]
@@ -95,6 +98,14 @@ proc ::tiler::main {} {
         set x1 [expr {$cap + $x1}]
         set x2 [expr {$cap + ($count - 1) * $pitch + $x2}]
         ::hv::rect metal5 $x1 $y1 $x2 $y2
+        puts "EBTAPER BAR $pin $x1 $y1 $x2 $y2"
+
+        # a label one grid step long at one end puts the port's node there
+        set step [v grid]
+        switch -- $end {
+            left {set x2 [expr {$x1 + $step}]}
+            right {set x1 [expr {$x2 - $step}]}
+        }
         ::hv::port_label $pin metal5 $x1 $y1 $x2 $y2 inout $use
     }
 

@@ -108,7 +108,7 @@ proc ::slice::drop {x y1 y2 {width ""}} {
 
 proc ::slice::track_y {index} {
     variable y0
-    return [expr {$y0 + $index * [v tracks metal3]}]
+    return [expr {$y0 + $index * [v tracks metal3 pitch]}]
 }
 
 # First free track, nearest the input row first, for a Metal3 run from x1
@@ -403,7 +403,7 @@ proc ::slice::main {} {
 
     # Metal3 tracks whose drops stay a wide-metal space from the pins at both
     # edges, nearest the input row first
-    set pitch [v tracks metal3]
+    set pitch [v tracks metal3 pitch]
     set reach [expr {max([v via2 cut] / 2.0 + [v via2 metal2_end],
                          [v metal area] / [v metal width] / 2.0) + [v metal wide_space]}]
     set pinw [v slice pin_width]

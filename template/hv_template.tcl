@@ -9,7 +9,13 @@ namespace eval ::ebtaper::template {
         kit ihp-sg13g2
         grid 0.005
         site {name ebtaper_hvsite width 0.48 height 7.56}
-        tracks {metal1 0.42 metal2 0.48 metal3 0.42}
+        tracks {
+            metal1 {direction horizontal pitch 0.42 offset 0}
+            metal2 {direction vertical pitch 0.48 offset 0.24}
+            metal3 {direction horizontal pitch 0.42 offset 0}
+            metal4 {direction vertical pitch 0.48 offset 0.24}
+            metal5 {direction horizontal pitch 0.42 offset 0}
+        }
         rail {layer metal1 width 0.48 ground VSS power VDD}
         length {nmos 0.45 pmos 0.40}
         nwell {bottom 3.78 above_top 0.36 margin 0.62}
@@ -45,7 +51,7 @@ namespace eval ::ebtaper::template {
             lef libs.ref/sg13g2_io/lef/sg13g2_io.lef macro sg13g2_IOPad*
             edge 0.16 pin_layer metal2 pin_width 0.68
             strap_layer metal4 strap_width 0.72
-            spine_layer metal5 spine_width 2.2 spine_margin 0.3
+            spine_layer metal5 spine_width 3.0 spine_margin 0.3
         }
         bank {halo 2.5}
     }

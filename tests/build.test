@@ -3,7 +3,8 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cells {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8
-           ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
+           ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_nand3_1 ebtaper_a21oi_1 ebtaper_buf_1
+           ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo ebtaper_tap
            ebtaper_fill_1 ebtaper_fill_2 ebtaper_endcap}
 
 # First record of a GDS stream: HEADER, 6 bytes long
@@ -82,7 +83,7 @@ set tall [ebtest::workdir build-tall]
 set template [ebtest::slurp [ebtest::path template hv_template.tcl]]
 source [ebtest::path template hv_template.tcl]
 set height [dict get $::ebtaper::template::base site height]
-set track [dict get $::ebtaper::template::base tracks metal1]
+set track [dict get $::ebtaper::template::base tracks metal1 pitch]
 set rail [dict get $::ebtaper::template::base rail width]
 set taller [format %.3f [expr {$height + $track}]]
 set edited [regsub "height $height\\M" $template "height $taller"]

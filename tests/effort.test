@@ -9,7 +9,7 @@ proc case {gate} {
 
 proc case_values {{swap_inv 0}} {
     set values {}
-    foreach gate {inv nand2 nor2} {
+    foreach gate {inv nand2 nor2 nand3 a21oi} {
         set text [case $gate]
         if {$swap_inv && $gate eq "inv"} {
             set text [string map {rise_ fall_ fall_ rise_} $text]
@@ -193,7 +193,7 @@ test effort-cin-parse "the input charges are read, signed as ngspice gives them"
     set values [::effort::parse [cin_case] [::effort::cin_measures]]
     list [dict size $values] [dict get $values q_rise_inv_8] [dict get $values q_fall_inv_1] \
         [dict get $values q_rise_nor2_B]
-} -result {16 -1.22293e-13 1.65361e-14 -2.02886e-14}
+} -result {28 -1.22293e-13 1.65361e-14 -2.02886e-14}
 
 test effort-cin-missing "a missing charge fails" -body {
     ::effort::parse [regsub -line {^q_fall_inv_4 .*$} [cin_case] {}] [::effort::cin_measures]
@@ -239,7 +239,7 @@ test effort-cin-deck "each entry has its own source and four copies of its cell 
             [llength [regexp -all -inline -line "^\\.meas tran q_\\w+_$name integ i\\(vin_$name\\) " $deck]]
     }
     lappend found [regexp -line {^x.* m=} $deck]
-} -result {inv_1 1 4 4 ebtaper_inv_1 1 2 inv_2 1 4 4 ebtaper_inv_2 1 2 inv_4 1 4 4 ebtaper_inv_4 1 2 inv_8 1 4 4 ebtaper_inv_8 1 2 nand2_A 1 4 4 ebtaper_nand2_1 1 2 nand2_B 1 4 4 ebtaper_nand2_1 1 2 nor2_A 1 4 4 ebtaper_nor2_1 1 2 nor2_B 1 4 4 ebtaper_nor2_1 1 2 0}
+} -result {inv_1 1 4 4 ebtaper_inv_1 1 2 inv_2 1 4 4 ebtaper_inv_2 1 2 inv_4 1 4 4 ebtaper_inv_4 1 2 inv_8 1 4 4 ebtaper_inv_8 1 2 nand2_A 1 4 4 ebtaper_nand2_1 1 2 nand2_B 1 4 4 ebtaper_nand2_1 1 2 nor2_A 1 4 4 ebtaper_nor2_1 1 2 nor2_B 1 4 4 ebtaper_nor2_1 1 2 nand3_A 1 4 4 ebtaper_nand3_1 1 2 nand3_B 1 4 4 ebtaper_nand3_1 1 2 nand3_C 1 4 4 ebtaper_nand3_1 1 2 a21oi_A1 1 4 4 ebtaper_a21oi_1 1 2 a21oi_A2 1 4 4 ebtaper_a21oi_1 1 2 a21oi_B1 1 4 4 ebtaper_a21oi_1 1 2 0}
 
 test effort-cin-no-netlist "a drive with no netlist fails" -body {
     set child [interp create]
@@ -252,14 +252,14 @@ test effort-cin-no-netlist "a drive with no netlist fails" -body {
     list $status [string match "effort: *ebtaper_inv_16.spice is missing or unreadable" $message]
 } -result {1 1}
 
-test effort-jobs "one cin job a corner, the drives' chains at their fan-outs, largest first" -body {
+test effort-jobs "one cin job a corner, the drives' chains at their fan-outs, the AOI21's largest chain first" -body {
     set jobs [::effort::jobs]
     set cin [lsearch -all -inline -index 0 $jobs cin]
     set inv_8 [lsearch -all -inline -index 2 $jobs inv_8]
     list [lsort -index 3 $cin] [llength $inv_8] [lindex $jobs 0]
 } -result [list {{cin ebtaper cin slow_3p00V_25C {}} {cin ebtaper cin typ_3p30V_25C {}}} \
     [expr {2 * [llength $::effort::drive_fanouts]}] \
-    [list gate ebtaper inv_8 typ_3p30V_25C [lindex [lsort -integer $::effort::drive_fanouts] end]]]
+    [list gate ebtaper a21oi typ_3p30V_25C [lindex [lsort -integer $::effort::fanouts] end]]]
 
 test effort-jobs-size "the jobs come largest deck first, by their count of devices" -body {
     set sizes [lmap job [::effort::jobs] {::effort::size $job}]
@@ -269,7 +269,7 @@ test effort-jobs-size "the jobs come largest deck first, by their count of devic
     }
     list $rising [::effort::size {gate ebtaper inv_8 typ_3p30V_25C 8}] \
         [::effort::size {gate kit nand2 slow_3p00V_25C 8}] [::effort::size {cin ebtaper cin typ_3p30V_25C {}}]
-} -result {0 3216 1608 966}
+} -result {0 3216 1608 2100}
 
 test effort-devices "devices are counted in the named subcircuit only" -body {
     list [::effort::devices [::effort::netlist_file ebtaper ebtaper_inv_8] ebtaper_inv_8] \
@@ -285,6 +285,8 @@ test effort-devices "devices are counted in the named subcircuit only" -body {
 set hand_charges {
     inv_1 {-10e-15 12e-15} inv_2 {-21e-15 23e-15} inv_4 {-40e-15 44e-15} inv_8 {-80e-15 82e-15}
     nand2_A {-12e-15 13e-15} nand2_B {-11e-15 12e-15} nor2_A {-13e-15 14e-15} nor2_B {-15e-15 14e-15}
+    nand3_A {-15e-15 16e-15} nand3_B {-14e-15 15e-15} nand3_C {-14e-15 14e-15}
+    a21oi_A1 {-26e-15 27e-15} a21oi_A2 {-22e-15 23e-15} a21oi_B1 {-23e-15 24e-15}
 }
 set hand_lines {inv_2 {19e-12 11e-12} inv_4 {18e-12 10e-12} inv_8 {21e-12 9e-12}}
 
@@ -323,14 +325,14 @@ test effort-drive-hand "cin, cin_ff, g and p of each drive by hand" -body {
     list [dict get $block cin_ff] [dict get $block drives]
 } -result {5.5 {inv_2 {cin 2 cin_ff 11 g 0.95 p 0.55} inv_4 {cin 3.818 cin_ff 21 g 0.9 p 0.5} inv_8 {cin 7.364 cin_ff 40.5 g 1.05 p 0.45}}}
 
-test effort-drive-inputs "the cin of each NAND2 and NOR2 input by hand, against inv_1's 11 fC" -body {
+test effort-drive-inputs "the cin of each gate input by hand, against inv_1's 11 fC" -body {
     dict get [::effort::drive_block [hand_values $hand_charges] [hand_chains $hand_lines] 20e-12 2.0] inputs
-} -result {inv {A 1} nand2 {A 1.136 B 1.045} nor2 {A 1.227 B 1.318}}
+} -result {inv {A 1} nand2 {A 1.136 B 1.045} nor2 {A 1.227 B 1.318} nand3 {A 1.409 B 1.318 C 1.273} a21oi {A1 2.409 A2 2.045 B1 2.136}}
 
 test effort-drive-inputs-swap "the cins of nand2 A and nor2 B follow their own charges" -body {
     dict get [::effort::drive_block [hand_values [swapped $hand_charges nand2_A nor2_B]] \
         [hand_chains $hand_lines] 20e-12 2.0] inputs
-} -result {inv {A 1} nand2 {A 1.318 B 1.045} nor2 {A 1.227 B 1.136}}
+} -result {inv {A 1} nand2 {A 1.318 B 1.045} nor2 {A 1.227 B 1.136} nand3 {A 1.409 B 1.318 C 1.273} a21oi {A1 2.409 A2 2.045 B1 2.136}}
 
 test effort-drive-swap "the figures of inv_2 and inv_4 follow their own charges and chains" -body {
     set block [::effort::drive_block [hand_values [swapped $hand_charges inv_2 inv_4]] \
@@ -606,6 +608,53 @@ test fo4chain-failed "a failed measure fails" -body {
 test fo4chain-no-tau "a study block without tau fails" -body {
     ::fo4chain::judge $chain_case [dict remove $typical tau]
 } -returnCodes error -result "fo4chain: the study gives no tau"
+
+# second simulation of a gate: a chain of NAND3s, each driving four A inputs
+set nand3_names {stage stage_rise stage_fall}
+set nand3_case [::fo4chain::measures [ebtest::slurp [ebtest::path tests cases nand3_chain.out]] $nand3_names]
+
+# a block whose NAND3 A figures put the stage at factor times delay
+proc nand3_block {delay factor} {
+    set tau 30.0
+    dict create tau $tau gates [dict create nand3 [dict create A [dict create g 1.0 \
+        p [expr {$delay * $factor / $tau - 4.0}]]]]
+}
+
+test gatechain-measures "the NAND3 chain's stage delay is read in ps" -body {
+    format %.2f [dict get $nand3_case stage]
+} -result 182.24
+
+test gatechain-agree "the committed study's NAND3 agrees with the chain" -body {
+    ::fo4chain::judge_gate $nand3_case $typical nand3 A 4
+} -result {}
+
+test gatechain-twice "g of the NAND3 twice or half as large fails" -body {
+    set figures [dict get $typical gates nand3 A]
+    lmap factor {2.0 0.5} {
+        set block $typical
+        dict set block gates nand3 A g [expr {[dict get $figures g] * $factor}]
+        llength [::fo4chain::judge_gate $nand3_case $block nand3 A 4]
+    }
+} -result {1 1}
+
+test gatechain-limit "5.1% off fails and 4.9% passes, above and below" -body {
+    set delay [dict get $nand3_case stage]
+    lmap factor {1.051 1.049 0.949 0.951} {
+        llength [::fo4chain::judge_gate $nand3_case [nand3_block $delay $factor] nand3 A 4]
+    }
+} -result {1 0 1 0}
+
+test gatechain-missing "a missing measure or a study without the gate fails" -body {
+    list [catch {::fo4chain::measures [regsub -line {^stage_fall .*$} [ebtest::slurp \
+            [ebtest::path tests cases nand3_chain.out]] {}] $nand3_names} message] $message \
+        [catch {::fo4chain::judge_gate $nand3_case [dict remove $typical gates] nand3 A 4} message] $message \
+        [catch {::fo4chain::judge_gate $nand3_case [dict remove $typical tau] nand3 A 4} message] $message
+} -result {1 {fo4chain: the deck printed no stage_fall} 1 {fo4chain: the study gives no g and p of nand3 A} 1 {fo4chain: the study gives no tau}}
+
+test gatechain-run "the NAND3 chain deck on the extracted cell agrees with the study" -body {
+    set chain [::fo4chain::simulate [ebtest::workdir nand3-chain] nand3_chain ebtaper_nand3_1 $nand3_names]
+    ::fo4chain::judge_gate $chain $typical nand3 A 4
+} -result {}
 
 test fo4chain-run "the deck on the extracted inverter agrees with the study" -body {
     set chain [::fo4chain::simulate [ebtest::workdir fo4-chain]]

@@ -55,12 +55,12 @@ test farbit-deviations-bad "a figure missing from either side, or a table entry 
         [catch {::farbit::largest {}} message] $message
 } -result {1 {farbit: no measured pgate_rise_slew} 1 {farbit: no table ngate_fall_delay} 1 {farbit: the table's pgate_fall_delay is '0'} 1 {farbit: no deviation}}
 
-test farbit-report "the judged figure from both ends, the left-end figure beside it" -body {
+test farbit-report "the judged figure from both ends, the left-end and grid figures beside it" -body {
     set lines [split [::farbit::report [list ends [scaled $table pgate_fall_slew 1.02] \
-        left [scaled $table pgate_fall_slew 1.05]] $table] \n]
+        left [scaled $table pgate_fall_slew 1.05] grid [scaled $table ngate_rise_delay 0.99]] $table] \n]
     list [lsearch -inline $lines "deviation_pct = *"] [lsearch -inline $lines "deviation_left_pct = *"] \
-        [lsearch -inline $lines "ends_pgate_fall_slew_pct = *"]
-} -result {{deviation_pct = 2.000} {deviation_left_pct = 5.000} {ends_pgate_fall_slew_pct = 2.00}}
+        [lsearch -inline $lines "deviation_grid_pct = *"] [lsearch -inline $lines "ends_pgate_fall_slew_pct = *"]
+} -result {{deviation_pct = 2.00} {deviation_left_pct = 5.00} {deviation_grid_pct = 1.00} {ends_pgate_fall_slew_pct = 2.00}}
 
 # Magic's resistance file and the feed nodes
 set resistance [join {
@@ -85,15 +85,123 @@ test farbit-res-nodes-bad "no scale, a garbled node line or no node fails" -body
         [catch {::farbit::res_nodes "scale 1000 1 0.5\n"} message] $message
 } -result {1 {farbit: the resistance file has no length scale} 1 1 1 {farbit: the resistance file has no node}}
 
-test farbit-feeds "the outermost kept nodes on the bar's centre line; the port, other lines and dropped nodes are passed over" -body {
-    ::farbit::feeds [::farbit::res_nodes $resistance] $netlist VDD {0.48 5.66 1280.48 7.86}
-} -result {left VDD__label9xn1 right VDD__label9xn2 left_x 38.08 right_x 1251.04}
+# the bars as the tiler logs them, and the feeds at their ends
+set tiler_log "Magic 8.3\nEBTAPER BAR VDD 0.48 5.660 1280.48 7.860\nEBTAPER BAR VSS 0.48 0.300 1280.48 2.500\nEBTAPER LAYOUT DONE x\n"
+set vdd_bar {0.48 5.660 1280.48 7.860}
 
-test farbit-feeds-bad "a supply with no network, or fewer than two kept nodes on its bar, fails" -body {
-    set nodes [::farbit::res_nodes $resistance]
-    list [catch {::farbit::feeds $nodes $netlist VSS {0.48 0.3 1280.48 2.5}} message] $message \
-        [catch {::farbit::feeds $nodes [string map {VDD__label9xn2 VDD__label9xt5} $netlist] VDD {0.48 5.66 1280.48 7.86}} message] $message
-} -result {1 {farbit: the netlist has no resistor network of VSS} 1 {farbit: VDD has fewer than two nodes on its bar}}
+test farbit-bars "each supply's bar from the tiler's log" -body {
+    ::farbit::bars $tiler_log
+} -result {VDD {0.48 5.660 1280.48 7.860} VSS {0.48 0.300 1280.48 2.500}}
+
+test farbit-bars-bad "a missing bar or a garbled one fails" -body {
+    list [catch {::farbit::bars [string map {"EBTAPER BAR VSS" "EBTAPER VSS"} $tiler_log]} message] $message \
+        [catch {::farbit::bars [string map {"0.300 1280.48" "0.300 x"} $tiler_log]} message] $message \
+        [catch {::farbit::bars [string map {"0.48 0.300 1280.48 2.500" "0.48 0.300 1280.48"} $tiler_log]} message] $message
+} -result {1 {farbit: the tiler drew no VSS bar} 1 {farbit: garbled bar of VSS: 0.48 0.300 x 2.500} 1 {farbit: garbled bar of VSS: 0.48 0.300 1280.48}}
+
+# the specification's point is the bar's very end; 1 um is the bench's bound
+test farbit-end-feed "a feed at either end within 1 um passes; just past 1 um, or off the bar, fails" -body {
+    list [::farbit::end_feed VDD {0.48 6.76} $vdd_bar left] \
+        [format %.3f [::farbit::end_feed VDD {1279.48 6.76} $vdd_bar right]] \
+        [catch {::farbit::end_feed VDD {1.485 6.76} $vdd_bar left} message] $message \
+        [catch {::farbit::end_feed VSS {1279.475 1.4} {0.48 0.3 1280.48 2.5} right} message] $message \
+        [catch {::farbit::end_feed VDD {1279.48 6.76} $vdd_bar left} message] $message \
+        [catch {::farbit::end_feed VDD {0.48 2.5} $vdd_bar left} message] $message
+} -result {0.0 1.000 1 {farbit: the VDD feed lies 1.005 um from the bar's left end} 1 {farbit: the VSS feed lies 1.005 um from the bar's right end} 1 {farbit: the VDD feed lies 1279.000 um from the bar's left end} 1 {farbit: the VDD feed at 0.48 2.5 lies off its bar}}
+
+# Magic's extraction: the port's place, in the same units as the resistance file
+set extraction "timestamp 1\nversion 8.3\nscale 1000 1 0.5\nport \"label9x\" 97 96 1352 96 1352 m5\nport \"label1x\" 2 500 20 520 20 m2\n"
+
+test farbit-port-at "a port's place in um, the middle of its label" -body {
+    lmap place [list [::farbit::port_at $extraction label9x] [::farbit::port_at $extraction label1x]] {
+        format "%.3f %.3f" {*}$place
+    }
+} -result {{0.480 6.760} {2.550 0.100}}
+
+test farbit-port-at-bad "a missing port, a garbled port line or no scale fails" -body {
+    list [catch {::farbit::port_at $extraction label19x} message] $message \
+        [catch {::farbit::port_at [string map {"96 1352 96 1352" "96 1352 96"} $extraction] label9x} message] $message \
+        [catch {::farbit::port_at [string map {"scale 1000 1 0.5" ""} $extraction] label9x} message] $message
+} -result {1 {farbit: the extraction has no port label19x} 1 {farbit: the extraction has no port label9x} 1 {farbit: the extraction has no length scale}}
+
+# Magic's own network of VDD beside the extracted netlist's reduction of it
+set magic [join {
+    "R1 label9x label9x.n4 0.5"
+    "R2 label9x.n4 label9x.n1 1"
+    "R3 label9x.n1 label9x.t2 3"
+    "R4 label9x.n1 label9x.n2 10"
+    "R5 label9x.n2 label9x.t3 3"
+    "X1 label9x.t2 a b label9x.t2 sg13_hv_pmos w=1u l=0.4u"
+} \n]
+set reduced ".subckt bank D\[0\] VDD VSS\nR1 VDD VDD__label9xn1 1.5\nR2 VDD__label9xn1 VDD__label9xt2 3\nR3 VDD__label9xn1 VDD__label9xt3 13\nRx D\[0\] a 5\nC1 VDD__label9xt3 D\[0\] 1f\nX1 VDD__label9xt2 a b VDD__label9xt2 sg13_hv_pmos w=1u l=0.4u\n.ends\n"
+
+test farbit-label "Magic's name of a supply's network, and its nodes as the netlist names them" -body {
+    list [::farbit::label $reduced VDD] [::farbit::renamed label9x label9x VDD] \
+        [::farbit::renamed label9x.n4 label9x VDD] [::farbit::renamed label19x.n4 label9x VDD] \
+        [::farbit::renamed label9x.x4 label9x VDD] [catch {::farbit::label $reduced VSS} message] $message
+} -result {label9x VDD VDD__label9xn4 {} {} 1 {farbit: the netlist has no resistor network of VSS}}
+
+test farbit-network "Magic's resistors of the supply, renamed; one to another net fails" -body {
+    list [::farbit::network $magic label9x VDD] \
+        [catch {::farbit::network "$magic\nR9 label9x.n2 a 1" label9x VDD} message] $message \
+        [catch {::farbit::network "R9 a b 1" label9x VDD} message] $message
+} -result {{{VDD VDD__label9xn4 0.5} {VDD__label9xn4 VDD__label9xn1 1} {VDD__label9xn1 VDD__label9xt2 3} {VDD__label9xn1 VDD__label9xn2 10} {VDD__label9xn2 VDD__label9xt3 3}} 1 {farbit: resistor 'R9 label9x.n2 a 1' joins VDD to another net} 1 {farbit: Magic's netlist has no resistor of label9x}}
+
+test farbit-unreduced "the reduced network gives way to Magic's, other lines stay; a kept node Magic lacks fails" -body {
+    set text [::farbit::unreduced $reduced bank VDD [::farbit::network $magic label9x VDD]]
+    list [llength [regexp -all -inline -line {^Rfarbit_VDD_\d+ .*$} $text]] [regexp -all -line {^R[123] } $text] \
+        [regexp -line {^Rx } $text] [regexp -line {^C1 } $text] [regexp -line {^X1 } $text] \
+        [catch {::farbit::unreduced [string map {xt3 xt7} $reduced] bank VDD [::farbit::network $magic label9x VDD]} message] $message \
+        [catch {::farbit::unreduced ".subckt bank VDD\n.ends\n" bank VDD [::farbit::network $magic label9x VDD]} message] $message
+} -result {5 0 1 1 1 1 {farbit: node VDD__label9xt7 is not in Magic's network of VDD} 1 {farbit: the netlist has no resistor of VDD's network}}
+
+# the right-labelled extraction: its port splits the segment n1-n2 at n9
+set places [join {
+    "scale 1000 1 0.5"
+    "rnode \"label9x.n4\" 0 1 2720 1352 0"
+    "rnode \"label9x.n1\" 0 1 7616 1352 0"
+    "rnode \"label9x.n2\" 0 1 250208 1352 0"
+    "rnode \"label9x.t2\" 0 1 7616 1512 0"
+    "rnode \"label9x.t3\" 0 1 250208 1512 0"
+} \n]
+set other_places [join {
+    "scale 1000 1 0.5"
+    "rnode \"label5x.n1\" 0 1 7616 1352 0"
+    "rnode \"label5x.n7\" 0 1 250208 1352 0"
+    "rnode \"label5x.n9\" 0 1 253568 1352 0"
+    "rnode \"label5x.t2\" 0 1 7616 1512 0"
+    "rnode \"label5x.t3\" 0 1 250208 1512 0"
+} \n]
+set other_magic [join {
+    "R1 label5x label5x.n9 0.4"
+    "R2 label5x.n9 label5x.n7 4"
+    "R3 label5x.n9 label5x.n1 6"
+    "R4 label5x.n1 label5x.t2 3"
+    "R5 label5x.n7 label5x.t3 3"
+} \n]
+proc joined {other_magic other_places places} {
+    return [::farbit::attachment $other_magic label5x [::farbit::res_nodes $other_places] label9x \
+        [::farbit::res_nodes $places] VDD [::farbit::network $::magic label9x VDD]]
+}
+
+test farbit-attachment "the other end's port joins where it split a segment, which goes" -body {
+    joined $other_magic $other_places $places
+} -result {{VDD VDD__label9xn4 0.5} {VDD__label9xn4 VDD__label9xn1 1} {VDD__label9xn1 VDD__label9xt2 3} {VDD__label9xn2 VDD__label9xt3 3} {VDD_RIGHT VDD_RIGHT_1 0.4} {VDD_RIGHT_1 VDD__label9xn2 4} {VDD_RIGHT_1 VDD__label9xn1 6}}
+
+test farbit-attachment-bad "no segment of the split's value, a node with no place, a port that joins nothing, or two nodes at its place fails" -body {
+    list [catch {joined [string map {" 6" " 6.1"} $other_magic] $other_places $places} message] $message \
+        [catch {joined $other_magic [string map {"label5x.n7" "label5x.n8"} $other_places] $places} message] $message \
+        [catch {joined [string map {label5x label6x} $other_magic] $other_places $places} message] $message \
+        [catch {joined $other_magic $other_places "$places\nrnode \"label9x.n8\" 0 1 7616 1352 0"} message] $message
+} -result {1 {farbit: VDD has no one segment from VDD__label9xn2 to VDD__label9xn1 of 10.1 ohms} 1 {farbit: node label5x.n7 has no place} 1 {farbit: the port label5x joins no node} 1 {farbit: more than one node of VDD at 38.080 6.760 n}}
+
+test farbit-stripes "the bar's node nearest each stripe, ends and other lines passed over, in either order" -body {
+    set nodes [::farbit::res_nodes $places]
+    set reversed [::farbit::res_nodes [join [lreverse [split $places \n]] \n]]
+    list [::farbit::stripes $nodes label9x VDD $vdd_bar 600] [::farbit::stripes $reversed label9x VDD $vdd_bar 600] \
+        [::farbit::stripes $nodes label9x VDD $vdd_bar 1300] \
+        [catch {::farbit::stripes $nodes label9x VDD {0.48 0.3 1280.48 2.5} 600} message] $message
+} -match regexp -result {^\{\{VDD__label9xn1 562\.4\d*\} \{VDD__label9xn2 50\.5[56]\d*\}\} \{\{VDD__label9xn1 562\.4\d*\} \{VDD__label9xn2 50\.5[56]\d*\}\} \{\} 1 \{farbit: VDD has no node on its bar\}$}
 
 test farbit-with-ports "the extra ports follow the subcircuit's own; no such subcircuit fails" -body {
     set text [::farbit::with_ports ".subckt bank A B\n+ C\nR1 A x 1\n.ends" bank {n1 n2}]

@@ -249,4 +249,11 @@ test le-corners "the corners of a study in their order, and a garbled study fail
         [catch {corners [ebtest::path tests cases no_such_study.tcl]}]
 } -result {{typ_3p30V_25C slow_3p00V_25C} 1 1}
 
+# a path through the study's NAND3, worked by hand in the calculator's notes
+test le-nand3-path "INV NAND3 NOR2 with the study's typical figures at H = 64" -body {
+    set values [parse_size [lindex [size_cmd -gates "inv nand3 nor2" -cin 1 -cout 64 \
+        -data [ebtest::path char results effort.tcl] -corner typ_3p30V_25C] 1]]
+    lmap key {F f size_3 D D_ps} {format %.3f [dict get $values $key]}
+} -result {96.922 4.593 17.583 17.359 528.054}
+
 cleanupTests

@@ -63,7 +63,7 @@ set lib [ebtest::slurp [ebtest::path lib ebtaper_typ_3p30V_25C.lib]]
 
 test verilog-cells "each logic cell, no tap" -body {
     dict keys [::verilog::cells $lib]
-} -result {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo}
+} -result {ebtaper_inv_1 ebtaper_inv_2 ebtaper_inv_4 ebtaper_inv_8 ebtaper_nand2_1 ebtaper_nor2_1 ebtaper_nand3_1 ebtaper_a21oi_1 ebtaper_buf_1 ebtaper_dlhrq_1 ebtaper_tiehi ebtaper_tielo}
 
 test verilog-module "a primitive and one specify path per input" -body {
     set text [::verilog::module ebtaper_nor2_1 [dict get [::verilog::cells $lib] ebtaper_nor2_1] x.lib]

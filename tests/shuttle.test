@@ -48,6 +48,26 @@ test shuttle-densities "density and both, one or the other bound" -body {
     ::shuttle::densities [case shuttle_density.txt]
 } -result {Metal1 {24.16 35.00 60.00} GatPoly {21.60 15.00 {}} LBE {0.00 {} 20.00}}
 
+test shuttle-window-rules "the window rules that the density log executed, sorted, others left out" -body {
+    ::shuttle::window_rules "x : Executing rule M5Fil.k\nx : Executing rule M5.k\nx : Executing rule AFil.g3\nx : Executing rule M1Fil.h\n"
+} -result {M1Fil.h M5Fil.k}
+
+test shuttle-window-rules-bad "a log that names no window rule fails" -body {
+    ::shuttle::window_rules "x : Executing rule M5.k\n"
+} -returnCodes error -result {shuttle: the density log names no window rule}
+
+test shuttle-area "the design's area from the density log; none, zero or a word fails" -body {
+    list [::shuttle::design_area "x : Total area of the design is 1313.4335999999998 um^2.\n"] \
+        [catch {::shuttle::design_area "x : Total area of the design is 0 um^2."} message] $message \
+        [catch {::shuttle::design_area "x : Total area of the design is big um^2."} message] $message \
+        [catch {::shuttle::design_area "nothing"} message] $message
+} -result {1313.4335999999998 1 {shuttle: the density log gives no area of the design} 1 {shuttle: the density log gives no area of the design} 1 {shuttle: the density log gives no area of the design}}
+
+test shuttle-window-side "the window of MFil from the kit's rule values; none fails" -body {
+    list [::shuttle::window_side {"MFil_k": 0.75,\n        "MFil_h_w": 800.0,}] \
+        [catch {::shuttle::window_side {"MFil_k": 0.75}} message] $message
+} -result {800.0 1 {shuttle: the kit's rule values give no MFil_h_w}}
+
 test shuttle-densities-bad "a density without a bound, or no density, fails" -body {
     list [catch {::shuttle::densities "Metal1     Density % = 24.16%  \[none\]"} message] $message \
         [catch {::shuttle::densities "nothing here"} message] $message

@@ -115,8 +115,36 @@ proc ::shuttle::densities {text} {
     return $result
 }
 
+# Window rules of the density deck that its log says it executed: the
+# rules whose names end in Fil.h or Fil.k, as MFil.k on every metal
+proc ::shuttle::window_rules {text} {
+    set rules {}
+    foreach {- rule} [regexp -all -inline -line {Executing rule (\S+Fil\.[hk])\s*$} $text] {
+        lappend rules $rule
+    }
+    if {![llength $rules]} {error "shuttle: the density log names no window rule"}
+    return [lsort -unique $rules]
+}
+
+# Area of the layout in um2, from the density deck's log
+proc ::shuttle::design_area {text} {
+    if {![regexp -line {Total area of the design is ([0-9.eE+-]+) um\^2} $text -> area]
+            || ![string is double -strict $area] || $area <= 0} {
+        error "shuttle: the density log gives no area of the design"
+    }
+    return $area
+}
+
+# Side in um of the window of the kit's metal window rules (MFil.h, MFil.k)
+proc ::shuttle::window_side {text} {
+    if {![regexp {"MFil_h_w"\s*:\s*([0-9.]+)} $text -> side] || $side <= 0} {
+        error "shuttle: the kit's rule values give no MFil_h_w"
+    }
+    return $side
+}
+
 # One run of the kit's deck: {command seconds log decks rules markers
-# descriptions memory densities}
+# descriptions memory densities windows area}
 proc ::shuttle::run_drc {gds top dir} {
     set script [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
     if {![file readable $script]} {error "shuttle: $script is missing"}
@@ -138,9 +166,10 @@ proc ::shuttle::run_drc {gds top dir} {
     }
     set density_logs [glob -nocomplain -directory $dir *_density.log]
     if {[llength $density_logs] != 1} {error "shuttle: no single density log in $dir"}
-    set layers [densities [::jobs::read_file [lindex $density_logs 0]]]
+    set density_log [::jobs::read_file [lindex $density_logs 0]]
     return [dict merge [dict create command $command seconds $seconds memory [peak_memory $dir] \
-        densities $layers] $log $found]
+        densities [densities $density_log] windows [window_rules $density_log] \
+        area [design_area $density_log]] $log $found]
 }
 
 # A word of a command line with the project's root and the kit's folder
@@ -175,6 +204,22 @@ proc ::shuttle::section {title run} {
     }
     lappend lines ""
     set markers [dict get $run markers]
+    set clean [lmap rule [dict get $run windows] {expr {[dict exists $markers $rule] ? [continue] : $rule}}]
+    lappend lines "Window rules of the density deck that ran and gave no marker: [join $clean {, }]." ""
+
+    # a layout smaller than the window fills only part of one
+    set side [window_side [::jobs::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout \
+        tech drc rule_decks sg13g2_tech_default.json]]]
+    set shares {}
+    dict for {layer values} [dict get $run densities] {
+        if {![string match Metal* $layer]} continue
+        lappend shares [format "%s %.3f%%" $layer \
+            [expr {[lindex $values 0] * [dict get $run area] / ($side * $side)}]]
+    }
+    lappend lines [format "Area %.1f um2, which covers at most %s of one %g by %g um window of MFil.h and MFil.k, of\
+        which each metal fills: %s." [dict get $run area] \
+        [format %.3f%% [expr {100.0 * min(1.0, [dict get $run area] / ($side * $side))}]] $side $side \
+        [join $shares {, }]] ""
     if {![dict size $markers]} {
         lappend lines "No rule gave a marker." ""
         return $lines

@@ -28,24 +28,24 @@ module ebtaper_bank2 (PGATE, NGATE, D, OE, GATE, RESET_B);
   nor ngate_gate[1:0] (NGATE, D, enable_n);
 
   specify
-    (D => PGATE) = (0.465562, 0.478355);
-    (OE => PGATE) = (0.7542, 0.719847);
-    (posedge GATE => (PGATE : OE)) = (0.798951, 0.824887);
-    (RESET_B => PGATE) = (0.76778, 0.728878);
-    (D => NGATE) = (0.387912, 0.382527);
-    (OE => NGATE) = (0.701664, 0.756251);
-    (posedge GATE => (NGATE : OE)) = (0.807416, 0.800997);
-    (RESET_B => NGATE) = (0.710777, 0.769286);
-    $setuphold (negedge GATE[0], posedge OE[0], 0.00423176, -0.00370279);
+    (D => PGATE) = (0.466096, 0.478924);
+    (OE => PGATE) = (0.755934, 0.721401);
+    (posedge GATE => (PGATE : OE)) = (0.800786, 0.826616);
+    (RESET_B => PGATE) = (0.769478, 0.730435);
+    (D => NGATE) = (0.388459, 0.38308);
+    (OE => NGATE) = (0.703388, 0.758125);
+    (posedge GATE => (NGATE : OE)) = (0.809328, 0.802968);
+    (RESET_B => NGATE) = (0.712515, 0.77112);
+    $setuphold (negedge GATE[0], posedge OE[0], 0.00476073, -0.00423176);
     $setuphold (negedge GATE[0], negedge OE[0], 0.130656, -0.130127);
     $recrem (posedge RESET_B[0], negedge GATE[0], -0.00740558, 0.00793455);
-    $width (posedge GATE[0], 0.222432);
-    $width (negedge RESET_B[0], 0.403604);
-    $setuphold (negedge GATE[1], posedge OE[1], 0.00423176, -0.00370279);
+    $width (posedge GATE[0], 0.222696);
+    $width (negedge RESET_B[0], 0.403868);
+    $setuphold (negedge GATE[1], posedge OE[1], 0.00476073, -0.00423176);
     $setuphold (negedge GATE[1], negedge OE[1], 0.130656, -0.130127);
     $recrem (posedge RESET_B[1], negedge GATE[1], -0.00740558, 0.00793455);
-    $width (posedge GATE[1], 0.222432);
-    $width (negedge RESET_B[1], 0.403604);
+    $width (posedge GATE[1], 0.222696);
+    $width (negedge RESET_B[1], 0.403868);
   endspecify
 endmodule
 `endcelldefine

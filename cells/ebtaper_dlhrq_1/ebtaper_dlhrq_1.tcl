@@ -90,7 +90,7 @@ foreach strip [list $bp $cp $op] {
 # leaves the buffer below the pins.  The clock pads keep a poly space above
 # the NWell edge, where the columns narrow to the pmos length.
 set y_in [hv::input_y]
-set track [hv::v tracks metal1]
+set track [hv::v tracks metal1 pitch]
 set y_clock [expr {max($y_in + $track + $space + $cut_m1,
     [hv::v nwell bottom] + [hv::v rules poly_space] + $pad)}]
 set y_store [expr {$y_clock + 2 * $cut_m1 + $space}]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Second simulation of the fan-out study's FO4 and tau: runs the plain FO4
-# chain deck beside this script on the extracted ebtaper_inv_1 and holds the
-# study's typical figures to its mean stage delay.
+# Second simulation of the fan-out study's FO4 and tau, and of a gate's g
+# and p: runs a plain chain deck beside this script on the extracted cell
+# and holds the study's typical figures to its mean stage delay.
 #
 # usage: tclsh char/checks/fo4_chain.tcl STUDY OUTDIR
 
@@ -9,15 +9,14 @@ source [file join [file dirname [file normalize [info script]]] .. jobs.tcl]
 
 namespace eval ::fo4chain {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable deck [file normalize [file join [file dirname [info script]] fo4_chain.sp]]
     variable corner typ_3p30V_25C
     variable tolerance_pct 5.0
 }
 
 # Mean stage delay of the chain and of each edge, in ps
-proc ::fo4chain::measures {text} {
+proc ::fo4chain::measures {text {names {fo4 fo4_rise fo4_fall}}} {
     set values {}
-    foreach name {fo4 fo4_rise fo4_fall} {
+    foreach name $names {
         if {![regexp -line "^$name\\s+=\\s*(\\S+)" $text -> value]} {
             error "fo4chain: the deck printed no $name"
         }
@@ -29,18 +28,43 @@ proc ::fo4chain::measures {text} {
     return $values
 }
 
-proc ::fo4chain::simulate {outdir} {
+# Runs a chain deck beside this script on the extracted cell; returns its
+# measures names in ps
+proc ::fo4chain::simulate {outdir {name fo4_chain} {cell ebtaper_inv_1} {names {fo4 fo4_rise fo4_fall}}} {
     variable root
-    variable deck
-    set netlist [file join $root build extracted ebtaper_inv_1.spice]
+    set deck [file join $root char checks $name.sp]
+    set netlist [file join $root build extracted $cell.spice]
     if {![file readable $netlist]} {error "fo4chain: $netlist is missing"}
     file delete -force $outdir
     file mkdir $outdir
     file copy $deck $netlist $outdir
-    if {[catch {::jobs::run [list $outdir] fo4_chain.sp fo4_chain.log 1} message]} {
+    if {[catch {::jobs::run [list $outdir] $name.sp $name.log 1} message]} {
         error "fo4chain: $message"
     }
-    return [measures [::jobs::read_file [file join $outdir fo4_chain.log]]]
+    return [measures [::jobs::read_file [file join $outdir $name.log]] $names]
+}
+
+# Findings against the study's g and p of a gate's input at the corner: a
+# stage of a chain that drives fanout copies of the gate takes
+# tau (g fanout + p), and the chain's mean stage must lie within the
+# tolerance of it
+proc ::fo4chain::judge_gate {chain block gate input fanout} {
+    variable tolerance_pct
+    if {![dict exists $block tau] || ![::jobs::finite [dict get $block tau]]} {
+        error "fo4chain: the study gives no tau"
+    }
+    if {![dict exists $block gates $gate $input g] || ![dict exists $block gates $gate $input p]} {
+        error "fo4chain: the study gives no g and p of $gate $input"
+    }
+    lassign [list [dict get $block gates $gate $input g] [dict get $block gates $gate $input p]] g p
+    set predicted [expr {[dict get $block tau] * ($g * $fanout + $p)}]
+    set delay [dict get $chain stage]
+    set error [expr {($predicted - $delay) / $delay * 100.0}]
+    if {abs($error) > $tolerance_pct} {
+        return [list [format "study %s %s tau (%s x %d + %s) = %.1f ps is %+.1f%% off the chain's %.1f ps" \
+            $gate $input $g $fanout $p $predicted $error $delay]]
+    }
+    return {}
 }
 
 # Findings against the study block of ebtaper at the corner: its FO4 and

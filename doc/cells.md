@@ -1,6 +1,8 @@
 # Cells
 
-Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the numbers in template/hv_template.tcl, through the drawing procedures in cells/hv_draw.tcl. A logic cell is one nmos strip near the VSS rail and one pmos strip near the VDD rail, crossed by vertical poly columns, one per input. The inputs are poly contacts under Metal1 pins in the space between the strips, and the output is a Metal1 strip from the nmos drain to the pmos drain. Leaf cells carry no ties: the nmos bulk is VSS and the pmos bulk VDD in the schematic, and ebtaper_tap ties the wells.
+Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the numbers in template/hv_template.tcl, through the drawing procedures in cells/hv_draw.tcl. A logic cell is one nmos strip near the VSS rail and one pmos strip near the VDD rail, crossed by vertical poly columns, one per input (two in ebtaper_a21oi_1). The inputs are poly contacts under Metal1 pins in the space between the strips, and the output is a Metal1 strip from the nmos drain to the pmos drain. Leaf cells carry no ties: the nmos bulk is VSS and the pmos bulk VDD in the schematic, and ebtaper_tap ties the wells.
+
+Each cell has a datasheet of one page in doc/datasheets, with its pins, function, timing, power and a picture of its layout.
 
 ## Cell table
 
@@ -12,6 +14,9 @@ Every cell is drawn by its own Magic Tcl script (cells/NAME/NAME.tcl) from the n
 | ebtaper_inv_8 | 16 | 7.68 x 7.56 | 58.061 | 8 fingers, 0.70/0.45 each | 8 fingers, 1.66/0.40 each |
 | ebtaper_nand2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in series, 1.00/0.45 each | 2 in parallel, 1.66/0.40 each |
 | ebtaper_nor2_1 | 6 | 2.88 x 7.56 | 21.773 | 2 in parallel, 0.66/0.45 each | 2 in series, 2.70/0.40 each |
+| ebtaper_nand3_1 | 7 | 3.36 x 7.56 | 25.402 | 3 in series, 1.50/0.45 each | 3 in parallel, 2.50/0.40 each |
+| ebtaper_a21oi_1 | 12 | 5.76 x 7.56 | 43.546 | 2 stacks of A1 and A2 in series, 0.90/0.45 each; B1 2 fingers, 0.50/0.45 each | A1 and A2 in parallel, in series with B1, each 2 fingers, 2.30/0.40 each |
+| ebtaper_buf_1 | 6 | 2.88 x 7.56 | 21.773 | input 0.50/0.45, output 0.70/0.45 | input 1.20/0.40, output 1.66/0.40 |
 | ebtaper_dlhrq_1 | 19 | 9.12 x 7.56 | 68.947 | 9 devices, see below | 9 devices, see below |
 | ebtaper_tiehi | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45, holds the pmos gate low | 1.66/0.40, drives Y |
 | ebtaper_tielo | 4 | 1.92 x 7.56 | 14.515 | 0.70/0.45, drives Y | 1.66/0.40, holds the nmos gate high |
@@ -26,7 +31,7 @@ Each layout script ran in 0.26 to 0.32 s (`tclsh tools/layout.tcl CELL cells/CEL
 
 The fill cells and the end cap carry only the rails, the NWell, the oxide hint and the pSD hint, so that a filled row has continuous NWell, ThickGateOx and pSD from end to end. One site of end cap keeps the NWell 0.75 um past the pmos of a cell at the row end, where NW.c1 asks for 0.62 um, and ends the oxide and NWell of every row at the same x, so rows meet cleanly across a shared rail.
 
-For comparison, the kit's 1.2 V cells are 3.78 um tall: sg13g2_inv_2 is 1.92 um wide (7.26 um²), sg13g2_inv_4 2.88 um (10.89 um²), sg13g2_inv_8 4.80 um (18.14 um²), and sg13g2_tiehi and sg13g2_tielo 1.92 um each (7.26 um²), from the kit's LEF.
+For comparison, the kit's 1.2 V cells are 3.78 um tall: sg13g2_inv_2 is 1.92 um wide (7.26 um²), sg13g2_inv_4 2.88 um (10.89 um²), sg13g2_inv_8 4.80 um (18.14 um²), sg13g2_tiehi and sg13g2_tielo 1.92 um each (7.26 um²), sg13g2_nand3_1 and sg13g2_a21oi_1 2.40 um each (9.07 um²) and sg13g2_buf_1 1.92 um (7.26 um²), from the kit's LEF. Our NAND3, AOI21 and buffer take 2.8, 4.8 and 3.0 times the area of these.
 
 ## Taper stages
 
@@ -88,6 +93,37 @@ After extraction the falling edges came out 4 to 11% slower than the rising ones
 | ebtaper_nor2_1 | B | slow_3p00V_25C | 161.7 | 178.3 | 1.10 |
 
 Rise and fall agree within 4% at the typical corner. At the slow corner the pmos loses more than the nmos, and rise trails fall by up to 10%. The NOR2's A input is the slower one, because a falling output through A also discharges the node between the series pmos. These delays are a sizing record, not timing views; the Liberty tables will come from the characteriser.
+
+## NAND3, AOI21 and buffer
+
+ebtaper_nand3_1 and ebtaper_a21oi_1 are sized so that the worst rise and the worst fall of each input stay within 15% of ebtaper_inv_1's into the same load. The pins and the order of the stacks are those of the kit's sg13g2_nand3_1 and sg13g2_a21oi_1: in the NAND3, A drives the nmos next to the output and C the one next to VSS, and in the AOI21, A1 is next to the output and A2 next to VSS.
+
+Widening the NAND3's nmos alone was not enough. When C falls with A and B high, the pmos of C must charge the two nodes of the stack as well as Y, so that rising edge was the slowest of the cell, and the pmos were widened from the inverter's 1.66 um to 2.50 um. The nmos are 1.50 um each.
+
+The AOI21 pulls up through B1's pmos in series with A1's or A2's, and a pmos strip holds at most 2.76 um, so two single series pmos of 2.70 um, as in the NOR2, rose far too slowly. Every device is therefore two fingers. The columns run B1 A1 A2 A2 A1 B1, which lets the pmos strip run Y, B1, mid_p, A1, VDD, A2, mid_p and back without a break, with every pmos finger at 2.30 um. The nmos strip holds two A1-A2 stacks of 0.90 um, which share a VSS contact in the middle, and B1's two fingers of 0.50 um at the ends. Y leaves the pmos at both cell edges and joins the nmos drains in a bar above the nmos. The A2 columns meet in poly, and the A1 and B1 columns are joined by Metal1 links between that bar and the pins.
+
+The sizes were found on schematic netlists first and trimmed after extraction, where the stacks came out faster against the inverter than on the schematic (NAND3 nmos from 1.70 to 1.50 um, AOI21 stack nmos from 1.00 to 0.90 um). `make drive` (char/drive.tcl) measures the figures below on the netlists that `signoff extract` writes. Each input is driven by a ramp of 0.15 ns (20 to 80%), the middle slew of the Liberty tables, and each cell drives four ebtaper_inv_1 inputs. An input's delay is the slowest over the side states that let it through; for B1 that is A1 high and A2 low, when the node between A1 and A2 hangs on Y. The ratios are to ebtaper_inv_1 at the same corner.
+
+| Cell | Input | Corner | Fall (ps) | Rise (ps) | Fall ratio | Rise ratio |
+|---|---|---|---|---|---|---|
+| ebtaper_inv_1 | A | typ_3p30V_25C | 138.3 | 144.7 | 1.000 | 1.000 |
+| ebtaper_nand3_1 | A | typ_3p30V_25C | 140.8 | 125.5 | 1.018 | 0.867 |
+| ebtaper_nand3_1 | B | typ_3p30V_25C | 140.6 | 134.5 | 1.017 | 0.929 |
+| ebtaper_nand3_1 | C | typ_3p30V_25C | 137.1 | 142.1 | 0.992 | 0.982 |
+| ebtaper_a21oi_1 | A1 | typ_3p30V_25C | 140.5 | 130.3 | 1.016 | 0.900 |
+| ebtaper_a21oi_1 | A2 | typ_3p30V_25C | 132.1 | 140.6 | 0.955 | 0.972 |
+| ebtaper_a21oi_1 | B1 | typ_3p30V_25C | 137.1 | 139.3 | 0.991 | 0.963 |
+| ebtaper_inv_1 | A | slow_3p00V_25C | 157.4 | 172.3 | 1.000 | 1.000 |
+| ebtaper_nand3_1 | A | slow_3p00V_25C | 160.1 | 147.5 | 1.018 | 0.856 |
+| ebtaper_nand3_1 | B | slow_3p00V_25C | 163.5 | 159.6 | 1.039 | 0.927 |
+| ebtaper_nand3_1 | C | slow_3p00V_25C | 163.4 | 170.0 | 1.038 | 0.987 |
+| ebtaper_a21oi_1 | A1 | slow_3p00V_25C | 160.7 | 162.3 | 1.022 | 0.942 |
+| ebtaper_a21oi_1 | A2 | slow_3p00V_25C | 155.1 | 176.3 | 0.985 | 1.023 |
+| ebtaper_a21oi_1 | B1 | slow_3p00V_25C | 154.9 | 171.0 | 0.984 | 0.993 |
+
+The slowest input is at most 4% slower than the inverter, and `make drive` fails if any ratio exceeds 1.15. The price is input capacitance: at the typical corner a NAND3 input loads 7.06 to 7.60 fF and an AOI21 input 11.32 to 13.41 fF, against ebtaper_inv_1's 5.00 fF (lib/ebtaper_typ_3p30V_25C.lib).
+
+ebtaper_buf_1 is two inverters on one pair of strips that share the rail contacts between them. Its output stage has ebtaper_inv_1's devices, and its input stage about 0.7 times their widths (0.50 and 1.20 um), as the kit's sg13g2_buf_1 has a first stage about 0.75 times its second, so pin A loads 4.30 fF. The drain of the input stage is a Metal1 wall at the left edge, and a wire two tracks above pin A takes it to the second column.
 
 ## pSD
 

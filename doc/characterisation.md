@@ -4,7 +4,7 @@
 
 char/liberty.tcl writes build/lib/ebtaper_typ_3p30V_25C.lib and build/lib/ebtaper_slow_3p00V_25C.lib for the row cells, and build/lib/ebtaper_slice_typ_3p30V_25C.lib and build/lib/ebtaper_slice_slow_3p00V_25C.lib for the slice, from ngspice runs on the netlists that `signoff extract` writes, and char/verilog.tcl writes a Verilog model of each logic cell and of the slice with specify delays from the typical Liberty. The committed copies are lib/ and verilog/, which the sign-off's rebuilt check compares with a fresh build.
 
-Each (cell, corner) job holds every point of every arc in one ngspice run, in its own folder under build/char/lib, with one thread. A table point is one transient: a straight ramp from 0 to 100% that lasts slew/0.6, so that its 20-80% time equals the table's slew, rises into the input and falls again after the output has settled, with the other input at the level that lets this one through. Delays are taken at 50%, output slews as the 20-80% time, as in the kit's Liberty. The energy of each output edge is the supply's energy over that edge's window, less the leakage of the final state over the window, and on the rising output less the load's C·V². The input capacitance is the charge that the ramp source puts into the pin over the swing, rising and falling, at a slew of 0.06 ns and a load of 0.012 pF. Leakage is taken at an operating point of each input state, with abstol lowered to 1e-16 A because the currents are well under a picoampere.
+Each (cell, corner) job holds every point of every arc in one ngspice run, in its own folder under build/char/lib, with one thread. A table point is one transient: a straight ramp from 0 to 100% that lasts slew/0.6, so that its 20-80% time equals the table's slew, rises into the input and falls again after the output has settled, with the other inputs at the levels that let this one through. Where several states do, the characteriser takes the slowest: for B1 of ebtaper_a21oi_1 that is A1 high and A2 low, when the node between A1 and A2 hangs on Y (doc/cells.md). ebtaper_buf_1 is the one positive-unate cell, whose output rises with the input's first edge and falls with its second. Delays are taken at 50%, output slews as the 20-80% time, as in the kit's Liberty. The energy of each output edge is the supply's energy over that edge's window, less the leakage of the final state over the window, and on the rising output less the load's C·V². The input capacitance is the charge that the ramp source puts into the pin over the swing, rising and falling, at a slew of 0.06 ns and a load of 0.012 pF. Leakage is taken at an operating point of each input state, with abstol lowered to 1e-16 A because the currents are well under a picoampere.
 
 | Index | Values | Why |
 |---|---|---|
@@ -13,9 +13,9 @@ Each (cell, corner) job holds every point of every arc in one ngspice run, in it
 
 The load index of each inverter scales with its drive: ebtaper_inv_2, _4 and _8 use the loads above times 2, 4 and 8, so that X8's table runs from 0.008 to 2.4 pF. That covers fan-out 8 of its own input (8 × 37 fF = 0.30 pF) and the slice's heaviest load, 0.42 pF on PGATE, with room above, and every drive sees the same range of electrical effort. The settling time and the time step of each point follow load over drive, because X8 into 8C switches like X1 into C. The tie cells get their area, a function ("1" or "0"), their leakage at an operating point, and no timing arc; the characteriser fails if a tie's output is more than 1% of VDD off its rail. A tie has no path from VDD to VSS, and at the operating point its supply power came out between −1.3e-18 and 4.3e-18 W, a current far below the abstol of 1e-16 A, so its sign is noise; the Liberty gives abstol times VDD (3.3e-4 pW at typ, 3e-4 pW at slow) as an upper bound.
 
-The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. The tie cells' models are a constant assignment.
+The Verilog specify delays are cell_rise and cell_fall at the third slew and the third load (0.15 ns, 0.012 pF for X1), which lie inside both corners' tables. Each logic cell is one Verilog primitive (not, buf, nand, nor), except ebtaper_a21oi_1, which has none and is modelled as an and gate into a nor gate. The tie cells' models are a constant assignment.
 
-The jobs run on all cores, and a new job starts as soon as any running one ends (char/jobs.tcl); the slice's and the latch's constraint jobs, the longest, are queued first. `time taskset -c 0,1 make lib`, after removing build/lib and build/char/lib, characterises every row cell and the slice at both corners, 86 jobs. With the runner that waited for the oldest job before starting the next, it took 10 min 6 s (17.8 min of processor time); with the present runner, 9 min 53 s (17.6 min), both measured in the same hour on separate pairs of cores of this 8-core machine. The gain is small because the longest jobs already go first, so few short jobs wait behind a long one. On the slice with its 2.2 um Metal5 spines, and with the bank's Liberty written from the slice's at the end, the same command took 9 min 2 s (15.7 min of processor time). The plan's budget is 15 minutes on 2 cores.
+The jobs run on all cores, and a new job starts as soon as any running one ends (char/jobs.tcl); the slice's and the latch's constraint jobs, the longest, are queued first. `time taskset -c 0,1 make lib`, after removing build/lib and build/char/lib, characterises every row cell and the slice at both corners, 86 jobs. With the runner that waited for the oldest job before starting the next, it took 10 min 6 s (17.8 min of processor time); with the present runner, 9 min 53 s (17.6 min), both measured in the same hour on separate pairs of cores of this 8-core machine. The gain is small because the longest jobs already go first, so few short jobs wait behind a long one. On the slice with its 2.2 um Metal5 spines, and with the bank's Liberty written from the slice's at the end, the same command took 9 min 2 s (15.7 min of processor time). The plan's budget is 15 minutes on 2 cores. ebtaper_nand3_1, ebtaper_a21oi_1 and ebtaper_buf_1 add six jobs, 92 in all. In one run of the same command, with other builds sharing the machine, they took 3.6 of the 31.7 min of processor time (the AOI21 67 s a corner, the NAND3 33 s, the buffer 8 s), and the run took 17 min 57 s. The other 86 jobs took 28.1 min of processor time in that run, against 15.7 min in the run above, so the load on the machine, not the new jobs, set most of that time.
 
 ### The latch
 
@@ -111,7 +111,7 @@ Both simulations use the same extracted netlists, models and ramp definition, so
 
 ## Fan-out study
 
-The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1 on the netlists that `signoff extract` writes. Each gate is measured inside a chain of equal stages, at h = 1, 2, 4, 6 and 8. A straight ramp of 150 ps from 0 to 100% drives two shaping stages and then the gate under test, all copies of the gate on the measured input. Every one of these stages drives h inputs of the same kind (the next stage and h − 1 side loads), the gate under test drives h, and every side load in turn drives h inputs of its own. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in every stage and load. Delays are taken at 50% of the swing, as in the kit's Liberty, and the delay at each h is the mean of the rising and the falling output.
+The slice's taper chains are sized by logical effort from what our own cells do, so we measure τ, p_inv, g and p of ebtaper_inv_1, ebtaper_nand2_1 and ebtaper_nor2_1, and of ebtaper_nand3_1 and ebtaper_a21oi_1 for the calculator, on the netlists that `signoff extract` writes. Each gate is measured inside a chain of equal stages, at h = 1, 2, 4, 6 and 8. A straight ramp of 150 ps from 0 to 100% drives two shaping stages and then the gate under test, all copies of the gate on the measured input. Every one of these stages drives h inputs of the same kind (the next stage and h − 1 side loads), the gate under test drives h, and every side load in turn drives h inputs of its own. The other input of a NAND2 or NOR2 sits at the level that lets the measured input through, in every stage and load. Delays are taken at 50% of the swing, as in the kit's Liberty, and the delay at each h is the mean of the rising and the falling output.
 
 The driver of the gate under test carries the same fan-out because the delay of a stage depends on its input edge, and inside a path a stage of effort h is driven by a stage of about the same effort, which is how logical effort is calibrated (Sutherland, Sproull and Harris, "Logical Effort: Designing Fast CMOS Circuits", the chapter on calibrating the model). The side loads are loaded too, so that their Miller charge is that of a real fan-out. An earlier set-up drove the gate under test from a copy of itself that drove nothing else, so at every h it saw the sharp edge of a fan-out-1 stage. It gave τ = 20.53 ps, p_inv = 1.554 and FO4 = 114.1 ps at tt, and 25.03 ps, 1.585 and 140 ps at ss, about 20% short of a real chain (design review R10).
 
@@ -134,9 +134,17 @@ All figures are from char/results/effort.tcl as written by `make sizes`. τ and 
 | NAND2 B: g, p | 1.101, 1.238 | 1.294, 1.88 | 1.088, 1.26 | 1.297, 1.911 |
 | NOR2 A: g, p | 1.262, 1.67 | 1.5, 2.085 | 1.268, 1.71 | 1.512, 2.115 |
 | NOR2 B: g, p | 1.316, 1.118 | 1.488, 1.638 | 1.334, 1.165 | 1.51, 1.722 |
-| worst fit residual (% of the point) | 0.11 | 0.29 | 0.10 | 0.57 |
+| NAND3 A: g, p | 1.2, 1.188 | 1.572, 2.27 | 1.169, 1.205 | 1.575, 2.391 |
+| NAND3 B: g, p | 1.141, 1.539 | 1.586, 2.853 | 1.109, 1.556 | 1.594, 2.943 |
+| NAND3 C: g, p | 1.096, 1.778 | 1.573, 3.214 | 1.064, 1.808 | 1.587, 3.297 |
+| AOI21 A1: g, p | 1.571, 2.01 | 1.73, 2.83 | 1.574, 2.054 | 1.733, 2.842 |
+| AOI21 A2: g, p | 1.309, 2.223 | 1.739, 3.434 | 1.307, 2.272 | 1.765, 3.425 |
+| AOI21 B1: g, p | 1.38, 1.168 | 1.244, 1.355 | 1.392, 1.217 | 1.253, 1.411 |
+| worst fit residual (% of the point) | 0.17 | 0.30 | 0.11 | 0.57 |
 
 Our g values lie below the textbook 4/3 and 5/3. The hv devices are strongly velocity-saturated at 3.3 V, so a series pair loses less than half its current, and our NOR2's series pmos is wider relative to the inverter than the textbook's 2:1 (doc/cells.md). Our p_inv of about 0.7 is below the kit's 0.86 because our 0.40 and 0.45 um gates carry more gate capacitance per width of drain than the kit's 0.13 um gates. For the NAND2 the B input, next to VSS, is slower; for the NOR2 it is A, next to VDD, because those inputs also have to move the node between the series devices.
+
+The NAND3's and the AOI21's g are far below the textbook's 5/3 and 2 for the same reason, and because their stacks were widened to give each input about the inverter's drive (Cells, NAND3, AOI21 and buffer), which moves their cost into input capacitance (1.41 to 2.68 inverter inputs below). The kit's cells, whose devices are not widened that way, show g of 1.57 to 1.77 at 1.2 V.
 
 ![fit, ours at tt](../char/results/fit_ebtaper_typ_3p30V_25C.png)
 ![fit, ours at ss](../char/results/fit_ebtaper_slow_3p00V_25C.png)
@@ -158,7 +166,7 @@ Each drive's g equals its input capacitance per finger over X1's, within 0.5%: t
 
 ### Gate input capacitance
 
-The same job measures each input of ebtaper_nand2_1 and ebtaper_nor2_1, driven alone with the other input at the level that lets it through and the output loaded by four copies of the cell, each loaded in turn. The slice sizing needs these figures for the first stage of each chain, whose input is the slice's D. From char/results/effort.tcl, in units of ebtaper_inv_1's input:
+The same job measures each input of ebtaper_nand2_1, ebtaper_nor2_1, ebtaper_nand3_1 and ebtaper_a21oi_1, driven alone with the other input at the level that lets it through and the output loaded by four copies of the cell, each loaded in turn. The slice sizing needs these figures for the first stage of each chain, whose input is the slice's D. From char/results/effort.tcl, in units of ebtaper_inv_1's input:
 
 | Input | cin / X1, tt | cin / X1, ss |
 |---|---|---|
@@ -166,6 +174,12 @@ The same job measures each input of ebtaper_nand2_1 and ebtaper_nor2_1, driven a
 | NAND2 B | 1.116 | 1.112 |
 | NOR2 A | 1.191 | 1.184 |
 | NOR2 B | 1.227 | 1.223 |
+| NAND3 A | 1.519 | 1.508 |
+| NAND3 B | 1.446 | 1.429 |
+| NAND3 C | 1.41 | 1.392 |
+| AOI21 A1 | 2.68 | 2.677 |
+| AOI21 A2 | 2.263 | 2.24 |
+| AOI21 B1 | 2.325 | 2.332 |
 
 The characteriser measures pin capacitance with another deck, the cell unloaded under a ramp, and the test effort-cin-liberty holds each figure within 2% of the typical Liberty's pin capacitance over ebtaper_inv_1's. The two agree within 0.1%. Because each gate's g comes from a chain of its own copies, g·h with h taken against this input capacitance is the gate's delay into any load, so a NAND2 or NOR2 of X1 size need not have X1 drive.
 
@@ -209,3 +223,13 @@ X8's input capacitance at tt is 37.07 fF against 8 × 5.01 = 40.08 fF, 3.01 fF o
 FO4 is measured directly and compared with τ·(4 + p_inv); the test effort-fo4 requires agreement within 10% for every corner and cell set. Since FO4 is one of the fitted points, this mostly confirms that the line fits.
 
 The second simulation of τ and FO4 is char/checks/fo4_chain.sp, a plain deck written apart from the study's deck templates. It chains six extracted ebtaper_inv_1 at typ_3p30V_25C, each driving the next stage and three side loads, and each side load drives four inverters of its own. Stages 3 to 5 give 144.9 ps rising and 142.5 ps falling, a mean of 143.7 ps (`tclsh char/checks/fo4_chain.tcl char/results/effort.tcl build/fo4`). char/checks/fo4_chain.tcl holds both the study's FO4 (143.6 ps) and τ·(4 + p_inv) (143.6 ps) within 5% of that mean; tests/effort.test runs it, and shows that the figures of the fan-out-1 drive (114.1 ps, 20.6% short) and a τ twice or half as large fail.
+
+The NAND3's figures get a second simulation of the same kind: char/checks/nand3_chain.sp chains extracted ebtaper_nand3_1 at typ_3p30V_25C, each stage driving input A of four copies, B and C held high, and fo4_chain.tcl's judge_gate holds its mean stage delay to τ (4 g + p) of input A within 5%. The chain gave 182.2 ps and the study 30.42 × (4 × 1.2 + 1.188) = 182.2 ps (tests gatechain-run and gatechain-agree, in tests/effort.test). Twice or half the study's g is caught (gatechain-twice). Since the study's delays are the mean of both edges, this check does not see an edge swapped between rise and fall; the per-edge Liberty tables are held by the sign-off's arcs check.
+
+## Datasheets
+
+Each cell, the slice and the bank has a page in doc/datasheets, which `make` writes with char/datasheet.tcl from the Liberty files and LEFs it has just built, the fan-out study (char/results/effort.tcl), the specification's figures (char/results/spec.csv) and the locked limits. A page gives a short description and the size beside the kit's nearest 1.2 V cell, a picture of the layout, the pins with their capacitance at each corner and their LEF layers, the truth table of the Liberty functions, delay and transition at two input slews and three loads of the tables at the typical and the slowest corner, one point of every other arc and check, the least and greatest leakage state and the switching energy at each corner, g and p of the logic cells and, for the slice and the bank, the specification's rows. Nothing is measured anew. The slowest corner is the one with the greatest delay of the page's first arc. A page may hold 70 lines, so that it prints on one A4 sheet, and the generator fails with the page's length rather than drop a row. In this release the pages have 12 (tap, fill and end cap) to 68 lines (the bank), and the generator writes all 18 in 0.39 s.
+
+char/datasheet_png.py draws each picture in KLayout (`klayout -b -r char/datasheet_png.py -rd gds=... -rd lyp=... -rd out=...`) with the kit's layer properties, cropped to the cell's outline, at 64 pixels per um for row cells and 24 for the slice and the bank, with only the top cell's pin labels drawn again in black. It writes a 256-colour palette PNG and fails over 100 kB; the largest is the bank's, 64 kB at 3863 by 196 pixels. Two renderings of every picture were byte for byte the same.
+
+`make spec` renews char/results/spec.csv from `signoff sim` on the taper, power-up and far-bit benches. The file is committed because `make` runs before any sign-off and every `signoff run` empties its folder, and tests/results.test compares it with the sign-off's report after each `make check`. The far-bit bench extracts its own tile at each run, and Magic names some of its nodes differently each time: two runs here gave the same resistor and capacitor values with 254 node names different. That moved the third decimal of bank_far_bit by one between runs (2.424, 2.424 and 2.423% at the typical corner in three `signoff sim` runs), so the bench prints its deviations with two decimals.

@@ -41,6 +41,19 @@ The first four were printed by `tclsh le/size.tcl -gates "inv nand2 nor2" -cin 1
     set rc [ebtaper::le::elmore 10 1 {{1 2} {1 2} {1 2}} 1]
     puts "rc = $rc"; puts "delay = [ebtaper::le::half_swing_delay $rc]"' | tclsh
 
+## A path through a NAND3
+
+The fan-out study measures ebtaper_nand3_1 and ebtaper_a21oi_1 as well (nand3 with inputs A, B, C and a21oi with A1, A2, B1), so with -data the calculator takes them like the other gates. At typ_3p30V_25C the study gives INV g 1 p 0.7204, NAND3 input A g 1.2 p 1.188 and NOR2 input A g 1.262 p 1.67, with τ = 30.42 ps. The NAND3's g is well under the reference's 5/3 for a NAND3 of equal stacks, because its series nmos are widened to give each input about the inverter's drive (Cells, NAND3, AOI21 and buffer), which also raises its input capacitance to 1.52 inverter inputs. For the path INV → NAND3 → NOR2 with C_in = 1 and C_out = 64:
+
+| Figure | By hand | Printed |
+|---|---|---|
+| F | G = 1 × 1.2 × 1.262 = 1.5144; F = 1.5144 × 64 = 96.92 | F = 96.9216 |
+| f | 96.92^(1/3) = e^(4.5739/3) = e^1.52464 = 4.5935 | f = 4.593462674 |
+| size_3 (NOR2 input) | 1.262 × 64 / 4.5935 = 80.768 / 4.5935 = 17.583 | size_3 = 17.58324944 |
+| D | 3 × 4.5935 + (0.7204 + 1.188 + 1.67) = 13.780 + 3.578 = 17.358 τ, 528.0 ps | D = 17.35878802, D_ps = 528.0543316 |
+
+The printed column is `tclsh le/size.tcl -gates "inv nand3 nor2" -cin 1 -cout 64 -data char/results/effort.tcl -corner typ_3p30V_25C`, and the test le-nand3-path holds it to these figures. A fourth stage would be faster (best_delay 16.85 τ), but it inverts the output.
+
 ## Tests
 
 tests/le.test reproduces every worked number of the page to the digits it prints, checks the choice of N below, at and above the number of gates, the command's output against the package, the limits (a load just above and just below the input, one stage) and each kind of bad input. The planted fault tests/faults/le_fewer_stages.patch makes the calculator count one stage fewer; the [[fault]] entry le_fewer_stages in signoff/ebtaper.toml runs the calculator tests on it, and `signoff run signoff/ebtaper.toml` reports it caught.

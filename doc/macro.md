@@ -16,7 +16,7 @@ Bit 0 is the leftmost slice, next to the left end cap, and bit k lies k pitches 
 
 ## Layout
 
-The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 160.96 by 8.16 um for ebtaper_bank2. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 2.2 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
+The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 160.96 by 8.16 um for ebtaper_bank2. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 3.0 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
 
 ## Building a bank of N slices
 
@@ -59,25 +59,29 @@ The bank's Liberty at both corners (lib/ebtaper_bank2_typ_3p30V_25C.lib and lib/
 
 The leakage is given for each state that the bank's sign-off vectors reach, 19 states for two bits, each with a `when` that names every input of both bits and, where a bit holds its latch, that bit's PGATE and NGATE, as the slice's own states do. char/bank.tcl walks the vectors through the slice's latch and output functions (read from its Liberty) and gives each state the sum of its bits' slice leakage. The sign-off's leakage check then draws three of these states and simulates one bank for each, where a single cell leakage made it put every rest state of the bank into one operating point (16 copies of the whole four-slice bank). Run alone on two cores (`taskset -c 0,1 ngspice -b leakage.sp`, on a copy of the deck from the models folder of a sign-off run), the bank's leakage deck took 2.95 s at typ_3p30V_25C and 2.88 s at slow_3p00V_25C, against the first try's time-out of 3 minutes. Without a configuration, char/bank.tcl takes the same walk for any N, which the test bank-walk ties to the configured vectors.
 
-The sign-off's energy items of D[1] and OE[1] fail (73.45 fJ of rise plus fall for D[1] against the table's 3.172 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit 1's sequence, in which D[1], OE[1] and GATE[1] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gave +0.4 fJ on the four-slice bank, against −63.3 fJ for D[1] alone. The report has no energy item of bit 0, whose first edges it does not show alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and both bits agree with the table: at typ_3p30V_25C D −0.0632 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0301 and 0.0309 pJ against −0.0300 and 0.0306 pJ, and at slow_3p00V_25C D −0.0514 and 0.0542 pJ against −0.0515 and 0.0539 pJ, OE −0.0237 and 0.0241 pJ against −0.0237 and 0.0241 pJ (the test's runs in build/tests).
+The sign-off's energy items of D[1] and OE[1] fail (73.36 fJ of rise plus fall for D[1] against the table's 3.173 fJ at typ_3p30V_25C). Its decks take the rising edge of these inputs from the first edge of bit 1's sequence, in which D[1], OE[1] and GATE[1] rise together, so the window holds the energy of three inputs: a variant of the plain deck below with those three edges together gave +0.4 fJ on the four-slice bank, against −63.3 fJ for D[1] alone. The report has no energy item of bit 0, whose first edges it does not show alone. Both are 'tool:' rows of signoff/pending. The stand-in is char/checks/hidden_bank.sp, a plain deck on the extracted bank that clears every bit but one, holds that bit's latch at OE low and raises and lowers D and then OE, each edge in a window of its own; char/checks/hidden_bank.tcl runs it for every bit and compares each edge's energy with the Liberty within 10%. The test hidden-bank-second runs it at both corners, and both bits agree with the table: at typ_3p30V_25C D −0.0632 pJ rising and 0.0668 pJ falling against the table's −0.0634 and 0.0665 pJ, OE −0.0301 and 0.0309 pJ against −0.0300 and 0.0306 pJ, and at slow_3p00V_25C D −0.0514 and 0.0542 pJ against −0.0515 and 0.0539 pJ, OE −0.0237 and 0.0241 pJ against −0.0237 and 0.0241 pJ (the test's runs in build/tests).
 
-In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 logic items, 11 liberty items and 86 arcs items (the arcs items cover both bits' delays, slews and capacitances, the energy items above and three leakage states a corner). That run took 5 min 53 s in all, with an arcs check of 337 s; the times of CI runs are under Budget below.
+In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 logic items, 11 liberty items and 86 arcs items (the arcs items cover both bits' delays, slews and capacitances, the energy items above and three leakage states a corner). In this release's run it took 6 min 7 s in all, with an arcs check of 349 s; the times of CI runs are under Budget below.
 
 ## Far bit of a long bank
 
-The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the ends of the two Metal5 bars, 1,280 um long. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. It also prints, unjudged, the same with the bars fed at their left ends only.
+The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the very ends of the two Metal5 bars, which run from 0.48 to 1,280.48 um. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. Beside it, unjudged, it prints the same with the bars fed at their left ends only (deviation_left_pct) and with them fed every 75.6 um from the left end, the TopMetal1 stripe pitch of the kit's grid in OpenROAD-flow-scripts (deviation_grid_pct).
 
-The extracted netlist keeps only some nodes of each supply network, so the bench takes the outermost nodes that it keeps on each bar's centre line, whose places it reads from Magic's resistance file of the extraction. These lie inside the bar ends: VDD at 38.08 and 1,251.04 um and VSS at 50.08 and 1,212.64 um along bars that run from 0.48 to 1,280.48 um. A study outside the bench measured what this costs at typ_3p30V_25C. It extracted 16-slice tiles whose only supply labels sat at one end of the bars, so that the port node lies at the bar end, and joined Magic's unreduced supply networks of two such extractions into one netlist fed at the exact ends of both bars. Fed there, the largest deviation was 3.39%, against 2.94% for the same netlist fed at the bench's nodes, so the bench's figure is about half a point low, and the middle bit of a bank fed only at the very ends of its bars misses the 3% that the specification allows. This is a miss row of signoff/pending. Fed at one end only, the exact end gave 0.6 to 0.9 points more than the bench's node.
+The extracted netlist keeps a node for each port and reduces the rest of the network, so a net labelled at two places still gets one port node, and nodes near the bar ends are reduced away. The bench therefore tiles the bank twice, once with the bars' port labels at their left ends and once at their right ends (a label one grid step long, `tools/layout.tcl ebtaper_bank16 macro/tiler.tcl DIR 16 left`), and extracts both. Its decks take the left tile's netlist, with each supply's reduced network replaced by Magic's own network of the same extraction, in which every junction on the bars is a node. Magic puts a port's node on the bar beside its label and splits the bar segment there, so the bench adds the right tile's port and the pieces of that segment from the right tile's network, matching nodes by their places in Magic's resistance files, and takes out the segment that they split. Each feed lies within one grid step of its bar's end (`vdd_end_feeds_um` and `vss_end_feeds_um` in the bench's output), and the bench fails if one lies more than 1 um from it. Every node of the reduced netlist must be one of Magic's, and a split that does not match a segment fails too. The grid feeds take the junction nearest each stripe, at most 10.64 um from it.
 
-| Corner | Fed at both ends | Fed at the left ends only | Largest deviation in |
-|---|---|---|---|
-| typ_3p30V_25C | 2.91% | 6.33% | NGATE fall transition |
-| slow_3p00V_25C | 2.38% | 5.23% | NGATE fall transition |
+The deviation follows the bars' resistance between the bit and its feeds, and the NGATE fall transition is the figure that moves most, because the output stage's current drops the supply along the bar. The bars were widened until the row held at both corners with margin. Run with the 2.2 um bars of the previous layout and with 3.0 and 3.4 um, each against the bench's deck on the same width's extracted slice:
 
-The figures are from `tclsh char/farbit.tcl` with the sign-off's environment of each corner (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_DIR), on this 8-core machine, 42 s a corner with both corners side by side. The delays move by at most 0.9% (PGATE falling, typ), the transitions more, because the output stage's current drops the supply along the bar. Fed from one end, the middle bit is 600 um of bar from its feed and misses the 3% that the specification allows.
+| Bar width | typ_3p30V_25C, both ends | slow_3p00V_25C, both ends | left ends only (typ, slow) | every 75.6 um (typ, slow) | Metal5 of the bank |
+|---|---|---|---|---|---|
+| 2.2 um | 3.37% | 2.77% | 7.16%, 5.92% | 1.32%, 0.98% | 54% |
+| 3.0 um | 2.40% | 1.96% | 5.38%, 4.44% | 1.26%, 0.93% | 74% |
+| 3.4 um | 2.07% | 1.69% | 4.75%, 3.91% | 1.24%, 0.93% | 83% |
 
-The rule for a chip's grid follows from this. The deviation grows about linearly with the bar's resistance between a bit and its feeds: 6.9% for the middle bit 600 um from a single exact end, and 3.39% with both ends, where the two 600 and 680 um paths act as one of about 320 um. Scaled linearly from these runs, not simulated, 3% allows about 260 um of such path. So connect each bar to the chip's supply at both ends and at least every 12 pitches (960 um) between, and keep a slice beyond the last connection within 3 pitches (240 um) of it. A bank of 16 slices fed at its two ends only does not meet this rule. The test block's TopMetal1 straps meet the bars every 24 um, far inside it. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty (0.01% at typ), so the bench measures what the tables hold.
+In `signoff run signoff/ebtaper.toml`, against the Liberty of the slice with 3.0 um spines, the row gave 2.423% at typ_3p30V_25C and 1.994% at slow_3p00V_25C, both in the NGATE fall transition (printed then with three decimals; the bench now prints two, see the characterisation notes, Datasheets). Fed at the left ends only the figure was 5.409% and 4.468%, and fed every 75.6 um 1.238% and 0.929%. The feeds lay 0 and 0.005 um from the bars' ends. The spec check, both corners of the three benches side by side with the other checks on 8 cores, took 108 s.
 
+The bars are 3.0 um wide. That holds the row with 0.6 points to spare at the typical corner, while Metal5 stays under the 75% that the kit's window rule MFil.k allows in any 800 by 800 um, even on the bank alone, which 3.4 um bars would not. The kit's global maximum M5.k of 60% is a rule over the whole chip, of which a bank is a small part (Shuttle DRC).
+
+The rule for a chip's grid comes from these simulated feeds. Connect each bar to the chip's supply at both ends and never more than 1,280 um apart: the middle of 16 slices fed at both ends, about 600 um from the nearer feed, meets the 3% with 0.6 points to spare at typ_3p30V_25C. Never feed a bank from one end only: the same bit 600 um from a single feed is 5.4% slow in its NGATE fall transition. The kit's grid, whose TopMetal1 stripes cross the bars every 75.6 um, brings the middle bit within 1.3%. The test block's TopMetal1 straps meet the bars every 24 um, far inside this rule. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty, so the bench measures what the tables hold.
 
 ## Budget
 
@@ -95,7 +99,7 @@ Two runs of `.ci/run` on a fresh clone of commit 3d656dd with an empty HOME, on 
 | abutment, pex, lvs, routed, drc, faults | 27, 2, 2, 8, 7, 15 | 47, 41, 34, 30, 24, 23 |
 | `.ci/run`, whole | 1140 (19 min 0 s) | 2489 (41 min 29 s) |
 
-Both are inside the plan's budgets of 25 minutes on 8 cores and 60 minutes on 2. The sign-off's checks run side by side, so their times add up to more than the whole run. The longest single tool runs of the 2-core run were the bank's arcs decks at slow_3p00V_25C, 444 s and 362 s (bit 0 and bit 1), and at typ_3p30V_25C, 223 s and 181 s; then the far-bit bench, 87 s (typ) and 75 s (slow). The bank's leakage run waited 144 s for a free core behind those two slow decks and then ran for about 4 s (the deck alone on two cores takes 3 s). The sign-off does not print its time-outs; a 1,478 s arcs deck of the four-slice bank finished without one, and the leakage run's is 10 minutes, so every run was inside half of its time-out.
+Both are inside the plan's budgets of 25 minutes on 8 cores and 60 minutes on 2. After the far-bit repair, whose bench extracts two 16-slice tiles and runs three decks a corner on Magic's unreduced supply networks, `.ci/run` on a fresh clone of commit e9bed2f with an empty HOME, on all 8 cores, ended "504 passed, 0 failed" with SIGNOFF OPEN in 21 min 4 s: `make` 492 s, `make shuttle-drc` 66 s, the tcltest suite 331 s and the sign-off 375 s, of which arcs 352 s and spec 70 s. It was not rerun on 2 cores. The sign-off's checks run side by side, so their times add up to more than the whole run. The longest single tool runs of the 2-core run were the bank's arcs decks at slow_3p00V_25C, 444 s and 362 s (bit 0 and bit 1), and at typ_3p30V_25C, 223 s and 181 s; then the far-bit bench, 87 s (typ) and 75 s (slow). The bank's leakage run waited 144 s for a free core behind those two slow decks and then ran for about 4 s (the deck alone on two cores takes 3 s). The sign-off does not print its time-outs; a 1,478 s arcs deck of the four-slice bank finished without one, and the leakage run's is 10 minutes, so every run was inside half of its time-out.
 
 Projected to four corners, with the characterisation and the sign-off's model checks (logic, arcs) and the spec benches doubled and the fan-out study in the tests unchanged, the 2-core run would take about 2,489 + 961 + 170 + 775 + 129 ≈ 4,520 s (75 minutes) and the 8-core run about 1,140 + 446 + 36 + 320 + 58 ≈ 2,000 s (33 minutes). This is an upper estimate, since the checks overlap, but neither fits its budget, so the hot corners need the characterisation or the bank's arcs to become cheaper before they join.
 

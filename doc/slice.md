@@ -99,7 +99,7 @@ The PGATE chain is mirrored, so that it runs from the NAND2 at the middle toward
 | Metal4 | the VDD and VSS straps, supply pins |
 | Metal5 | a VSS and a VDD spine from edge to edge that join the straps, supply pins |
 
-The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 2.2 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Their width keeps the slice's Metal5 at 54% of its area, under the 60% maximum of the kit's global density rule M5.k; spines of 3.0 um gave 73% (Shuttle DRC). Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of the bank ebtaper_bank2 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 3.0 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Their width is set by the middle bit of a 16-slice bank fed at the ends of its bars (The bank, Far bit of a long bank). It puts Metal5 at 73.5% of the slice's area, over the kit's global maximum M5.k of 60%, which is for a whole chip to meet, and under the 75% that its window rule MFil.k allows in any 800 by 800 um (Shuttle DRC). Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of the bank ebtaper_bank2 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
 
 Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
 
@@ -152,24 +152,24 @@ char/powerup.sp is a plain deck for signoff. It ramps VDD from 0 to the corner's
 
 ## Figures
 
-The figures after extraction come from `signoff sim signoff/ebtaper.toml taper` and `signoff sim signoff/ebtaper.toml powerup`, on the netlist that `signoff extract` writes for the slice with resistance, and the same values appear in `signoff run signoff/ebtaper.toml`. The schematic figures come from the same commands with `--schematic`. The prediction is that of the chain as built, from the study's τ, g and p of each corner.
+The figures after extraction come from `signoff run signoff/ebtaper.toml`, on the netlist that `signoff extract` writes for the slice with its 3.0 um spines and with resistance; `signoff sim signoff/ebtaper.toml taper` and `signoff sim signoff/ebtaper.toml powerup` print the same. The schematic figures come from the same commands with `--schematic`. The prediction is that of the chain as built, from the study's τ, g and p of each corner.
 
 | Figure | Limit | typ_3p30V_25C schematic | typ_3p30V_25C extracted | slow_3p00V_25C schematic | slow_3p00V_25C extracted |
 |---|---|---|---|---|---|
-| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4648 / 0.4824 | 0.5467 / 0.5657 | 0.5848 / 0.5982 |
+| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4656 / 0.4832 | 0.5467 / 0.5657 | 0.5858 / 0.5992 |
 | PGATE predicted (ns) | | 0.4497 | 0.4497 | 0.5651 | 0.5651 |
-| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4824 | 0.5657 | 0.5982 |
-| taper.pgate_error_pct | at most 15 | 0.27 | 5.31 | 1.58 | 4.67 |
-| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3867 / 0.3886 | 0.4671 / 0.4495 | 0.4949 / 0.4824 |
+| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4832 | 0.5657 | 0.5992 |
+| taper.pgate_error_pct | at most 15 | 0.27 | 5.48 | 1.58 | 4.85 |
+| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3874 / 0.3894 | 0.4671 / 0.4495 | 0.4959 / 0.4835 |
 | NGATE predicted (ns) | | 0.3593 | 0.3593 | 0.4557 | 0.4557 |
-| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3886 | 0.4671 | 0.4949 |
-| taper.ngate_error_pct | at most 15 | 2.17 | 7.90 | 0.58 | 7.24 |
-| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 5.105 / 4.798 | 3.739 / 3.735 | 3.597 / 3.572 |
-| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.596 / 2.442 | 1.884 / 1.896 | 1.814 / 1.822 |
-| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 231.8 / 57.8 | 257.5 / 45.8 | 274.0 / 51.8 |
+| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3894 | 0.4671 | 0.4959 |
+| taper.ngate_error_pct | at most 15 | 2.17 | 8.11 | 0.58 | 7.46 |
+| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 5.104 / 4.797 | 3.739 / 3.735 | 3.596 / 3.571 |
+| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.595 / 2.442 | 1.884 / 1.896 | 1.814 / 1.821 |
+| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 231.8 / 57.8 | 257.5 / 45.8 | 274.0 / 54.0 |
 | taper.overlap_ps | 0, stretch | 218.2 | 231.8 | 257.5 | 274.0 |
 | powerup.driver_on_v (V) | at most 0.3 | 2.44e-05 | 2.57e-05 | 3.13e-05 | 3.25e-05 |
 
-The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 4.7 to 7.9% slower than their prediction, against 0.3 to 2% on the schematic. The same layout extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.75% (PGATE) and 6.57% (NGATE) at tt and 3.41% and 6.18% at ss, while τ, g and p were fitted on the cells extracted with capacitance only, so the resistance adds 1.3 to 1.6 points and the rest is the slice's own wiring of the table above. Before the slice had its Metal5 spines (Layout), its drivers reached the supply strap nearest them through the Metal1 rails alone, and the extracted errors were 7.13% and 8.57% at tt. The overlap grows by 14 ps at tt and 17 ps at ss, because the PGATE chain slows more than the NGATE chain.
+The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 4.9 to 8.1% slower than their prediction, against 0.3 to 2% on the schematic. The slice with its earlier 2.2 um spines, extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.75% (PGATE) and 6.57% (NGATE) at tt and 3.41% and 6.18% at ss, while τ, g and p were fitted on the cells extracted with capacitance only, so the resistance adds 1.3 to 1.6 points and the rest is the slice's own wiring of the table above. Before the slice had its Metal5 spines (Layout), its drivers reached the supply strap nearest them through the Metal1 rails alone, and the extracted errors were 7.13% and 8.57% at tt. The overlap grows by 14 ps at tt and 17 ps at ss, because the PGATE chain slows more than the NGATE chain.
 
 For context, the kit's own predrive (sg13g2_GateLevelUpInv, schematic, tt, 3.3 V, with its level shift) takes about 1.42 ns for PGATE falling and 1.45 ns rising into the same loads, and 0.96 and 0.88 ns for NGATE, so the extracted slice is about 2.9 times faster on PGATE and 2.5 times on NGATE. That figure was not run here.

@@ -1,0 +1,12 @@
+<!-- ebtaper_fill_1, written by char/datasheet.tcl from build/lib, build/lef and char/results; do not edit -->
+# ebtaper_fill_1
+
+One site of rails, NWell, ThickGateOx and the pSD hint, so that a filled row has no gap. It is 0.480 x 7.560 um (3.629 um², 1 sites of ebtaper_hvsite); the kit's 1.2 V sg13g2_fill_1 is 0.48 x 3.78 um (1.814 um²).
+
+![ebtaper_fill_1 layout](ebtaper_fill_1.png)
+
+## Pins
+
+| Pin | Direction | Function | C typ_3p30V_25C (fF) | C slow_3p00V_25C (fF) | LEF layer |
+|---|---|---|---|---|---|
+| VDD / VSS | power / ground | 3.3 V / 0 V |  |  | Metal1 |
