@@ -8,6 +8,7 @@
 # usage: tclsh char/datasheet.tcl OUTDIR ?CELL ...?
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here jobs.tcl]
 source [file join $here liberty_reader.tcl]
 source [file join $here .. tools tracks.tcl]
 
@@ -261,10 +262,7 @@ proc ::datasheet::libraries {read name} {
 }
 
 proc ::datasheet::read_text {file} {
-    if {![file readable $file]} {fail "$file is missing"}
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
+    if {[catch {::jobs::read_file $file} text]} {fail $text}
     return $text
 }
 

@@ -401,8 +401,8 @@ proc ::effort::block {values} {
     dict set figures fo4_fall [ps $fo4_fall]
 
     set table {}
-    dict for {gate inputs} $gates {
-        foreach input [dict keys $inputs] {
+    foreach gate [dict keys $values] {
+        foreach input [dict keys [dict get $gates $gate]] {
             lassign [line_figures [points [dict get $values $gate] $input] $tau] g p residual
             if {$residual > $worst} {set worst $residual}
             dict set table $gate $input [list g $g p $p]
@@ -482,9 +482,9 @@ proc ::effort::load_figures {values vdd} {
 # Every job of the study: {kind set gate corner h}, the largest decks first.
 # ::jobs::run waits on the oldest running job, so a large deck late in the
 # list holds idle cores; the size is the count of devices in the deck.
-proc ::effort::jobs {} {
+proc ::effort::jobs {{only ""}} {
     set sized {}
-    foreach job [job_list] {
+    foreach job [job_list $only] {
         lappend sized [list [size $job] $job]
     }
     return [lmap pair [lsort -integer -decreasing -index 0 $sized] {lindex $pair 1}]
@@ -513,22 +513,50 @@ proc ::effort::size {job} {
     }
 }
 
-# Every job of the study, in no particular order
-proc ::effort::job_list {} {
-    variable corners
+# What a run measures, as a dict set -> gates: every gate of every set when
+# only is empty, else each item of only, a set (all its gates) or SET/GATE.
+# The inverter sets tau, so a set's gates always include inv.
+proc ::effort::scope {only} {
     variable sets
     variable gates
+    if {$only eq ""} {set only [dict keys $sets]}
+    set scope {}
+    foreach item $only {
+        lassign [split $item /] set gate
+        if {![dict exists $sets $set]} {error "effort: no cell set $set"}
+        if {$gate eq ""} {
+            dict set scope $set [dict keys $gates]
+            continue
+        }
+        if {![dict exists $gates $gate]} {error "effort: no gate $gate"}
+        if {![dict exists $scope $set]} {dict set scope $set {}}
+        if {$gate ni [dict get $scope $set]} {dict lappend scope $set $gate}
+    }
+    dict for {set list} $scope {
+        if {"inv" ni $list} {error "effort: a run of the $set set needs its inv for tau"}
+    }
+    return $scope
+}
+
+# Every job of the study, or of the scope that only names, in no particular
+# order; the drives, cin and load jobs come with the ebtaper set
+proc ::effort::job_list {{only ""}} {
+    variable corners
+    variable sets
     variable fanouts
     variable drive_fanouts
     set jobs {}
+    set scope [scope $only]
+    set run [dict keys $scope]
     foreach corner [dict keys $corners] {
-        foreach set [dict keys $sets] {
-            foreach gate [dict keys $gates] {
+        foreach set $run {
+            foreach gate [dict get $scope $set] {
                 foreach h $fanouts {
                     lappend jobs [list gate $set $gate $corner $h]
                 }
             }
         }
+        if {"ebtaper" ni $run} continue
         foreach drive [dict keys [dict get $sets ebtaper drives]] {
             foreach h $drive_fanouts {
                 lappend jobs [list gate ebtaper $drive $corner $h]
@@ -554,11 +582,11 @@ proc ::effort::gate_log {outdir set gate corner} {
     return $text
 }
 
-# Write every deck, run ngspice on each, at most cores at a time, and return
-# the results dict
-proc ::effort::run {outdir {cores ""}} {
+# Write every deck, or those of the scope that only names, run ngspice on each,
+# at most cores at a time, and return the results dict
+proc ::effort::run {outdir {cores ""} {only ""}} {
     set dirs {}
-    foreach job [jobs] {
+    foreach job [jobs $only] {
         lassign $job kind set gate corner h
         set dir [job_dir $outdir $job]
         file delete -force $dir
@@ -576,18 +604,20 @@ proc ::effort::run {outdir {cores ""}} {
     if {[catch {::jobs::run $dirs study.sp study.log $cores} message]} {
         error "effort: $message"
     }
-    return [collect $outdir]
+    return [collect $outdir $only]
 }
 
-proc ::effort::collect {outdir} {
+proc ::effort::collect {outdir {only ""}} {
     variable corners
     variable sets
     variable gates
     set results {}
+    set scope [scope $only]
+    set run [dict keys $scope]
     foreach corner [dict keys $corners] {
-        foreach set [dict keys $sets] {
+        foreach set $run {
             set values {}
-            foreach gate [dict keys $gates] {
+            foreach gate [dict get $scope $set] {
                 dict set values $gate [parse [gate_log $outdir $set $gate $corner] \
                     [gate_measures $gate]]
             }
@@ -610,6 +640,7 @@ proc ::effort::collect {outdir} {
             }
             dict set results $corner $set $figures
         }
+        if {"ebtaper" ni $run} continue
         set log [file join [job_dir $outdir [list load ebtaper loads $corner {}]] study.log]
         set vdd [lindex [dict get $corners $corner ebtaper] 1]
         dict set results $corner loads [load_figures \

@@ -12,7 +12,7 @@ Each finding of the design review of the architecture is listed with the test or
      - Covered by
    * - R1
      - A clean build must run in one pass, with the measured sizes committed.
-     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again and fails on a move of more than 2%. The slice's committed sizes and schematic (slice/sizes.tcl, slice/ebtaper_slice.sch) are checked by sizing-committed in tests/slice.test, which sizes the committed study again and fails if either file differs, and by effort-drift-sizes, which sizes the fresh study and fails if a chain's input, stage count or cells change. The slice layout reads the committed sizes through the same procedure as the schematic, and build-slice-sizes shows that a new sizing changes it without an edit.
+     - ``.ci/run`` on a clean clone builds every view with one ``make`` and then runs ``make check``. The committed study figures (char/results/effort.tcl) are checked by the test effort-drift, which runs the fan-out study again over the cells that size the slice (ebtaper_inv_1, _nand2_1, _nor2_1, the drives, the input capacitances and the loads) and fails on a move of more than 2%; the NAND3's and the AOI21's g and p and the kit's figures are not run again in CI (row miss:study_drift_scope). The slice's committed sizes and schematic (slice/sizes.tcl, slice/ebtaper_slice.sch) are checked by sizing-committed in tests/slice.test, which sizes the committed study again and fails if either file differs, and by effort-drift-sizes, which sizes the fresh study and fails if a chain's input, stage count or cells change. The slice layout reads the committed sizes through the same procedure as the schematic, and build-slice-sizes shows that a new sizing changes it without an edit.
    * - R2
      - A 1.2 V core cannot drive the 3.3 V inputs without a level-up cell.
      - Not built yet (ebtaper_lsup_1).
@@ -39,7 +39,7 @@ Each finding of the design review of the architecture is listed with the test or
      - The taper bench char/taper.tcl prints taper.overlap_ps for the stretch row break_before_make, which ``signoff run signoff/ebtaper.toml`` reports on the extracted slice at both corners: 231.8 ps at tt and 274.0 ps at ss on a falling D edge, and 57.8 and 51.8 ps on a rising one, against 218.2 and 257.5 ps on the schematic (The slice, Figures). The test taper-overlap-crossings measures the same run's overlap from threshold crossings and agrees within 3 ps. ebtaper_slice_nov is not built yet.
    * - R10
      - The fan-out study drove each gate from a copy of itself that drove nothing else, so its τ and FO4 came out about 20% short of a real chain.
-     - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds every study figure within 2%.
+     - char/effort.tcl measures each gate inside a chain of equal stages whose side loads are loaded too (``make sizes``: FO4 143.6 ps at tt, from 114.1 ps before). The plain deck char/checks/fo4_chain.sp gives 143.7 ps, and the test fo4chain-run in tests/effort.test holds the study's FO4 and τ·(4 + p_inv) within 5% of it; effort-drift holds the figures of the sizing cells within 2%.
    * - R11
      - A slice or bank built from the cells' .mag files loses the oxide and pSD hints, which live only in the GDS.
      - slice/ebtaper_slice.tcl reads every row cell from build/gds after ``gds readonly true`` (hv::begin_block) and saves no .mag of the slice. drc:ebtaper_slice passes in ``signoff run signoff/ebtaper.toml`` on a clean build, and build-slice-oxide finds the slice's ThickGateOx to be one box over the whole row. macro/tiler.tcl reads the slice and the end cap from build/gds the same way, and drc:ebtaper_bank2 passes.

@@ -89,7 +89,7 @@ test datasheet-missing-spec "a missing or garbled figure of the specification fa
     close $fd
     list [catch {::datasheet::page ebtaper_slice [::datasheet::context {} $liberty [file join $dir spec.csv]]} message] $message \
         [catch {::datasheet::spec_figures [file join $dir garbled.csv]} message] [string match "datasheet: garbled line of *" $message] \
-        [catch {::datasheet::spec_figures [file join $dir none.csv]} message] [string match "datasheet: * is missing" $message]
+        [catch {::datasheet::spec_figures [file join $dir none.csv]} message] [string match "datasheet: * is missing or unreadable" $message]
 } -result {1 {datasheet: char/results/spec.csv has no taper_pgate_error at slow_3p00V_25C} 1 1 1 1}
 
 # picks of the least, greatest and slowest, with unequal values in both orders

@@ -59,7 +59,7 @@ test effort-failed-ngspice "a failed ngspice run fails the study, never a zero" 
     set child [interp create]
     $child eval [list source [ebtest::path char effort.tcl]]
     $child eval {
-        proc ::effort::jobs {} {list {gate ebtaper inv typ_3p30V_25C}}
+        proc ::effort::jobs {{only ""}} {list {gate ebtaper inv typ_3p30V_25C}}
         proc ::effort::gate_deck {args} {return "* broken deck\nxu1 a y nosuchcell\n.tran 1p 1n\n.end"}
     }
     set status [catch {$child eval [list ::effort::run [ebtest::workdir effort-failed] 1]} message]
@@ -261,6 +261,29 @@ test effort-jobs "one cin job a corner, the drives' chains at their fan-outs, th
     [expr {2 * [llength $::effort::drive_fanouts]}] \
     [list gate ebtaper a21oi typ_3p30V_25C [lindex [lsort -integer $::effort::fanouts] end]]]
 
+test effort-jobs-only "a run of three ebtaper gates has their chains, the drives, cin and loads, and nothing else" -body {
+    set jobs [::effort::jobs {ebtaper/inv ebtaper/nand2 ebtaper/nor2}]
+    set gates [lsort -unique [lmap job [lsearch -all -inline -index 0 $jobs gate] {lindex $job 2}]]
+    list [llength [lsearch -all -index 1 $jobs kit]] $gates [llength $jobs] \
+        [llength [lsearch -all -index 0 $jobs cin]] [llength [lsearch -all -index 0 $jobs load]]
+} -result [list 0 {inv inv_2 inv_4 inv_8 nand2 nor2} \
+    [expr {2 * (3 * [llength $::effort::fanouts] + 3 * [llength $::effort::drive_fanouts] + 2)}] 2 2]
+
+test effort-jobs-kit "a run of the kit set alone has its gates only" -body {
+    set jobs [::effort::jobs kit]
+    list [llength [lsearch -all -index 1 $jobs ebtaper]] [lsort -unique [lmap job $jobs {lindex $job 0}]] \
+        [llength $jobs]
+} -result [list 0 gate [expr {2 * 5 * [llength $::effort::fanouts]}]]
+
+test effort-jobs-all "an empty scope is the whole study" -body {
+    expr {[llength [::effort::jobs]] == [llength [::effort::jobs {ebtaper kit}]]}
+} -result 1
+
+test effort-jobs-unknown "a set or gate that the study does not have, or a scope without inv, fails" -body {
+    list [catch {::effort::jobs nokit} a] $a [catch {::effort::jobs ebtaper/nand9} b] $b \
+        [catch {::effort::jobs ebtaper/nand2} c] $c
+} -result {1 {effort: no cell set nokit} 1 {effort: no gate nand9} 1 {effort: a run of the ebtaper set needs its inv for tau}}
+
 test effort-jobs-size "the jobs come largest deck first, by their count of devices" -body {
     set sizes [lmap job [::effort::jobs] {::effort::size $job}]
     set rising 0
@@ -448,18 +471,57 @@ test effort-clamp "the load devices come from the kit's io CDL" -body {
         [::effort::clamp_device sg13g2_Clamp_N15N15D sg13_hv_nmos]
 } -result {{199.8u 600.0n 30} {66.000u 600.0n 15}}
 
-# the study again, against the committed figures
+# The study again, against the committed figures, over the cells that size
+# the slice and predict its tapers: ebtaper_inv_1, _nand2_1, _nor2_1, the
+# drives X2 to X8, every input capacitance and the loads, at both corners.
+# The NAND3, the AOI21 and the kit's cells at 1.2 V, whose figures only the
+# datasheets, the calculator's worked paths and the notes read, are renewed
+# by `make sizes` and not run here, for CI's time on two cores (the
+# characterisation notes, section CI and the study; a miss row names it)
+set drift_scope {ebtaper/inv ebtaper/nand2 ebtaper/nor2}
+
+# Figures less those that a run of drift_scope does not make: the kit's set,
+# the g and p of the NAND3 and the AOI21, and the worst residual, which is
+# the worst over the gates that a run measures
+proc drift_figures {figures} {
+    dict for {corner blocks} $figures {
+        dict unset figures $corner kit
+        dict set figures $corner ebtaper [dict remove [dict get $figures $corner ebtaper] residual_pct]
+        foreach gate {nand3 a21oi} {
+            dict for {input pins} [dict get $blocks ebtaper gates $gate] {
+                dict set figures $corner ebtaper gates $gate $input [dict remove $pins g p]
+            }
+        }
+    }
+    return $figures
+}
+
+test effort-drift-committed "the drift leaves out the kit, the g and p of NAND3 and AOI21 and the worst residual, and nothing else" -body {
+    set kept [lmap path [::effort::leaves [drift_figures $committed]] {join $path /}]
+    set all [lmap path [::effort::leaves $committed] {join $path /}]
+    set gone [lmap path $all {expr {$path in $kept ? [continue] : $path}}]
+    list [llength [lsearch -all $gone */kit/*]] \
+        [llength [lsearch -all -regexp $gone {/ebtaper/gates/(nand3|a21oi)/[A-Z0-9]+/[gp]$}]] \
+        [llength [lsearch -all $gone */ebtaper/residual_pct]] \
+        [llength $gone] [llength [lsearch -all $kept */ebtaper/gates/nand3/A/cin]]
+} -result {62 24 2 88 2}
+
 set fresh ""
-test effort-drift "a fresh study moves no figure more than 2%" -body {
-    set ::fresh [::effort::run [ebtest::workdir effort-drift]]
-    ::effort::compare $committed $::fresh 2.0
+test effort-drift "a fresh study of the sizing cells moves no figure more than 2%" -body {
+    set ::fresh [::effort::run [ebtest::workdir effort-drift] "" $drift_scope]
+    ::effort::compare [drift_figures $committed] [drift_figures $::fresh] 2.0
 } -result {}
 
+# the fresh figures over the committed ones, which keep what the run leaves out
 test effort-drift-sizes "the fresh study gives the committed taper sizes" -body {
     source [ebtest::path slice sizing.tcl]
+    set merged $committed
+    foreach path [::effort::leaves $::fresh] {
+        dict set merged {*}$path [dict get $::fresh {*}$path]
+    }
     set file [file join [ebtest::workdir effort-drift-sizes] effort.tcl]
     set fd [open $file w]
-    puts $fd [::effort::format_results $::fresh]
+    puts $fd [::effort::format_results $merged]
     close $fd
     set sized [::sizing::size_all $file]
     set written [::sizing::read_sizes [ebtest::path slice sizes.tcl]]
@@ -476,7 +538,7 @@ test effort-drift-sizes "the fresh study gives the committed taper sizes" -body 
 
 test effort-fo4 "FO4 within 10% of tau (4 + p_inv), every corner and set" -body {
     set bad {}
-    dict for {corner blocks} $fresh {
+    dict for {corner blocks} $committed {
         foreach set {ebtaper kit} {
             set block [dict get $blocks $set]
             set predicted [expr {[dict get $block tau] * (4 + [dict get $block p_inv])}]
