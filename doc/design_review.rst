@@ -78,7 +78,7 @@ Each finding of the design review of the architecture is listed with the test or
      - char/datasheet.tcl gives full tables of every delay arc of a row cell, and of D to PGATE and D to NGATE of the slice and the bank, at the typical and the slowest corner, one point of every other arc and check per input, and the Liberty files for the rest; each corner adds a column, not rows. The test datasheet-four-corners writes the slice's and the bank's pages with four corners (the slow corner's files copied as the two hot corners): 69 and 70 lines. datasheet-limit shows that a page over the limit fails with its length instead of dropping a row.
    * - R23
      - The hot corners double the characterisation and model checks, which CI on 2 cores may not hold.
-     - Not built yet (hot corners). Projected from this release's two CI runs (The bank, Budget), four corners would take about 75 minutes on 2 cores and 33 minutes on 8, over both budgets, so the hot corners wait for a cheaper characterisation or bank arcs check. The NAND3, AOI21 and buffer made it worse before any corner was added: the clean-clone CI run with them took 33 min 20 s on 8 cores with other runs sharing the machine for some minutes of it, and 30 min 18 s on the idle machine after the change below (``make`` 629 s, tests 647 s, sign-off 465 s), over the 25 minutes. The fan-out study that the drift test reruns now measures two more gates on both cell sets, and its longest deck, the AOI21's chain at h = 8, took 5 min alone; its decks now use KLU (3 min, the same delays).
+     - Not built yet (hot corners). Projected from this release's two CI runs (The bank, Budget), four corners would take about 75 minutes on 2 cores and 33 minutes on 8, over both budgets, so the hot corners wait for a cheaper characterisation or bank arcs check. The NAND3, AOI21 and buffer made it worse before any corner was added: the clean-clone CI run with them took 33 min 20 s on 8 cores with other runs sharing the machine for some minutes of it, and 30 min 18 s on the idle machine after the change below (``make`` 629 s, tests 647 s, sign-off 465 s), over the 25 minutes. The fan-out study that the drift test reruns now measures two more gates on both cell sets, and its longest deck, the AOI21's chain at h = 8, took 5 min alone; its decks now use KLU (3 min, the same delays). The drift test now reruns the study over the cells that size the slice only (row miss:study_drift_scope), and `.ci/run` on clean clones of d967582 took 23 min 36 s on 8 cores and 53 min 19 s on 2 (The bank, Budget), inside both budgets.
    * - R24
      - The far-bit row names a bank fed at the very ends of its bars, but the bench fed the outermost nodes that the reduced netlist keeps, about 38 um inside the ends, and passed where the ends miss.
      - char/farbit.tcl extracts the 16-slice tile twice, with the bars' port labels at their left and at their right ends, and feeds both ends of each bar (The bank, Far bit of a long bank). The test farbit-end-feed fails a feed just past 1 um from its end, farbit-port-at-bad a missing port node, farbit-res-nodes-bad a garbled resistance file and farbit-attachment-bad a right end that does not join the network. spec:bank_far_bit in ``signoff run signoff/ebtaper.toml``.

@@ -191,7 +191,7 @@ The test effort-drift in tests/effort.test runs the study again in its own folde
 
 CI does not run the g and p of the NAND3 and the AOI21 again, nor the kit's cells at 1.2 V. `make sizes` measures them with the rest and commits them; the datasheets, the calculator's worked NAND3 path and these notes read them. In `make check` the NAND3's committed figures meet one second simulation, the chain of tests/effort.test's gatechain-run; the AOI21's and the kit's meet none, so a change to those cells, to the kit's netlists or models, would leave their figures stale until the next `make sizes`. The row miss:study_drift_scope in signoff/pending names this gap.
 
-The reason is time. With the NAND3 and the AOI21 on both cell sets, the whole study took 52 min of processor time (`/usr/bin/time tclsh char/effort.tcl run`, 3,120 s user time, 8 min 50 s on this 8-core machine). By the sum of their ngspice runs' elapsed times, the kit's 50 jobs took 15.8 min, our NAND3's and AOI21's 20 jobs 19.9 min (the AOI21 alone 14.0 min: its extracted cell has twelve devices) and the rest 16.7 min. A clean-clone `.ci/run` of commit 4c2e4df under `taskset -c 0,1`, which ran the whole study, spent 4,385 s (73 min 5 s) in `make check`, 30 min of it in the tcltest suite, most of that the study, over the plan's 60 minutes, part of it while other runs shared the machine. The study's time step was not made coarser to save time: at a largest step of 10 ps instead of 5 ps, the AOI21's chain at h = 8 (typ_3p30V_25C) took 119 s instead of 230 s, but in a whole study at that step p_inv moved 1.8% for our cells and 6.6% for the kit's at tt. Putting each input's chain in a deck of its own saved 10% and was not taken.
+The reason is time. With the NAND3 and the AOI21 on both cell sets, the whole study took 52 min of processor time (`/usr/bin/time tclsh char/effort.tcl run`, 3,120 s user time, 8 min 50 s on this 8-core machine). By the sum of their ngspice runs' elapsed times, the kit's 50 jobs took 15.8 min, our NAND3's and AOI21's 20 jobs 19.9 min (the AOI21 alone 14.0 min: its extracted cell has twelve devices) and the rest 16.7 min. A clean-clone `.ci/run` of commit 4c2e4df under `taskset -c 0,1`, which ran the whole study, spent 4,385 s (73 min 5 s) in `make check`, 30 min of it in the tcltest suite, most of that the study, over the plan's 60 minutes, part of it while other runs shared the machine. With the drift test over the sizing cells, the same run of commit d967582 took 53 min 19 s, and this test 134 s on 8 cores (726 s of processor time) against 9 min 23 s before (the bank notes, Budget). The study's time step was not made coarser to save time: at a largest step of 10 ps instead of 5 ps, the AOI21's chain at h = 8 (typ_3p30V_25C) took 119 s instead of 230 s, but in a whole study at that step p_inv moved 1.8% for our cells and 6.6% for the kit's at tt. Putting each input's chain in a deck of its own saved 10% and was not taken.
 
 ## Predriver loads
 

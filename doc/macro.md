@@ -103,6 +103,21 @@ Both are inside the plan's budgets of 25 minutes on 8 cores and 60 minutes on 2.
 
 Projected to four corners, with the characterisation and the sign-off's model checks (logic, arcs) and the spec benches doubled and the fan-out study in the tests unchanged, the 2-core run would take about 2,489 + 961 + 170 + 775 + 129 ≈ 4,520 s (75 minutes) and the 8-core run about 1,140 + 446 + 36 + 320 + 58 ≈ 2,000 s (33 minutes). This is an upper estimate, since the checks overlap, but neither fits its budget, so the hot corners need the characterisation or the bank's arcs to become cheaper before they join.
 
+With ebtaper_nand3_1, ebtaper_a21oi_1 and ebtaper_buf_1 in the library, and the fan-out study's drift test run over the cells that size the slice (the characterisation notes, CI and the study), `.ci/run` on fresh clones of commit d967582 with an empty HOME ended "605 passed, 0 failed" with SIGNOFF OPEN, once on all 8 cores and then once under `taskset -c 0,1`, each alone on the machine. Phase times are read as above.
+
+| Phase | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| `make` (of which characterisation, `make lib`) | 585 (532) | 1462 (1399) |
+| `make shuttle-drc` | 76 | 85 |
+| tcltest suite | 304 | 662 |
+| `signoff run signoff/ebtaper.toml`, whole | 445 | 987 |
+| arcs check | 428 | 955 |
+| logic check | 50 | 281 |
+| spec check | 85 | 223 |
+| `.ci/run`, whole | 1416 (23 min 36 s) | 3199 (53 min 19 s) |
+
+Both are inside the plan's 25 minutes on 8 cores and 60 on 2. Before the drift test was narrowed, the 2-core run of commit 4c2e4df took 4,385 s (73 min 5 s), 30 min of it in the tcltest suite, part of the run while other jobs shared the machine. The characterisation alone took 23 min 19 s on 2 cores in the run above, against 16 min in the run of commit 3d656dd; its budget in the plan is 15 minutes for the row cells on 2 cores and 10 minutes a corner for the slice on one core, and the two were not timed apart here.
+
 ## Scaling
 
 `tclsh macro/scaling.tcl` tiles banks of 4, 16 and 64 slices into build/scaling, writes their schematics and CDL, and runs the sign-off's drc and lvs on each bank alone, timing every step once. On this 8-core machine it gave:
