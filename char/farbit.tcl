@@ -13,6 +13,13 @@
 # farbit.deviation_pct; beside it, unjudged, the same fed at the left ends
 # only and every 75.6 um.
 #
+# The kit's extraction deck gives the NWell no resistance, so the tile's
+# well, unbroken under every slice, comes out as one node joined to every
+# tap contact, a path along the bank beside the VDD bar that a real well
+# never offers.  The decks give each slice a well node of its own, and the
+# bench fails unless each bar's resistance from end to end is within 20% of
+# its sheet resistance times its squares.
+#
 # The bench checks that the tile is made of the signed-off bank's slices,
 # from the bank's netlist that signoff names.
 #
@@ -25,6 +32,7 @@ source [file join $here liberty_reader.tcl]
 source [file join $here .. slice sizing.tcl]
 source [file join $here .. cells hv_draw.tcl]
 source [file join $here .. macro tile.tcl]
+source [file join $here .. template hv_template.tcl]
 
 namespace eval ::farbit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -44,6 +52,12 @@ namespace eval ::farbit {
     # spacing (um) of a feed grid's stripes, the TopMetal1 stripe pitch of
     # the kit's grid in OpenROAD-flow-scripts
     variable spacing 75.6
+
+    # sheet resistance (ohms per square) of the kit's typical extraction
+    # style, and how far a bar's extracted resistance may lie from the
+    # hand figure
+    variable sheet {metal1 0.110 metal4 0.088 metal5 0.088}
+    variable tolerance 0.2
 
     # the figures, each output's delay and transition (slew) on both D
     # edges; D rising turns both outputs down
@@ -425,6 +439,155 @@ proc ::farbit::liberty {file loads} {
     return $result
 }
 
+# Slice of a node by its name, from the schematic's instance xsliceK or
+# bus bit K; "" for a node of no slice
+proc ::farbit::slice_named {node} {
+    if {[regexp {^xslice(\d+)_} $node -> k] || [regexp {\[(\d+)\]} $node -> k]} {return $k}
+    return ""
+}
+
+# Slice over x (um) on a bar {x1 y1 x2 y2} of count slices; the end caps
+# go with the slice beside them
+proc ::farbit::slice_at {x bar count} {
+    lassign $bar x1 - x2
+    set k [expr {int(floor(($x - $x1) * $count / ($x2 - $x1)))}]
+    return [expr {min(max($k, 0), $count - 1)}]
+}
+
+# The netlist with every bulk node that devices of more than one slice
+# share split into one node per slice, NAME_K.  A device goes with the
+# slice that its other terminals name, a capacitor with its other node's,
+# and a resistor, a tap contact, with the slice under its other node
+# (places: node to x in um).  A capacitor to a supply is shared out
+# equally, because every slice draws the same well.  Returns {text wells}.
+proc ::farbit::split_wells {text cell places bar count} {
+    set device {^(X\S*\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+sg13_\w+.*)$}
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
+    if {$first < 0} {error "farbit: the netlist has no subcircuit $cell"}
+
+    # bulk nodes and the slices of their devices
+    set users {}
+    set named {}
+    foreach line [lrange $lines $first end] {
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {![regexp $device $line -> terminals bulk]} continue
+        set slices [lsort -unique [lsearch -all -inline -not \
+            [lmap node [lrange $terminals 1 end] {slice_named $node}] ""]]
+        dict set named [lindex $line 0] $slices
+        foreach k $slices {dict set users $bulk $k 1}
+    }
+    set wells [dict keys [dict filter $users script {node slices} {expr {[dict size $slices] > 1}}]]
+    if {![llength $wells]} {return [list $text {}]}
+
+    set result {}
+    set taps {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {set inside 1}
+        if {$inside && [regexp -nocase {^\.ends} $line]} {set inside 0}
+        set tokens [regexp -all -inline {\S+} $line]
+        set hits [lmap node $wells {expr {$node in $tokens ? $node : [continue]}}]
+        if {!$inside || ![llength $hits]} {
+            lappend result $line
+            continue
+        }
+        set well [lindex $hits 0]
+        if {[llength $hits] > 1 || [llength [lsearch -all -exact $tokens $well]] > 1} {
+            error "farbit: '$line' joins the well $well to itself or another well"
+        }
+        if {[regexp $device $line -> terminals bulk rest]} {
+            set slices [dict get $named [lindex $line 0]]
+            if {$bulk ne $well || [llength $slices] != 1} {
+                error "farbit: device [lindex $line 0] on the well $well names slices '$slices'"
+            }
+            lappend result "$terminals${well}_[lindex $slices 0]$rest"
+        } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]} {
+            set other [expr {$a eq $well ? $b : $a}]
+            set k [slice_named $other]
+            if {![string is double -strict $value]} {error "farbit: garbled capacitor '$line'"}
+            if {$k ne ""} {
+                lappend result "$name ${well}_$k $other $value"
+            } elseif {[regexp {^(VDD|VSS)(__|$)} $other]} {
+                for {set k 0} {$k < $count} {incr k} {
+                    lappend result "${name}_$k ${well}_$k $other [expr {$value / $count}]"
+                }
+            } else {
+                error "farbit: capacitor $name joins the well $well to $other, of no slice"
+            }
+        } elseif {[regexp {^(R\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b ohms]} {
+            set other [expr {$a eq $well ? $b : $a}]
+            if {![dict exists $places $other]} {error "farbit: resistor $name joins the well $well to $other, of no place"}
+            set k [slice_at [dict get $places $other] $bar $count]
+            dict set taps $well $k 1
+            lappend result "$name ${well}_$k $other $ohms"
+        } else {
+            error "farbit: '$line' joins the well $well"
+        }
+    }
+    foreach well $wells {
+        foreach k [dict keys [dict get $users $well]] {
+            if {![dict exists $taps $well $k]} {error "farbit: the well $well has no tap in slice $k"}
+        }
+    }
+    return [list [join $result \n] $wells]
+}
+
+# Resistance (ohms) of each supply's network in the bench's netlist from
+# its left feed to its right one: ngspice's operating point of the network
+# alone, run in dir
+proc ::farbit::bar_ohms {text dir} {
+    set lines [list "* End-to-end resistance of the supply bars"]
+    foreach supply {VDD VSS} {
+        set resistors [regexp -all -inline -line "^Rfarbit_${supply}_\\d+ .*\$" $text]
+        if {![llength $resistors]} {error "farbit: the netlist has no network of $supply"}
+        lappend lines {*}$resistors "v$supply $supply 0 0" "i$supply 0 ${supply}_RIGHT 1"
+    }
+    lappend lines ".dc ivdd 1 2 1" ".meas dc vdd_ohms find v(vdd_right) at=1" \
+        ".meas dc vss_ohms find v(vss_right) at=1" ".end"
+    file mkdir $dir
+    set fd [open [file join $dir ohms.sp] w]
+    puts $fd [join $lines \n]
+    close $fd
+    ::jobs::run [list $dir] ohms.sp ohms.log 1
+    set values [::jobs::measures [::jobs::read_file [file join $dir ohms.log]] {vdd_ohms vss_ohms} farbit]
+    return [dict create VDD [dict get $values vdd_ohms] VSS [dict get $values vss_ohms]]
+}
+
+# Hand figure of a bar (ohms): the layers {layer width ...} in parallel
+# over length um, each its sheet resistance times its squares
+proc ::farbit::hand_ohms {length layers} {
+    variable sheet
+    if {![string is double -strict $length] || $length <= 0} {error "farbit: garbled bar length '$length'"}
+    if {![llength $layers] || [llength $layers] % 2} {error "farbit: garbled bar layers '$layers'"}
+    set conductance 0.0
+    foreach {layer width} $layers {
+        if {![dict exists $sheet $layer]} {error "farbit: no sheet resistance of $layer"}
+        if {![string is double -strict $width] || $width <= 0} {error "farbit: garbled width '$width' of $layer"}
+        set conductance [expr {$conductance + $width / ([dict get $sheet $layer] * $length)}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# The layers of each bar and their widths (um), from the template
+proc ::farbit::bar_layers {} {
+    set template [::ebtaper::template::load]
+    return [list metal5 [dict get $template slice spine_width] metal1 [dict get $template rail width]]
+}
+
+# Errors unless a bar's extracted resistance lies within the tolerance of
+# the hand figure
+proc ::farbit::check_bar {supply ohms hand} {
+    variable tolerance
+    foreach value [list $ohms $hand] {
+        if {![::jobs::finite $value] || $value <= 0} {error "farbit: garbled resistance '$value' of the $supply bar"}
+    }
+    if {abs($ohms - $hand) > $tolerance * $hand} {
+        error [format "farbit: the %s bar measures %.2f ohms from end to end, against %.2f ohms by hand" \
+            $supply $ohms $hand]
+    }
+}
+
 # The deck: the bank with bit on d, oe, gate, reset_b, pgate and ngate,
 # every other bit's inputs at ground, which clears it; a cell of plain pins
 # is the bit itself.  feeds maps each extra port to a node, and sources
@@ -575,13 +738,15 @@ proc ::farbit::main {} {
 }
 
 # The bank of the left-labelled extraction with Magic's own supply networks,
-# each bar's right end joined as in the right-labelled one, and the nodes
-# that the decks feed as extra ports; returns {text ports feeds sources
-# places}, where feeds maps each port to a deck node, sources each way of
-# feeding to its nodes and levels, and places are the printed lines of the
-# feeds' distances from the ends and from the stripes
+# each bar's right end joined as in the right-labelled one, a well node per
+# slice, and the nodes that the decks feed as extra ports; returns {text
+# ports feeds sources places wells}, where feeds maps each port to a deck
+# node, sources each way of feeding to its nodes and levels, places are the
+# printed lines of the feeds' distances from the ends and from the stripes,
+# and wells are the nodes that split_wells split
 proc ::farbit::fed_bank {built} {
     variable cell
+    variable count
     variable spacing
     set files {}
     foreach end {left right} {
@@ -600,6 +765,7 @@ proc ::farbit::fed_bank {built} {
     set feeds {}
     set sources [dict create ends {} left {} grid {}]
     set places {}
+    set located {}
     foreach supply {VDD VSS} {
         set level [expr {$supply eq "VDD" ? "vdd" : 0}]
         set name [string tolower $supply]
@@ -613,6 +779,10 @@ proc ::farbit::fed_bank {built} {
         set network [attachment [dict get $files right magic] $other_label $other_nodes \
             $label $nodes $supply [network [dict get $files left magic] $label $supply]]
         set text [unreduced $text $cell $supply $network]
+        dict for {magic at} $nodes {
+            set node [renamed $magic $label $supply]
+            if {$node ne ""} {dict set located $node [lindex $at 0]}
+        }
 
         dict set feeds $supply ${name}_left
         dict set feeds ${supply}_RIGHT ${name}_right
@@ -632,7 +802,8 @@ proc ::farbit::fed_bank {built} {
         lappend places [format "%s_end_feeds_um = %.3f %.3f" $name $left_end $right_end] \
             [format "%s_grid_offset_um = %.3f" $name $worst]
     }
-    return [list [with_ports $text $cell $extra] [list {*}$ports {*}$extra] $feeds $sources $places]
+    lassign [split_wells $text $cell $located [dict get $bars VDD] $count] text wells
+    return [list [with_ports $text $cell $extra] [list {*}$ports {*}$extra] $feeds $sources $places $wells]
 }
 
 # Feeds the built bank at both ends of its bars, at their left ends only
@@ -644,6 +815,17 @@ proc ::farbit::measure {corner work built loads table} {
     set fd [open $fed w]
     puts -nonewline $fd $text
     close $fd
+
+    # each bar against its hand figure
+    set ohms [bar_ohms $text [file join $work ohms]]
+    set bar [bars [::jobs::read_file [dict get $built left log]]]
+    foreach supply {VDD VSS} {
+        lassign [dict get $bar $supply] x1 - x2
+        set hand [hand_ohms [expr {$x2 - $x1}] [bar_layers]]
+        check_bar $supply [dict get $ohms $supply] $hand
+        lappend places [format "%s_bar_ohm = %.2f" [string tolower $supply] [dict get $ohms $supply]] \
+            [format "%s_bar_hand_ohm = %.2f" [string tolower $supply] $hand]
+    }
 
     set vdd $::env(SIGNOFF_VDD)
     set dirs {}

@@ -246,6 +246,114 @@ test farbit-liberty "the table of every figure at 0.06 ns and the stated loads; 
         [catch {::farbit::table_point $library PGATE cell_fall 0.07 0.42} message] $message
 } -result {8 1 1 {farbit: 0.07 ns and 0.42 pF is no grid point of PGATE's cell_fall}}
 
+# two slices on one well node, as Magic extracts an NWell without
+# resistance; the taps at 10 and 100 um lie in slice 0 and slice 1 of a
+# bar from 0.48 to 160.48 um
+set wells_text [join {
+    ".subckt bank D\[0\] D\[1\] VDD VSS"
+    "X1 xslice0_a D\[0\]__label1xt0 VDD__label9xt4 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
+    "X2 xslice1_a xslice1_b VDD__label9xt5 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
+    "X3 xslice0_a D\[0\] VSS VSS__label8xt1 sg13_hv_nmos w=0.7u l=0.45u"
+    "Rfarbit_VDD_1 VDD__label9xt0 VDD__label9xn1 17"
+    "Rfarbit_VDD_2 VDD__label9xn2 VDD__label9xt0 17"
+    "C1 VDD__label9xt0 D\[1\]__label2xt0 1e-16"
+    "C2 VSS VDD__label9xt0 2e-15"
+    "C3 xslice0_a VSS 1e-15"
+    ".ends"
+} \n]
+set well_places [dict create VDD__label9xn1 10.0 VDD__label9xn2 100.0]
+set two_bar {0.48 0 160.48 1}
+
+test farbit-slice-of "a node's slice by its name, and the slice under a place, end caps with their neighbours" -body {
+    list [lmap node {xslice13_n1__a_2t0 D[7]__label7xt0 PGATE[12] VDD__label96xt0 xslicex_a} {::farbit::slice_named $node}] \
+        [lmap x {0.1 0.48 80.47 80.48 160.48 161} {::farbit::slice_at $x $two_bar 2}]
+} -result {{13 7 12 {} {}} {0 0 0 1 1 1}}
+
+test farbit-split-wells "one well node per slice, with its devices, taps, coupling and an equal share of its supply capacitance" -body {
+    lassign [::farbit::split_wells $wells_text bank $well_places $two_bar 2] text wells
+    list $wells [lrange [split $text \n] 1 end-1]
+} -result {VDD__label9xt0 {{X1 xslice0_a D[0]__label1xt0 VDD__label9xt4 VDD__label9xt0_0 sg13_hv_pmos w=1u l=0.4u} {X2 xslice1_a xslice1_b VDD__label9xt5 VDD__label9xt0_1 sg13_hv_pmos w=1u l=0.4u} {X3 xslice0_a D[0] VSS VSS__label8xt1 sg13_hv_nmos w=0.7u l=0.45u} {Rfarbit_VDD_1 VDD__label9xt0_0 VDD__label9xn1 17} {Rfarbit_VDD_2 VDD__label9xt0_1 VDD__label9xn2 17} {C1 VDD__label9xt0_1 D[1]__label2xt0 1e-16} {C2_0 VDD__label9xt0_0 VSS 1e-15} {C2_1 VDD__label9xt0_1 VSS 1e-15} {C3 xslice0_a VSS 1e-15}}}
+
+test farbit-split-wells-none "bulk nodes of one slice each stay as they are" -body {
+    set text [string map {"VDD__label9xt5 VDD__label9xt0" "VDD__label9xt5 VDD__label9xt6"} $wells_text]
+    lassign [::farbit::split_wells $text bank $well_places $two_bar 2] split wells
+    list [expr {$split eq $text}] $wells
+} -result {1 {}}
+
+test farbit-split-wells-bad "a well device of no slice, a tap of no place, a slice without a tap, a capacitor to a node of no slice or a garbled one fails" -body {
+    set device "X4 a b VDD__label9xt6 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
+    list [catch {::farbit::split_wells [string map [list ".ends" "$device\n.ends"] $wells_text] bank $well_places $two_bar 2} message] $message \
+        [catch {::farbit::split_wells $wells_text bank [dict remove $well_places VDD__label9xn2] $two_bar 2} message] $message \
+        [catch {::farbit::split_wells [string map {"VDD__label9xn2 VDD__label9xt0 17" "VDD__label9xn2 VDD__label9xn1 17"} $wells_text] bank $well_places $two_bar 2} message] $message \
+        [catch {::farbit::split_wells [string map {"D\[1\]__label2xt0 1e-16" "n5 1e-16"} $wells_text] bank $well_places $two_bar 2} message] $message \
+        [catch {::farbit::split_wells [string map {"VSS VDD__label9xt0 2e-15" "VSS VDD__label9xt0 2f"} $wells_text] bank $well_places $two_bar 2} message] $message
+} -result {1 {farbit: device X4 on the well VDD__label9xt0 names slices ''} 1 {farbit: resistor Rfarbit_VDD_2 joins the well VDD__label9xt0 to VDD__label9xn2, of no place} 1 {farbit: the well VDD__label9xt0 has no tap in slice 1} 1 {farbit: capacitor C1 joins the well VDD__label9xt0 to n5, of no slice} 1 {farbit: garbled capacitor 'C2 VSS VDD__label9xt0 2f'}}
+
+# By hand: a 3.0 um Metal5 bar 1,280 um long is 1280 / 3.0 * 0.088 = 37.55
+# ohms, its 0.48 um Metal1 rail 1280 / 0.48 * 0.110 = 293.33 ohms, the two
+# in parallel 33.29 ohms; a 2.2 um Metal4 bar beside them (51.20 ohms)
+# brings that to 20.17 ohms
+test farbit-hand "a bar's hand figure, its layers in parallel" -body {
+    list [format %.2f [::farbit::hand_ohms 1280 {metal5 3.0 metal1 0.48}]] \
+        [format %.2f [::farbit::hand_ohms 1280 {metal5 3.0 metal4 2.2 metal1 0.48}]] \
+        [format %.2f [::farbit::hand_ohms 640 {metal5 3.0}]]
+} -result {33.29 20.17 18.77}
+
+test farbit-hand-bad "no layer, a layer of no sheet resistance, a garbled width or length fails" -body {
+    list [catch {::farbit::hand_ohms 1280 {}} message] $message \
+        [catch {::farbit::hand_ohms 1280 {metal9 3.0}} message] $message \
+        [catch {::farbit::hand_ohms 1280 {metal5 x}} message] $message \
+        [catch {::farbit::hand_ohms 0 {metal5 3.0}} message] $message
+} -result {1 {farbit: garbled bar layers ''} 1 {farbit: no sheet resistance of metal9} 1 {farbit: garbled width 'x' of metal5} 1 {farbit: garbled bar length '0'}}
+
+# the bench's bound is 20% of the hand figure either way
+test farbit-check-bar "a bar just inside 20% of its hand figure either way passes, just past it fails" -body {
+    lmap ohms {80.1 119.9 79.9 120.1} {catch {::farbit::check_bar VDD $ohms 100.0}}
+} -result {0 0 1 1}
+
+test farbit-check-bar-bad "the message of a miss, and a garbled or missing figure fails" -body {
+    list [catch {::farbit::check_bar VDD 8.54 33.29} message] $message \
+        [catch {::farbit::check_bar VSS nan 33.29} message] $message \
+        [catch {::farbit::check_bar VSS 33.0 ""} message] $message
+} -result {1 {farbit: the VDD bar measures 8.54 ohms from end to end, against 33.29 ohms by hand} 1 {farbit: garbled resistance 'nan' of the VSS bar} 1 {farbit: garbled resistance '' of the VSS bar}}
+
+# Second simulation of the bar figure: a network whose resistance is known
+# by hand, 2 + 3 ohms in series for VDD with a dead end beside, and two
+# 4 ohm resistors in parallel for VSS
+test farbit-bar-ohms "ngspice's end-to-end resistance of each supply's network" -body {
+    set text [join {
+        "Rfarbit_VDD_1 VDD a 2" "Rfarbit_VDD_2 a VDD_RIGHT 3" "Rfarbit_VDD_3 a b 5"
+        "Rfarbit_VSS_1 VSS VSS_RIGHT 4" "Rfarbit_VSS_2 VSS_RIGHT VSS 4"
+    } \n]
+    set ohms [::farbit::bar_ohms $text [ebtest::workdir farbit-ohms]]
+    lmap supply {VDD VSS} {format %.4f [dict get $ohms $supply]}
+} -result {5.0000 2.0000}
+
+test farbit-bar-ohms-bad "a supply without a network fails" -body {
+    list [catch {::farbit::bar_ohms "Rfarbit_VDD_1 VDD VDD_RIGHT 2" [ebtest::workdir farbit-ohms]} message] $message
+} -result {1 {farbit: the netlist has no network of VSS}}
+
+# The bars of a real 16-slice tile against their hand figures.  The same
+# netlist with every slice's well joined again into one node, as Magic
+# extracts it, carries VDD along the bank through the well and must fail.
+test farbit-bars-extracted "each bar of the tiled bank within 20% of its hand figure; one well node across the bank fails" -body {
+    set work [ebtest::workdir farbit-bars]
+    lassign [::farbit::fed_bank [::farbit::build $work]] text - - - - wells
+    set bars [::farbit::bars [::jobs::read_file [file join $work left log ebtaper_bank16.magic.log]]]
+    set joined $text
+    foreach well $wells {regsub -all "\\m${well}_\\d+\\M" $joined $well joined}
+    set result [list [llength $wells] [llength [lsort -unique [regexp -all -inline "\\m[lindex $wells 0]_\\d+\\M" $text]]]]
+    foreach {name netlist} [list split $text joined $joined] {
+        set ohms [::farbit::bar_ohms $netlist [file join $work ohms_$name]]
+        foreach supply {VDD VSS} {
+            lassign [dict get $bars $supply] x1 - x2
+            set hand [::farbit::hand_ohms [expr {$x2 - $x1}] [::farbit::bar_layers]]
+            lappend result [catch {::farbit::check_bar $supply [dict get $ohms $supply] $hand}]
+        }
+    }
+    set result
+} -result {1 16 0 0 1 0}
+
 # Second simulation: the bench's deck on the extracted slice, the netlist
 # that its Liberty was characterised on, must give the Liberty's figures;
 # an edge or sense swapped, or a transition taken between other levels,

@@ -65,4 +65,4 @@ After extraction, from `make spec` (char/results/spec.csv).
 | ngate_delay | at most 1.0 ns | 0.3894 | 0.4959 |
 | break_before_make | at most 0 ps (stretch) | 231.8 | 274.0 |
 | power_up_off | at most 0.3 V | 2.57163e-05 | 3.24984e-05 |
-| bank_far_bit | at most 3% | 2.42 | 1.99 |
+| bank_far_bit | at most 3% | 3.42 | 2.62 |
