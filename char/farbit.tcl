@@ -14,11 +14,11 @@
 # only and every 75.6 um.
 #
 # The kit's extraction deck gives the NWell no resistance, so the tile's
-# well, unbroken under every slice, comes out as one node joined to every
-# tap contact, a path along the bank beside the VDD bar that a real well
-# never offers.  The decks give each slice a well node of its own, and the
-# bench fails unless each bar's resistance from end to end is within 20% of
-# its sheet resistance times its squares.
+# well, unbroken under every slice, comes out as a conductor of no
+# resistance joined to every tap contact, a path along the bank beside the
+# VDD bar that a real well never offers.  The decks keep each slice's well
+# apart, and the bench fails unless each bar's resistance from end to end
+# is within 20% of its sheet resistance times its squares.
 #
 # The bench checks that the tile is made of the signed-off bank's slices,
 # from the bank's netlist that signoff names.
@@ -58,6 +58,11 @@ namespace eval ::farbit {
     # hand figure
     variable sheet {metal1 0.110 metal4 0.088 metal5 0.088}
     variable tolerance 0.2
+
+    # Magic joins the pieces of a well, to which the kit's deck gives no
+    # resistance, by resistors of 1 mohm; a resistor under this value (ohms)
+    # from a node of the well is such a join
+    variable join_ohms 0.01
 
     # the figures, each output's delay and transition (slew) on both D
     # edges; D rising turns both outputs down
@@ -250,7 +255,9 @@ proc ::farbit::place {name at} {
 # segment beside it there, so the resistors from the port through nodes
 # that this extraction lacks, up to the first nodes at places that it has,
 # are added, and the segment that they split is taken out.  The port
-# becomes SUPPLY_RIGHT and the nodes between SUPPLY_RIGHT_K.
+# becomes SUPPLY_RIGHT and the nodes between SUPPLY_RIGHT_K.  Where this
+# extraction has more than one node at a place (a bar's Metal5 and Metal4
+# nodes at a Via4), the segment that the port splits decides between them.
 proc ::farbit::attachment {text other_label other_nodes label nodes supply network} {
     set places {}
     dict for {name at} $nodes {
@@ -271,6 +278,7 @@ proc ::farbit::attachment {text other_label other_nodes label nodes supply netwo
     set queue [list $other_label]
     set used {}
     set added {}
+    set choices {}
     while {[llength $queue]} {
         set queue [lassign $queue from]
         set k -1
@@ -289,11 +297,12 @@ proc ::farbit::attachment {text other_label other_nodes label nodes supply netwo
             if {![dict exists $names $to]} {
                 if {![dict exists $other_nodes $to]} {error "farbit: node $to has no place"}
                 set place [place $to [dict get $other_nodes $to]]
-                if {[dict exists $places $place]} {
-                    if {[llength [dict get $places $place]] != 1} {
-                        error "farbit: more than one node of $supply at $place"
-                    }
+                if {[dict exists $places $place] && [llength [dict get $places $place]] == 1} {
                     dict set names $to [lindex [dict get $places $place] 0]
+                } elseif {[dict exists $places $place]} {
+                    set token @[string map {" " _} $place]
+                    dict set names $to $token
+                    dict set choices $token [dict get $places $place]
                 } else {
                     dict set names $to ${supply}_RIGHT_[dict size $names]
                     lappend queue $to
@@ -305,6 +314,7 @@ proc ::farbit::attachment {text other_label other_nodes label nodes supply netwo
 
     # each node between splits one segment of this network in two
     set result $network
+    set chosen {}
     foreach new [lsearch -all -inline -glob [dict values $names] ${supply}_RIGHT_*] {
         set ends {}
         foreach resistor $added {
@@ -316,21 +326,40 @@ proc ::farbit::attachment {text other_label other_nodes label nodes supply netwo
         if {[llength $ends] != 4} {error "farbit: the port $other_label joins $supply other than on one segment"}
         lassign $ends a ra b rb
         set whole [expr {$ra + $rb}]
+        set from [expr {[dict exists $choices $a] ? [dict get $choices $a] : [list $a]}]
+        set to [expr {[dict exists $choices $b] ? [dict get $choices $b] : [list $b]}]
         set matches {}
         set k -1
         foreach resistor $result {
             incr k
             lassign $resistor x y ohms
-            if {(($x eq $a && $y eq $b) || ($x eq $b && $y eq $a)) && abs($ohms - $whole) <= 1e-3 * $whole} {
-                lappend matches $k
+            if {abs($ohms - $whole) > 1e-3 * $whole} continue
+            if {$x in $from && $y in $to} {
+                lappend matches [list $k $x $y]
+            } elseif {$y in $from && $x in $to} {
+                lappend matches [list $k $y $x]
             }
         }
-        if {[llength $matches] != 1} {error "farbit: $supply has no one segment from $a to $b of $whole ohms"}
-        set index [lindex $matches 0]
+        if {[llength $matches] != 1} {
+            error "farbit: $supply has no one segment from [join $from /] to [join $to /] of $whole ohms"
+        }
+        lassign [lindex $matches 0] index chosen_a chosen_b
         set result [lreplace $result $index $index]
+        foreach {token node} [list $a $chosen_a $b $chosen_b] {
+            if {[dict exists $choices $token]} {dict set chosen $token $node}
+        }
     }
     if {![llength $added]} {error "farbit: the port $other_label joins no node"}
-    return [concat $result $added]
+    set joined {}
+    foreach resistor $added {
+        foreach end [lrange $resistor 0 1] {
+            if {[dict exists $choices $end] && ![dict exists $chosen $end]} {
+                error "farbit: more than one node of $supply at [string map {_ " "} [string range $end 1 end]]"
+            }
+        }
+        lappend joined [lmap end $resistor {expr {[dict exists $chosen $end] ? [dict get $chosen $end] : $end}}]
+    }
+    return [concat $result $joined]
 }
 
 # The nodes on a bar's centre line nearest the points every spacing um from
@@ -454,83 +483,169 @@ proc ::farbit::slice_at {x bar count} {
     return [expr {min(max($k, 0), $count - 1)}]
 }
 
-# The netlist with every bulk node that devices of more than one slice
-# share split into one node per slice, NAME_K.  A device goes with the
-# slice that its other terminals name, a capacitor with its other node's,
-# and a resistor, a tap contact, with the slice under its other node
-# (places: node to x in um).  A capacitor to a supply is shared out
-# equally, because every slice draws the same well.  Returns {text wells}.
+# The netlist with each slice's well apart.  The well is every pmos bulk
+# node and every node that Magic joins to one by less than join_ohms; each goes
+# with its slice, by its devices' names or else by its place (places: node
+# to x in um).  Joins between slices are dropped, and a bulk node that
+# devices of several slices share is split into one node per slice, NAME_K:
+# its devices go by the slice that their other terminals name, a capacitor
+# by its other node's slice, a resistor by the slice under its other node,
+# and a capacitor to a supply is shared out equally, because every slice
+# draws the same well.  Every piece of the well must keep a tap.
 proc ::farbit::split_wells {text cell places bar count} {
+    variable join_ohms
     set device {^(X\S*\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+sg13_\w+.*)$}
+    set resistor {^(R\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
     set lines [split $text \n]
     set first [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
-    if {$first < 0} {error "farbit: the netlist has no subcircuit $cell"}
+    set last [lsearch -start [expr {max($first, 0)}] -regexp $lines {(?i)^\.ends}]
+    if {$first < 0 || $last < 0} {error "farbit: the netlist has no subcircuit $cell"}
 
-    # bulk nodes and the slices of their devices
+    # the pmos devices' bulk nodes with the slices of their devices, and
+    # Magic's joins
     set users {}
     set named {}
-    foreach line [lrange $lines $first end] {
-        if {[regexp -nocase {^\.ends} $line]} break
-        if {![regexp $device $line -> terminals bulk]} continue
-        set slices [lsort -unique [lsearch -all -inline -not \
-            [lmap node [lrange $terminals 1 end] {slice_named $node}] ""]]
-        dict set named [lindex $line 0] $slices
-        foreach k $slices {dict set users $bulk $k 1}
+    set joins {}
+    foreach line [lrange $lines $first $last] {
+        if {[regexp $device $line -> terminals bulk rest]} {
+            if {![string match *pmos* [lindex $rest 0]]} continue
+            set slices [lsort -unique [lsearch -all -inline -not \
+                [lmap node [lrange $terminals 1 end] {slice_named $node}] ""]]
+            dict set named [lindex $line 0] $slices
+            if {![dict exists $users $bulk]} {dict set users $bulk {}}
+            foreach k $slices {dict set users $bulk $k 1}
+        } elseif {[regexp $resistor $line -> - a b ohms] && [string is double -strict $ohms]
+                && $ohms < $join_ohms} {
+            dict lappend joins $a $b
+            dict lappend joins $b $a
+        }
     }
-    set wells [dict keys [dict filter $users script {node slices} {expr {[dict size $slices] > 1}}]]
-    if {![llength $wells]} {return [list $text {}]}
 
-    set result {}
-    set taps {}
-    set inside 0
-    foreach line $lines {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {set inside 1}
-        if {$inside && [regexp -nocase {^\.ends} $line]} {set inside 0}
+    # the well and the slice of each of its nodes
+    set well {}
+    set queue [dict keys $users]
+    foreach node $queue {dict set well $node 1}
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {![dict exists $joins $node]} continue
+        foreach next [dict get $joins $node] {
+            if {![dict exists $well $next]} {
+                dict set well $next 1
+                lappend queue $next
+            }
+        }
+    }
+    set slice {}
+    set shared {}
+    foreach node [dict keys $well] {
+        set slices [expr {[dict exists $users $node] ? [dict keys [dict get $users $node]] : {}}]
+        if {[llength $slices] > 1} {
+            dict set shared $node 1
+        } elseif {[llength $slices] == 1} {
+            dict set slice $node [lindex $slices 0]
+        } elseif {[dict exists $places $node]} {
+            dict set slice $node [slice_at [dict get $places $node] $bar $count]
+        } else {
+            error "farbit: node $node of the well has no slice"
+        }
+    }
+
+    set result [lrange $lines 0 $first-1]
+    set pieces {}
+    set tapped {}
+    foreach line [lrange $lines $first $last] {
         set tokens [regexp -all -inline {\S+} $line]
-        set hits [lmap node $wells {expr {$node in $tokens ? $node : [continue]}}]
-        if {!$inside || ![llength $hits]} {
+        set hits [lmap node $tokens {expr {[dict exists $well $node] ? $node : [continue]}}]
+        if {![llength $hits]} {
             lappend result $line
             continue
         }
-        set well [lindex $hits 0]
-        if {[llength $hits] > 1 || [llength [lsearch -all -exact $tokens $well]] > 1} {
-            error "farbit: '$line' joins the well $well to itself or another well"
-        }
         if {[regexp $device $line -> terminals bulk rest]} {
-            set slices [dict get $named [lindex $line 0]]
-            if {$bulk ne $well || [llength $slices] != 1} {
-                error "farbit: device [lindex $line 0] on the well $well names slices '$slices'"
+            if {[llength $hits] > 1 || $bulk ne [lindex $hits 0]} {
+                error "farbit: device [lindex $line 0] joins the well other than by its bulk"
             }
-            lappend result "$terminals${well}_[lindex $slices 0]$rest"
+            if {[dict exists $shared $bulk]} {
+                set slices [dict get $named [lindex $line 0]]
+                if {[llength $slices] != 1} {
+                    error "farbit: device [lindex $line 0] on the well $bulk names slices '$slices'"
+                }
+                set line "$terminals${bulk}_[lindex $slices 0]$rest"
+            }
+            lappend result $line
+        } elseif {[regexp $resistor $line -> name a b ohms]} {
+            if {[llength $hits] == 2} {
+                if {[dict exists $shared $a] && [dict exists $shared $b]} {
+                    error "farbit: resistor $name joins two shared wells"
+                }
+                set ka [expr {[dict exists $shared $a] ? [dict get $slice $b] : [dict get $slice $a]}]
+                set kb [expr {[dict exists $shared $b] ? [dict get $slice $a] : [dict get $slice $b]}]
+                if {$ka != $kb} continue
+                set ends [lmap node [list $a $b] {expr {[dict exists $shared $node] ? "${node}_$ka" : $node}}]
+                lappend result "$name [join $ends] $ohms"
+                dict lappend pieces [lindex $ends 0] [lindex $ends 1]
+                dict lappend pieces [lindex $ends 1] [lindex $ends 0]
+                continue
+            }
+            set node [lindex $hits 0]
+            set other [expr {$a eq $node ? $b : $a}]
+            if {[dict exists $shared $node]} {
+                if {![dict exists $places $other]} {
+                    error "farbit: resistor $name joins the well $node to $other, of no place"
+                }
+                set k [slice_at [dict get $places $other] $bar $count]
+                set line "$name ${node}_$k $other $ohms"
+                set node ${node}_$k
+            }
+            dict set tapped $node 1
+            lappend result $line
         } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]} {
-            set other [expr {$a eq $well ? $b : $a}]
+            set node [lindex $hits 0]
+            if {[llength $hits] > 1 || ![dict exists $shared $node]} {
+                lappend result $line
+                continue
+            }
+            set other [expr {$a eq $node ? $b : $a}]
             set k [slice_named $other]
             if {![string is double -strict $value]} {error "farbit: garbled capacitor '$line'"}
             if {$k ne ""} {
-                lappend result "$name ${well}_$k $other $value"
+                lappend result "$name ${node}_$k $other $value"
             } elseif {[regexp {^(VDD|VSS)(__|$)} $other]} {
                 for {set k 0} {$k < $count} {incr k} {
-                    lappend result "${name}_$k ${well}_$k $other [expr {$value / $count}]"
+                    lappend result "${name}_$k ${node}_$k $other [expr {$value / $count}]"
                 }
             } else {
-                error "farbit: capacitor $name joins the well $well to $other, of no slice"
+                error "farbit: capacitor $name joins the well $node to $other, of no slice"
             }
-        } elseif {[regexp {^(R\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b ohms]} {
-            set other [expr {$a eq $well ? $b : $a}]
-            if {![dict exists $places $other]} {error "farbit: resistor $name joins the well $well to $other, of no place"}
-            set k [slice_at [dict get $places $other] $bar $count]
-            dict set taps $well $k 1
-            lappend result "$name ${well}_$k $other $ohms"
         } else {
-            error "farbit: '$line' joins the well $well"
+            error "farbit: '$line' joins the well [lindex $hits 0]"
         }
     }
-    foreach well $wells {
-        foreach k [dict keys [dict get $users $well]] {
-            if {![dict exists $taps $well $k]} {error "farbit: the well $well has no tap in slice $k"}
+    lappend result {*}[lrange $lines $last+1 end]
+
+    # every piece of the well left joined to a tap
+    set nodes [dict keys [dict filter $well script {node -} {expr {![dict exists $shared $node]}}]]
+    dict for {node -} $shared {
+        foreach k [dict keys [dict get $users $node]] {lappend nodes ${node}_$k}
+    }
+    set seen {}
+    foreach start $nodes {
+        if {[dict exists $seen $start]} continue
+        set piece [list $start]
+        dict set seen $start 1
+        for {set i 0} {$i < [llength $piece]} {incr i} {
+            if {![dict exists $pieces [lindex $piece $i]]} continue
+            foreach next [dict get $pieces [lindex $piece $i]] {
+                if {![dict exists $seen $next]} {
+                    dict set seen $next 1
+                    lappend piece $next
+                }
+            }
+        }
+        if {![llength [lmap node $piece {expr {[dict exists $tapped $node] ? 1 : [continue]}}]]} {
+            error "farbit: the well at $start has no tap"
         }
     }
-    return [list [join $result \n] $wells]
+    return [join $result \n]
 }
 
 # Resistance (ohms) of each supply's network in the bench's netlist from
@@ -569,10 +684,15 @@ proc ::farbit::hand_ohms {length layers} {
     return [expr {1.0 / $conductance}]
 }
 
-# The layers of each bar and their widths (um), from the template
+# The layers of each bar and their widths (um), from the template: the
+# slices' two spines and the rail
 proc ::farbit::bar_layers {} {
     set template [::ebtaper::template::load]
-    return [list metal5 [dict get $template slice spine_width] metal1 [dict get $template rail width]]
+    set layers {}
+    foreach kind {spine lower_spine} {
+        lappend layers [dict get $template slice ${kind}_layer] [dict get $template slice ${kind}_width]
+    }
+    return [list {*}$layers [dict get $template rail layer] [dict get $template rail width]]
 }
 
 # Errors unless a bar's extracted resistance lies within the tolerance of
@@ -709,8 +829,8 @@ proc ::farbit::report {runs table} {
             lappend lines [format "%s_%s_ns = %.4f" $feed $figure [dict get $measured $figure]] \
                 [format "%s_%s_pct = %.2f" $feed $figure [dict get $deviations $figure]]
         }
-        # two decimals: the tile's extraction numbers its nodes anew each
-        # run, which moved the third decimal by one between runs
+        # two decimals: the tile's extraction differs a little between
+        # runs, which moved the figure by up to 0.006 points
         lassign [largest $deviations] - size
         set name [expr {$feed eq "ends" ? "deviation_pct" : "deviation_${feed}_pct"}]
         lappend lines [format "%s = %.2f" $name $size]
@@ -738,15 +858,14 @@ proc ::farbit::main {} {
 }
 
 # The bank of the left-labelled extraction with Magic's own supply networks,
-# each bar's right end joined as in the right-labelled one, a well node per
-# slice, and the nodes that the decks feed as extra ports; returns {text
-# ports feeds sources places wells}, where feeds maps each port to a deck
-# node, sources each way of feeding to its nodes and levels, places are the
-# printed lines of the feeds' distances from the ends and from the stripes,
-# and wells are the nodes that split_wells split
+# each bar's right end joined as in the right-labelled one, and the nodes
+# that the decks feed as extra ports; returns {text ports feeds sources
+# places located}, where feeds maps each port to a deck node, sources each
+# way of feeding to its nodes and levels, places are the printed lines of
+# the feeds' distances from the ends and from the stripes, and located maps
+# each node of the supply networks to its x (um)
 proc ::farbit::fed_bank {built} {
     variable cell
-    variable count
     variable spacing
     set files {}
     foreach end {left right} {
@@ -802,15 +921,17 @@ proc ::farbit::fed_bank {built} {
         lappend places [format "%s_end_feeds_um = %.3f %.3f" $name $left_end $right_end] \
             [format "%s_grid_offset_um = %.3f" $name $worst]
     }
-    lassign [split_wells $text $cell $located [dict get $bars VDD] $count] text wells
-    return [list [with_ports $text $cell $extra] [list {*}$ports {*}$extra] $feeds $sources $places $wells]
+    return [list [with_ports $text $cell $extra] [list {*}$ports {*}$extra] $feeds $sources $places $located]
 }
 
 # Feeds the built bank at both ends of its bars, at their left ends only
 # and every stripe pitch, runs the three decks and prints the figures
 proc ::farbit::measure {corner work built loads table} {
     variable cell
-    lassign [fed_bank $built] text ports feeds sources places
+    variable count
+    lassign [fed_bank $built] text ports feeds sources places located
+    set bar [bars [::jobs::read_file [dict get $built left log]]]
+    set text [split_wells $text $cell $located [dict get $bar VDD] $count]
     set fed [file join $work fed.spice]
     set fd [open $fed w]
     puts -nonewline $fd $text
@@ -818,7 +939,6 @@ proc ::farbit::measure {corner work built loads table} {
 
     # each bar against its hand figure
     set ohms [bar_ohms $text [file join $work ohms]]
-    set bar [bars [::jobs::read_file [dict get $built left log]]]
     foreach supply {VDD VSS} {
         lassign [dict get $bar $supply] x1 - x2
         set hand [hand_ohms [expr {$x2 - $x1}] [bar_layers]]

@@ -87,6 +87,10 @@ namespace eval ::slice {
 
     # shunt conductance on every node of the leakage deck, S
     variable gshunt 1e-18
+
+    # a resistor under this value (ohms) is one of Magic's joins, which the
+    # leakage deck takes out
+    variable join_ohms 0.01
 }
 
 # Stated load of each output in pF, from the committed sizes
@@ -181,14 +185,55 @@ proc ::slice::header {corner title} {
     return $header
 }
 
+# The netlist with the nodes that a resistor under join_ohms joins made
+# one, and the resistors within one node left out; a port keeps its name.  Magic joins
+# the pieces of the slice's well, to which the kit's deck gives no
+# resistance, by a few milliohms, and beside a leakage of picoamperes such a
+# conductance leaves the supply current of an operating point to rounding
+# (at ss, -0.62 pW with ngspice's default solver and 3.13 pW with KLU for
+# one state, 2.23 pW with the join taken out).
+proc ::slice::merge_joins {text ports} {
+    variable join_ohms
+    set joins {^R\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
+    set merged {}
+    foreach line [split $text \n] {
+        if {![regexp $joins $line -> a b ohms]} continue
+        if {![string is double -strict $ohms]} {error "liberty: garbled resistor '$line'"}
+        if {$ohms >= $join_ohms} continue
+        foreach name {a b} {
+            while {[dict exists $merged [set $name]]} {set $name [dict get $merged [set $name]]}
+        }
+        if {$a eq $b} continue
+        if {$b in $ports} {lassign [list $b $a] a b}
+        if {$b in $ports} {error "liberty: '$line' joins two ports"}
+        dict set merged $b $a
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp $joins $line -> a b ohms] && $ohms < $join_ohms} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        if {![llength [lmap token $tokens {expr {[dict exists $merged $token] ? 1 : [continue]}}]]} {
+            lappend lines $line
+            continue
+        }
+        set tokens [lmap token $tokens {
+            while {[dict exists $merged $token]} {set token [dict get $merged $token]}
+            set token
+        }]
+        if {[string match R* [lindex $tokens 0]] && [lindex $tokens 1] eq [lindex $tokens 2]} continue
+        lappend lines [join $tokens]
+    }
+    return [join $lines \n]
+}
+
 # The slice's netlist with the enable latch's storage node, the inverse of
-# the enable, as one more port of a subcircuit ebtaper_slice_store.  No
-# device or parasitic changes; the leakage deck holds the node at a level
+# the enable, as one more port of a subcircuit ebtaper_slice_store, and
+# Magic's joins taken out; the leakage deck holds the node at a level
 # through it.
 proc ::slice::store_netlist {} {
     variable cell
     variable store_node
-    set text [::liberty::read_file [::liberty::netlist $cell]]
+    set text [merge_joins [::liberty::read_file [::liberty::netlist $cell]] [::liberty::ports $cell]]
     if {![regexp -line "\\s$store_node\\s" $text]} {
         error "liberty: $cell: no node $store_node in the netlist"
     }

@@ -143,8 +143,16 @@ proc ::specresults::half_unit {printed} {
 
 # A value agrees with a figure printed to fewer digits when it rounds to it;
 # the slack takes in the binary error of a tie
-proc ::specresults::agrees {value printed} {
-    return [expr {abs($value - $printed) <= [half_unit $printed] * (1 + 1e-9)}]
+proc ::specresults::agrees {value printed {spread 0}} {
+    return [expr {abs($value - $printed) <= ([half_unit $printed] + $spread) * (1 + 1e-9)}]
+}
+
+# Whether two values of one row lie within its spread, the most by which
+# that row's figure differs between runs of the same build (spreads: row
+# to spread, in the row's unit; a row without one must be equal)
+proc ::specresults::within {spreads row a b} {
+    set spread [expr {[dict exists $spreads $row] ? [dict get $spreads $row] : 0}]
+    return [expr {abs($a - $b) <= $spread * (1 + 1e-9)}]
 }
 
 # The summary of a row in the spec check: its item, or for a stretch row
@@ -165,8 +173,9 @@ proc ::specresults::summary {check row} {
 }
 
 # Problems found between the results file, the report and the run's own
-# values.csv, one line each; a missing or unreadable input is an error
-proc ::specresults::compare {results_file report_file values_file} {
+# values.csv, one line each; a missing or unreadable input is an error.
+# spreads allows a row's results to differ from the run by its spread.
+proc ::specresults::compare {results_file report_file values_file {spreads {}}} {
     package require json
     variable header
     variable values_header
@@ -202,7 +211,7 @@ proc ::specresults::compare {results_file report_file values_file} {
             continue
         }
         lassign [dict get $run $row $corner] run_value run_unit
-        if {$run_value != $value} {
+        if {![within $spreads $row $run_value $value]} {
             lappend problems "$row at $corner is $value, the run's $run_value"
         }
         if {$run_unit ne $unit} {
@@ -231,6 +240,7 @@ proc ::specresults::compare {results_file report_file values_file} {
         }
 
         # the row's worst corner, as the report names it
+        set spread [expr {[dict exists $spreads $row] ? [dict get $spreads $row] : 0}]
         dict for {where given} [dict get $units $row] {
             if {$given ne $unit} {lappend problems "$row at $where is in '$given', the report's in '$unit'"}
         }
@@ -238,12 +248,12 @@ proc ::specresults::compare {results_file report_file values_file} {
             lappend problems "$row has no value at $corner, the report's worst corner"
         } else {
             set value [dict get $values $corner]
-            if {![agrees $value $worst]} {
+            if {![agrees $value $worst $spread]} {
                 lappend problems "$row at $corner is $value, the report's worst $worst"
             }
             if {![dict exists $figures spec.$row value]} {
                 lappend problems "the report has no figure spec.$row"
-            } elseif {[dict get $figures spec.$row value] != $value} {
+            } elseif {![within $spreads $row [dict get $figures spec.$row value] $value]} {
                 lappend problems "$row at $corner is $value, the report's figure [dict get $figures spec.$row value]"
             }
         }
@@ -254,10 +264,10 @@ proc ::specresults::compare {results_file report_file values_file} {
         if {$count != [llength $numbers]} {
             lappend problems "$row has [llength $numbers] values, the report $count"
         } elseif {$count > 1} {
-            if {![agrees [lindex $numbers 0] $least]} {
+            if {![agrees [lindex $numbers 0] $least $spread]} {
                 lappend problems "$row's least value is [lindex $numbers 0], the report's $least"
             }
-            if {![agrees [lindex $numbers end] $greatest]} {
+            if {![agrees [lindex $numbers end] $greatest $spread]} {
                 lappend problems "$row's greatest value is [lindex $numbers end], the report's $greatest"
             }
         }

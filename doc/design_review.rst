@@ -84,7 +84,7 @@ Each finding of the design review of the architecture is listed with the test or
      - char/farbit.tcl extracts the 16-slice tile twice, with the bars' port labels at their left and at their right ends, and feeds both ends of each bar (The bank, Far bit of a long bank). The test farbit-end-feed fails a feed just past 1 um from its end, farbit-port-at-bad a missing port node, farbit-res-nodes-bad a garbled resistance file and farbit-attachment-bad a right end that does not join the network. spec:bank_far_bit in ``signoff run signoff/ebtaper.toml``.
    * - R25
      - TopMetal bars inside the bank would block or miss the kit's TopMetal grid.
-     - The bars stay on Metal5, widened to 3.0 um in the slice's spines (The slice, Layout), and the test block's TopMetal1 straps cross the bank and join them through TopVia1 (routed). ``make shuttle-drc`` lists M5.k on the bank alone as a global-density miss row, and its report shows no M5Fil.k marker (Shuttle DRC).
+     - The bars stay on Metal5 and below, 3.0 um of Metal5 over 2.2 um of Metal4 in the slice's spines (The slice, Layout), and the test block's TopMetal1 straps cross the bank and join them through TopVia1 (routed). ``make shuttle-drc`` lists M5.k on the bank alone as a global-density miss row, and its report shows no M5Fil.k marker (Shuttle DRC).
    * - R26
      - A level-up whose core supply is lost keeps its last output, so a RESET_B brought in through it can stay released.
      - Not built yet (ebtaper_lsup_1); the locked row lsup_vddl_loss is pending.
@@ -97,6 +97,9 @@ Each finding of the design review of the architecture is listed with the test or
    * - R29
      - The level-up must be sized at ss, 125 C, VDDL 1.08 V and VDD 3.6 V, where the kit's own level-up misses lsup_delay.
      - Not built yet (ebtaper_lsup_1); the locked row lsup_delay is pending.
+   * - NWell
+     - The far-bit extraction joined every slice's NWell into one node beside the VDD bar, hiding a miss at typ_3p30V_25C.
+     - A well per slice, each bar within 20% of its hand figure (farbit-bars-extracted); Metal4 bars; spec:bank_far_bit.
 
 Second review of the plan
 -------------------------

@@ -75,81 +75,81 @@ library (ebtaper_bank2_typ_3p30V_25C) {
   }
   cell (ebtaper_bank2) {
     area : 1313.4336;
-    cell_leakage_power : 38.2336;
+    cell_leakage_power : 38.1704;
     leakage_power () {
-      value : 35.4372;
+      value : 35.3894;
       when : "!D[0]&!OE[0]&!GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.9508;
+      value : 35.758;
       when : "D[0]&OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 44.0741;
+      value : 44.0677;
       when : "D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 34.6714;
+      value : 34.6475;
       when : "!D[0]&OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 34.7418;
+      value : 34.6827;
       when : "!D[0]&OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.0232;
+      value : 34.9758;
       when : "!D[0]&!OE[0]&!GATE[0]&RESET_B[0]&PGATE[0]&NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 44.4961;
+      value : 44.437;
       when : "D[0]&!OE[0]&!GATE[0]&RESET_B[0]&!PGATE[0]&!NGATE[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.9861;
+      value : 35.8078;
       when : "D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.7046;
+      value : 35.4266;
       when : "!D[0]&!OE[0]&GATE[0]&RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.4313;
+      value : 35.4982;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 35.9449;
+      value : 35.8668;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&!RESET_B[1]";
     }
     leakage_power () {
-      value : 44.0682;
+      value : 44.1765;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 34.6655;
+      value : 34.7563;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 34.7359;
+      value : 34.7915;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
     }
     leakage_power () {
-      value : 35.0173;
+      value : 35.0846;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&!GATE[1]&RESET_B[1]&PGATE[1]&NGATE[1]";
     }
     leakage_power () {
-      value : 44.4902;
+      value : 44.5458;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&!GATE[1]&RESET_B[1]&!PGATE[1]&!NGATE[1]";
     }
     leakage_power () {
-      value : 35.9802;
+      value : 35.9166;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&D[1]&!OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 35.6987;
+      value : 35.5354;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&RESET_B[1]";
     }
     leakage_power () {
-      value : 35.4254;
+      value : 35.607;
       when : "!D[0]&!OE[0]&GATE[0]&!RESET_B[0]&!D[1]&!OE[1]&GATE[1]&!RESET_B[1]";
     }
     latch_bank (IQ, IQN, 2) {
@@ -160,27 +160,27 @@ library (ebtaper_bank2_typ_3p30V_25C) {
     bus (D) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.0134092;
-      rise_capacitance : 0.0133622;
-      fall_capacitance : 0.0134562;
+      capacitance : 0.0133799;
+      rise_capacitance : 0.013333;
+      fall_capacitance : 0.0134269;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0641834, -0.0641029, -0.0641716");
+          values ("-0.0639112, -0.0638887, -0.0639");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0673566, 0.0671893, 0.0672582");
+          values ("0.0670814, 0.0669117, 0.0669836");
         }
       }
     }
     bus (OE) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.00591145;
-      rise_capacitance : 0.00596103;
-      fall_capacitance : 0.00586188;
+      capacitance : 0.00594605;
+      rise_capacitance : 0.00599561;
+      fall_capacitance : 0.00589648;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -188,14 +188,14 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00476073" \
+            "0.0052897" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.130656" \
+            "0.131184" \
           );
         }
       }
@@ -206,14 +206,14 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.00423176" \
+            "-0.00476073" \
           );
         }
         fall_constraint (constraint_1x1) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.130127" \
+            "-0.130656" \
           );
         }
       }
@@ -221,11 +221,11 @@ library (ebtaper_bank2_typ_3p30V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0301298, -0.0300832, -0.0301729");
+          values ("-0.0304664, -0.0304192, -0.0305109");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0307318, 0.0302481, 0.0302672");
+          values ("0.0310699, 0.0305862, 0.030605");
         }
       }
     }
@@ -233,16 +233,16 @@ library (ebtaper_bank2_typ_3p30V_25C) {
       bus_type : bus2;
       direction : input;
       clock : true;
-      capacitance : 0.00602523;
-      rise_capacitance : 0.00602939;
-      fall_capacitance : 0.00602106;
+      capacitance : 0.00604509;
+      rise_capacitance : 0.00604927;
+      fall_capacitance : 0.00604091;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.222696" \
+            "0.223225" \
           );
         }
       }
@@ -250,20 +250,20 @@ library (ebtaper_bank2_typ_3p30V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0824518, 0.111172, 0.254444");
+          values ("0.0824009, 0.111102, 0.254344");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.132442, 0.159478, 0.30036");
+          values ("0.132938, 0.159951, 0.300796");
         }
       }
     }
     bus (RESET_B) {
       bus_type : bus2;
       direction : input;
-      capacitance : 0.00511523;
-      rise_capacitance : 0.00510845;
-      fall_capacitance : 0.005122;
+      capacitance : 0.00514806;
+      rise_capacitance : 0.00514127;
+      fall_capacitance : 0.00515485;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -292,7 +292,7 @@ library (ebtaper_bank2_typ_3p30V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.403868" \
+            "0.405191" \
           );
         }
       }
@@ -300,11 +300,11 @@ library (ebtaper_bank2_typ_3p30V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0208807, -0.0208667, -0.020823");
+          values ("-0.0211538, -0.0211424, -0.0210987");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0210186, 0.0209325, 0.0208918");
+          values ("0.0212932, 0.0212085, 0.0211681");
         }
       }
     }
@@ -321,52 +321,52 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.343271, 0.425933, 0.541504", \
-            "0.354237, 0.436898, 0.552456", \
-            "0.383437, 0.466096, 0.58158", \
-            "0.447792, 0.530406, 0.645854", \
-            "0.54671, 0.629319, 0.744673", \
-            "0.686608, 0.769436, 0.884595", \
-            "0.954893, 1.03891, 1.15392" \
+            "0.344133, 0.426769, 0.54229", \
+            "0.355102, 0.437736, 0.553245", \
+            "0.384298, 0.466933, 0.582366", \
+            "0.448675, 0.531276, 0.646671", \
+            "0.547689, 0.630283, 0.745581", \
+            "0.687716, 0.770529, 0.885635", \
+            "0.956255, 1.04026, 1.15521" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862132, 0.186541, 0.345806", \
-            "0.0863405, 0.186582, 0.34581", \
-            "0.0872614, 0.186848, 0.345839", \
-            "0.087339, 0.186965, 0.34587", \
-            "0.0885144, 0.187433, 0.345978", \
-            "0.0903771, 0.188544, 0.346332", \
-            "0.0962179, 0.191927, 0.347695" \
+            "0.0864179, 0.186682, 0.345842", \
+            "0.0865521, 0.186719, 0.345848", \
+            "0.0873908, 0.186987, 0.345879", \
+            "0.087624, 0.187101, 0.345906", \
+            "0.088784, 0.187568, 0.346036", \
+            "0.0907567, 0.188675, 0.346368", \
+            "0.0964063, 0.192086, 0.347761" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.359426, 0.448652, 0.57277", \
-            "0.367362, 0.456588, 0.580697", \
-            "0.389594, 0.478924, 0.602976", \
-            "0.438274, 0.527523, 0.651534", \
-            "0.504056, 0.593298, 0.717205", \
-            "0.584805, 0.674141, 0.797885", \
-            "0.700043, 0.790277, 0.913806" \
+            "0.36031, 0.449532, 0.573617", \
+            "0.368243, 0.457467, 0.581543", \
+            "0.390471, 0.479796, 0.603816", \
+            "0.43918, 0.528433, 0.652409", \
+            "0.50507, 0.594301, 0.718174", \
+            "0.585935, 0.675273, 0.798989", \
+            "0.70142, 0.791665, 0.915164" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0881727, 0.187639, 0.345931", \
-            "0.088318, 0.187681, 0.345942", \
-            "0.0890218, 0.187969, 0.346026", \
-            "0.089246, 0.188096, 0.346113", \
-            "0.0902075, 0.188792, 0.346447", \
-            "0.0922181, 0.190074, 0.346976", \
-            "0.0978045, 0.19376, 0.348886" \
+            "0.0883999, 0.187832, 0.346023", \
+            "0.0885337, 0.187866, 0.346036", \
+            "0.0892167, 0.188148, 0.346133", \
+            "0.0894279, 0.188286, 0.346214", \
+            "0.0904168, 0.189007, 0.346535", \
+            "0.0925154, 0.190206, 0.347082", \
+            "0.0979926, 0.193945, 0.348984" \
           );
         }
       }
@@ -378,36 +378,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.673614, 0.755934, 0.870975", \
-            "0.727959, 0.810302, 0.925274", \
-            "0.929587, 1.01189, 1.12687" \
+            "0.676259, 0.75856, 0.873566", \
+            "0.73059, 0.812893, 0.927836", \
+            "0.932452, 1.01475, 1.12968" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862928, 0.186111, 0.344727", \
-            "0.0873721, 0.186402, 0.344772", \
-            "0.0873176, 0.186456, 0.344805" \
+            "0.0865211, 0.186268, 0.344796", \
+            "0.0875657, 0.186583, 0.344871", \
+            "0.087375, 0.186614, 0.344841" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.632488, 0.721401, 0.845059", \
-            "0.674545, 0.763509, 0.887099", \
-            "0.76998, 0.858949, 0.982537" \
+            "0.634815, 0.72373, 0.847367", \
+            "0.676926, 0.765867, 0.889447", \
+            "0.77266, 0.861627, 0.985188" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0882447, 0.187332, 0.345117", \
-            "0.0890298, 0.187701, 0.345223", \
-            "0.0890594, 0.187697, 0.345234" \
+            "0.0884951, 0.187545, 0.345231", \
+            "0.0894551, 0.187826, 0.345311", \
+            "0.0892541, 0.18791, 0.345339" \
           );
         }
       }
@@ -419,36 +419,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.718464, 0.800786, 0.915825", \
-            "0.782245, 0.864547, 0.979527", \
-            "0.893065, 0.975404, 1.09037" \
+            "0.721256, 0.803556, 0.918562", \
+            "0.785065, 0.867381, 0.982307", \
+            "0.896041, 0.978327, 1.09326" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862972, 0.186113, 0.344723", \
-            "0.0871812, 0.18646, 0.344813", \
-            "0.0873615, 0.186392, 0.344796" \
+            "0.0865146, 0.186268, 0.344795", \
+            "0.0873909, 0.186576, 0.344876", \
+            "0.0873833, 0.186616, 0.344882" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.737703, 0.826616, 0.950271", \
-            "0.802298, 0.891269, 1.01486", \
-            "0.904178, 0.993127, 1.11672" \
+            "0.74028, 0.829195, 0.952826", \
+            "0.804928, 0.893891, 1.01746", \
+            "0.906939, 0.995894, 1.11947" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0882335, 0.187348, 0.345118", \
-            "0.0889647, 0.1877, 0.345226", \
-            "0.0891583, 0.18767, 0.345211" \
+            "0.0884782, 0.187526, 0.345227", \
+            "0.0893099, 0.187891, 0.345331", \
+            "0.0894719, 0.187805, 0.345309" \
           );
         }
       }
@@ -460,36 +460,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.687156, 0.769478, 0.884519", \
-            "0.791536, 0.873839, 0.988821", \
-            "1.14339, 1.22572, 1.34069" \
+            "0.689771, 0.772072, 0.887079", \
+            "0.794114, 0.876414, 0.991349", \
+            "1.14624, 1.22856, 1.34348" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0862971, 0.186117, 0.344723", \
-            "0.0872843, 0.186455, 0.344813", \
-            "0.0872115, 0.186426, 0.344788" \
+            "0.0865138, 0.186268, 0.344795", \
+            "0.0873648, 0.18661, 0.344878", \
+            "0.0875982, 0.186575, 0.344887" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.641525, 0.730435, 0.854087", \
-            "0.656383, 0.745323, 0.868919", \
-            "0.644309, 0.733255, 0.856846" \
+            "0.643901, 0.732813, 0.856443", \
+            "0.658776, 0.747728, 0.871304", \
+            "0.647026, 0.735978, 0.859551" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.0882455, 0.187349, 0.345119", \
-            "0.0891928, 0.187651, 0.345209", \
-            "0.0891833, 0.187678, 0.345221" \
+            "0.0884746, 0.187526, 0.345226", \
+            "0.0894736, 0.187805, 0.345317", \
+            "0.0894921, 0.187818, 0.345322" \
           );
         }
       }
@@ -499,26 +499,26 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.767514, 0.754677, 0.753621", \
-            "0.765897, 0.752977, 0.751872", \
-            "0.77088, 0.757878, 0.756739", \
-            "0.798996, 0.784872, 0.782859", \
-            "0.87247, 0.852654, 0.848281", \
-            "1.01724, 0.989505, 0.980859", \
-            "1.39899, 1.3548, 1.33624" \
+            "0.770451, 0.757564, 0.756475", \
+            "0.768834, 0.755865, 0.754726", \
+            "0.773652, 0.760666, 0.759511", \
+            "0.801867, 0.787693, 0.785664", \
+            "0.875308, 0.855277, 0.85107", \
+            "1.02006, 0.992178, 0.983664", \
+            "1.40184, 1.35764, 1.33907" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.66515, 0.651387, 0.648853", \
-            "0.663901, 0.650057, 0.647465", \
-            "0.668912, 0.654248, 0.651265", \
-            "0.697178, 0.680727, 0.677064", \
-            "0.770396, 0.749691, 0.743962", \
-            "0.913882, 0.885603, 0.875926", \
-            "1.29163, 1.24823, 1.22947" \
+            "0.669233, 0.655411, 0.652837", \
+            "0.667988, 0.654081, 0.65145", \
+            "0.672957, 0.658272, 0.655235", \
+            "0.701167, 0.684677, 0.680996", \
+            "0.774389, 0.753654, 0.747889", \
+            "0.917864, 0.889561, 0.879862", \
+            "1.29565, 1.25225, 1.23346" \
           );
         }
       }
@@ -528,18 +528,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.19899, 1.17546, 1.17114", \
-            "1.22125, 1.19727, 1.19282", \
-            "1.37418, 1.35056, 1.34561" \
+            "1.20276, 1.17912, 1.17477", \
+            "1.22488, 1.20094, 1.19635", \
+            "1.37781, 1.35406, 1.34907" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.18845, 1.16118, 1.15323", \
-            "1.21116, 1.18316, 1.17467", \
-            "1.35718, 1.329, 1.32041" \
+            "1.19618, 1.16882, 1.16081", \
+            "1.21883, 1.19073, 1.18219", \
+            "1.36471, 1.33649, 1.32782" \
           );
         }
       }
@@ -549,18 +549,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.22929, 1.20575, 1.20136", \
-            "1.26111, 1.23737, 1.23275", \
-            "1.41528, 1.39148, 1.38676" \
+            "1.23268, 1.20905, 1.2046", \
+            "1.2645, 1.24054, 1.23588", \
+            "1.41846, 1.39471, 1.38983" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.28348, 1.2562, 1.24818", \
-            "1.31468, 1.28664, 1.27813", \
-            "1.45981, 1.43171, 1.42318" \
+            "1.29149, 1.26412, 1.25604", \
+            "1.3227, 1.29453, 1.286", \
+            "1.46785, 1.43961, 1.43105" \
           );
         }
       }
@@ -570,18 +570,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.23061, 1.20704, 1.20268", \
-            "1.25069, 1.22687, 1.22229", \
-            "1.38766, 1.36201, 1.35769" \
+            "1.2344, 1.21077, 1.20635", \
+            "1.25443, 1.23044, 1.22585", \
+            "1.39139, 1.36554, 1.36122" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "1.1958, 1.16853, 1.16058", \
-            "1.21184, 1.18373, 1.17535", \
-            "1.33531, 1.30705, 1.29853" \
+            "1.20359, 1.17622, 1.1682", \
+            "1.21961, 1.19137, 1.18296", \
+            "1.34301, 1.31461, 1.30606" \
           );
         }
       }
@@ -599,52 +599,52 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.295324, 0.352824, 0.434704", \
-            "0.304943, 0.362431, 0.444296", \
-            "0.330924, 0.388459, 0.470205", \
-            "0.389301, 0.446799, 0.528504", \
-            "0.475801, 0.533305, 0.614912", \
-            "0.59574, 0.653553, 0.735018", \
-            "0.811697, 0.870994, 0.952392" \
+            "0.296203, 0.353689, 0.435534", \
+            "0.305821, 0.363295, 0.445126", \
+            "0.331797, 0.38931, 0.471028", \
+            "0.390211, 0.447691, 0.529371", \
+            "0.476851, 0.534338, 0.615929", \
+            "0.596987, 0.654793, 0.736233", \
+            "0.813347, 0.872621, 0.953989" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0610444, 0.13276, 0.246654", \
-            "0.0612524, 0.132821, 0.246673", \
-            "0.0623568, 0.133165, 0.246785", \
-            "0.0625024, 0.13332, 0.246842", \
-            "0.0637735, 0.133956, 0.24711", \
-            "0.0659623, 0.135042, 0.247621", \
-            "0.0715724, 0.138507, 0.249288" \
+            "0.0611791, 0.132842, 0.246657", \
+            "0.0613909, 0.1329, 0.246673", \
+            "0.0625185, 0.133272, 0.246793", \
+            "0.0626743, 0.133414, 0.246848", \
+            "0.0638204, 0.134002, 0.247107", \
+            "0.0660444, 0.13518, 0.24762", \
+            "0.0717858, 0.138558, 0.249285" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.288971, 0.351076, 0.43938", \
-            "0.297108, 0.359206, 0.447496", \
-            "0.320962, 0.38308, 0.471266", \
-            "0.376936, 0.439022, 0.527179", \
-            "0.458057, 0.520271, 0.608358", \
-            "0.561586, 0.624191, 0.712247", \
-            "0.731528, 0.79581, 0.883941" \
+            "0.289841, 0.351937, 0.440215", \
+            "0.297978, 0.360067, 0.448332", \
+            "0.321817, 0.383929, 0.472091", \
+            "0.377835, 0.439915, 0.528049", \
+            "0.459127, 0.521328, 0.60938", \
+            "0.562867, 0.625455, 0.713483", \
+            "0.733183, 0.797458, 0.885564" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0599557, 0.132117, 0.24615", \
-            "0.0601294, 0.132181, 0.246171", \
-            "0.0611978, 0.132612, 0.246311", \
-            "0.0614845, 0.132713, 0.246363", \
-            "0.0631711, 0.133588, 0.24671", \
-            "0.0657053, 0.135161, 0.247477", \
-            "0.0719309, 0.139325, 0.249621" \
+            "0.0601091, 0.132224, 0.246192", \
+            "0.0602411, 0.13228, 0.246211", \
+            "0.0613946, 0.13273, 0.246343", \
+            "0.0615952, 0.132849, 0.246403", \
+            "0.0633567, 0.133714, 0.246766", \
+            "0.0659734, 0.135323, 0.247547", \
+            "0.0719531, 0.139482, 0.2497" \
           );
         }
       }
@@ -656,36 +656,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.646287, 0.703388, 0.784539", \
-            "0.689255, 0.746333, 0.827404", \
-            "0.785949, 0.843021, 0.924059" \
+            "0.648277, 0.705378, 0.78651", \
+            "0.691307, 0.748377, 0.829418", \
+            "0.788272, 0.845341, 0.926373" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.060771, 0.131352, 0.243764", \
-            "0.0619745, 0.131752, 0.243837", \
-            "0.06197, 0.131677, 0.243859" \
+            "0.0608607, 0.131463, 0.243844", \
+            "0.0621478, 0.131919, 0.243964", \
+            "0.0619803, 0.131808, 0.243914" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.696348, 0.758125, 0.845815", \
-            "0.750893, 0.81271, 0.900307", \
-            "0.951795, 1.01361, 1.10121" \
+            "0.698523, 0.760297, 0.847975", \
+            "0.753035, 0.814845, 0.902439", \
+            "0.954199, 1.016, 1.10358" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0600389, 0.131216, 0.244036", \
-            "0.0612612, 0.131685, 0.244174", \
-            "0.0611491, 0.131619, 0.24415" \
+            "0.0601789, 0.131349, 0.244121", \
+            "0.0612787, 0.131735, 0.244235", \
+            "0.0612175, 0.131689, 0.244223" \
           );
         }
       }
@@ -697,36 +697,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.752222, 0.809328, 0.890476", \
-            "0.817072, 0.874144, 0.955186", \
-            "0.91897, 0.976043, 1.05709" \
+            "0.754462, 0.811557, 0.892695", \
+            "0.819362, 0.876422, 0.957487", \
+            "0.921375, 0.978452, 1.05949" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0607114, 0.13134, 0.243769", \
-            "0.0619333, 0.131668, 0.243851", \
-            "0.0620922, 0.131755, 0.243885" \
+            "0.060918, 0.131475, 0.243835", \
+            "0.0621716, 0.131896, 0.243931", \
+            "0.0619134, 0.131815, 0.243897" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.741191, 0.802968, 0.890659", \
-            "0.805174, 0.866979, 0.954585", \
-            "0.915973, 0.977791, 1.06539" \
+            "0.743515, 0.805289, 0.892966", \
+            "0.807548, 0.869349, 0.956921", \
+            "0.918473, 0.980276, 1.06787" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0600142, 0.131225, 0.244033", \
-            "0.0610473, 0.131537, 0.244114", \
-            "0.0612461, 0.131673, 0.24417" \
+            "0.0602005, 0.131336, 0.244126", \
+            "0.0611506, 0.131745, 0.244251", \
+            "0.0612163, 0.131684, 0.244219" \
           );
         }
       }
@@ -738,36 +738,36 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.655409, 0.712515, 0.793663", \
-            "0.670789, 0.727864, 0.808921", \
-            "0.659688, 0.716754, 0.79782" \
+            "0.657449, 0.714545, 0.795679", \
+            "0.672848, 0.729916, 0.810942", \
+            "0.662064, 0.719132, 0.800155" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.060711, 0.131347, 0.243767", \
-            "0.062085, 0.131805, 0.243887", \
-            "0.0621313, 0.13183, 0.243883" \
+            "0.0609168, 0.131469, 0.243841", \
+            "0.062063, 0.131793, 0.243925", \
+            "0.0621609, 0.131826, 0.243943" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.709344, 0.77112, 0.858808", \
-            "0.813913, 0.875721, 0.963326", \
-            "1.16497, 1.22677, 1.31435" \
+            "0.71149, 0.773263, 0.860938", \
+            "0.816041, 0.87784, 0.965423", \
+            "1.16735, 1.22915, 1.31672" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0600284, 0.131222, 0.244035", \
-            "0.0610734, 0.13158, 0.244134", \
-            "0.0610387, 0.131518, 0.244145" \
+            "0.0601889, 0.131345, 0.244123", \
+            "0.0612152, 0.131691, 0.244226", \
+            "0.0612705, 0.131752, 0.244258" \
           );
         }
       }
@@ -777,26 +777,26 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.767514, 0.754677, 0.753621", \
-            "0.765897, 0.752977, 0.751872", \
-            "0.77088, 0.757878, 0.756739", \
-            "0.798996, 0.784872, 0.782859", \
-            "0.87247, 0.852654, 0.848281", \
-            "1.01724, 0.989505, 0.980859", \
-            "1.39899, 1.3548, 1.33624" \
+            "0.770451, 0.757564, 0.756475", \
+            "0.768834, 0.755865, 0.754726", \
+            "0.773652, 0.760666, 0.759511", \
+            "0.801867, 0.787693, 0.785664", \
+            "0.875308, 0.855277, 0.85107", \
+            "1.02006, 0.992178, 0.983664", \
+            "1.40184, 1.35764, 1.33907" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.66515, 0.651387, 0.648853", \
-            "0.663901, 0.650057, 0.647465", \
-            "0.668912, 0.654248, 0.651265", \
-            "0.697178, 0.680727, 0.677064", \
-            "0.770396, 0.749691, 0.743962", \
-            "0.913882, 0.885603, 0.875926", \
-            "1.29163, 1.24823, 1.22947" \
+            "0.669233, 0.655411, 0.652837", \
+            "0.667988, 0.654081, 0.65145", \
+            "0.672957, 0.658272, 0.655235", \
+            "0.701167, 0.684677, 0.680996", \
+            "0.774389, 0.753654, 0.747889", \
+            "0.917864, 0.889561, 0.879862", \
+            "1.29565, 1.25225, 1.23346" \
           );
         }
       }
@@ -806,18 +806,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.832385, 0.829801, 0.831864", \
-            "0.855865, 0.852835, 0.854766", \
-            "1.00057, 0.997395, 0.99924" \
+            "0.836768, 0.834138, 0.836187", \
+            "0.860363, 0.856974, 0.858957", \
+            "1.00481, 1.00153, 1.0033" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.828006, 0.827165, 0.829465", \
-            "0.848856, 0.847473, 0.849255", \
-            "1.00006, 0.998527, 1.00052" \
+            "0.830138, 0.829267, 0.83155", \
+            "0.851001, 0.849542, 0.851314", \
+            "1.00222, 1.00069, 1.00246" \
           );
         }
       }
@@ -827,18 +827,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.927732, 0.925138, 0.927168", \
-            "0.959465, 0.956337, 0.958056", \
-            "1.10457, 1.10148, 1.10355" \
+            "0.932375, 0.929745, 0.931788", \
+            "0.964148, 0.961115, 0.962973", \
+            "1.10926, 1.10614, 1.10788" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.858561, 0.857716, 0.860023", \
-            "0.889007, 0.887545, 0.889561", \
-            "1.04316, 1.04156, 1.04358" \
+            "0.860313, 0.859429, 0.861712", \
+            "0.890726, 0.889297, 0.891257", \
+            "1.04473, 1.04324, 1.04523" \
           );
         }
       }
@@ -848,18 +848,18 @@ library (ebtaper_bank2_typ_3p30V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.839081, 0.836481, 0.83853", \
-            "0.855667, 0.85238, 0.854403", \
-            "0.977318, 0.973982, 0.976041" \
+            "0.84349, 0.84086, 0.842886", \
+            "0.85995, 0.856779, 0.858528", \
+            "0.981661, 0.978321, 0.9801" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.858954, 0.858112, 0.860396", \
-            "0.877731, 0.876232, 0.878252", \
-            "1.01182, 1.01027, 1.01208" \
+            "0.861109, 0.860231, 0.862504", \
+            "0.880037, 0.878496, 0.880295", \
+            "1.01386, 1.01216, 1.01397" \
           );
         }
       }

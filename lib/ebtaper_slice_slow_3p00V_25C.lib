@@ -69,85 +69,85 @@ library (ebtaper_slice_slow_3p00V_25C) {
   cell (ebtaper_slice) {
     area : 652.8000;
     cell_footprint : "slice";
-    cell_leakage_power : 2.38259;
+    cell_leakage_power : 2.40283;
     leakage_power () {
-      value : 2.30957;
+      value : 2.34054;
       when : "!D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.26269;
+      value : 2.22938;
       when : "!D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.27343;
+      value : 2.31382;
       when : "D&!OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.22647;
+      value : 2.20848;
       when : "D&OE&GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.17293;
+      value : 2.28617;
       when : "!D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.19466;
+      value : 2.21365;
       when : "!D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.13654;
+      value : 2.24337;
       when : "D&!OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.15827;
+      value : 2.187;
       when : "D&OE&!GATE&!RESET_B";
     }
     leakage_power () {
-      value : 2.25328;
+      value : 2.3746;
       when : "!D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.25953;
+      value : 2.22222;
       when : "!D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.25311;
+      value : 2.34271;
       when : "D&!OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 3.11218;
+      value : 3.18678;
       when : "D&OE&GATE&RESET_B";
     }
     leakage_power () {
-      value : 2.32905;
+      value : 2.34429;
       when : "!D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.32347;
+      value : 2.23288;
       when : "!D&!OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 2.2975;
+      value : 2.24595;
       when : "!D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.25953;
+      value : 2.19558;
       when : "!D&OE&!GATE&RESET_B&PGATE&NGATE";
     }
     leakage_power () {
-      value : 2.2865;
+      value : 2.30707;
       when : "D&!OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 3.17613;
+      value : 3.20277;
       when : "D&!OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     leakage_power () {
-      value : 2.23338;
+      value : 2.21381;
       when : "D&OE&!GATE&RESET_B&PGATE&!NGATE";
     }
     leakage_power () {
-      value : 3.13349;
+      value : 3.16547;
       when : "D&OE&!GATE&RESET_B&!PGATE&!NGATE";
     }
     latch (IQ, IQN) {
@@ -157,26 +157,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0132148;
-      rise_capacitance : 0.0131744;
-      fall_capacitance : 0.0132552;
+      capacitance : 0.0131855;
+      rise_capacitance : 0.0131452;
+      fall_capacitance : 0.0132259;
       internal_power () {
         when : "PGATE&!NGATE";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0522048, -0.0521244, -0.0521943");
+          values ("-0.0519795, -0.051897, -0.0519687");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0546126, 0.0544674, 0.0545409");
+          values ("0.0543855, 0.0542409, 0.0543141");
         }
       }
     }
     pin (OE) {
       direction : input;
-      capacitance : 0.0056564;
-      rise_capacitance : 0.00570867;
-      fall_capacitance : 0.00560413;
+      capacitance : 0.00569097;
+      rise_capacitance : 0.0057432;
+      fall_capacitance : 0.00563873;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
@@ -191,7 +191,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.160807" \
+            "0.161336" \
           );
         }
       }
@@ -209,7 +209,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "-0.160278" \
+            "-0.160807" \
           );
         }
       }
@@ -217,27 +217,27 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "!GATE|!RESET_B";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0237797, -0.023752, -0.0238283");
+          values ("-0.0240577, -0.0240297, -0.0241074");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0241664, 0.0238575, 0.0239144");
+          values ("0.0244459, 0.0241369, 0.0241936");
         }
       }
     }
     pin (GATE) {
       direction : input;
       clock : true;
-      capacitance : 0.00580892;
-      rise_capacitance : 0.0058102;
-      fall_capacitance : 0.00580763;
+      capacitance : 0.00582878;
+      rise_capacitance : 0.00583007;
+      fall_capacitance : 0.0058275;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.259989" \
+            "0.260518" \
           );
         }
       }
@@ -245,19 +245,19 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "!RESET_B|(OE&!PGATE)|(OE&NGATE)|(!OE&PGATE&!NGATE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0657339, 0.0767595, 0.142599");
+          values ("0.0656922, 0.0766935, 0.142501");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.105742, 0.115557, 0.178621");
+          values ("0.106152, 0.115946, 0.179003");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.00491093;
-      rise_capacitance : 0.004904;
-      fall_capacitance : 0.00491787;
+      capacitance : 0.00494378;
+      rise_capacitance : 0.00493683;
+      fall_capacitance : 0.00495073;
       timing () {
         related_pin : "GATE";
         timing_type : recovery_falling;
@@ -265,7 +265,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0" \
+            "0.00052897" \
           );
         }
       }
@@ -276,7 +276,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.35");
           index_2 ("0.35");
           values ( \
-            "0.00052897" \
+            "0" \
           );
         }
       }
@@ -286,7 +286,7 @@ library (ebtaper_slice_slow_3p00V_25C) {
         fall_constraint (pulse_1) {
           index_1 ("0.35");
           values ( \
-            "0.470254" \
+            "0.471577" \
           );
         }
       }
@@ -294,11 +294,11 @@ library (ebtaper_slice_slow_3p00V_25C) {
         when : "PGATE&!NGATE&(!GATE|!OE)";
         rise_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("-0.0165814, -0.0165664, -0.0165395");
+          values ("-0.0168068, -0.016794, -0.0167672");
         }
         fall_power (passive_3) {
           index_1 ("0.06, 0.35, 1.5");
-          values ("0.0166982, 0.0166179, 0.0165938");
+          values ("0.0169251, 0.0168458, 0.0168221");
         }
       }
     }
@@ -314,52 +314,52 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.431811, 0.539603, 0.692858", \
-            "0.442567, 0.550353, 0.703599", \
-            "0.47123, 0.57899, 0.732165", \
-            "0.538038, 0.645781, 0.798931", \
-            "0.647056, 0.754859, 0.907939", \
-            "0.800736, 0.908514, 1.06146", \
-            "1.10542, 1.21394, 1.36663" \
+            "0.432937, 0.540705, 0.693911", \
+            "0.443701, 0.55146, 0.704659", \
+            "0.472358, 0.580091, 0.733227", \
+            "0.539179, 0.6469, 0.800005", \
+            "0.648311, 0.756088, 0.909114", \
+            "0.802125, 0.909884, 1.06277", \
+            "1.1071, 1.2156, 1.36823" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108212, 0.243888, 0.458712", \
-            "0.108296, 0.2439, 0.458718", \
-            "0.109013, 0.244106, 0.458762", \
-            "0.109091, 0.244118, 0.458744", \
-            "0.109954, 0.244471, 0.4588", \
-            "0.111228, 0.245008, 0.458967", \
-            "0.11608, 0.247283, 0.459642" \
+            "0.108483, 0.244092, 0.458815", \
+            "0.108581, 0.244116, 0.458818", \
+            "0.109382, 0.244318, 0.458873", \
+            "0.10944, 0.244329, 0.458856", \
+            "0.110221, 0.244687, 0.458912", \
+            "0.111628, 0.245238, 0.459058", \
+            "0.11632, 0.247501, 0.45978" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.437371, 0.547719, 0.69925", \
-            "0.446318, 0.556668, 0.708192", \
-            "0.469836, 0.580217, 0.731696", \
-            "0.523472, 0.633821, 0.78528", \
-            "0.599226, 0.709569, 0.861009", \
-            "0.689803, 0.800196, 0.951535", \
-            "0.824228, 0.935249, 1.08652" \
+            "0.438502, 0.548857, 0.700359", \
+            "0.447452, 0.557805, 0.709301", \
+            "0.470956, 0.581351, 0.732801", \
+            "0.524624, 0.634976, 0.786406", \
+            "0.600505, 0.710854, 0.862266", \
+            "0.691228, 0.801627, 0.952939", \
+            "0.825954, 0.936976, 1.08822" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107064, 0.226623, 0.415629", \
-            "0.107173, 0.226659, 0.415644", \
-            "0.107798, 0.226885, 0.415731", \
-            "0.107834, 0.226987, 0.415738", \
-            "0.108713, 0.22748, 0.416044", \
-            "0.110047, 0.228308, 0.416366", \
-            "0.114645, 0.231052, 0.417753" \
+            "0.107363, 0.22687, 0.415768", \
+            "0.107447, 0.226899, 0.415778", \
+            "0.108043, 0.227117, 0.415868", \
+            "0.108158, 0.227215, 0.415891", \
+            "0.109023, 0.227713, 0.416184", \
+            "0.110291, 0.228559, 0.416486", \
+            "0.114981, 0.231277, 0.417912" \
           );
         }
       }
@@ -371,36 +371,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.852246, 0.959703, 1.11245", \
-            "0.901351, 1.0088, 1.16148", \
-            "1.10661, 1.21406, 1.36674" \
+            "0.855687, 0.963128, 1.11584", \
+            "0.90476, 1.01219, 1.16485", \
+            "1.11022, 1.21766, 1.37031" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108251, 0.243425, 0.457633", \
-            "0.108974, 0.243627, 0.457683", \
-            "0.108893, 0.24366, 0.457687" \
+            "0.108513, 0.243634, 0.457762", \
+            "0.109392, 0.243867, 0.457824", \
+            "0.109302, 0.243793, 0.457821" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.776746, 0.886752, 1.03779", \
-            "0.823807, 0.933845, 1.08484", \
-            "0.935794, 1.04581, 1.19681" \
+            "0.779751, 0.889768, 1.04079", \
+            "0.826861, 0.936888, 1.08787", \
+            "0.93917, 1.04922, 1.2002" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.10712, 0.226313, 0.414787", \
-            "0.107705, 0.226581, 0.414845", \
-            "0.10786, 0.226548, 0.414871" \
+            "0.107417, 0.22657, 0.414947", \
+            "0.108128, 0.226797, 0.415027", \
+            "0.108134, 0.226826, 0.415028" \
           );
         }
       }
@@ -412,36 +412,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.901527, 1.00899, 1.16174", \
-            "0.973662, 1.08111, 1.2338", \
-            "1.10385, 1.21129, 1.36398" \
+            "0.90515, 1.01259, 1.16531", \
+            "0.977324, 1.08476, 1.23741", \
+            "1.10767, 1.21511, 1.36775" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108263, 0.243429, 0.457631", \
-            "0.109103, 0.243648, 0.457695", \
-            "0.109098, 0.243642, 0.457656" \
+            "0.10854, 0.243644, 0.457762", \
+            "0.109273, 0.243844, 0.457809", \
+            "0.109118, 0.243863, 0.457822" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.90833, 1.01833, 1.16937", \
-            "0.981435, 1.09148, 1.24247", \
-            "1.10159, 1.21163, 1.36262" \
+            "0.911657, 1.02167, 1.17269", \
+            "0.98482, 1.09486, 1.24584", \
+            "1.10517, 1.21519, 1.36617" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107115, 0.226313, 0.414788", \
-            "0.107792, 0.226576, 0.414869", \
-            "0.107708, 0.22657, 0.414853" \
+            "0.107412, 0.226569, 0.414947", \
+            "0.107972, 0.22682, 0.415008", \
+            "0.108127, 0.226783, 0.415027" \
           );
         }
       }
@@ -453,36 +453,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.863236, 0.970698, 1.12345", \
-            "0.965464, 1.07291, 1.22561", \
-            "1.32108, 1.42855, 1.58125" \
+            "0.866627, 0.974071, 1.12678", \
+            "0.96884, 1.07627, 1.22892", \
+            "1.32477, 1.43223, 1.58487" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.108235, 0.24342, 0.457631", \
-            "0.109101, 0.243652, 0.457693", \
-            "0.109065, 0.243589, 0.457681" \
+            "0.108533, 0.243642, 0.457757", \
+            "0.109125, 0.243806, 0.457789", \
+            "0.109336, 0.24384, 0.457801" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.787089, 0.897088, 1.04812", \
-            "0.812473, 0.922511, 1.0735", \
-            "0.837412, 0.947442, 1.09844" \
+            "0.79014, 0.900154, 1.05117", \
+            "0.815575, 0.92561, 1.07658", \
+            "0.840834, 0.950887, 1.10186" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.107119, 0.226318, 0.41479", \
-            "0.107711, 0.226585, 0.414861", \
-            "0.107886, 0.226525, 0.414868" \
+            "0.107441, 0.226572, 0.414947", \
+            "0.108042, 0.226802, 0.415017", \
+            "0.108019, 0.226847, 0.415017" \
           );
         }
       }
@@ -492,26 +492,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.583825, 0.582945, 0.586515", \
-            "0.582214, 0.581295, 0.584835", \
-            "0.582681, 0.58164, 0.585195", \
-            "0.591205, 0.589845, 0.59307", \
-            "0.621835, 0.617655, 0.62013", \
-            "0.6843, 0.67668, 0.67752", \
-            "0.85737, 0.841755, 0.838275" \
+            "0.586152, 0.585225, 0.58878", \
+            "0.584553, 0.58359, 0.587115", \
+            "0.58495, 0.58392, 0.58746", \
+            "0.593488, 0.592095, 0.595305", \
+            "0.624004, 0.61992, 0.62235", \
+            "0.686535, 0.6789, 0.679665", \
+            "0.859605, 0.84399, 0.84051" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.502003, 0.50076, 0.503334", \
-            "0.500668, 0.499378, 0.501927", \
-            "0.501258, 0.499617, 0.501957", \
-            "0.51048, 0.508287, 0.510535", \
-            "0.541533, 0.537127, 0.538657", \
-            "0.604371, 0.596442, 0.596598", \
-            "0.776619, 0.7608, 0.757198" \
+            "0.505264, 0.50397, 0.506524", \
+            "0.503931, 0.502591, 0.505117", \
+            "0.504526, 0.502833, 0.50515", \
+            "0.5137, 0.511453, 0.51369", \
+            "0.544741, 0.5403, 0.541806", \
+            "0.607543, 0.599611, 0.59974", \
+            "0.779794, 0.763969, 0.760345" \
           );
         }
       }
@@ -521,18 +521,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.90774, 0.90369, 0.90666", \
-            "0.913929, 0.90993, 0.9132", \
-            "0.979509, 0.97509, 0.97875" \
+            "0.910683, 0.90657, 0.90948", \
+            "0.916851, 0.91284, 0.91599", \
+            "0.982326, 0.97788, 0.98142" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.902814, 0.895908, 0.896832", \
-            "0.910038, 0.902736, 0.903441", \
-            "0.972621, 0.965289, 0.965943" \
+            "0.909027, 0.902043, 0.902934", \
+            "0.916206, 0.908817, 0.909504", \
+            "0.978777, 0.971382, 0.971982" \
           );
         }
       }
@@ -542,18 +542,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.932616, 0.92859, 0.93132", \
-            "0.943533, 0.93978, 0.94281", \
-            "1.01329, 1.00893, 1.01235" \
+            "0.935229, 0.93114, 0.93384", \
+            "0.946119, 0.94212, 0.94509", \
+            "1.0159, 1.01142, 1.01502" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.978423, 0.971505, 0.972366", \
-            "0.990213, 0.98277, 0.983334", \
-            "1.05725, 1.04993, 1.05052" \
+            "0.984861, 0.977868, 0.978696", \
+            "0.996633, 0.989085, 0.98964", \
+            "1.0637, 1.0563, 1.05685" \
           );
         }
       }
@@ -563,18 +563,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.930207, 0.92616, 0.92904", \
-            "0.935904, 0.93201, 0.93507", \
-            "0.993399, 0.99003, 0.99363" \
+            "0.933165, 0.92904, 0.93192", \
+            "0.938853, 0.93486, 0.93807", \
+            "0.996465, 0.99297, 0.99648" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.14, 0.42, 0.84");
           values ( \
-            "0.908325, 0.901407, 0.902979", \
-            "0.912825, 0.905532, 0.906543", \
-            "0.962919, 0.95562, 0.956265" \
+            "0.914574, 0.907584, 0.909129", \
+            "0.919074, 0.911706, 0.912684", \
+            "0.969087, 0.96168, 0.962313" \
           );
         }
       }
@@ -591,52 +591,52 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.378089, 0.453752, 0.562765", \
-            "0.387791, 0.463438, 0.572443", \
-            "0.413866, 0.489482, 0.598402", \
-            "0.476261, 0.551811, 0.66071", \
-            "0.57636, 0.651956, 0.760815", \
-            "0.714137, 0.789901, 0.898616", \
-            "0.975796, 1.05249, 1.16101" \
+            "0.379267, 0.454913, 0.563892", \
+            "0.388976, 0.464609, 0.573574", \
+            "0.415031, 0.490633, 0.599516", \
+            "0.477444, 0.552987, 0.661848", \
+            "0.577731, 0.653323, 0.762146", \
+            "0.715717, 0.791468, 0.900153", \
+            "0.977828, 1.05451, 1.16299" \
           );
         }
         rise_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0777018, 0.174941, 0.328478", \
-            "0.0778401, 0.174973, 0.328491", \
-            "0.0786395, 0.17527, 0.328582", \
-            "0.0790145, 0.175239, 0.328543", \
-            "0.0800238, 0.175708, 0.328756", \
-            "0.0813409, 0.176459, 0.329031", \
-            "0.086401, 0.178851, 0.329972" \
+            "0.0778768, 0.175066, 0.328526", \
+            "0.0780348, 0.175097, 0.328539", \
+            "0.0788437, 0.175385, 0.328619", \
+            "0.0791738, 0.175399, 0.3286", \
+            "0.0802197, 0.175855, 0.328784", \
+            "0.0816336, 0.176543, 0.329091", \
+            "0.0865484, 0.178979, 0.330054" \
           );
         }
         cell_fall (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.349984, 0.426449, 0.533974", \
-            "0.359143, 0.435599, 0.543114", \
-            "0.383855, 0.460299, 0.567746", \
-            "0.44363, 0.520074, 0.627504", \
-            "0.535207, 0.611778, 0.71922", \
-            "0.648785, 0.725694, 0.833213", \
-            "0.834608, 0.912489, 1.02015" \
+            "0.351076, 0.427533, 0.535033", \
+            "0.360239, 0.436688, 0.544177", \
+            "0.384939, 0.461384, 0.5688", \
+            "0.444741, 0.521175, 0.628582", \
+            "0.53652, 0.613088, 0.720502", \
+            "0.650349, 0.727261, 0.834746", \
+            "0.836659, 0.914518, 1.02216" \
           );
         }
         fall_transition (slice_delay_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722827, 0.159052, 0.295301", \
-            "0.0724247, 0.159084, 0.295317", \
-            "0.0732248, 0.159439, 0.29542", \
-            "0.0734117, 0.159464, 0.295411", \
-            "0.07491, 0.160223, 0.295755", \
-            "0.0771777, 0.161572, 0.29643", \
-            "0.0823845, 0.16448, 0.298101" \
+            "0.0724686, 0.159186, 0.295368", \
+            "0.0725756, 0.159228, 0.295384", \
+            "0.0734881, 0.159576, 0.295483", \
+            "0.0736675, 0.159556, 0.295472", \
+            "0.0751012, 0.160334, 0.295807", \
+            "0.0774649, 0.161701, 0.296486", \
+            "0.0825439, 0.164624, 0.298206" \
           );
         }
       }
@@ -648,36 +648,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.807007, 0.882246, 0.990542", \
-            "0.854973, 0.930136, 1.03835", \
-            "0.968096, 1.0433, 1.15152" \
+            "0.80962, 0.884851, 0.993133", \
+            "0.857586, 0.932764, 1.04096", \
+            "0.971077, 1.04628, 1.15448" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0773282, 0.173511, 0.325648", \
-            "0.0784444, 0.173765, 0.325726", \
-            "0.0781764, 0.173792, 0.325722" \
+            "0.0775414, 0.17367, 0.32576", \
+            "0.0785128, 0.173909, 0.325832", \
+            "0.0783514, 0.173974, 0.325853" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.871731, 0.94787, 1.05477", \
-            "0.921006, 0.997141, 1.10397", \
-            "1.12594, 1.20207, 1.3089" \
+            "0.87452, 0.950661, 1.05755", \
+            "0.923767, 0.999916, 1.10672", \
+            "1.12889, 1.20502, 1.31184" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.072257, 0.158147, 0.293167", \
-            "0.0731197, 0.158493, 0.293279", \
-            "0.0732983, 0.158336, 0.293247" \
+            "0.0724935, 0.158308, 0.293289", \
+            "0.0733503, 0.158631, 0.293394", \
+            "0.0732884, 0.158607, 0.293393" \
           );
         }
       }
@@ -689,36 +689,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.939873, 1.01511, 1.12341", \
-            "1.01332, 1.08846, 1.19669", \
-            "1.13346, 1.20863, 1.31685" \
+            "0.94281, 1.01805, 1.12633", \
+            "1.01628, 1.09146, 1.19965", \
+            "1.13659, 1.21178, 1.31997" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0773291, 0.173506, 0.325648", \
-            "0.0784741, 0.173797, 0.325731", \
-            "0.078379, 0.173779, 0.325711" \
+            "0.0775158, 0.173662, 0.325764", \
+            "0.078461, 0.173921, 0.325826", \
+            "0.0784461, 0.173982, 0.325817" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.921004, 0.997145, 1.10404", \
-            "0.993311, 1.06946, 1.17628", \
-            "1.1235, 1.19965, 1.30646" \
+            "0.923978, 1.00012, 1.107", \
+            "0.996335, 1.07247, 1.17928", \
+            "1.12667, 1.2028, 1.30962" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0722856, 0.158146, 0.293171", \
-            "0.0731619, 0.158482, 0.293279", \
-            "0.0732676, 0.15838, 0.293258" \
+            "0.0724505, 0.158305, 0.293284", \
+            "0.0734852, 0.158544, 0.293355", \
+            "0.0734541, 0.158535, 0.293376" \
           );
         }
       }
@@ -730,36 +730,36 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.818049, 0.893289, 1.00158", \
-            "0.843799, 0.918949, 1.02718", \
-            "0.869396, 0.944596, 1.05281" \
+            "0.820711, 0.895942, 1.00422", \
+            "0.846453, 0.921658, 1.02985", \
+            "0.87242, 0.947605, 1.05581" \
           );
         }
         rise_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0773274, 0.173497, 0.325643", \
-            "0.0784652, 0.173802, 0.325732", \
-            "0.0783214, 0.17379, 0.325701" \
+            "0.0775461, 0.17367, 0.325765", \
+            "0.0783714, 0.173907, 0.325833", \
+            "0.0785672, 0.173978, 0.325852" \
           );
         }
         cell_fall (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.881777, 0.957918, 1.06481", \
-            "0.984189, 1.06034, 1.16715", \
-            "1.33906, 1.41518, 1.52201" \
+            "0.884517, 0.960655, 1.06754", \
+            "0.986916, 1.06305, 1.16986", \
+            "1.34207, 1.41821, 1.52502" \
           );
         }
         fall_transition (slice_delay_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.0723044, 0.158152, 0.293173", \
-            "0.0732041, 0.15846, 0.293272", \
-            "0.0730724, 0.158485, 0.293277" \
+            "0.0724481, 0.158302, 0.293287", \
+            "0.0734883, 0.158533, 0.293354", \
+            "0.0733296, 0.158627, 0.293393" \
           );
         }
       }
@@ -769,26 +769,26 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.583825, 0.582945, 0.586515", \
-            "0.582214, 0.581295, 0.584835", \
-            "0.582681, 0.58164, 0.585195", \
-            "0.591205, 0.589845, 0.59307", \
-            "0.621835, 0.617655, 0.62013", \
-            "0.6843, 0.67668, 0.67752", \
-            "0.85737, 0.841755, 0.838275" \
+            "0.586152, 0.585225, 0.58878", \
+            "0.584553, 0.58359, 0.587115", \
+            "0.58495, 0.58392, 0.58746", \
+            "0.593488, 0.592095, 0.595305", \
+            "0.624004, 0.61992, 0.62235", \
+            "0.686535, 0.6789, 0.679665", \
+            "0.859605, 0.84399, 0.84051" \
           );
         }
         fall_power (slice_energy_7x3) {
           index_1 ("0.02, 0.06, 0.15, 0.35, 0.75, 1.5, 3.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.502003, 0.50076, 0.503334", \
-            "0.500668, 0.499378, 0.501927", \
-            "0.501258, 0.499617, 0.501957", \
-            "0.51048, 0.508287, 0.510535", \
-            "0.541533, 0.537127, 0.538657", \
-            "0.604371, 0.596442, 0.596598", \
-            "0.776619, 0.7608, 0.757198" \
+            "0.505264, 0.50397, 0.506524", \
+            "0.503931, 0.502591, 0.505117", \
+            "0.504526, 0.502833, 0.50515", \
+            "0.5137, 0.511453, 0.51369", \
+            "0.544741, 0.5403, 0.541806", \
+            "0.607543, 0.599611, 0.59974", \
+            "0.779794, 0.763969, 0.760345" \
           );
         }
       }
@@ -798,18 +798,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.63951, 0.641724, 0.64554", \
-            "0.6471, 0.649254, 0.65286", \
-            "0.709707, 0.711669, 0.71559" \
+            "0.643041, 0.645249, 0.64905", \
+            "0.650511, 0.65265, 0.65634", \
+            "0.71307, 0.715155, 0.71898" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.634215, 0.638289, 0.642228", \
-            "0.640164, 0.643923, 0.647688", \
-            "0.705231, 0.708738, 0.7125" \
+            "0.635862, 0.639903, 0.643836", \
+            "0.641796, 0.645543, 0.649269", \
+            "0.706752, 0.710241, 0.714021" \
           );
         }
       }
@@ -819,18 +819,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.715584, 0.717822, 0.72159", \
-            "0.727506, 0.729561, 0.73317", \
-            "0.794799, 0.796581, 0.80034" \
+            "0.71934, 0.721545, 0.72531", \
+            "0.731118, 0.733305, 0.73701", \
+            "0.798423, 0.800181, 0.80394" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.659295, 0.663372, 0.667299", \
-            "0.670155, 0.673785, 0.67758", \
-            "0.739638, 0.743166, 0.746904" \
+            "0.660624, 0.664665, 0.668586", \
+            "0.671454, 0.675084, 0.678873", \
+            "0.740898, 0.744381, 0.748146" \
           );
         }
       }
@@ -840,18 +840,18 @@ library (ebtaper_slice_slow_3p00V_25C) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.644754, 0.646989, 0.65076", \
-            "0.649458, 0.651474, 0.65514", \
-            "0.698871, 0.700899, 0.70491" \
+            "0.648324, 0.650532, 0.6543", \
+            "0.65295, 0.655056, 0.65871", \
+            "0.702474, 0.704439, 0.70818" \
           );
         }
         fall_power (slice_energy_3x3) {
           index_1 ("0.06, 0.35, 1.5");
           index_2 ("0.05, 0.15, 0.3");
           values ( \
-            "0.656208, 0.660282, 0.664308", \
-            "0.661914, 0.665505, 0.669327", \
-            "0.719289, 0.722964, 0.726753" \
+            "0.657873, 0.661917, 0.665943", \
+            "0.663576, 0.667089, 0.670935", \
+            "0.720888, 0.724458, 0.728265" \
           );
         }
       }

@@ -14,8 +14,8 @@ namespace eval ::tiler {
     variable slice ebtaper_slice
     variable endcap ebtaper_endcap
 
-    # the slice's signal pins on Metal2, its straps on Metal4 and its spines
-    # on Metal5
+    # the slice's signal pins on Metal2 and its supply pins, the spines, on
+    # Metal5
     variable signals {D OE GATE RESET_B PGATE NGATE}
     variable supplies {VDD VSS}
 }
@@ -39,7 +39,6 @@ proc ::tiler::main {} {
     ::hv::begin_block $name [list $slice $endcap]
     set lef [file join [::hv::build_dir] lef]
     set slice_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal2]
-    set strap_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal4]
     set spine_pins [::hv::lef_pins [file join $lef $slice.lef] $slice Metal5]
     set cap_size [dict get [::hv::lef_pins [file join $lef $endcap.lef] $endcap] size]
 
@@ -66,7 +65,7 @@ proc ::tiler::main {} {
     }
     ::hv::place $endcap xcap_right [expr {$cap + $count * $pitch}] $y0 $cap 1
 
-    # bit k's pins over slice k's, the straps of every slice as VDD and VSS
+    # bit k's pins over slice k's
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$cap + $k * $pitch}]
         foreach pin $signals {
@@ -77,14 +76,6 @@ proc ::tiler::main {} {
                 ::hv::rect metal2 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
                 ::hv::port_label "$pin\[$k\]" metal2 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 \
                     $class signal
-            }
-        }
-        foreach pin $supplies {
-            set use [expr {$pin eq "VDD" ? "power" : "ground"}]
-            foreach rect [dict get [dict get $strap_pins pins] $pin] {
-                lassign $rect x1 y1 x2 y2
-                ::hv::rect metal4 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
-                ::hv::port_label $pin metal4 [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 inout $use
             }
         }
     }

@@ -6,7 +6,9 @@
 # both ends, and fill out to both edges.  Each net runs on a Metal3 track
 # above the cells with Metal2 drops to the Metal1 pins.  The inputs leave on
 # Metal2 at the top edge (core side), PGATE and NGATE at the bottom edge (pad
-# side), and VDD and VSS on Metal4 straps over every tap.
+# side), and VDD and VSS on Metal4 straps over every tap, joined by Metal5
+# and Metal4 spines along the slice, the Metal5 ones being the supply
+# pins.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. cells hv_draw.tcl]
 source [file join $here sizing.tcl]
@@ -246,12 +248,16 @@ proc ::slice::edge_cell {cell width} {
     property MASKHINTS_PSD "0 [v nwell bottom] $width $height"
 }
 
-# Supply spines on Metal5 from edge to edge, VSS along the bottom and VDD
-# along the top, so that the straps of a slice, and of abutted slices, are
-# joined by more than the Metal1 rails
-proc ::slice::spine_y {net} {
+# Supply spines from edge to edge, VSS along the bottom and VDD along the
+# top, so that the straps of a slice, and of abutted slices, are joined by
+# more than the Metal1 rails.  The Metal4 spine lies under the Metal5 one
+# at its outer edge and is narrower, which keeps Metal4 under the kit's
+# 60% density.  Only the Metal5 spine is a pin: Magic's LEF writer clips a
+# Metal4 pin that straps and vias touch, and no grid can reach the bank on
+# Metal4, where both supplies cross it.
+proc ::slice::spine_y {net {kind spine}} {
     variable height
-    set width [v slice spine_width]
+    set width [v slice ${kind}_width]
     set margin [v slice spine_margin]
     if {$net eq [v rail ground]} {return [list $margin [expr {$margin + $width}]]}
     return [list [expr {$height - $margin - $width}] [expr {$height - $margin}]]
@@ -259,9 +265,18 @@ proc ::slice::spine_y {net} {
 
 proc ::slice::spines {slice_width} {
     foreach net [list [v rail ground] [v rail power]] use {ground power} {
+        lassign [spine_y $net lower_spine] y1 y2
+        ::hv::rect [v slice lower_spine_layer] 0 $y1 $slice_width $y2
         lassign [spine_y $net] y1 y2
         ::hv::rect [v slice spine_layer] 0 $y1 $slice_width $y2
         shape $net [v slice spine_layer] 0 $y1 $slice_width $y2 inout $use
+
+        # Via4 at both edges as well, so that the spines of a bank are
+        # joined at its very ends, and its extraction has a node there
+        set inset [v slice spine_margin]
+        set width [v slice strap_width]
+        spine_cuts $net $inset [expr {$inset + $width}]
+        spine_cuts $net [expr {$slice_width - $inset - $width}] [expr {$slice_width - $inset}]
     }
 }
 
@@ -274,7 +289,9 @@ proc ::slice::spine_cuts {net x1 x2} {
 }
 
 # VDD and VSS straps over a tap, each joined to its rail by a via stack and
-# to its spine by Via4
+# to its spines by Via4.  A strap runs from its own edge of the slice across
+# its spines, since a full-height strap would cross the other net's Metal4
+# spine.
 proc ::slice::straps {x width} {
     variable height
     variable y0
@@ -289,8 +306,9 @@ proc ::slice::straps {x width} {
         ::hv::via 1 $x1 $ya $x2 $yb x x
         ::hv::via 2 $x1 $ya $x2 $yb x x
         ::hv::via 3 $x1 $ya $x2 $yb x y
-        ::hv::rect [v slice strap_layer] $x1 0 $x2 $height
-        shape $net [v slice strap_layer] $x1 0 $x2 $height inout [expr {$k ? "power" : "ground"}]
+        lassign [spine_y $net] y1 y2
+        if {$k} {set y2 $height} else {set y1 0}
+        ::hv::rect [v slice strap_layer] $x1 $y1 $x2 $y2
         spine_cuts $net $x1 $x2
         incr k
     }

@@ -52,6 +52,7 @@ namespace eval ::ebtaper::template {
             edge 0.16 pin_layer metal2 pin_width 0.68
             strap_layer metal4 strap_width 0.72
             spine_layer metal5 spine_width 3.0 spine_margin 0.3
+            lower_spine_layer metal4 lower_spine_width 2.2
         }
         bank {halo 2.5}
     }

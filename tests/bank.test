@@ -42,12 +42,13 @@ test bank-pins "bit k of every bus covers slice k's pin, k pitches from the firs
     list [dict size $bank_pins] $wrong
 } -result {12 {}}
 
-test bank-straps "VDD and VSS on every slice's straps" -body {
-    set straps [dict get [::hv::lef_pins [ebtest::path build lef $bank.lef] $bank Metal4] pins]
-    set slice [dict get [::hv::lef_pins [ebtest::path build lef ebtaper_slice.lef] ebtaper_slice Metal4] pins]
-    list [llength [dict get $straps VDD]] [expr {$slices * [llength [dict get $slice VDD]]}] \
-        [llength [dict get $straps VSS]] [expr {$slices * [llength [dict get $slice VSS]]}]
-} -result {8 8 8 8}
+# the Metal4 straps and spines carry both supplies across the bank, so a
+# grid meets the bank on its Metal5 bars alone
+test bank-supply-pins "VDD and VSS have no pin on Metal4, in the slice or the bank" -body {
+    set bank_pins [dict get [::hv::lef_pins [ebtest::path build lef $bank.lef] $bank Metal4] pins]
+    set slice_pins [dict get [::hv::lef_pins [ebtest::path build lef ebtaper_slice.lef] ebtaper_slice Metal4] pins]
+    lmap pins [list $bank_pins $slice_pins] {lsort [dict keys $pins]}
+} -result {{} {}}
 
 # the slices' Metal5 spines abut into one bar of each supply over every slice
 test bank-spines "one VDD bar along the top and one VSS bar along the bottom, end cap to end cap" -body {

@@ -179,21 +179,33 @@ set other_magic [join {
     "R4 label5x.n1 label5x.t2 3"
     "R5 label5x.n7 label5x.t3 3"
 } \n]
-proc joined {other_magic other_places places} {
+proc joined {other_magic other_places places {magic ""}} {
+    if {$magic eq ""} {set magic $::magic}
     return [::farbit::attachment $other_magic label5x [::farbit::res_nodes $other_places] label9x \
-        [::farbit::res_nodes $places] VDD [::farbit::network $::magic label9x VDD]]
+        [::farbit::res_nodes $places] VDD [::farbit::network $magic label9x VDD]]
 }
 
 test farbit-attachment "the other end's port joins where it split a segment, which goes" -body {
     joined $other_magic $other_places $places
 } -result {{VDD VDD__label9xn4 0.5} {VDD__label9xn4 VDD__label9xn1 1} {VDD__label9xn1 VDD__label9xt2 3} {VDD__label9xn2 VDD__label9xt3 3} {VDD_RIGHT VDD_RIGHT_1 0.4} {VDD_RIGHT_1 VDD__label9xn2 4} {VDD_RIGHT_1 VDD__label9xn1 6}}
 
-test farbit-attachment-bad "no segment of the split's value, a node with no place, a port that joins nothing, or two nodes at its place fails" -body {
+# a Metal4 node n8 at the place of the Metal5 node n1, listed before or
+# after it: the segment that the port splits picks n1
+test farbit-attachment-same-place "of two nodes at one place, the one on the split segment joins, in either order" -body {
+    set first [string map {"rnode \"label9x.n1\"" "rnode \"label9x.n8\" 0 1 7616 1352 0\nrnode \"label9x.n1\""} $places]
+    set last "$places\nrnode \"label9x.n8\" 0 1 7616 1352 0"
+    list [expr {[joined $other_magic $other_places $first] eq [joined $other_magic $other_places $places]}] \
+        [expr {[joined $other_magic $other_places $last] eq [joined $other_magic $other_places $places]}]
+} -result {1 1}
+
+test farbit-attachment-bad "no segment of the split's value, a node with no place, a port that joins nothing, two nodes at a place that no split tells apart, or two that both split fails" -body {
+    set twin "$places\nrnode \"label9x.n8\" 0 1 7616 1352 0"
     list [catch {joined [string map {" 6" " 6.1"} $other_magic] $other_places $places} message] $message \
         [catch {joined $other_magic [string map {"label5x.n7" "label5x.n8"} $other_places] $places} message] $message \
         [catch {joined [string map {label5x label6x} $other_magic] $other_places $places} message] $message \
-        [catch {joined $other_magic $other_places "$places\nrnode \"label9x.n8\" 0 1 7616 1352 0"} message] $message
-} -result {1 {farbit: VDD has no one segment from VDD__label9xn2 to VDD__label9xn1 of 10.1 ohms} 1 {farbit: node label5x.n7 has no place} 1 {farbit: the port label5x joins no node} 1 {farbit: more than one node of VDD at 38.080 6.760 n}}
+        [catch {joined "R1 label5x label5x.n1 0.4\nR4 label5x.n1 label5x.t2 3" $other_places $twin} message] $message \
+        [catch {joined $other_magic $other_places $twin "$magic\nR6 label9x.n2 label9x.n8 10"} message] $message
+} -result {1 {farbit: VDD has no one segment from VDD__label9xn2 to VDD__label9xn1 of 10.1 ohms} 1 {farbit: node label5x.n7 has no place} 1 {farbit: the port label5x joins no node} 1 {farbit: more than one node of VDD at 38.080 6.760 n} 1 {farbit: VDD has no one segment from VDD__label9xn2 to VDD__label9xn1/VDD__label9xn8 of 10 ohms}}
 
 test farbit-stripes "the bar's node nearest each stripe, ends and other lines passed over, in either order" -body {
     set nodes [::farbit::res_nodes $places]
@@ -270,24 +282,36 @@ test farbit-slice-of "a node's slice by its name, and the slice under a place, e
 } -result {{13 7 12 {} {}} {0 0 0 1 1 1}}
 
 test farbit-split-wells "one well node per slice, with its devices, taps, coupling and an equal share of its supply capacitance" -body {
-    lassign [::farbit::split_wells $wells_text bank $well_places $two_bar 2] text wells
-    list $wells [lrange [split $text \n] 1 end-1]
-} -result {VDD__label9xt0 {{X1 xslice0_a D[0]__label1xt0 VDD__label9xt4 VDD__label9xt0_0 sg13_hv_pmos w=1u l=0.4u} {X2 xslice1_a xslice1_b VDD__label9xt5 VDD__label9xt0_1 sg13_hv_pmos w=1u l=0.4u} {X3 xslice0_a D[0] VSS VSS__label8xt1 sg13_hv_nmos w=0.7u l=0.45u} {Rfarbit_VDD_1 VDD__label9xt0_0 VDD__label9xn1 17} {Rfarbit_VDD_2 VDD__label9xt0_1 VDD__label9xn2 17} {C1 VDD__label9xt0_1 D[1]__label2xt0 1e-16} {C2_0 VDD__label9xt0_0 VSS 1e-15} {C2_1 VDD__label9xt0_1 VSS 1e-15} {C3 xslice0_a VSS 1e-15}}}
+    lrange [split [::farbit::split_wells $wells_text bank $well_places $two_bar 2] \n] 1 end-1
+} -result {{X1 xslice0_a D[0]__label1xt0 VDD__label9xt4 VDD__label9xt0_0 sg13_hv_pmos w=1u l=0.4u} {X2 xslice1_a xslice1_b VDD__label9xt5 VDD__label9xt0_1 sg13_hv_pmos w=1u l=0.4u} {X3 xslice0_a D[0] VSS VSS__label8xt1 sg13_hv_nmos w=0.7u l=0.45u} {Rfarbit_VDD_1 VDD__label9xt0_0 VDD__label9xn1 17} {Rfarbit_VDD_2 VDD__label9xt0_1 VDD__label9xn2 17} {C1 VDD__label9xt0_1 D[1]__label2xt0 1e-16} {C2_0 VDD__label9xt0_0 VSS 1e-15} {C2_1 VDD__label9xt0_1 VSS 1e-15} {C3 xslice0_a VSS 1e-15}}
 
-test farbit-split-wells-none "bulk nodes of one slice each stay as they are" -body {
-    set text [string map {"VDD__label9xt5 VDD__label9xt0" "VDD__label9xt5 VDD__label9xt6"} $wells_text]
-    lassign [::farbit::split_wells $text bank $well_places $two_bar 2] split wells
-    list [expr {$split eq $text}] $wells
-} -result {1 {}}
+# the same two slices with a bulk node each, which Magic joins through two
+# nodes of the well at 79 and 81 um, on either side of the slices' border
+set chained [string map {
+    "VDD__label9xt5 VDD__label9xt0" "VDD__label9xt5 VDD__label9xt6"
+    "VDD__label9xn2 VDD__label9xt0 17" "VDD__label9xn2 VDD__label9xt6 17\nRfarbit_VDD_3 VDD__label9xt0 VDD__label9xn5 0.001\nRfarbit_VDD_4 VDD__label9xn5 VDD__label9xn6 0.001\nRfarbit_VDD_5 VDD__label9xn6 VDD__label9xt6 0.001"
+} $wells_text]
+set chain_places [dict merge $well_places [dict create VDD__label9xn5 79.0 VDD__label9xn6 81.0]]
 
-test farbit-split-wells-bad "a well device of no slice, a tap of no place, a slice without a tap, a capacitor to a node of no slice or a garbled one fails" -body {
+test farbit-split-wells-chained "a join of the well across the slices' border goes, the joins inside a slice stay" -body {
+    set text [::farbit::split_wells $chained bank $chain_places $two_bar 2]
+    list [regexp -all -inline -line {^Rfarbit_VDD_\d .*$} $text] [expr {[string map {"Rfarbit_VDD_4 VDD__label9xn5 VDD__label9xn6 0.001\n" ""} $chained] eq $text}]
+} -result {{{Rfarbit_VDD_1 VDD__label9xt0 VDD__label9xn1 17} {Rfarbit_VDD_2 VDD__label9xn2 VDD__label9xt6 17} {Rfarbit_VDD_3 VDD__label9xt0 VDD__label9xn5 0.001} {Rfarbit_VDD_5 VDD__label9xn6 VDD__label9xt6 0.001}} 1}
+
+test farbit-split-wells-none "a well node for each slice, each with its tap, stays as it is" -body {
+    set text [string map {"VDD__label9xt5 VDD__label9xt0" "VDD__label9xt5 VDD__label9xt6" "VDD__label9xn2 VDD__label9xt0" "VDD__label9xn2 VDD__label9xt6"} $wells_text]
+    expr {[::farbit::split_wells $text bank $well_places $two_bar 2] eq $text}
+} -result 1
+
+test farbit-split-wells-bad "a well device of no slice, a tap of no place, a piece of the well without a tap, a capacitor to a node of no slice, a garbled one or a join of no place fails" -body {
     set device "X4 a b VDD__label9xt6 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
     list [catch {::farbit::split_wells [string map [list ".ends" "$device\n.ends"] $wells_text] bank $well_places $two_bar 2} message] $message \
         [catch {::farbit::split_wells $wells_text bank [dict remove $well_places VDD__label9xn2] $two_bar 2} message] $message \
         [catch {::farbit::split_wells [string map {"VDD__label9xn2 VDD__label9xt0 17" "VDD__label9xn2 VDD__label9xn1 17"} $wells_text] bank $well_places $two_bar 2} message] $message \
         [catch {::farbit::split_wells [string map {"D\[1\]__label2xt0 1e-16" "n5 1e-16"} $wells_text] bank $well_places $two_bar 2} message] $message \
-        [catch {::farbit::split_wells [string map {"VSS VDD__label9xt0 2e-15" "VSS VDD__label9xt0 2f"} $wells_text] bank $well_places $two_bar 2} message] $message
-} -result {1 {farbit: device X4 on the well VDD__label9xt0 names slices ''} 1 {farbit: resistor Rfarbit_VDD_2 joins the well VDD__label9xt0 to VDD__label9xn2, of no place} 1 {farbit: the well VDD__label9xt0 has no tap in slice 1} 1 {farbit: capacitor C1 joins the well VDD__label9xt0 to n5, of no slice} 1 {farbit: garbled capacitor 'C2 VSS VDD__label9xt0 2f'}}
+        [catch {::farbit::split_wells [string map {"VSS VDD__label9xt0 2e-15" "VSS VDD__label9xt0 2f"} $wells_text] bank $well_places $two_bar 2} message] $message \
+        [catch {::farbit::split_wells $chained bank [dict remove $chain_places VDD__label9xn6] $two_bar 2} message] $message
+} -result {1 {farbit: device X4 on the well VDD__label9xt0 names slices ''} 1 {farbit: resistor Rfarbit_VDD_2 joins the well VDD__label9xt0 to VDD__label9xn2, of no place} 1 {farbit: the well at VDD__label9xt0_1 has no tap} 1 {farbit: capacitor C1 joins the well VDD__label9xt0 to n5, of no slice} 1 {farbit: garbled capacitor 'C2 VSS VDD__label9xt0 2f'} 1 {farbit: node VDD__label9xn6 of the well has no slice}}
 
 # By hand: a 3.0 um Metal5 bar 1,280 um long is 1280 / 3.0 * 0.088 = 37.55
 # ohms, its 0.48 um Metal1 rail 1280 / 0.48 * 0.110 = 293.33 ohms, the two
@@ -334,16 +358,16 @@ test farbit-bar-ohms-bad "a supply without a network fails" -body {
 } -result {1 {farbit: the netlist has no network of VSS}}
 
 # The bars of a real 16-slice tile against their hand figures.  The same
-# netlist with every slice's well joined again into one node, as Magic
-# extracts it, carries VDD along the bank through the well and must fail.
-test farbit-bars-extracted "each bar of the tiled bank within 20% of its hand figure; one well node across the bank fails" -body {
+# netlist with its well as Magic extracts it carries VDD along the bank
+# through the well and must fail.
+test farbit-bars-extracted "each bar of the tiled bank within 20% of its hand figure; the well left whole fails" -body {
     set work [ebtest::workdir farbit-bars]
-    lassign [::farbit::fed_bank [::farbit::build $work]] text - - - - wells
-    set bars [::farbit::bars [::jobs::read_file [file join $work left log ebtaper_bank16.magic.log]]]
-    set joined $text
-    foreach well $wells {regsub -all "\\m${well}_\\d+\\M" $joined $well joined}
-    set result [list [llength $wells] [llength [lsort -unique [regexp -all -inline "\\m[lindex $wells 0]_\\d+\\M" $text]]]]
-    foreach {name netlist} [list split $text joined $joined] {
+    set built [::farbit::build $work]
+    lassign [::farbit::fed_bank $built] whole - - - - located
+    set bars [::farbit::bars [::jobs::read_file [dict get $built left log]]]
+    set split [::farbit::split_wells $whole ebtaper_bank16 $located [dict get $bars VDD] 16]
+    set result {}
+    foreach {name netlist} [list split $split whole $whole] {
         set ohms [::farbit::bar_ohms $netlist [file join $work ohms_$name]]
         foreach supply {VDD VSS} {
             lassign [dict get $bars $supply] x1 - x2
@@ -352,7 +376,7 @@ test farbit-bars-extracted "each bar of the tiled bank within 20% of its hand fi
         }
     }
     set result
-} -result {1 16 0 0 1 0}
+} -result {0 0 1 0}
 
 # Second simulation: the bench's deck on the extracted slice, the netlist
 # that its Liberty was characterised on, must give the Liberty's figures;

@@ -9,8 +9,14 @@ set committed [ebtest::path char results spec.csv]
 set report [ebtest::path build signoff ebtaper report.json]
 set run_values [ebtest::path build signoff ebtaper spec values.csv]
 
-test results-spec "the committed specification figures are the sign-off's" -body {
-    ::specresults::compare $committed $report $run_values
+# The far-bit bench extracts its own tile in every run, and the extraction
+# spreads a few coupling capacitors over the nodes differently each time,
+# which moved bank_far_bit by up to 0.006 points between runs of one build;
+# the committed figure, from another run, may differ by one unit
+set spreads {bank_far_bit 0.01}
+
+test results-spec "the committed specification figures are the sign-off's, the far-bit figure within its spread" -body {
+    ::specresults::compare $committed $report $run_values $spreads
 } -result {}
 
 # The run's own values written as a results file agree with the report,

@@ -36,6 +36,33 @@ test slicechar-leak "every state's leakage in W" -body {
     list [dict size $leak] [dict get $leak 12]
 } -result {20 2.63832E-11}
 
+# Magic's joins in the leakage deck's netlist: under 10 mohm they go and
+# their nodes become one, at 10 mohm a resistor stays
+set joined_text [join {
+    ".subckt ebtaper_slice D VDD VSS"
+    "R1 VDD__a VDD__b 0.002"
+    "R2 VDD__c VDD__b 0.0099"
+    "R3 VDD__c VDD__d 0.01"
+    "R4 VDD__d VDD 0.5"
+    "X1 y D VDD__c VDD__a sg13_hv_pmos w=1u l=0.4u"
+    ".ends"
+} \n]
+
+test slicechar-merge-joins "joins under 10 mohm go and their nodes become one; 10 mohm stays" -body {
+    lrange [split [::slice::merge_joins $joined_text {D VDD VSS}] \n] 1 end-1
+} -result {{R3 VDD__c VDD__d 0.01} {R4 VDD__d VDD 0.5} {X1 y D VDD__c VDD__c sg13_hv_pmos w=1u l=0.4u}}
+
+test slicechar-merge-joins-port "a port joined to a node keeps its name, on either end of the join, and a resistor within one node goes" -body {
+    lmap line [list "R9 VDD VDD__d 0.001" "R9 VDD__d VDD 0.001"] {
+        lrange [split [::slice::merge_joins [string map [list ".ends" "$line\n.ends"] $joined_text] {D VDD VSS}] \n] 1 end-1
+    }
+} -result {{{R3 VDD__c VDD 0.01} {X1 y D VDD__c VDD__c sg13_hv_pmos w=1u l=0.4u}} {{R3 VDD__c VDD 0.01} {X1 y D VDD__c VDD__c sg13_hv_pmos w=1u l=0.4u}}}
+
+test slicechar-merge-joins-bad "two ports joined, or a garbled resistor, fails" -body {
+    list [catch {::slice::merge_joins "R1 VDD VSS 0.001\n" {VDD VSS}} message] $message \
+        [catch {::slice::merge_joins "R1 a b 2m\n" {VDD VSS}} message] $message
+} -result {1 {liberty: 'R1 VDD VSS 0.001' joins two ports} 1 {liberty: garbled resistor 'R1 a b 2m'}}
+
 test slicechar-leak-store-limit "the holding source's current just past its limit fails, just below it passes" -body {
     set below [regsub -line {^(leak 13 \S+ \S+ \S+) \S+$} $leak_log {\1 -0.99e-10}]
     set past [regsub -line {^(leak 13 \S+ \S+ \S+) \S+$} $leak_log {\1 1.01e-10}]

@@ -154,6 +154,23 @@ test spec-compare "the results agree with the report and its run's values" -body
     ::specresults::compare $results_case $report_case $values_case
 } -result {}
 
+# A row's spread lets its results differ from the run by that much, at
+# either corner and in either direction, and no further; other rows stay
+# exact
+test spec-compare-spread-allowance "results within a row's spread pass, one unit past it fail, other rows stay exact" -body {
+    set text [ebtest::slurp $results_case]
+    set work [file join [ebtest::path build tests] spec-compare]
+    file mkdir $work
+    set file [file join $work spread.csv]
+    set result {}
+    foreach {from to} {5.48 5.49 5.48 5.47 4.85 4.86 4.85 4.84 5.48 5.50 4.85 4.83} {
+        ebtest::write $file [string map [list ",$from,%" ",$to,%"] $text]
+        lappend result [expr {[llength [::specresults::compare $file $report_case $values_case {taper_pgate_error 0.01}]] > 0}]
+    }
+    ebtest::write $file [string map {",0.4832,ns" ",0.4833,ns"} $text]
+    lappend result [expr {[llength [::specresults::compare $file $report_case $values_case {taper_pgate_error 0.01}]] > 0}]
+} -result {0 0 0 0 1 1 1}
+
 test spec-compare-results-digit "each value of the results moved by one unit of its last digit fails" -body {
     unnoticed results {,(\d[^,]*),[^,\n]+\n}
 } -result {16 {}}

@@ -28,24 +28,24 @@ module ebtaper_bank2 (PGATE, NGATE, D, OE, GATE, RESET_B);
   nor ngate_gate[1:0] (NGATE, D, enable_n);
 
   specify
-    (D => PGATE) = (0.466096, 0.478924);
-    (OE => PGATE) = (0.755934, 0.721401);
-    (posedge GATE => (PGATE : OE)) = (0.800786, 0.826616);
-    (RESET_B => PGATE) = (0.769478, 0.730435);
-    (D => NGATE) = (0.388459, 0.38308);
-    (OE => NGATE) = (0.703388, 0.758125);
-    (posedge GATE => (NGATE : OE)) = (0.809328, 0.802968);
-    (RESET_B => NGATE) = (0.712515, 0.77112);
-    $setuphold (negedge GATE[0], posedge OE[0], 0.00476073, -0.00423176);
-    $setuphold (negedge GATE[0], negedge OE[0], 0.130656, -0.130127);
+    (D => PGATE) = (0.466933, 0.479796);
+    (OE => PGATE) = (0.75856, 0.72373);
+    (posedge GATE => (PGATE : OE)) = (0.803556, 0.829195);
+    (RESET_B => PGATE) = (0.772072, 0.732813);
+    (D => NGATE) = (0.38931, 0.383929);
+    (OE => NGATE) = (0.705378, 0.760297);
+    (posedge GATE => (NGATE : OE)) = (0.811557, 0.805289);
+    (RESET_B => NGATE) = (0.714545, 0.773263);
+    $setuphold (negedge GATE[0], posedge OE[0], 0.0052897, -0.00476073);
+    $setuphold (negedge GATE[0], negedge OE[0], 0.131184, -0.130656);
     $recrem (posedge RESET_B[0], negedge GATE[0], -0.00740558, 0.00793455);
-    $width (posedge GATE[0], 0.222696);
-    $width (negedge RESET_B[0], 0.403868);
-    $setuphold (negedge GATE[1], posedge OE[1], 0.00476073, -0.00423176);
-    $setuphold (negedge GATE[1], negedge OE[1], 0.130656, -0.130127);
+    $width (posedge GATE[0], 0.223225);
+    $width (negedge RESET_B[0], 0.405191);
+    $setuphold (negedge GATE[1], posedge OE[1], 0.0052897, -0.00476073);
+    $setuphold (negedge GATE[1], negedge OE[1], 0.131184, -0.130656);
     $recrem (posedge RESET_B[1], negedge GATE[1], -0.00740558, 0.00793455);
-    $width (posedge GATE[1], 0.222696);
-    $width (negedge RESET_B[1], 0.403868);
+    $width (posedge GATE[1], 0.223225);
+    $width (negedge RESET_B[1], 0.405191);
   endspecify
 endmodule
 `endcelldefine

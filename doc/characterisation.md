@@ -55,7 +55,7 @@ char/slice.tcl characterises ebtaper_slice for char/liberty.tcl on the RC netlis
 
 Like the latch's, the RESET_B arc is taken with GATE high, its slowest side state. The energy of an edge is the supply's energy over its window, less the leakage of the state after it and the C·V² of a rising output's load. A D edge always moves both outputs, and their chains share one supply, so each output's group carries half of it; a power tool that adds the two outputs' groups gets the whole edge. Every other arc's edge moves one output, whose group carries all of it.
 
-Leakage is taken at an operating point of each of 20 states: the eight with RESET_B low, the four with GATE and RESET_B high, and the eight in which the latch holds, where the when also names PGATE and NGATE. The operating point of the extracted slice is found by gmin stepping, which drops a nodeset, so a source holds the latch's storage node at the state's level in every state. The leakage deck exposes that node as one more port of a copy of the subcircuit and changes nothing else. The source's current must stay below 100 pA, which shows that the circuit holds the level by itself; holding the wrong level draws 0.2 mA. Without a shunt of 1e-18 S on every node, the operating point failed to converge in two states at ss, and ngspice fell back to a transient whose result kept the stepping's shunts, 2.75 nW against 2.2 pW; the shunt draws at most 3.3 fA from about a thousand nodes, 0.01 pW, and any operating point that falls back to a transient is now an error in every leakage job.
+Leakage is taken at an operating point of each of 20 states: the eight with RESET_B low, the four with GATE and RESET_B high, and the eight in which the latch holds, where the when also names PGATE and NGATE. The operating point of the extracted slice is found by gmin stepping, which drops a nodeset, so a source holds the latch's storage node at the state's level in every state. The leakage deck exposes that node as one more port of a copy of the subcircuit, and it makes one node of any two that a resistor under 10 mohm joins. Magic joins the pieces of the slice's well, which the kit's deck gives no resistance, by 2 mohm, and beside a leakage of picoamperes that conductance left the supply current to rounding: at ss, in the state with GATE high and the rest low, the deck gave −0.62 pW with ngspice's default solver and 3.13 pW with KLU, and 2.34 pW with the join taken out, where the sign-off's re-simulation gives 2.285 pW. The source's current must stay below 100 pA, which shows that the circuit holds the level by itself; holding the wrong level draws 0.2 mA. Without a shunt of 1e-18 S on every node, the operating point failed to converge in two states at ss, and ngspice fell back to a transient whose result kept the stepping's shunts, 2.75 nW against 2.2 pW; the shunt draws at most 3.3 fA from about a thousand nodes, 0.01 pW, and any operating point that falls back to a transient is now an error in every leakage job.
 
 The constraints use the latch's bisection decks with OE as the stored pin, taken once with D high and judged at PGATE, once with D low and judged at NGATE, and the larger of the two is tabled. Each is a single value at 0.35 ns of both pins' slews, which keeps the slice within its budget: one job of a 3 by 3 setup table on one side took 132 s on one core, so tables on both sides would take about half an hour a corner. The pulse widths follow the same definition as the latch's, including the 5% limit on how late the output may move.
 
@@ -238,4 +238,4 @@ Each cell, the slice and the bank has a page in doc/datasheets, which `make` wri
 
 char/datasheet_png.py draws each picture in KLayout (`klayout -b -r char/datasheet_png.py -rd gds=... -rd lyp=... -rd out=...`) with the kit's layer properties, cropped to the cell's outline, at 64 pixels per um for row cells and 24 for the slice and the bank, with only the top cell's pin labels drawn again in black. It writes a 256-colour palette PNG and fails over 100 kB; the largest is the bank's, 64 kB at 3863 by 196 pixels. Two renderings of every picture were byte for byte the same.
 
-`make spec` renews char/results/spec.csv from `signoff sim` on the taper, power-up and far-bit benches. The file is committed because `make` runs before any sign-off and every `signoff run` empties its folder, and tests/results.test compares it with the sign-off's report after each `make check`. The far-bit bench extracts its own tile at each run, and Magic names some of its nodes differently each time: two runs here gave the same resistor and capacitor values with 254 node names different. That moved the third decimal of bank_far_bit by one between runs (2.424, 2.424 and 2.423% at the typical corner in three `signoff sim` runs), so the bench prints its deviations with two decimals.
+`make spec` renews char/results/spec.csv from `signoff sim` on the taper, power-up and far-bit benches. The file is committed because `make` runs before any sign-off and every `signoff run` empties its folder, and tests/results.test compares it with the sign-off's report after each `make check`. The far-bit bench extracts its own tile at each run, and the extraction differs a little each time: two runs of the 16-slice tile with the Metal4 bars gave the same total resistance and capacitance, but spread a few coupling capacitors over differently numbered supply nodes (5,896 and 5,902 capacitors), and NGATE's rise transition moved by 0.006 ps in 135 ps. The bench prints its deviations with two decimals, and three runs gave 1.70, 1.71 and 1.70% at the typical corner and 1.30, 1.29 and 1.30% at the slow one. tests/results.test therefore lets the committed bank_far_bit differ from the sign-off's by 0.01 points and holds every other figure to its last digit.

@@ -10,13 +10,13 @@ ebtaper_bank2 is the block that a shuttle team places beside its pad ring: two s
 | RESET_B[k] | input | clears slice k's latch while low, so its driver is off |
 | PGATE[k] | output | gate of pad k's PMOS driver, low turns it on |
 | NGATE[k] | output | gate of pad k's NMOS driver, high turns it on |
-| VDD, VSS | supply | 3.3 V and ground, on every slice's Metal4 straps and on two Metal5 bars over the whole bank |
+| VDD, VSS | supply | 3.3 V and ground, on two Metal5 bars over the whole bank |
 
 Bit 0 is the leftmost slice, next to the left end cap, and bit k lies k pitches (80.00 um) to its right, so bit k lines up with the k-th pad of a ring whose first pad sits over bit 0. A team whose pads are numbered the other way round connects bit N−1−k to pad k. The function of every bit is the slice's (The slice, Function): D, OE, GATE and RESET_B of bit k act on PGATE[k] and NGATE[k] alone.
 
 ## Layout
 
-The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 160.96 by 8.16 um for ebtaper_bank2. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are the slices' 0.72 um Metal4 straps over the full height, four of each per slice, and two 3.0 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut (The slice, Layout); a block's power grid reaches them on Metal4, Metal5 or above. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
+The bank is 2 × 0.48 um of end cap plus N × 80.00 um of slices wide and 8.16 um high, the slice's height: 160.96 by 8.16 um for ebtaper_bank2. The slices abut edge to edge, and their edge strips carry the rails, NWell, ThickGateOx and the pSD hint to each edge, so that neighbours and the end caps meet without a gap. The end caps sit on the slices' row, the right one mirrored. The inputs are 0.68 um Metal2 pins on the top edge, the side that faces the core, and the outputs are Metal2 pins on the bottom edge, facing the pads. VDD and VSS are two 3.0 um Metal5 bars, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, into which the slices' spines abut, each with a 2.2 um Metal4 bar under it (The slice, Layout). A block's power grid reaches them on Metal5 or above, because both supplies cross the bank on Metal4. The LEF (CLASS BLOCK) shows these pins and one obstruction per layer.
 
 ## Building a bank of N slices
 
@@ -65,23 +65,24 @@ In `signoff run signoff/ebtaper.toml` on this 8-core machine, the bank has 16 lo
 
 ## Far bit of a long bank
 
-The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the very ends of the two Metal5 bars, which run from 0.48 to 1,280.48 um. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. Beside it, unjudged, it prints the same with the bars fed at their left ends only (deviation_left_pct) and with them fed every 75.6 um from the left end, the TopMetal1 stripe pitch of the kit's grid in OpenROAD-flow-scripts (deviation_grid_pct).
+The far-bit bench, char/farbit.tcl, is a command bench of the sign-off (row bank_far_bit, at most 3%). At each corner it tiles a bank of 16 slices with the tiler above, writes its schematic and CDL, extracts it with `signoff extract` like every other cell (with resistance), and feeds VDD and VSS only at the very ends of the two Metal5 bars, which run from 0.48 to 1,280.48 um over the Metal4 bars that Via4 joins to them there. Bit 7, in the middle, is made transparent with OE high and its D alone is driven by a straight ramp of 0.06 ns (20 to 80%), while every other bit's inputs stay low, which clears them. PGATE[7] and NGATE[7] carry the stated loads (0.42 pF and 0.15 pF). The bench compares both outputs' delays and transitions on both D edges with the slice's Liberty at the same point and prints the largest deviation, farbit.deviation_pct. Beside it, unjudged, it prints the same with the bars fed at their left ends only (deviation_left_pct) and with them fed every 75.6 um from the left end, the TopMetal1 stripe pitch of the kit's grid in OpenROAD-flow-scripts (deviation_grid_pct).
 
-The extracted netlist keeps a node for each port and reduces the rest of the network, so a net labelled at two places still gets one port node, and nodes near the bar ends are reduced away. The bench therefore tiles the bank twice, once with the bars' port labels at their left ends and once at their right ends (a label one grid step long, `tools/layout.tcl ebtaper_bank16 macro/tiler.tcl DIR 16 left`), and extracts both. Its decks take the left tile's netlist, with each supply's reduced network replaced by Magic's own network of the same extraction, in which every junction on the bars is a node. Magic puts a port's node on the bar beside its label and splits the bar segment there, so the bench adds the right tile's port and the pieces of that segment from the right tile's network, matching nodes by their places in Magic's resistance files, and takes out the segment that they split. Each feed lies within one grid step of its bar's end (`vdd_end_feeds_um` and `vss_end_feeds_um` in the bench's output), and the bench fails if one lies more than 1 um from it. Every node of the reduced netlist must be one of Magic's, and a split that does not match a segment fails too. The grid feeds take the junction nearest each stripe, at most 10.64 um from it.
+The extracted netlist keeps a node for each port and reduces the rest of the network, so a net labelled at two places still gets one port node, and nodes near the bar ends are reduced away. The bench therefore tiles the bank twice, once with the bars' port labels at their left ends and once at their right ends (a label one grid step long, `tools/layout.tcl ebtaper_bank16 macro/tiler.tcl DIR 16 left`), and extracts both. Its decks take the left tile's netlist, with each supply's reduced network replaced by Magic's own network of the same extraction, in which every junction on the bars is a node. Magic puts a port's node on the bar beside its label and splits the bar segment there, so the bench adds the right tile's port and the pieces of that segment from the right tile's network, matching nodes by their places in Magic's resistance files, and takes out the segment that they split. Each feed lies within one grid step of its bar's end (`vdd_end_feeds_um` and `vss_end_feeds_um` in the bench's output), and the bench fails if one lies more than 1 um from it. Every node of the reduced netlist must be one of Magic's, and a split that does not match a segment fails too. Where Via4 joins a Metal5 and a Metal4 bar, Magic puts a node of each at the same place, and the segment that the port splits decides between them. The grid feeds take the junction nearest each stripe, at most 10.64 um from it.
 
-The deviation follows the bars' resistance between the bit and its feeds, and the NGATE fall transition is the figure that moves most, because the output stage's current drops the supply along the bar. The bars were widened until the row held at both corners with margin. Run with the 2.2 um bars of the previous layout and with 3.0 and 3.4 um, each against the bench's deck on the same width's extracted slice:
+The kit's Magic extraction deck gives the NWell no resistance, so the well under all 16 slices comes out as one conductor joined to every tap contact, and the bench gives each slice a well of its own, with that slice's pmos bulks, coupling and tap contacts, because a real NWell of kilo-ohms per square carries no supply current from slice to slice. The bench then solves each bar's resistance from end to end in ngspice, on the network that its decks feed, and fails unless it lies within 20% of the hand figure: the sheet resistance times the squares of the Metal5 bar, the Metal4 bar and the Metal1 rail in parallel, 20.17 ohms for 1,280 um at 0.088, 0.088 and 0.110 ohms per square. With the well left as Magic extracts it, the VDD bar measures 6.42 ohms, and the test farbit-bars-extracted requires the check to fail on such a netlist.
 
-| Bar width | typ_3p30V_25C, both ends | slow_3p00V_25C, both ends | left ends only (typ, slow) | every 75.6 um (typ, slow) | Metal5 of the bank |
-|---|---|---|---|---|---|
-| 2.2 um | 3.37% | 2.77% | 7.16%, 5.92% | 1.32%, 0.98% | 54% |
-| 3.0 um | 2.40% | 1.96% | 5.38%, 4.44% | 1.26%, 0.93% | 74% |
-| 3.4 um | 2.07% | 1.69% | 4.75%, 3.91% | 1.24%, 0.93% | 83% |
+The deviation follows the bars' resistance between the bit and its feeds, and the rising transitions move most, because the output stage's current drops VDD along its bar. Fed by the bench, 3.0 um Metal5 bars alone missed the row at the typical corner, so a 2.2 um Metal4 bar now runs under each, as wide as the 60% of M4.k leaves room for (The slice, Layout). The figures come from `signoff sim signoff/ebtaper.toml farbit` on each layout:
 
-In `signoff run signoff/ebtaper.toml`, against the Liberty of the slice with 3.0 um spines, the row gave 2.423% at typ_3p30V_25C and 1.994% at slow_3p00V_25C, both in the NGATE fall transition (printed then with three decimals; the bench now prints two, see the characterisation notes, Datasheets). Fed at the left ends only the figure was 5.409% and 4.468%, and fed every 75.6 um 1.238% and 0.929%. The feeds lay 0 and 0.005 um from the bars' ends. The spec check, both corners of the three benches side by side with the other checks on 8 cores, took 108 s.
+| Bars | VDD / VSS end to end (ohms) | typ_3p30V_25C, both ends | slow_3p00V_25C, both ends | left ends only (typ, slow) | every 75.6 um (typ, slow) | Metal4, Metal5 of the bank |
+|---|---|---|---|---|---|---|
+| Metal5 3.0 um | 32.72 / 33.46 | 3.42% | 2.62% | 7.48%, 5.82% | 1.03%, 0.77% | 7%, 73% |
+| Metal5 3.0 um over Metal4 2.2 um | 19.90 / 20.17 | 1.71% | 1.29% | 4.39%, 3.37% | 1.03%, 0.78% | 55%, 73% |
 
-The bars are 3.0 um wide. That holds the row with 0.6 points to spare at the typical corner, while Metal5 stays under the 75% that the kit's window rule MFil.k allows in any 800 by 800 um, even on the bank alone, which 3.4 um bars would not. The kit's global maximum M5.k of 60% is a rule over the whole chip, of which a bank is a small part (Shuttle DRC).
+The largest deviation is NGATE's rise transition in every case but the grid feeds, where the outputs run up to 1.03% faster than the tables. In `signoff run signoff/ebtaper.toml` the row gave 1.70% at typ_3p30V_25C and 1.30% at slow_3p00V_25C, and the bars measured 19.90 ohms (VDD) and 20.17 ohms (VSS) from end to end. The feeds lay 0 and 0.005 um from the bars' ends. The spec check, both corners of the three benches side by side with the other checks on 8 cores, took 86 s.
 
-The rule for a chip's grid comes from these simulated feeds. Connect each bar to the chip's supply at both ends and never more than 1,280 um apart: the middle of 16 slices fed at both ends, about 600 um from the nearer feed, meets the 3% with 0.6 points to spare at typ_3p30V_25C. Never feed a bank from one end only: the same bit 600 um from a single feed is 5.4% slow in its NGATE fall transition. The kit's grid, whose TopMetal1 stripes cross the bars every 75.6 um, brings the middle bit within 1.3%. The test block's TopMetal1 straps meet the bars every 24 um, far inside this rule. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty, so the bench measures what the tables hold.
+The bars hold the row with 1.3 points to spare at the typical corner. Metal5 stays under the 75% that the kit's window rule MFil.k allows in any 800 by 800 um, even on the bank alone, and Metal4 covers 54.91% of the bank, under the global 60% of M4.k. The kit's global maximum M5.k of 60% is a rule over the whole chip, of which a bank is a small part (Shuttle DRC).
+
+The rule for a chip's grid comes from these simulated feeds. Connect each bar to the chip's supply at both ends and never more than 1,280 um apart: the middle of 16 slices fed at both ends, about 600 um from the nearer feed, meets the 3% with 1.3 points to spare at typ_3p30V_25C. Never feed a bank from one end only: the same bit 600 um from a single feed is 4.4% slow in its NGATE rise transition. The kit's grid, whose TopMetal1 stripes cross the bars every 75.6 um, brings the middle bit within 1.1%. The test block's TopMetal1 straps meet the bars every 24 um, far inside this rule. The test farbit-slice-second runs the bench's deck on the extracted slice, the netlist that the slice's Liberty was characterised on, and finds every figure within 1% of the Liberty, so the bench measures what the tables hold.
 
 ## Budget
 

@@ -96,10 +96,10 @@ The PGATE chain is mirrored, so that it runs from the NAND2 at the middle toward
 | Metal1 | the cells' own wiring and pins, and the rails |
 | Metal2 | a drop from each pin to its net's Metal3 track; the input pins at the top edge; PGATE and NGATE from the output stages to the bottom edge |
 | Metal3 | one horizontal track per net over the cells (D, EN, EN_N, p1, p2, n1, n2), and a bar that joins the two PGATE stages |
-| Metal4 | the VDD and VSS straps, supply pins |
+| Metal4 | the VDD and VSS straps, and a VSS and a VDD spine from edge to edge under the Metal5 ones |
 | Metal5 | a VSS and a VDD spine from edge to edge that join the straps, supply pins |
 
-The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4 over the full height, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. Two spines of Metal5, 3.0 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top, and join every strap of their net through an array of Via4 where they cross it. Their width is set by the middle bit of a 16-slice bank fed at the ends of its bars (The bank, Far bit of a long bank). It puts Metal5 at 73.5% of the slice's area, over the kit's global maximum M5.k of 60%, which is for a whole chip to meet, and under the 75% that its window rule MFil.k allows in any 800 by 800 um (Shuttle DRC). Without them the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of the bank ebtaper_bank2 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
+The inputs D, OE, GATE and RESET_B leave at the top edge, the side that faces the core, as 0.68 um squares of Metal2, each above the cell input it drives. PGATE and NGATE leave at the bottom edge, the side that faces the pad and its driver, as 0.68 um wide Metal2 drops from the middle of an output stage. Every such pin holds a whole 0.48 um Metal2 track wherever the slice sits on the routing grid. The Metal3 tracks lie on the 0.42 um pitch from the row's origin, taken nearest the input row first, longest net first. The output stage's bar blocks the tracks near it, and no track comes within a wide-metal space of the pins at either edge. Each tap carries a 0.72 um VSS strap and a 0.72 um VDD strap of Metal4, joined to its rail by a stack of two cuts each of Via1, Via2 and Via3. The VSS strap runs from the bottom edge across the VSS spines and the VDD strap from the VDD spines to the top edge, so that neither crosses the other net's Metal4 spine. Two spines of Metal5, 3.0 um wide, run from edge to edge, VSS 0.3 um above the bottom edge and VDD 0.3 um below the top. Under each lies a Metal4 spine, 2.2 um wide, along the same outer edge. An array of Via4 joins the two spines of a net wherever they cross one of its straps and at both edges of the slice, so the spines of a bank are joined at its very ends too. Their widths are set by the middle bit of a 16-slice bank fed at the ends of its bars (The bank, Far bit of a long bank). Metal5 covers 73.5% of the slice's area, over the kit's global maximum M5.k of 60%, which is for a whole chip to meet, and under the 75% that its window rule MFil.k allows in any 800 by 800 um (Shuttle DRC). The Metal4 spines are narrower so that Metal4 stays under the 60% of M4.k. Only the Metal5 spines are pins. Both supplies cross the slice on Metal4, so a grid can only reach it on Metal5 or above, and Magic's LEF writer would cut a Metal4 pin short where straps and vias touch it. Without the spines the straps were joined only by the Metal1 rails: the extracted slice is fed at one node of each supply, so its outputs depended on how far the drivers sat from that strap, and in a bank the slices far from the bank's supply nodes switched up to 12% slower than the near one. With the spines, abutted slices' spines join into one pair of bars over the whole bank, and every delay and slew item of the bank ebtaper_bank2 in the sign-off's arcs check, read bit by bit against the slice's tables, passes at both corners (The bank, Sign-off and views). The LEF (Magic's `lef write -hide`, CLASS BLOCK) shows these pins and one obstruction a layer, so a router reaches the slice at its pins alone.
 
 Because the layout script reads slice/sizes.tcl through the same procedure that writes the schematic (sizing::instances), a new sizing changes the layout without an edit. The test build-slice-sizes builds the slice from a sizes file with three X8 in the PGATE output stage and finds the extra instance.
 
@@ -152,24 +152,24 @@ char/powerup.sp is a plain deck for signoff. It ramps VDD from 0 to the corner's
 
 ## Figures
 
-The figures after extraction come from `signoff run signoff/ebtaper.toml`, on the netlist that `signoff extract` writes for the slice with its 3.0 um spines and with resistance; `signoff sim signoff/ebtaper.toml taper` and `signoff sim signoff/ebtaper.toml powerup` print the same. The schematic figures come from the same commands with `--schematic`. The prediction is that of the chain as built, from the study's τ, g and p of each corner.
+The figures after extraction come from `signoff run signoff/ebtaper.toml`, on the netlist that `signoff extract` writes for the slice with its spines (3.0 um of Metal5 over 2.2 um of Metal4) and with resistance; `signoff sim signoff/ebtaper.toml taper` and `signoff sim signoff/ebtaper.toml powerup` print the same. The schematic figures come from the same commands with `--schematic`. The prediction is that of the chain as built, from the study's τ, g and p of each corner.
 
 | Figure | Limit | typ_3p30V_25C schematic | typ_3p30V_25C extracted | slow_3p00V_25C schematic | slow_3p00V_25C extracted |
 |---|---|---|---|---|---|
-| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4656 / 0.4832 | 0.5467 / 0.5657 | 0.5858 / 0.5992 |
+| PGATE rise / fall (ns) | | 0.4363 / 0.4607 | 0.4663 / 0.4840 | 0.5467 / 0.5657 | 0.5868 / 0.6003 |
 | PGATE predicted (ns) | | 0.4497 | 0.4497 | 0.5651 | 0.5651 |
-| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4832 | 0.5657 | 0.5992 |
-| taper.pgate_error_pct | at most 15 | 0.27 | 5.48 | 1.58 | 4.85 |
-| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3874 / 0.3894 | 0.4671 / 0.4495 | 0.4959 / 0.4835 |
+| taper.pgate_delay_ns | at most 1.0 | 0.4607 | 0.4840 | 0.5657 | 0.6003 |
+| taper.pgate_error_pct | at most 15 | 0.27 | 5.66 | 1.58 | 5.03 |
+| NGATE rise / fall (ns) | | 0.3673 / 0.3669 | 0.3882 / 0.3902 | 0.4671 / 0.4495 | 0.4970 / 0.4845 |
 | NGATE predicted (ns) | | 0.3593 | 0.3593 | 0.4557 | 0.4557 |
-| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3894 | 0.4671 | 0.4959 |
-| taper.ngate_error_pct | at most 15 | 2.17 | 8.11 | 0.58 | 7.46 |
-| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 5.104 / 4.797 | 3.739 / 3.735 | 3.596 / 3.571 |
-| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.595 / 2.442 | 1.884 / 1.896 | 1.814 / 1.821 |
-| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 231.8 / 57.8 | 257.5 / 45.8 | 274.0 / 54.0 |
+| taper.ngate_delay_ns | at most 1.0 | 0.3673 | 0.3902 | 0.4671 | 0.4970 |
+| taper.ngate_error_pct | at most 15 | 2.17 | 8.34 | 0.58 | 7.70 |
+| PGATE peak current rise / fall (mA) | | 5.328 / 5.020 | 5.100 / 4.792 | 3.739 / 3.735 | 3.593 / 3.567 |
+| NGATE peak current rise / fall (mA) | | 2.705 / 2.547 | 2.593 / 2.439 | 1.884 / 1.896 | 1.812 / 1.819 |
+| overlap on D falling / rising (ps) | | 218.2 / 51.8 | 231.8 / 57.8 | 257.5 / 45.8 | 274.0 / 51.8 |
 | taper.overlap_ps | 0, stretch | 218.2 | 231.8 | 257.5 | 274.0 |
 | powerup.driver_on_v (V) | at most 0.3 | 2.44e-05 | 2.57e-05 | 3.13e-05 | 3.25e-05 |
 
-The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 4.9 to 8.1% slower than their prediction, against 0.3 to 2% on the schematic. The slice with its earlier 2.2 um spines, extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.75% (PGATE) and 6.57% (NGATE) at tt and 3.41% and 6.18% at ss, while τ, g and p were fitted on the cells extracted with capacitance only, so the resistance adds 1.3 to 1.6 points and the rest is the slice's own wiring of the table above. Before the slice had its Metal5 spines (Layout), its drivers reached the supply strap nearest them through the Metal1 rails alone, and the extracted errors were 7.13% and 8.57% at tt. The overlap grows by 14 ps at tt and 17 ps at ss, because the PGATE chain slows more than the NGATE chain.
+The limits are the specification's. Every binding row holds after extraction at both corners, and the stretch row break_before_make does not. After extraction the chains are 5.0 to 8.3% slower than their prediction, against 0.3 to 2% on the schematic. The slice with its earlier 2.2 um spines, extracted with capacitance only (parasitics = "c" in a copy of the configuration, `signoff sim` at both corners) gives errors of 3.75% (PGATE) and 6.57% (NGATE) at tt and 3.41% and 6.18% at ss, while τ, g and p were fitted on the cells extracted with capacitance only, so the resistance adds 1.3 to 1.6 points and the rest is the slice's own wiring of the table above. Before the slice had its Metal5 spines (Layout), its drivers reached the supply strap nearest them through the Metal1 rails alone, and the extracted errors were 7.13% and 8.57% at tt. The overlap grows by 14 ps at tt and 17 ps at ss, because the PGATE chain slows more than the NGATE chain.
 
 For context, the kit's own predrive (sg13g2_GateLevelUpInv, schematic, tt, 3.3 V, with its level shift) takes about 1.42 ns for PGATE falling and 1.45 ns rising into the same loads, and 0.96 and 0.88 ns for NGATE, so the extracted slice is about 2.9 times faster on PGATE and 2.5 times on NGATE. That figure was not run here.

@@ -40,11 +40,11 @@ The sign-off's routed check runs the kit's full DRC deck and LVS on the merged G
 | worst path, typ_3p30V_25C | en to u_oe1/D, 0.219 ns, borrowed from the transparent latch |
 | worst path, slow_3p00V_25C | en to u_oe1/D, 0.271 ns, borrowed from the transparent latch |
 | recovery of reset_b at u_oe1 | 4.932 ns slack at typ, 4.931 ns at slow |
-| worst input port to a bank output, typ / slow | reset_b to pgate[1], 0.985 ns at typ (0.784 ns of it in the bank, RESET_B[1] to PGATE[1]); reset_b to pgate[1], 1.244 ns at slow (0.993 ns of it in the bank) |
-| worst path to a bank output, typ / slow | u_oe0 through OE[0] to ngate[0], 1.553 ns at typ; u_oe0 to pgate[0], 1.946 ns at slow |
-| setup of OE[k] to the bank's GATE falling, typ / slow | from u_oe0 through OE[0]: 4.336 / 4.174 ns slack, against the table's 0.131 / 0.161 ns |
-| hold of OE[k] to the bank's GATE falling, typ / slow | from u_oe1 through OE[1]: 5.331 / 5.411 ns slack |
+| worst input port to a bank output, typ / slow | reset_b to pgate[1], 0.964 ns at typ (0.777 ns of it in the bank, RESET_B[1] to PGATE[1]); reset_b to pgate[1], 1.219 ns at slow (0.985 ns of it in the bank) |
+| worst path to a bank output, typ / slow | u_oe0 through OE[0] to ngate[0], 1.555 ns at typ; u_oe0 to pgate[0], 1.950 ns at slow |
+| setup of OE[k] to the bank's GATE falling, typ / slow | from u_oe0 through OE[0]: 4.319 / 4.153 ns slack, against the table's 0.131 / 0.161 ns |
+| hold of OE[k] to the bank's GATE falling, typ / slow | from u_oe1 through OE[1]: 5.347 / 5.429 ns slack |
 | place and route | 3.1 to 3.6 s and 0.59 GB over three runs of `/usr/bin/time openroad -exit -no_init flow/padctl.tcl` on an otherwise idle machine |
 | GDS merge | 2.0 s (technology file and def2stream, `/usr/bin/time make build/flow/ebtaper_padctl.gds` after the database) |
 
-The figures come from the `make` that built the block with the template's tracks, the bank's 3.0 um bars and the status gates, on this 8-core machine, apart from the two run times, which were measured earlier on the block with ebtaper_bank2 and the tracks of OpenROAD-flow-scripts' platform file. The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the floorplan and the routing from the flow's log. The timing figures are OpenSTA's, in the same OpenROAD run, with the row cells' and the bank's Liberty of each corner: a 10 ns clock on gate, propagated through the bank's enable buffers, input and output delays of zero against it, the slice's stated loads (0.42 pF on each pgate port, 0.15 pF on each ngate port) and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time. flow/ebtaper_padctl_timing.rpt holds the worst path of each group at both corners, and flow/ebtaper_padctl_bank_timing.rpt the paths through the bank: the worst from an input port and from any start to a pgate or ngate port, and the worst setup and hold of the bank's OE[k] to its GATE falling, at both corners, as written by the run. The tests flow-timing-report and flow-bank-timing-report compare them line by line with the reports that the flow has just written, so a changed constraint cannot leave stale figures here. The plan's budget for place and route is 10 minutes.
+The figures come from the `make` that built the block with the template's tracks, the bank's bars (3.0 um of Metal5 over 2.2 um of Metal4) and the status gates, on this 8-core machine, apart from the two run times, which were measured earlier on the block with ebtaper_bank2 and the tracks of OpenROAD-flow-scripts' platform file. The instance counts were read from the COMPONENTS of build/flow/ebtaper_padctl.def, and the floorplan and the routing from the flow's log. The timing figures are OpenSTA's, in the same OpenROAD run, with the row cells' and the bank's Liberty of each corner: a 10 ns clock on gate, propagated through the bank's enable buffers, input and output delays of zero against it, the slice's stated loads (0.42 pF on each pgate port, 0.15 pF on each ngate port) and wire parasitics estimated from global routing with the platform's layer RC. A path into a transparent latch borrows time from it, so its slack is zero by construction and the figure of interest is the arrival time. flow/ebtaper_padctl_timing.rpt holds the worst path of each group at both corners, and flow/ebtaper_padctl_bank_timing.rpt the paths through the bank: the worst from an input port and from any start to a pgate or ngate port, and the worst setup and hold of the bank's OE[k] to its GATE falling, at both corners, as written by the run. The tests flow-timing-report and flow-bank-timing-report compare them line by line with the reports that the flow has just written, so a changed constraint cannot leave stale figures here. The plan's budget for place and route is 10 minutes.

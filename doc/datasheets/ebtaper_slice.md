@@ -9,13 +9,13 @@ Pad control at the pitch of the kit's sg13g2_io ring. A latch with clear stores 
 
 | Pin | Direction | Function | C typ_3p30V_25C (fF) | C slow_3p00V_25C (fF) | LEF layer |
 |---|---|---|---|---|---|
-| D | input |  | 13.41 | 13.21 | Metal2 |
-| OE | input |  | 5.911 | 5.656 | Metal2 |
-| GATE | input |  | 6.025 | 5.809 | Metal2 |
-| RESET_B | input |  | 5.115 | 4.911 | Metal2 |
+| D | input |  | 13.38 | 13.19 | Metal2 |
+| OE | input |  | 5.946 | 5.691 | Metal2 |
+| GATE | input |  | 6.045 | 5.829 | Metal2 |
+| RESET_B | input |  | 5.148 | 4.944 | Metal2 |
 | PGATE | output | `!(D&IQ)` |  |  | Metal2 |
 | NGATE | output | `!D&IQ` |  |  | Metal2 |
-| VDD / VSS | power / ground | 3.3 V / 0 V |  |  | Metal4, Metal5 |
+| VDD / VSS | power / ground | 3.3 V / 0 V |  |  | Metal5 |
 
 ## Function
 IQ is the stored bit: it follows `OE` while `GATE` is high and is cleared while `!RESET_B` holds.
@@ -32,36 +32,36 @@ Delay / transition in ns at two input slews and three output loads, points of th
 
 | Corner | Arc | Edge | 0.06 ns, load 1 | 0.06 ns, load 2 | 0.06 ns, load 3 | 0.35 ns, load 1 | 0.35 ns, load 2 | 0.35 ns, load 3 |
 |---|---|---|---|---|---|---|---|---|
-| typ_3p30V_25C | D to PGATE (140/420/840 fF) | rise | 0.3542 / 0.08634 | 0.4369 / 0.1866 | 0.5525 / 0.3458 | 0.4478 / 0.08734 | 0.5304 / 0.1870 | 0.6459 / 0.3459 |
-| typ_3p30V_25C | D to PGATE (140/420/840 fF) | fall | 0.3674 / 0.08832 | 0.4566 / 0.1877 | 0.5807 / 0.3459 | 0.4383 / 0.08925 | 0.5275 / 0.1881 | 0.6515 / 0.3461 |
-| typ_3p30V_25C | D to NGATE (50/150/300 fF) | rise | 0.3049 / 0.06125 | 0.3624 / 0.1328 | 0.4443 / 0.2467 | 0.3893 / 0.06250 | 0.4468 / 0.1333 | 0.5285 / 0.2468 |
-| typ_3p30V_25C | D to NGATE (50/150/300 fF) | fall | 0.2971 / 0.06013 | 0.3592 / 0.1322 | 0.4475 / 0.2462 | 0.3769 / 0.06148 | 0.4390 / 0.1327 | 0.5272 / 0.2464 |
-| slow_3p00V_25C | D to PGATE (140/420/840 fF) | rise | 0.4426 / 0.1083 | 0.5504 / 0.2439 | 0.7036 / 0.4587 | 0.5380 / 0.1091 | 0.6458 / 0.2441 | 0.7989 / 0.4587 |
-| slow_3p00V_25C | D to PGATE (140/420/840 fF) | fall | 0.4463 / 0.1072 | 0.5567 / 0.2267 | 0.7082 / 0.4156 | 0.5235 / 0.1078 | 0.6338 / 0.2270 | 0.7853 / 0.4157 |
-| slow_3p00V_25C | D to NGATE (50/150/300 fF) | rise | 0.3878 / 0.07784 | 0.4634 / 0.1750 | 0.5724 / 0.3285 | 0.4763 / 0.07901 | 0.5518 / 0.1752 | 0.6607 / 0.3285 |
-| slow_3p00V_25C | D to NGATE (50/150/300 fF) | fall | 0.3591 / 0.07242 | 0.4356 / 0.1591 | 0.5431 / 0.2953 | 0.4436 / 0.07341 | 0.5201 / 0.1595 | 0.6275 / 0.2954 |
+| typ_3p30V_25C | D to PGATE (140/420/840 fF) | rise | 0.3551 / 0.08655 | 0.4377 / 0.1867 | 0.5532 / 0.3458 | 0.4487 / 0.08762 | 0.5313 / 0.1871 | 0.6467 / 0.3459 |
+| typ_3p30V_25C | D to PGATE (140/420/840 fF) | fall | 0.3682 / 0.08853 | 0.4575 / 0.1879 | 0.5815 / 0.3460 | 0.4392 / 0.08943 | 0.5284 / 0.1883 | 0.6524 / 0.3462 |
+| typ_3p30V_25C | D to NGATE (50/150/300 fF) | rise | 0.3058 / 0.06139 | 0.3633 / 0.1329 | 0.4451 / 0.2467 | 0.3902 / 0.06267 | 0.4477 / 0.1334 | 0.5294 / 0.2468 |
+| typ_3p30V_25C | D to NGATE (50/150/300 fF) | fall | 0.2980 / 0.06024 | 0.3601 / 0.1323 | 0.4483 / 0.2462 | 0.3778 / 0.06160 | 0.4399 / 0.1328 | 0.5280 / 0.2464 |
+| slow_3p00V_25C | D to PGATE (140/420/840 fF) | rise | 0.4437 / 0.1086 | 0.5515 / 0.2441 | 0.7047 / 0.4588 | 0.5392 / 0.1094 | 0.6469 / 0.2443 | 0.8000 / 0.4589 |
+| slow_3p00V_25C | D to PGATE (140/420/840 fF) | fall | 0.4475 / 0.1074 | 0.5578 / 0.2269 | 0.7093 / 0.4158 | 0.5246 / 0.1082 | 0.6350 / 0.2272 | 0.7864 / 0.4159 |
+| slow_3p00V_25C | D to NGATE (50/150/300 fF) | rise | 0.3890 / 0.07803 | 0.4646 / 0.1751 | 0.5736 / 0.3285 | 0.4774 / 0.07917 | 0.5530 / 0.1754 | 0.6618 / 0.3286 |
+| slow_3p00V_25C | D to NGATE (50/150/300 fF) | fall | 0.3602 / 0.07258 | 0.4367 / 0.1592 | 0.5442 / 0.2954 | 0.4447 / 0.07367 | 0.5212 / 0.1596 | 0.6286 / 0.2955 |
 
 | Other arcs and checks, rise / fall in ns at 0.06 ns and the middle load, or at the only point of a one-point table | typ_3p30V_25C | slow_3p00V_25C |
 |---|---|---|
-| OE | setup to GATE falling 0.004761/0.1307; hold to GATE falling -0.004232/-0.1301; to PGATE 0.7559/0.7214; to NGATE 0.7034/0.7581 | setup to GATE falling 0.004761/0.1608; hold to GATE falling -0.004232/-0.1603; to PGATE 0.9597/0.8868; to NGATE 0.8822/0.9479 |
-| GATE | width 0.2227; to PGATE 0.8008/0.8266; to NGATE 0.8093/0.8030 | width 0.2600; to PGATE 1.009/1.018; to NGATE 1.015/0.9971 |
-| RESET_B | recovery to GATE falling -0.007406; removal to GATE falling 0.007935; width 0.4039; to PGATE 0.7695/0.7304; to NGATE 0.7125/0.7711 | recovery to GATE falling 0; removal to GATE falling 0.0005290; width 0.4703; to PGATE 0.9707/0.8971; to NGATE 0.8933/0.9579 |
+| OE | setup to GATE falling 0.005290/0.1312; hold to GATE falling -0.004761/-0.1307; to PGATE 0.7586/0.7237; to NGATE 0.7054/0.7603 | setup to GATE falling 0.004761/0.1613; hold to GATE falling -0.004232/-0.1608; to PGATE 0.9631/0.8898; to NGATE 0.8849/0.9507 |
+| GATE | width 0.2232; to PGATE 0.8036/0.8292; to NGATE 0.8116/0.8053 | width 0.2605; to PGATE 1.013/1.022; to NGATE 1.018/1.000 |
+| RESET_B | recovery to GATE falling -0.007406; removal to GATE falling 0.007935; width 0.4052; to PGATE 0.7721/0.7328; to NGATE 0.7145/0.7733 | recovery to GATE falling 0.0005290; removal to GATE falling 0; width 0.4716; to PGATE 0.9741/0.9002; to NGATE 0.8959/0.9607 |
 
 ## Power
 
 | Corner | Leakage, least state (pW) | Greatest state (pW) | D to PGATE energy, rise + fall (fJ) |
 |---|---|---|---|
-| typ_3p30V_25C | 16.95 (`!D&OE&GATE&RESET_B`) | 26.78 (`D&!OE&!GATE&RESET_B&!PGATE&!NGATE`) | 1403 |
-| slow_3p00V_25C | 2.137 (`D&!OE&!GATE&!RESET_B`) | 3.176 (`D&!OE&!GATE&RESET_B&!PGATE&!NGATE`) | 1081 |
+| typ_3p30V_25C | 16.95 (`!D&OE&GATE&RESET_B`) | 26.74 (`D&!OE&!GATE&RESET_B&!PGATE&!NGATE`) | 1410 |
+| slow_3p00V_25C | 2.187 (`D&OE&!GATE&!RESET_B`) | 3.203 (`D&!OE&!GATE&RESET_B&!PGATE&!NGATE`) | 1086 |
 
 ## Specification
 After extraction, from `make spec` (char/results/spec.csv).
 
 | Row | Limit | typ_3p30V_25C | slow_3p00V_25C |
 |---|---|---|---|
-| taper_pgate_error | at most 15% | 5.48 | 4.85 |
-| taper_ngate_error | at most 15% | 8.11 | 7.46 |
-| pgate_delay | at most 1.0 ns | 0.4832 | 0.5992 |
-| ngate_delay | at most 1.0 ns | 0.3894 | 0.4959 |
+| taper_pgate_error | at most 15% | 5.66 | 5.03 |
+| taper_ngate_error | at most 15% | 8.34 | 7.7 |
+| pgate_delay | at most 1.0 ns | 0.484 | 0.6003 |
+| ngate_delay | at most 1.0 ns | 0.3902 | 0.497 |
 | break_before_make | at most 0 ps (stretch) | 231.8 | 274.0 |
-| power_up_off | at most 0.3 V | 2.57163e-05 | 3.24984e-05 |
+| power_up_off | at most 0.3 V | 2.57069e-05 | 3.24937e-05 |
