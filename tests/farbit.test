@@ -303,6 +303,16 @@ test farbit-split-wells-none "a well node for each slice, each with its tap, sta
     expr {[::farbit::split_wells $text bank $well_places $two_bar 2] eq $text}
 } -result 1
 
+# n9, of no place, is a node of the well when joined to it under 10 mohm,
+# and otherwise an outside node that a resistor leads to
+test farbit-split-wells-join-limit "a resistor just under 10 mohm joins a node to the well, one of 10 mohm does not" -body {
+    lmap ohms {0.0099 0.01} {
+        catch {::farbit::split_wells [string map [list ".ends" "Rfarbit_VDD_9 VDD__label9xt0 VDD__label9xn9 $ohms\n.ends"] $wells_text] \
+            bank $well_places $two_bar 2} message
+        set message
+    }
+} -result {{farbit: node VDD__label9xn9 of the well has no slice} {farbit: resistor Rfarbit_VDD_9 joins the well VDD__label9xt0 to VDD__label9xn9, of no place}}
+
 test farbit-split-wells-bad "a well device of no slice, a tap of no place, a piece of the well without a tap, a capacitor to a node of no slice, a garbled one or a join of no place fails" -body {
     set device "X4 a b VDD__label9xt6 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
     list [catch {::farbit::split_wells [string map [list ".ends" "$device\n.ends"] $wells_text] bank $well_places $two_bar 2} message] $message \
