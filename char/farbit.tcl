@@ -599,11 +599,13 @@ proc ::farbit::split_wells {text cell places bar count} {
             dict set tapped $node 1
             lappend result $line
         } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]} {
-            set node [lindex $hits 0]
-            if {[llength $hits] > 1 || ![dict exists $shared $node]} {
+            set split [lmap hit $hits {expr {[dict exists $shared $hit] ? $hit : [continue]}}]
+            if {![llength $split]} {
                 lappend result $line
                 continue
             }
+            if {[llength $hits] > 1} {error "farbit: capacitor $name joins the well $split to the well"}
+            set node [lindex $hits 0]
             set other [expr {$a eq $node ? $b : $a}]
             set k [slice_named $other]
             if {![string is double -strict $value]} {error "farbit: garbled capacitor '$line'"}

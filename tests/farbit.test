@@ -313,15 +313,16 @@ test farbit-split-wells-join-limit "a resistor just under 10 mohm joins a node t
     }
 } -result {{farbit: node VDD__label9xn9 of the well has no slice} {farbit: resistor Rfarbit_VDD_9 joins the well VDD__label9xt0 to VDD__label9xn9, of no place}}
 
-test farbit-split-wells-bad "a well device of no slice, a tap of no place, a piece of the well without a tap, a capacitor to a node of no slice, a garbled one or a join of no place fails" -body {
+test farbit-split-wells-bad "a well device of no slice, a tap of no place, a piece of the well without a tap, a capacitor to a node of no slice, a garbled one, a join of no place or a capacitor from a split well to the well fails" -body {
     set device "X4 a b VDD__label9xt6 VDD__label9xt0 sg13_hv_pmos w=1u l=0.4u"
     list [catch {::farbit::split_wells [string map [list ".ends" "$device\n.ends"] $wells_text] bank $well_places $two_bar 2} message] $message \
         [catch {::farbit::split_wells $wells_text bank [dict remove $well_places VDD__label9xn2] $two_bar 2} message] $message \
         [catch {::farbit::split_wells [string map {"VDD__label9xn2 VDD__label9xt0 17" "VDD__label9xn2 VDD__label9xn1 17"} $wells_text] bank $well_places $two_bar 2} message] $message \
         [catch {::farbit::split_wells [string map {"D\[1\]__label2xt0 1e-16" "n5 1e-16"} $wells_text] bank $well_places $two_bar 2} message] $message \
         [catch {::farbit::split_wells [string map {"VSS VDD__label9xt0 2e-15" "VSS VDD__label9xt0 2f"} $wells_text] bank $well_places $two_bar 2} message] $message \
-        [catch {::farbit::split_wells $chained bank [dict remove $chain_places VDD__label9xn6] $two_bar 2} message] $message
-} -result {1 {farbit: device X4 on the well VDD__label9xt0 names slices ''} 1 {farbit: resistor Rfarbit_VDD_2 joins the well VDD__label9xt0 to VDD__label9xn2, of no place} 1 {farbit: the well at VDD__label9xt0_1 has no tap} 1 {farbit: capacitor C1 joins the well VDD__label9xt0 to n5, of no slice} 1 {farbit: garbled capacitor 'C2 VSS VDD__label9xt0 2f'} 1 {farbit: node VDD__label9xn6 of the well has no slice}}
+        [catch {::farbit::split_wells $chained bank [dict remove $chain_places VDD__label9xn6] $two_bar 2} message] $message \
+        [catch {::farbit::split_wells [string map [list ".ends" "C9 VDD__label9xt0 VDD__label9xt7 1e-16\nX5 y xslice1_b VDD__label9xt5 VDD__label9xt7 sg13_hv_pmos w=1u l=0.4u\nRfarbit_VDD_9 VDD__label9xt7 VDD__label9xn2 17\n.ends"] $wells_text] bank $well_places $two_bar 2} message] $message
+} -result {1 {farbit: device X4 on the well VDD__label9xt0 names slices ''} 1 {farbit: resistor Rfarbit_VDD_2 joins the well VDD__label9xt0 to VDD__label9xn2, of no place} 1 {farbit: the well at VDD__label9xt0_1 has no tap} 1 {farbit: capacitor C1 joins the well VDD__label9xt0 to n5, of no slice} 1 {farbit: garbled capacitor 'C2 VSS VDD__label9xt0 2f'} 1 {farbit: node VDD__label9xn6 of the well has no slice} 1 {farbit: capacitor C9 joins the well VDD__label9xt0 to the well}}
 
 # By hand: a 3.0 um Metal5 bar 1,280 um long is 1280 / 3.0 * 0.088 = 37.55
 # ohms, its 0.48 um Metal1 rail 1280 / 0.48 * 0.110 = 293.33 ohms, the two
