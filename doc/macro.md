@@ -78,7 +78,7 @@ The deviation follows the bars' resistance between the bit and its feeds, and th
 | Metal5 3.0 um | 32.72 / 33.46 | 3.42% | 2.62% | 7.48%, 5.82% | 1.03%, 0.77% | 7%, 73% |
 | Metal5 3.0 um over Metal4 2.2 um | 19.90 / 20.17 | 1.71% | 1.29% | 4.39%, 3.37% | 1.03%, 0.78% | 55%, 73% |
 
-The largest deviation is NGATE's rise transition in every case but the grid feeds, where the outputs run up to 1.03% faster than the tables. In `signoff run signoff/ebtaper.toml` the row gave 1.70% at typ_3p30V_25C and 1.30% at slow_3p00V_25C, and the bars measured 19.90 ohms (VDD) and 20.17 ohms (VSS) from end to end. The feeds lay 0 and 0.005 um from the bars' ends. The spec check, both corners of the three benches side by side with the other checks on 8 cores, took 86 s.
+The largest deviation fed at both ends is NGATE's rise transition on both layouts, and so is that fed at the left ends with the Metal4 bars. Fed every 75.6 um the outputs run up to 1.03% faster than the tables. In `signoff run signoff/ebtaper.toml` the row gave 1.70% at typ_3p30V_25C and 1.30% at slow_3p00V_25C, and the bars measured 19.90 ohms (VDD) and 20.17 ohms (VSS) from end to end. The feeds lay 0 and 0.005 um from the bars' ends. The spec check, both corners of the three benches side by side with the other checks on 8 cores, took 86 s.
 
 The bars hold the row with 1.3 points to spare at the typical corner. Metal5 stays under the 75% that the kit's window rule MFil.k allows in any 800 by 800 um, even on the bank alone, and Metal4 covers 54.91% of the bank, under the global 60% of M4.k. The kit's global maximum M5.k of 60% is a rule over the whole chip, of which a bank is a small part (Shuttle DRC).
 
