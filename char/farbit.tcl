@@ -59,11 +59,6 @@ namespace eval ::farbit {
     variable sheet {metal1 0.110 metal4 0.088 metal5 0.088}
     variable tolerance 0.2
 
-    # Magic joins the pieces of a well, to which the kit's deck gives no
-    # resistance, by resistors of 1 mohm; a resistor under this value (ohms)
-    # from a node of the well is such a join
-    variable join_ohms 0.01
-
     # the figures, each output's delay and transition (slew) on both D
     # edges; D rising turns both outputs down
     variable figures {
@@ -484,7 +479,7 @@ proc ::farbit::slice_at {x bar count} {
 }
 
 # The netlist with each slice's well apart.  The well is every pmos bulk
-# node and every node that Magic joins to one by less than join_ohms; each goes
+# node and every node that Magic joins to one (::jobs::join_ohms); each goes
 # with its slice, by its devices' names or else by its place (places: node
 # to x in um).  Joins between slices are dropped, and a bulk node that
 # devices of several slices share is split into one node per slice, NAME_K:
@@ -493,7 +488,6 @@ proc ::farbit::slice_at {x bar count} {
 # and a capacitor to a supply is shared out equally, because every slice
 # draws the same well.  Every piece of the well must keep a tap.
 proc ::farbit::split_wells {text cell places bar count} {
-    variable join_ohms
     set device {^(X\S*\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+sg13_\w+.*)$}
     set resistor {^(R\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
     set lines [split $text \n]
@@ -515,7 +509,7 @@ proc ::farbit::split_wells {text cell places bar count} {
             if {![dict exists $users $bulk]} {dict set users $bulk {}}
             foreach k $slices {dict set users $bulk $k 1}
         } elseif {[regexp $resistor $line -> - a b ohms] && [string is double -strict $ohms]
-                && $ohms < $join_ohms} {
+                && $ohms < $::jobs::join_ohms} {
             dict lappend joins $a $b
             dict lappend joins $b $a
         }

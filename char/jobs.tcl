@@ -5,6 +5,11 @@ namespace eval ::jobs {
     # are not yet closed
     variable program ngspice
     variable ended {}
+
+    # Magic joins the pieces of a well, to which the kit's deck gives no
+    # resistance, by resistors of a few milliohms; a resistor of an
+    # extracted netlist under this value (ohms) is such a join
+    variable join_ohms 0.01
 }
 
 proc ::jobs::read_file {file} {

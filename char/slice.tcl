@@ -87,10 +87,6 @@ namespace eval ::slice {
 
     # shunt conductance on every node of the leakage deck, S
     variable gshunt 1e-18
-
-    # a resistor under this value (ohms) is one of Magic's joins, which the
-    # leakage deck takes out
-    variable join_ohms 0.01
 }
 
 # Stated load of each output in pF, from the committed sizes
@@ -185,15 +181,15 @@ proc ::slice::header {corner title} {
     return $header
 }
 
-# The netlist with the nodes that a resistor under join_ohms joins made
-# one, and the resistors within one node left out; a port keeps its name.  Magic joins
-# the pieces of the slice's well, to which the kit's deck gives no
-# resistance, by a few milliohms, and beside a leakage of picoamperes such a
+# The netlist with the nodes that one of Magic's joins (::jobs::join_ohms)
+# joins made one, and the resistors within one node left out; a port keeps
+# its name.  Magic joins the pieces of the slice's well by a few
+# milliohms, and beside a leakage of picoamperes such a
 # conductance leaves the supply current of an operating point to rounding
 # (at ss, -0.62 pW with ngspice's default solver and 3.13 pW with KLU for
 # one state, 2.23 pW with the join taken out).
 proc ::slice::merge_joins {text ports} {
-    variable join_ohms
+    set join_ohms $::jobs::join_ohms
     set joins {^R\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
     set merged {}
     foreach line [split $text \n] {

@@ -147,12 +147,16 @@ proc ::specresults::agrees {value printed {spread 0}} {
     return [expr {abs($value - $printed) <= ([half_unit $printed] + $spread) * (1 + 1e-9)}]
 }
 
-# Whether two values of one row lie within its spread, the most by which
-# that row's figure differs between runs of the same build (spreads: row
-# to spread, in the row's unit; a row without one must be equal)
-proc ::specresults::within {spreads row a b} {
-    set spread [expr {[dict exists $spreads $row] ? [dict get $spreads $row] : 0}]
+# Whether two values of a row lie within its spread, the most by which
+# that row's figure differs between runs of the same build; a row without
+# one must be equal
+proc ::specresults::within {a b spread} {
     return [expr {abs($a - $b) <= $spread * (1 + 1e-9)}]
+}
+
+# A row's spread, in its unit (spreads: row to spread)
+proc ::specresults::spread_of {spreads row} {
+    return [expr {[dict exists $spreads $row] ? [dict get $spreads $row] : 0}]
 }
 
 # The summary of a row in the spec check: its item, or for a stretch row
@@ -211,7 +215,7 @@ proc ::specresults::compare {results_file report_file values_file {spreads {}}} 
             continue
         }
         lassign [dict get $run $row $corner] run_value run_unit
-        if {![within $spreads $row $run_value $value]} {
+        if {![within $run_value $value [spread_of $spreads $row]]} {
             lappend problems "$row at $corner is $value, the run's $run_value"
         }
         if {$run_unit ne $unit} {
@@ -240,7 +244,7 @@ proc ::specresults::compare {results_file report_file values_file {spreads {}}} 
         }
 
         # the row's worst corner, as the report names it
-        set spread [expr {[dict exists $spreads $row] ? [dict get $spreads $row] : 0}]
+        set spread [spread_of $spreads $row]
         dict for {where given} [dict get $units $row] {
             if {$given ne $unit} {lappend problems "$row at $where is in '$given', the report's in '$unit'"}
         }
@@ -253,7 +257,7 @@ proc ::specresults::compare {results_file report_file values_file {spreads {}}} 
             }
             if {![dict exists $figures spec.$row value]} {
                 lappend problems "the report has no figure spec.$row"
-            } elseif {![within $spreads $row [dict get $figures spec.$row value] $value]} {
+            } elseif {![within [dict get $figures spec.$row value] $value $spread]} {
                 lappend problems "$row at $corner is $value, the report's figure [dict get $figures spec.$row value]"
             }
         }
